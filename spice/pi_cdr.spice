@@ -1,0 +1,22 @@
+* pi_cdr: data and edge interpolators of the CDR
+
+.subckt pi_cdr ip in qp qn w[15] w[14] w[13] w[12] w[11] w[10] w[9] w[8] w[7] w[6] w[5] w[4] w[3] w[2] w[1] w[0] si sq clk_d clk_db clk_e clk_eb vbn vdd vss
+
+* data mixer
+Xmixd ip in qp qn w[15] w[14] w[13] w[12] w[11] w[10] w[9] w[8] w[7] w[6] w[5] w[4] w[3] w[2] w[1] w[0] si sq mixd_p mixd_n vbn vdd vss pi_mixer
+Xconvd mixd_p mixd_n convd convdb vbn vdd vss cml2cmos
+Xbufd convd clk_d vdd vss clkbuf
+Xbufdb convdb clk_db vdd vss clkbuf
+
+* edge mixer, inputs turned a quadrant so it runs 16 codes late
+Xmixe qp qn in ip w[15] w[14] w[13] w[12] w[11] w[10] w[9] w[8] w[7] w[6] w[5] w[4] w[3] w[2] w[1] w[0] si sq mixe_p mixe_n vbn vdd vss pi_mixer
+Xconve mixe_p mixe_n conve conveb vbn vdd vss cml2cmos
+Xbufe conve clk_e vdd vss clkbuf
+Xbufeb conveb clk_eb vdd vss clkbuf
+
+* wire-load estimates, mixer to converter
+Cwd1 mixd_p vss 10f
+Cwd2 mixd_n vss 10f
+Cwe1 mixe_p vss 10f
+Cwe2 mixe_n vss 10f
+.ends pi_cdr
