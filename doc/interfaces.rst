@@ -79,3 +79,103 @@ code never glitches the clock. The CDR's edge mixer takes the same weights
 with its inputs turned by a quadrant (``ip`` from ``qp``, ``in`` from
 ``qn``, ``qp`` from ``in``, ``qn`` from ``ip``), so the edge clock sits
 16 codes (0.5 UI) after the data clock.
+
+Deserialiser latencies
+----------------------
+
+The deserialiser moves every stream into the clk_d rising domain, shifts
+it through four flip-flops and loads all twenty bits at once. A two-stage
+Johnson counter on clk_d falling divides by four. Its first output loads
+the word, and clk250 is that output inverted, so the outputs change two
+clk_d cycles before and two cycles after every clk250 rising edge. The
+counter has no reset, so the word boundary falls on any of the four clk_d
+cycles after power-up. The latencies below hold for every boundary.
+
+A stream bit of cycle ``n`` is the one decided in clk_d cycle ``n``: ``de``
+at clk_d rising edge ``n``, ``ee`` a quarter period later, ``do`` half a
+period later and ``eo`` three quarters later. The monitor bit of cycle
+``n`` is the one taken at ``clk_m`` for roam ``m``, which shadows the
+``de`` bit of cycle ``n`` for any ``m`` from -16 to +16.
+
+======  ==============================================  ==========================
+Stream  Retimed at                                      First shift stage
+======  ==============================================  ==========================
+de      clk_d falling, cycle ``n``                      clk_d rising ``n + 1``
+do      (first shift stage)                             clk_d rising ``n + 1``
+ee      (first shift stage)                             clk_d rising ``n + 1``
+eo      clk_d falling, cycle ``n + 1``                  clk_d rising ``n + 2``
+mon     clk_e falling, cycle ``n``, then clk_d falling  clk_d rising ``n + 2``
+======  ==============================================  ==========================
+
+Each retiming edge comes at least 250 ps after the stream's latest change
+(250 ps clock-to-Q for the data slicers, 450 ps for the monitor at roam
++16). At roam -16 the monitor decides on the very clk_e falling edge that
+retimes its previous bit, so that bit is held by the monitor's least
+clock-to-Q (about 60 ps) against the flip-flop's hold time.
+
+Word layout
+~~~~~~~~~~~
+
+Call ``n0`` the cycle whose ``de`` bit sits in ``d[0]``. Every clk250
+rising edge follows a clk_d falling edge by the divider delay ``t_div``.
+The word that the logic takes at that clk250 edge has ``d[0]`` from the
+seventh clk_d rising edge before that falling edge. Note that ``t_div`` is
+more than half a cycle at ss, so the count must start from the falling
+edge and not from clk250 itself. Index 0 is the oldest bit of each output,
+and ``i`` runs from 0 to 3.
+
+===========  ======  ==============  ==========================
+Bit          Stream  Cycle           Latency to clk250 rising
+===========  ======  ==============  ==========================
+``d[2i]``    de      ``n0 + i``      6.5 - i cycles + ``t_div``
+``d[2i+1]``  do      ``n0 + i``      6 - i cycles + ``t_div``
+``e[2i]``    eo      ``n0 + i - 1``  6.75 - i cycles + ``t_div``
+``e[2i+1]``  ee      ``n0 + i``      6.25 - i cycles + ``t_div``
+``m[i]``     mon     ``n0 + i - 1``  7.5 - i cycles + ``t_div``
+===========  ======  ==============  ==========================
+
+Latency runs from the decision (for ``mon``, from the clk_d rising edge of
+the ``de`` bit it shadows) to the clk250 rising edge. ``t_div`` is under
+one cycle at every corner, and the ``deser`` bench prints it as
+``clk250_delay_ps``. So ``d`` and ``e`` are each in time order, and ``e[k]`` is the edge
+sample just before ``d[k]`` (``e[0]`` lies between ``d[7]`` of the previous
+word and ``d[0]``). The monitor lags ``de`` by exactly one cycle.
+
+Pairing rule
+~~~~~~~~~~~~
+
+Monitor bit ``m[i]`` belongs beside the ``de`` bit of cycle
+``n0 + i - 1``:
+
+=========  =====================================
+Monitor    Its own even data bit
+=========  =====================================
+``m[0]``   ``d[6]`` of the previous word
+``m[1]``   ``d[0]`` of the same word
+``m[2]``   ``d[2]`` of the same word
+``m[3]``   ``d[4]`` of the same word
+=========  =====================================
+
+The gearbox therefore keeps ``d[6]`` of every word for the next word's
+``m[0]``. For example, if the word with ``n0 = 10`` carries
+``d = 1,1,0,1,0,0,1,0`` (``d[0]`` first), its ``d[6] = 1`` is the even bit
+of cycle 13, and the next word (``n0 = 14``) must show ``m[0] = 1`` when
+the monitor agrees with the data. Comparing ``m[i]`` with ``d[2i]`` would
+set every monitor bit beside the even bit one cycle later, which disagrees
+on about half the bits of a PRBS.
+
+Loads
+~~~~~
+
+=========  ====================================  ===========================
+Pin        Load inside the deserialiser          Note
+=========  ====================================  ===========================
+clk_d      20 flip-flop clock pins, 15 fF wire   shift registers
+clk_db     5 flip-flop clock pins, 6 fF wire     retiming and divider
+clk_eb     1 flip-flop clock pin, 3 fF wire      monitor retiming
+clk_e      none                                  kept for the port order
+=========  ====================================  ===========================
+
+A flip-flop clock pin is one inverter of W = 0.84 um (p) and 0.42 um (n).
+The ``deser`` bench checks every latency and the pairing above at roam -16,
+0 and +16 with both extremes of the slicers' clock-to-Q.
