@@ -4,107 +4,107 @@ K {}
 V {}
 S {}
 E {}
-T {NAND SR latch, active-low set and reset} 0 -400 0 0 0.3 0.3 {}
+T {SR latch, active-low set and reset, each input buffered by one inverter} 0 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=s}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=r}
 C {opin.sym} -400 -220 0 0 {name=p3 lab=q}
 C {opin.sym} -400 -180 0 0 {name=p4 lab=qb}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {set pull-up, the fast path} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {set pull-up, drives 8 fF on q} 40 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=sd}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=q}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {feedback pull-up} 340 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 280 0 0 0 {name=l5 lab=qb}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset pull-up} 340 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 0 0 0 {name=l5 lab=rd}
 C {lab_pin.sym} 320 -30 0 1 {name=l6 lab=vdd}
-C {lab_pin.sym} 320 30 0 1 {name=l7 lab=q}
+C {lab_pin.sym} 320 30 0 1 {name=l7 lab=qb}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {NAND stack, sized for the 8 fF load on q} 640 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 580 0 0 0 {name=l9 lab=qb}
-C {lab_pin.sym} 620 -30 0 1 {name=l10 lab=q}
-C {lab_pin.sym} 620 30 0 1 {name=l11 lab=ns}
-C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {NAND stack, sized for the 8 fF load on q} 940 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 880 0 0 0 {name=l13 lab=sd}
-C {lab_pin.sym} 920 -30 0 1 {name=l14 lab=ns}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {first inverter, the only load on the comparator output; it is high at every clock edge whatever the latch holds. Wide PMOS so it trips early on the falling output} 640 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 0 0 0 {name=l9 lab=s}
+C {lab_pin.sym} 620 -30 0 1 {name=l10 lab=vdd}
+C {lab_pin.sym} 620 30 0 1 {name=l11 lab=sb}
+C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {first inverter, narrow NMOS for a high trip point} 940 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 0 0 0 {name=l13 lab=s}
+C {lab_pin.sym} 920 -30 0 1 {name=l14 lab=sb}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {reset pull-up, the fast path} 1240 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1180 0 0 0 {name=l17 lab=rd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {first inverter, the only load on the comparator output; it is high at every clock edge whatever the latch holds. Wide PMOS so it trips early on the falling output} 1240 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1180 0 0 0 {name=l17 lab=r}
 C {lab_pin.sym} 1220 -30 0 1 {name=l18 lab=vdd}
-C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=qb}
+C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=rb}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {feedback pull-up} 40 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 250 0 0 {name=l21 lab=q}
-C {lab_pin.sym} 20 220 0 1 {name=l22 lab=vdd}
-C {lab_pin.sym} 20 280 0 1 {name=l23 lab=qb}
-C {lab_pin.sym} 20 250 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=M7 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {NAND stack} 340 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 280 250 0 0 {name=l25 lab=q}
-C {lab_pin.sym} 320 220 0 1 {name=l26 lab=qb}
-C {lab_pin.sym} 320 280 0 1 {name=l27 lab=nr}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {first inverter, narrow NMOS for a high trip point} 40 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 250 0 0 {name=l21 lab=r}
+C {lab_pin.sym} 20 220 0 1 {name=l22 lab=rb}
+C {lab_pin.sym} 20 280 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 20 250 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reset pull-down, one inverter after the comparator} 340 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 250 0 0 {name=l25 lab=rb}
+C {lab_pin.sym} 320 220 0 1 {name=l26 lab=q}
+C {lab_pin.sym} 320 280 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 320 250 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=M8 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {NAND stack} 640 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 580 250 0 0 {name=l29 lab=rd}
-C {lab_pin.sym} 620 220 0 1 {name=l30 lab=nr}
+C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {set pull-down, one inverter after the comparator} 640 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 250 0 0 {name=l29 lab=sb}
+C {lab_pin.sym} 620 220 0 1 {name=l30 lab=qb}
 C {lab_pin.sym} 620 280 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 620 250 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=M9 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {input buffer, same load on s and r whatever the latch holds} 940 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 880 250 0 0 {name=l33 lab=s}
+C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {second inverter, drives the set pull-up} 940 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 250 0 0 {name=l33 lab=sb}
 C {lab_pin.sym} 920 220 0 1 {name=l34 lab=vdd}
-C {lab_pin.sym} 920 280 0 1 {name=l35 lab=sb}
+C {lab_pin.sym} 920 280 0 1 {name=l35 lab=sd}
 C {lab_pin.sym} 920 250 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=M10 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {input buffer, small load on the comparator} 1240 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1180 250 0 0 {name=l37 lab=s}
-C {lab_pin.sym} 1220 220 0 1 {name=l38 lab=sb}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {second inverter, drives the set pull-up} 1240 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1180 250 0 0 {name=l37 lab=sb}
+C {lab_pin.sym} 1220 220 0 1 {name=l38 lab=sd}
 C {lab_pin.sym} 1220 280 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 250 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M11 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {second buffer stage, drives the NAND} 40 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 500 0 0 {name=l41 lab=sb}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {second inverter, drives the reset pull-up} 40 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 500 0 0 {name=l41 lab=rb}
 C {lab_pin.sym} 20 470 0 1 {name=l42 lab=vdd}
-C {lab_pin.sym} 20 530 0 1 {name=l43 lab=sd}
+C {lab_pin.sym} 20 530 0 1 {name=l43 lab=rd}
 C {lab_pin.sym} 20 500 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=M12 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {second buffer stage, drives the NAND} 340 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 280 500 0 0 {name=l45 lab=sb}
-C {lab_pin.sym} 320 470 0 1 {name=l46 lab=sd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {second inverter, drives the reset pull-up} 340 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 500 0 0 {name=l45 lab=rb}
+C {lab_pin.sym} 320 470 0 1 {name=l46 lab=rd}
 C {lab_pin.sym} 320 530 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 320 500 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=M13 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {input buffer, same load on s and r whatever the latch holds} 640 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 580 500 0 0 {name=l49 lab=r}
+C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {keeper, minimum width so set and reset win quickly} 640 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 500 0 0 {name=l49 lab=qb}
 C {lab_pin.sym} 620 470 0 1 {name=l50 lab=vdd}
-C {lab_pin.sym} 620 530 0 1 {name=l51 lab=rb}
+C {lab_pin.sym} 620 530 0 1 {name=l51 lab=q}
 C {lab_pin.sym} 620 500 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=M14 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {input buffer, small load on the comparator} 940 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 880 500 0 0 {name=l53 lab=r}
-C {lab_pin.sym} 920 470 0 1 {name=l54 lab=rb}
+C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {keeper, minimum width so set and reset win quickly} 940 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 500 0 0 {name=l53 lab=qb}
+C {lab_pin.sym} 920 470 0 1 {name=l54 lab=q}
 C {lab_pin.sym} 920 530 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 920 500 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M15 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {second buffer stage, drives the NAND} 1240 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1180 500 0 0 {name=l57 lab=rb}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {keeper, minimum width so set and reset win quickly} 1240 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1180 500 0 0 {name=l57 lab=q}
 C {lab_pin.sym} 1220 470 0 1 {name=l58 lab=vdd}
-C {lab_pin.sym} 1220 530 0 1 {name=l59 lab=rd}
+C {lab_pin.sym} 1220 530 0 1 {name=l59 lab=qb}
 C {lab_pin.sym} 1220 500 0 1 {name=l60 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=M16 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {second buffer stage, drives the NAND} 40 690 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 750 0 0 {name=l61 lab=rb}
-C {lab_pin.sym} 20 720 0 1 {name=l62 lab=rd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {keeper, minimum width so set and reset win quickly} 40 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 750 0 0 {name=l61 lab=q}
+C {lab_pin.sym} 20 720 0 1 {name=l62 lab=qb}
 C {lab_pin.sym} 20 780 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 20 750 0 1 {name=l64 lab=vss}
 C {capa.sym} 1600 0 0 0 {name=C1 m=1 value=1f footprint=1206 device="ceramic capacitor"}

@@ -41,7 +41,7 @@ A StrongARM holds both outputs high while its clock is low. With its clock
 high and ``inp - inn`` above its threshold, ``outn`` falls and ``outp``
 stays high, and the other way round below the threshold.
 
-``sr_latch`` is a NAND latch with active-low ``s`` and ``r``. The slicer
+``sr_latch`` is an SR latch with active-low ``s`` and ``r``, each buffered by one inverter. The slicer
 ties ``s`` to ``outn`` and ``r`` to ``outp``, so ``q`` is high when the
 input was above the threshold.
 

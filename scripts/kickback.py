@@ -1,0 +1,480 @@
+#!/usr/bin/env python3
+"""Kickback bench: threshold shift of the even data slicer while the monitor fires near it."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# clock phases as in the lane, monitor roam in interpolator codes
+SLICERS = ["de", "do", "ee", "eo"]
+FIRM = ("do", "ee", "eo")
+PHASE_NS = {"de": 0.0, "ee": 0.25, "do": 0.5, "eo": 0.75}
+PERIOD_NS = 1.0
+CODE_PS = 1000.0 / 64
+START_NS = 0.3
+WARMUP = 0
+REPEAT = 2
+EDGE_PS = 40
+SAMPLE_NS = 0.8
+
+THRESHOLD_CODES = (-32, 31)
+COARSE_ROAMS = (-16, -8, -4, -2, 0, 2, 8, 16)
+NEIGHBOURS = 3
+ROAM_LIMIT = 16
+
+# differential line levels, of which the slicer sees about half
+START_LEVELS_MV = (-1.5, 1.5)
+START_STEP_MV = 3.0
+EXPAND_MV = 8.0
+TOLERANCE_MV = 0.8
+MAX_STEPS = 40
+# A 40 ps step let the data slicer decide wrongly by over 10 mV at ff; 20 ps and 10 ps agree.
+MAX_STEP_PS = 20
+
+Q_LOAD = "8f"     # deserialiser flip-flop input plus wire
+QB_LOAD = "3f"    # wire only
+
+FATAL = ("aborted", "timestep too small", "no circuit", "fatal")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Session:
+    """One interactive ngspice for the whole bench."""
+
+    def __init__(self, deck, workdir, log):
+        self.log = log
+        self.proc = subprocess.Popen(
+            ["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=workdir, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("set num_threads=1")
+
+    def command(self, *commands):
+        for line in commands:
+            self.proc.stdin.write(line + "\n")
+        self.proc.stdin.write("echo @@end\n")
+        self.proc.stdin.flush()
+        text = []
+        for line in self.proc.stdout:
+            if line.strip() == "@@end":
+                break
+            text.append(line)
+        else:
+            raise BenchError("ngspice ended early")
+        output = "".join(text)
+        self.log.write(output)
+        check_output(output)
+        return output
+
+    def close(self):
+        self.proc.stdin.write("quit\n")
+        self.proc.stdin.flush()
+        self.proc.wait(timeout=60)
+
+
+def check_output(output):
+    for line in output.lower().splitlines():
+        # an overflow inside a Newton step of the operating point is retried by ngspice
+        if "out of range for" in line:
+            continue
+        if "error" in line or any(word in line for word in FATAL):
+            raise BenchError("ngspice reported an error:\n" + output[-2000:])
+
+
+def read_wrdata(path, count):
+    if not Path(path).exists():
+        raise BenchError(f"no data written to {path}")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * count or len(data) < 10:
+        raise BenchError(f"unexpected data in {path}: shape {data.shape}")
+    return data[:, 0], data[:, 1::2]
+
+
+def threshold_bits(code):
+    """Two's complement threshold code to the DAC bits [b5, ..., b0]."""
+    if isinstance(code, bool) or not isinstance(code, int):
+        raise BenchError(f"threshold code must be an integer, got {code!r}")
+    if not -32 <= code <= 31:
+        raise BenchError(f"threshold code {code} outside -32..31")
+    return [(code & 63) >> bit & 1 for bit in range(5, -1, -1)]
+
+
+def monitor_clock(schedule, vdd):
+    """PWL text for the monitor clock source: one pulse per cycle with a roam, none for None."""
+    points = [(0.0, 0.0)]
+    for cycle, roam in enumerate(schedule):
+        if roam is None:
+            continue
+        if abs(roam) > ROAM_LIMIT:
+            raise BenchError(f"roam {roam} outside +-{ROAM_LIMIT}")
+        rise = (START_NS + cycle * PERIOD_NS) * 1e3 + roam * CODE_PS
+        fall = rise + 500.0
+        for time, level in ((rise, 0.0), (rise + EDGE_PS, vdd), (fall, vdd), (fall + EDGE_PS, 0.0)):
+            if time <= points[-1][0]:
+                raise BenchError("monitor pulses overlap; schedule roams in rising order")
+            points.append((time, level))
+    return " ".join(f"{time:.3f}p {level:.4g}" for time, level in points)
+
+
+def deck_text(header, netlist):
+    lines = [
+        "* kickback bench",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'slicer.spice'}",
+        f".include {ROOT / 'spice' / 'monitor.spice'}",
+        "",
+        "vdd vdd 0 {vdd}",
+        "xbias vbn vref 0 vdd 0 rx_bias",
+        "vlong long 0 {vdd}",
+        "vcal cal 0 0",
+    ]
+
+    # line at the termination level, 50 ohm a side, straight into the CTLE
+    lines += [
+        "vsrcp srcp 0 dc 1.1",
+        "vsrcn srcn 0 dc 1.1",
+        "rsp srcp rxp 50",
+        "rsn srcn rxn 50",
+        "vvcm vcmsrc 0 dc 1.1",
+        "rvcm vcmsrc vcm 50",
+        "xctle rxp rxn vcm outp outn long cal vbn vref vdd 0 ctle",
+    ]
+
+    # data and edge clocks, each through its own buffer
+    for name in SLICERS:
+        delay = START_NS + PHASE_NS[name]
+        lines.append(f"vck_{name} cka_{name} 0 pulse(0 {{vdd}} {delay}n {EDGE_PS}p {EDGE_PS}p "
+                     f"{500 - EDGE_PS}p {PERIOD_NS}n)")
+        lines.append(f"xck_{name} cka_{name} ck_{name} vdd 0 clkbuf")
+    lines.append("vck_mon cka_mon 0 pwl(0 0 1n 0)")
+    lines.append("xck_mon cka_mon ck_mon vdd 0 clkbuf")
+
+    # trims: the even data slicer and the monitor at zero, the others at +31
+    # Near their own threshold the other slicers regenerate slowly and kick the even slicer by an
+    # amount that changes with the level, which breaks the search, so they are set to decide firmly.
+    for name in SLICERS + ["mon"]:
+        for bit in range(6):
+            level = "{vdd}" if name in FIRM and bit < 5 else "0"
+            lines.append(f"vt_{name}_{bit} t_{name}_{bit} 0 dc {level}")
+    for bit in range(6):
+        lines.append(f"vh_{bit} h_{bit} 0 dc 0")
+
+    trims = lambda name: " ".join(f"t_{name}_{bit}" for bit in range(5, -1, -1))
+    for name in SLICERS:
+        lines.append(f"x{name} outp outn ck_{name} {trims(name)} q_{name} qb_{name} vbn vdd 0 slicer")
+    thr = " ".join(f"h_{bit}" for bit in range(5, -1, -1))
+    lines.append(f"xmon outp outn ck_mon {trims('mon')} {thr} q_mon qb_mon vbn vref vdd 0 monitor")
+    for name in SLICERS + ["mon"]:
+        lines.append(f"cq_{name} q_{name} 0 {Q_LOAD}")
+        lines.append(f"cqb_{name} qb_{name} 0 {QB_LOAD}")
+    lines.append(".nodeset " + " ".join(f"v(q_{n})={{vdd}} v(qb_{n})=0" for n in SLICERS + ["mon"]))
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def expand_schedule(schedule):
+    """Clock cycles for a schedule, and the cycles whose decisions count.
+
+    The lane clocks the monitor at one roam for a whole scan point, and a firing one cycle
+    earlier still moves the data threshold, so every point repeats its roam for REPEAT cycles
+    and only the last one is read.
+    """
+    cycles = [None] * WARMUP
+    picks = []
+    for key in schedule:
+        cycles += [key] * REPEAT
+        picks.append(len(cycles) - 1)
+    return cycles, np.array(picks, int)
+
+
+def decisions_from_wave(t, q, cycles, vdd):
+    """Even data decision of every cycle, read SAMPLE_NS after its clock edge."""
+    times = (START_NS + np.arange(cycles) * PERIOD_NS + SAMPLE_NS) * 1e-9
+    if len(t) < 2 or times[-1] > t[-1]:
+        raise BenchError("waveform ends before the last decision")
+    level = np.interp(times, t, q)
+    if np.any((level > 0.2 * vdd) & (level < 0.8 * vdd)):
+        raise BenchError(f"even data slicer not settled at a sampling point: {level}")
+    return (level > vdd / 2).astype(int)
+
+
+def edges(levels, bits):
+    """Brackets of the lowest level decided high and of the highest level decided low.
+
+    Returns ((below, lowest_one), (highest_zero, above)); a side not yet seen is None. While the
+    monitor regenerates together with the data slicer the decisions can mix over a small range
+    of levels, and the two brackets then enclose that range. Without mixing they are the same.
+    """
+    levels = np.asarray(levels, float)
+    bits = np.asarray(bits, int)
+    if len(levels) != len(bits) or len(levels) == 0:
+        raise BenchError("levels and decisions differ in length or are empty")
+    if np.any((bits != 0) & (bits != 1)):
+        raise BenchError(f"decisions must be 0 or 1: {bits}")
+    ones = levels[bits == 1]
+    zeros = levels[bits == 0]
+    lowest_one = ones.min() if len(ones) else None
+    highest_zero = zeros.max() if len(zeros) else None
+    below = None if lowest_one is None else max((z for z in zeros if z < lowest_one), default=None)
+    above = None if highest_zero is None else min((o for o in ones if o > highest_zero), default=None)
+    return (below, lowest_one), (highest_zero, above)
+
+
+def is_open(edge_pair):
+    return any(value is None for pair in edge_pair for value in pair)
+
+
+def expansion(edge_pair):
+    """Level that closes an open side, or None when both sides are bracketed."""
+    (below, lowest_one), (highest_zero, above) = edge_pair
+    if lowest_one is None:
+        return highest_zero + EXPAND_MV
+    if highest_zero is None:
+        return lowest_one - EXPAND_MV
+    if below is None:
+        return lowest_one - EXPAND_MV
+    if above is None:
+        return highest_zero + EXPAND_MV
+    return None
+
+
+def idle_estimate(edge_pair):
+    (below, lowest_one), (highest_zero, above) = edge_pair
+    return 0.25 * (below + lowest_one + highest_zero + above)
+
+
+def far_edge(edge_pair, idle):
+    """The bracket, of the two, that lies farther from the idle threshold."""
+    low, high = edge_pair
+    return low if idle - low[0] >= high[1] - idle else high
+
+
+def upper_bound(edge_pair, idle):
+    if is_open(edge_pair):
+        return np.inf
+    (below, _), (_, above) = edge_pair
+    return max(idle - below, above - idle)
+
+
+def lower_bound(edge_pair, idle):
+    (_, lowest_one), (highest_zero, _) = edge_pair
+    return max(-np.inf if lowest_one is None else idle - lowest_one,
+               -np.inf if highest_zero is None else highest_zero - idle, 0.0)
+
+
+def next_level(points, idle, tolerance):
+    """Next line level to try, or None once the idle point and the worst shift are resolved.
+
+    points maps each point to its edges. The idle point has the key None; pass idle as a
+    number once it is known.
+    """
+    for key, pair in points.items():
+        level = expansion(pair)
+        if level is not None:
+            return level
+    if idle is None:
+        low, high = points[None]
+        wider = max(low, high, key=lambda b: b[1] - b[0])
+        if wider[1] - wider[0] > tolerance:
+            return 0.5 * (wider[0] + wider[1])
+        idle = idle_estimate(points[None])
+    bound = {key: upper_bound(pair, idle) for key, pair in points.items() if key is not None}
+    if not bound:
+        return None
+
+    # only the far edge of the point that could still be the worst needs a narrow bracket
+    low, high = far_edge(points[max(bound, key=bound.get)], idle)
+    return 0.5 * (low + high) if high - low > tolerance else None
+
+
+def contenders(points, idle, floor=0.0):
+    """Points whose shift could still be the largest; the rest leave the schedule.
+
+    floor is a shift already known elsewhere, which a contender must be able to beat.
+    """
+    roams = {key: pair for key, pair in points.items() if key is not None}
+    floor = max([floor, *(lower_bound(pair, idle) for pair in roams.values())])
+    return {key for key, pair in roams.items() if upper_bound(pair, idle) > floor}
+
+
+def worst_shift(shifts):
+    """Largest shift by magnitude; shifts maps (code, roam) to a signed shift."""
+    if not shifts:
+        raise BenchError("no shifts to compare")
+    key = max(shifts, key=lambda k: (abs(shifts[k]), -abs(k[1]), k[0]))
+    return key, shifts[key]
+
+
+def line_gain(levels, outputs):
+    """Slope of the CTLE's static differential output against the line level."""
+    levels = np.asarray(levels, float)
+    if len(np.unique(levels)) < 2:
+        raise BenchError("need two line levels for the CTLE gain")
+    slope = np.polyfit(levels, np.asarray(outputs, float), 1)[0]
+    if slope <= 0:
+        raise BenchError(f"CTLE gain not positive: {slope}")
+    return slope
+
+
+class Bench:
+    def __init__(self, session, workdir, vdd, log):
+        self.session = session
+        self.workdir = workdir
+        self.vdd = vdd
+        self.log = log
+        self.levels = []
+        self.outputs = []
+        self.runs = 0
+
+    def set_threshold(self, code):
+        bits = threshold_bits(code)
+        self.session.command(*[f"alter vh_{bit} dc = {value * self.vdd}"
+                               for bit, value in zip(range(5, -1, -1), bits)])
+
+    def run(self, schedule, level_mv):
+        """Even data decisions for one schedule at one differential line level."""
+        full, picks = expand_schedule(schedule)
+        cycles = len(full)
+        half = level_mv * 5e-4
+        stop = START_NS + cycles * PERIOD_NS + 0.1
+        out = self.workdir / "kick.dat"
+        if out.exists():
+            out.unlink()
+        self.session.command(
+            f"alter vsrcp dc = {1.1 + half:.7f}",
+            f"alter vsrcn dc = {1.1 - half:.7f}",
+            f"alter @vck_mon[pwl] = [ {monitor_clock(full, self.vdd).replace('p', 'e-12')} ]",
+            f"tran 10p {stop:.3f}n 0 {MAX_STEP_PS}p",
+            "wrdata kick.dat v(q_de) v(outp,outn)")
+        self.runs += 1
+        t, v = read_wrdata(out, 2)
+        if t[-1] < stop * 1e-9 - 1e-12:
+            raise BenchError(f"transient stopped at {t[-1]:.4g} s of {stop}n")
+        settle = (START_NS - 0.05) * 1e-9
+        self.levels.append(level_mv)
+        self.outputs.append(1e3 * float(np.interp(settle, t, v[:, 1])))
+        bits = decisions_from_wave(t, v[:, 0], cycles, self.vdd)[picks]
+        self.log.write(f"level {level_mv:.4f} mV schedule {schedule} bits {[int(b) for b in bits]}\n")
+        self.log.flush()
+        return bits
+
+    def search(self, roams, levels, idle=None, floor=0.0):
+        """Bisect the line level for the idle point alone (no idle given) or for every roam.
+
+        Each transient holds one line level and decides every scheduled point in turn. A roam
+        leaves the schedule once it can no longer be the worst, so its brackets stay wide.
+        """
+        if (idle is None) == bool(roams):
+            raise BenchError("search either the idle point alone or roams against a known idle")
+        keys = [None] if idle is None else sorted(roams)
+        seen = {key: ([], []) for key in keys}
+        active = keys
+        queue = list(levels)
+        for _ in range(MAX_STEPS):
+            if not queue:
+                points = {key: edges(*seen[key]) for key in keys}
+                if idle is not None:
+                    active = sorted(contenders(points, idle, floor))
+                level = next_level({key: points[key] for key in active}, idle, TOLERANCE_MV)
+                if level is None:
+                    return points
+                queue.append(level)
+            level = queue.pop(0)
+            bits = self.run(active, level)
+            for key, bit in zip(active, bits):
+                seen[key][0].append(level)
+                seen[key][1].append(bit)
+        raise BenchError(f"search did not converge in {MAX_STEPS} steps")
+
+
+def summary(shifts, idle, gain):
+    """Figures at the slicer input from line-level shifts and the CTLE's static gain."""
+    (code, roam), shift = worst_shift(shifts)
+    return {"data_shift_mv": abs(gain * shift), "worst_roam": roam, "worst_thr_code": code,
+            "idle_threshold_mv": gain * idle}
+
+
+def shifts_of(points, idle):
+    """Signed shift of every roam at its far edge, and the range that edge may lie in."""
+    shifts = {}
+    spans = {}
+    for key, pair in points.items():
+        if key is None:
+            continue
+        low, high = far_edge(pair, idle)
+        shifts[key] = 0.5 * (low + high) - idle
+        spans[key] = (low - idle, high - idle)
+    return shifts, spans
+
+
+def neighbourhood(roam, coarse):
+    """Codes between the worst coarse roam and the coarse roams on either side, at most NEIGHBOURS away."""
+    if roam not in coarse:
+        raise BenchError(f"roam {roam} is not a coarse point")
+    ordered = sorted(coarse)
+    index = ordered.index(roam)
+    low = ordered[index - 1] if index > 0 else roam
+    high = ordered[index + 1] if index < len(ordered) - 1 else roam
+    return [m for m in range(max(low + 1, roam - NEIGHBOURS), min(high, roam + NEIGHBOURS + 1)) if m != roam]
+
+
+def main():
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(key):
+            raise BenchError(f"{key} is not set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / "kickback.sp"
+    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+
+    with open(workdir / "kickback.log", "w") as log:
+        session = Session(deck, workdir, log)
+        bench = Bench(session, workdir, vdd, log)
+        shifts = {}
+        spans = {}
+
+        # idle threshold alone, then coarse roam at both extreme thresholds
+        bench.set_threshold(THRESHOLD_CODES[0])
+        idle = idle_estimate(bench.search([], START_LEVELS_MV)[None])
+        start = (idle - START_STEP_MV, idle + START_STEP_MV)
+        for code in THRESHOLD_CODES:
+            bench.set_threshold(code)
+            found, span = shifts_of(bench.search(COARSE_ROAMS, start, idle), idle)
+            shifts.update({(code, roam): value for roam, value in found.items()})
+            spans.update({(code, roam): value for roam, value in span.items()})
+
+        # every code around the worst coarse point
+        (code, roam), worst = worst_shift(shifts)
+        extra = neighbourhood(roam, COARSE_ROAMS)
+        if extra:
+            bench.set_threshold(code)
+            found, span = shifts_of(bench.search(extra, start, idle, abs(worst) - 0.5 * TOLERANCE_MV), idle)
+            shifts.update({(code, r): value for r, value in found.items()})
+            spans.update({(code, r): value for r, value in span.items()})
+        session.close()
+
+        gain = line_gain(bench.levels, bench.outputs)
+        for key in sorted(spans):
+            low, high = spans[key]
+            log.write(f"code {key[0]} roam {key[1]} shift {gain * low:.3f} to {gain * high:.3f} mV\n")
+        log.write(f"ctle gain {gain:.4f}, {bench.runs} transients\n")
+
+    for name, value in summary(shifts, idle, gain).items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"kickback bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

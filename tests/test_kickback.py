@@ -1,0 +1,305 @@
+import numpy as np
+import pytest
+
+import kickback
+from kickback import (BenchError, contenders, decisions_from_wave, edges, line_gain,
+                      monitor_clock, next_level, threshold_bits, worst_shift)
+
+
+# threshold code bits
+
+@pytest.mark.parametrize("code, bits", [
+    (-32, [1, 0, 0, 0, 0, 0]),
+    (31, [0, 1, 1, 1, 1, 1]),
+    (-1, [1, 1, 1, 1, 1, 1]),
+    (5, [0, 0, 0, 1, 0, 1]),
+])
+def test_threshold_bits_twos_complement(code, bits):
+    assert threshold_bits(code) == bits
+
+
+@pytest.mark.parametrize("code", [32, -33, 1.5, True, "3"])
+def test_threshold_bits_rejects_bad_codes(code):
+    with pytest.raises(BenchError):
+        threshold_bits(code)
+
+
+# monitor clock
+
+def pwl_points(text):
+    values = text.split()
+    times = [float(v.rstrip("p")) for v in values[0::2]]
+    return np.array(times), np.array([float(v) for v in values[1::2]])
+
+
+def test_monitor_clock_edges_follow_the_roam():
+    times, levels = pwl_points(monitor_clock([None, -16, 4], 1.8))
+    start = kickback.START_NS * 1e3
+    rises = times[1:][(levels[1:] == 0) & (np.roll(levels, -1)[1:] > 0)]
+    assert rises == pytest.approx([start + 1000 - 250, start + 2000 + 62.5])
+    assert levels.max() == pytest.approx(1.8)
+
+
+def test_monitor_clock_idle_cycle_has_no_pulse():
+    times, levels = pwl_points(monitor_clock([None, None], 1.8))
+    assert np.all(levels == 0)
+
+
+def test_monitor_clock_falling_roam_order_raises():
+    with pytest.raises(BenchError):
+        monitor_clock([16, -16], 1.8)
+
+
+def test_monitor_clock_roam_outside_window_raises():
+    with pytest.raises(BenchError):
+        monitor_clock([17], 1.8)
+
+
+# decisions
+
+def square(bits, vdd=1.8, settle_ns=0.3):
+    t = np.arange(0, (kickback.START_NS + len(bits) + 0.2) * 1e-9, 5e-12)
+    q = np.zeros_like(t)
+    for cycle, bit in enumerate(bits):
+        edge = (kickback.START_NS + cycle + settle_ns) * 1e-9
+        q[t >= edge] = bit * vdd
+    return t, q
+
+
+def test_decisions_read_each_cycle():
+    t, q = square([1, 0, 0, 1, 1])
+    assert list(decisions_from_wave(t, q, 5, 1.8)) == [1, 0, 0, 1, 1]
+
+
+def test_decisions_unsettled_level_raises():
+    t, q = square([1, 0, 1])
+    q[:] = 0.9
+    with pytest.raises(BenchError):
+        decisions_from_wave(t, q, 3, 1.8)
+
+
+def test_decisions_short_wave_raises():
+    t, q = square([1, 0])
+    with pytest.raises(BenchError):
+        decisions_from_wave(t, q, 4, 1.8)
+
+
+# edges and the search
+
+def clean(lo, hi):
+    return ((lo, hi), (lo, hi))
+
+
+def test_edges_known_answer():
+    assert edges([-4, 4, 0, 2], [0, 1, 0, 1]) == clean(0, 2)
+    assert edges([-4, -2], [0, 0]) == ((None, None), (-2, None))
+    assert edges([1, 3], [1, 1]) == ((None, 1), (None, None))
+
+
+def test_edges_enclose_mixed_decisions():
+    levels = [-6.75, -6.25, -5.75, -5.0, -4.0, -3.0]
+    bits = [0, 1, 0, 0, 1, 1]
+    assert edges(levels, bits) == ((-6.75, -6.25), (-5.0, -4.0))
+
+
+@pytest.mark.parametrize("levels, bits", [([-4, 4], [0]), ([], []), ([1, 2], [0, 2])])
+def test_edges_garbled_input_raises(levels, bits):
+    with pytest.raises(BenchError):
+        edges(levels, bits)
+
+
+def test_next_level_resolves_idle_first():
+    points = {None: clean(-4.0, 4.0), 3: clean(-4.0, 4.0)}
+    assert next_level(points, None, 0.4) == pytest.approx(0.0)
+
+
+def test_next_level_expands_an_open_side():
+    up = edges([-4.0, 4.0], [0, 0])
+    down = edges([-4.0, 4.0], [1, 1])
+    assert next_level({None: clean(-4.0, 4.0), 3: up}, None, 0.4) == pytest.approx(4.0 + kickback.EXPAND_MV)
+    assert next_level({None: clean(-4.0, 4.0), 3: down}, None, 0.4) == pytest.approx(-4.0 - kickback.EXPAND_MV)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_next_level_refines_the_worst_point(order):
+    roams = [-2, 4][::order]
+    points = {None: clean(-0.1, 0.1), roams[0]: clean(6.0, 10.0), roams[1]: clean(-1.2, -1.0)}
+    assert next_level(points, None, 0.4) == pytest.approx(8.0)
+
+
+def test_next_level_refines_the_far_edge_of_a_mixed_point():
+    points = {None: clean(-0.1, 0.1), 0: ((-8.0, -6.0), (-5.0, -4.8))}
+    assert next_level(points, None, 0.4) == pytest.approx(-7.0)
+    points = {None: clean(-0.1, 0.1), 0: ((4.8, 5.0), (6.0, 8.0))}
+    assert next_level(points, None, 0.4) == pytest.approx(7.0)
+
+
+def test_next_level_done_when_worst_is_narrow():
+    points = {None: clean(-0.1, 0.1), -2: clean(6.0, 6.2), 4: clean(-1.5, -0.5)}
+    assert next_level(points, None, 0.4) is None
+
+
+def test_next_level_uses_a_known_idle():
+    points = {-2: clean(1.0, 3.0), 4: clean(-0.2, 0.0)}
+    assert next_level(points, 0.0, 0.4) == pytest.approx(2.0)
+
+
+def test_contenders_drop_points_that_cannot_be_worst():
+    points = {None: clean(-0.1, 0.1), -2: clean(6.0, 6.4), 4: clean(-1.5, -0.5), 8: clean(-7.0, 1.0)}
+    assert contenders(points, 0.0) == {-2, 8}
+
+
+def test_shifts_of_reports_the_far_edge():
+    points = {None: clean(0.9, 1.1), 0: ((-8.0, -7.6), (-5.0, -4.8)), 2: clean(1.4, 1.8)}
+    shifts, spans = kickback.shifts_of(points, 1.0)
+    assert shifts[0] == pytest.approx(-8.8)
+    assert spans[0] == (pytest.approx(-9.0), pytest.approx(-8.6))
+    assert shifts[2] == pytest.approx(0.6)
+    assert None not in shifts
+
+
+def test_worst_shift_both_orders():
+    assert worst_shift({(31, -2): 1.0, (-32, 0): -2.5}) == ((-32, 0), -2.5)
+    assert worst_shift({(-32, 0): -2.5, (31, -2): 1.0}) == ((-32, 0), -2.5)
+    assert worst_shift({(31, 4): 0.3, (31, -4): 0.9}) == ((31, -4), 0.9)
+    assert worst_shift({(31, -4): 0.9, (31, 4): 0.3}) == ((31, -4), 0.9)
+
+
+def test_worst_shift_empty_raises():
+    with pytest.raises(BenchError):
+        worst_shift({})
+
+
+def test_line_gain_known_slope():
+    levels = [-4.0, 4.0, 0.0, 2.0]
+    assert line_gain(levels, [0.25 * x + 0.1 for x in levels]) == pytest.approx(0.25)
+
+
+def test_line_gain_needs_two_levels():
+    with pytest.raises(BenchError):
+        line_gain([1.0, 1.0], [0.2, 0.2])
+
+
+def test_line_gain_inverted_raises():
+    with pytest.raises(BenchError):
+        line_gain([-1.0, 1.0], [0.2, -0.2])
+
+
+# deck and environment
+
+def test_deck_wires_five_slicers_on_the_ctle():
+    text = kickback.deck_text("/h.spice", "/n.spice")
+    assert ".include /h.spice" in text and ".include /n.spice" in text
+    for name in ("de", "do", "ee", "eo"):
+        assert f"x{name} outp outn ck_{name} " in text
+    assert "xmon outp outn ck_mon " in text
+    assert "h_5 h_4 h_3 h_2 h_1 h_0 q_mon" in text
+    assert "vcal cal 0 0" in text
+    assert "xctle rxp rxn vcm outp outn long cal vbn vref vdd 0 ctle" in text
+    assert "rx_term" not in text and "rx_pad" not in text
+
+
+def test_main_without_environment_raises(monkeypatch):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(key, raising=False)
+    with pytest.raises(BenchError):
+        kickback.main()
+
+
+def test_contenders_with_an_open_side():
+    points = {-2: edges([-4.0, 9.0], [0, 0]), 4: clean(-1.5, -0.5), 8: edges([-10.0, 4.0], [1, 1])}
+    assert contenders(points, 0.0) == {-2, 8}
+    points = {-2: edges([2.0], [0]), 4: clean(-1.5, -0.5)}
+    assert contenders(points, 0.0) == {-2}
+
+
+def test_contenders_keep_an_overlapping_point():
+    points = {-2: clean(6.0, 6.4), 4: clean(-1.5, -0.5), 8: clean(-7.0, 1.0)}
+    assert contenders(points, 0.0) == {-2, 8}
+
+
+def test_neighbourhood_fills_the_coarse_gaps():
+    coarse = (-16, -8, -4, -2, 0, 2, 8, 16)
+    assert kickback.neighbourhood(0, coarse) == [-1, 1]
+    assert kickback.neighbourhood(-4, coarse) == [-7, -6, -5, -3]
+    assert kickback.neighbourhood(16, coarse) == [13, 14, 15]
+    assert kickback.neighbourhood(-16, coarse) == [-15, -14, -13]
+
+
+def test_neighbourhood_of_an_unknown_roam_raises():
+    with pytest.raises(BenchError):
+        kickback.neighbourhood(5, (-16, 0, 16))
+
+
+def test_read_wrdata_missing_file_raises(tmp_path):
+    with pytest.raises(BenchError):
+        kickback.read_wrdata(tmp_path / "none.dat", 2)
+
+
+def test_read_wrdata_wrong_columns_raises(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text("\n".join(f"{k} 0.1 {k}" for k in range(20)))
+    with pytest.raises(BenchError):
+        kickback.read_wrdata(path, 2)
+
+
+def test_read_wrdata_known_columns(tmp_path):
+    path = tmp_path / "good.dat"
+    path.write_text("\n".join(f"{k} 1.{k} {k} 2.{k}" for k in range(10)))
+    t, v = kickback.read_wrdata(path, 2)
+    assert t[3] == 3 and v[3, 0] == pytest.approx(1.3) and v[3, 1] == pytest.approx(2.3)
+
+
+def test_contenders_drop_a_point_that_can_only_tie():
+    points = {0: edges([-6.0, 6.0], [1, 1]), 4: clean(-6.0, 6.0)}
+    assert contenders(points, 0.0) == {0}
+
+
+def test_summary_scales_by_the_ctle_gain():
+    shifts = {(31, 0): -8.0, (-32, -2): 4.0, (31, 8): 0.5}
+    assert kickback.summary(shifts, 0.6, 0.25) == {
+        "data_shift_mv": pytest.approx(2.0), "worst_roam": 0, "worst_thr_code": 31,
+        "idle_threshold_mv": pytest.approx(0.15)}
+    swapped = {(31, 0): 4.0, (-32, -2): -8.0}
+    result = kickback.summary(swapped, 0.0, 0.5)
+    assert (result["worst_roam"], result["worst_thr_code"]) == (-2, -32)
+    assert result["data_shift_mv"] == pytest.approx(4.0)
+
+
+def test_contenders_against_a_known_worst():
+    points = {-1: clean(-2.0, -1.0), 1: clean(1.0, 9.0)}
+    assert contenders(points, 0.0, floor=8.0) == {1}
+    assert contenders(points, 0.0, floor=10.0) == set()
+
+
+def test_check_output_passes_a_retried_operating_point():
+    kickback.check_output("Error: 1.1562e+236, 2 out of range for ^\n    in line b.x.brbody\n"
+                          "Note: Source stepping completed\n")
+
+
+@pytest.mark.parametrize("text", ["doAnalyses: TRAN:  Timestep too small", "Error: no circuit loaded",
+                                  "tran simulation(s) aborted", "Error on line 3"])
+def test_check_output_failures_raise(text):
+    with pytest.raises(BenchError):
+        kickback.check_output("Circuit: * kickback bench\n" + text + "\n")
+
+
+def test_expand_schedule_repeats_each_roam():
+    cycles, picks = kickback.expand_schedule([None, -4, 2])
+    warm = [None] * kickback.WARMUP
+    assert cycles == warm + [None] * kickback.REPEAT + [-4] * kickback.REPEAT + [2] * kickback.REPEAT
+    assert [cycles[i] for i in picks] == [None, -4, 2]
+    assert picks[-1] == len(cycles) - 1
+
+
+def test_failed_simulation_exits_non_zero(tmp_path):
+    import os
+    import subprocess
+    import sys
+    env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "missing_header.spice"),
+               SIGNOFF_NETLIST=str(tmp_path / "missing_netlist.spice"),
+               SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, str(kickback.ROOT / "scripts" / "kickback.py")],
+                            env=env, capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert result.stdout == ""
