@@ -41,16 +41,23 @@ A StrongARM holds both outputs high while its clock is low. With its clock
 high and ``inp - inn`` above its threshold, ``outn`` falls and ``outp``
 stays high, and the other way round below the threshold.
 
-``sr_latch`` is an SR latch with active-low ``s`` and ``r``, each buffered by one inverter. The slicer
-ties ``s`` to ``outn`` and ``r`` to ``outp``, so ``q`` is high when the
-input was above the threshold.
+``sr_latch`` is an SR latch with active-low ``s`` and ``r``, each buffered
+by one inverter. The slicer ties ``s`` to ``outn`` and ``r`` to ``outp``,
+so ``q`` is high when the input was above the threshold.
+
+The auxiliary pairs are wired crosswise, so a positive ``auxp - auxn`` or
+``thrp - thrn`` raises the threshold, and both DACs drive ``outp`` above
+``outn`` for a positive code. The trim pair has a quarter of the input
+pair's width. The threshold pair is a copy of the input pair, so the
+comparator balances where ``inp - inn`` equals ``thrp - thrn``.
 
 The trim DAC moves the slicer's threshold. Its code is sign-magnitude:
 ``b[5]`` is the sign and ``b[4:0]`` the magnitude, about 1.3 mV input
 referred a step, so the range is about +-40 mV. A positive code raises the
 threshold.
 
-The monitor's threshold DAC is two's complement: ``b[5:0]`` read as a
+``thr_dac`` has the ports ``b[5:0] outp outn vbn vref vdd vss``. The
+monitor's threshold DAC is two's complement: ``b[5:0]`` read as a
 signed number ``n`` from -32 to +31 puts the monitor's input-referred
 threshold at ``n`` times 5.1 mV, after the monitor's trim is found at
 ``n = 0``. The top code then reaches +158 mV and the bottom -163 mV
@@ -179,3 +186,11 @@ clk_e      none                                  kept for the port order
 A flip-flop clock pin is one inverter of W = 0.84 um (p) and 0.42 um (n).
 The ``deser`` bench checks every latency and the pairing above at roam -16,
 0 and +16 with both extremes of the slicers' clock-to-Q.
+
+Levels above the cells
+----------------------
+
+ngspice leaves every subcircuit port past the hundredth unconnected once a
+deck holds a ``.param``, so no level above a cell has more than 100 ports.
+``rx_lane`` keeps under that by leaving the CTLE outputs and the edge word
+inside, where benches probe them (``v(xlane.ctlep)``, ``v(xlane.e[7])``).
