@@ -4,6 +4,7 @@
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -16,19 +17,38 @@ SLICERS = ["de", "do", "ee", "eo", "mon"]
 # clock phase of each slicer in ns, as in the lane at roam 0
 PHASE_NS = {"de": 0.0, "mon": 0.0, "ee": 0.25, "do": 0.5, "eo": 0.75}
 PERIOD_NS = 1.0
-COUNT = 4
-WARMUP = 1
+CLOCK_DELAY_NS = 0.2
+APERTURE_NS = 0.06      # source edge to the comparator's clock at 50 %
+READ_NS = 0.8           # q is read this long after its edge, past clock-to-Q at ss
 
-# residual ramp on the line, differential
+# search steps
+# Noise is silent in the transient, but a slicer near its threshold still dithers with its
+# own and its neighbours' last decisions over a pattern of a few cycles. Five decisions a
+# step take the density of that pattern, where one decision left up to 9.6 mV (tt, sample 1).
+# The count is odd because the search reads an even split as balance and stops.
+FIRST_SETTLE_NS = 2.0
+SETTLE_NS = 1.0
+COUNT = 5
+SEARCH_LIMIT_NS = 100.0
+
+# line, differential ramps centred on zero
+LINE_LEVEL = 1.1
+ZERO_WINDOW_NS = (1.0, 3.0)
 RAMP_START_NS = 4.0
-RAMP_NS = 24.0
-RAMP_MV = 48.0
+RAMPS = [(72.0, 28.0), (240.0, 40.0)]     # mV across the line and ns, the second only if needed
+FIT_DELAY_NS = 2.0
 
 Q_LOAD = "8f"     # deserialiser flip-flop input plus wire
 QB_LOAD = "3f"    # wire only
+VDD = None
+START = time.monotonic()
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class OutOfRamp(BenchError):
     pass
 
 
@@ -39,6 +59,7 @@ def deck_text(header, netlist):
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'slicer.spice'}",
         f".include {ROOT / 'spice' / 'monitor.spice'}",
+        ".option klu",
         "",
         "vdd vdd 0 {vdd}",
         "xbias vbn vref 0 vdd 0 rx_bias",
@@ -46,24 +67,22 @@ def deck_text(header, netlist):
         "vcal cal 0 {vdd}",
     ]
 
-    # line drive, 50 ohm a side at the termination's common mode
-    # rx_pad is left out because with it ahead of rx_term every time point took about 20 Newton
-    # iterations, and its diodes and 200 fF do not move a DC offset.
-    ramp_end = RAMP_START_NS + RAMP_NS
-    half = RAMP_MV / 2000
-    for side, sign in (("p", 1), ("n", -1)):
-        lines.append(f"vsrc{side} src{side} 0 pwl(0 1.1 1n 1.1 {RAMP_START_NS - 1}n {1.1 - sign * half} "
-                     f"{ramp_end}n {1.1 + sign * half})")
-        lines.append(f"rs{side} src{side} rx{side} 50")
+    # board: 50 ohm a line and 100 nF to each pad, at the termination's common mode
+    for side in ("p", "n"):
+        lines += [f"vsrc{side} src{side} 0 pwl(0 {LINE_LEVEL} 1n {LINE_LEVEL})",
+                  f"rs{side} src{side} line{side} 50",
+                  f"cc{side} line{side} pad{side} 100n",
+                  f"xpad{side} pad{side} in{side} vdd 0 rx_pad"]
     lines += [
-        "xterm rxp rxn vcm vdd 0 rx_term",
-        "xctle rxp rxn vcm outp outn long cal vbn vref vdd 0 ctle",
+        "xterm inp inn vcm vdd 0 rx_term",
+        "xctle inp inn vcm outp outn long cal vbn vref vdd 0 ctle",
     ]
 
-    # clocks, 40 ps edges, each through its own clock buffer
+    # clocks, 40 ps edges from 50 ohm, each through its own clock buffer
     for name in SLICERS:
-        delay = PHASE_NS[name] + 0.2
-        lines.append(f"vck_{name} cka_{name} 0 pulse(0 {{vdd}} {delay}n 40p 40p 460p {PERIOD_NS}n)")
+        delay = CLOCK_DELAY_NS + PHASE_NS[name]
+        lines.append(f"vck_{name} cks_{name} 0 pulse(0 {{vdd}} {delay}n 40p 40p 460p {PERIOD_NS}n)")
+        lines.append(f"rck_{name} cks_{name} cka_{name} 50")
         lines.append(f"xck_{name} cka_{name} ck_{name} vdd 0 clkbuf")
 
     # trim and threshold bits
@@ -96,7 +115,7 @@ class Session:
         self.proc = subprocess.Popen(
             ["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=workdir, stdin=subprocess.PIPE,
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.command("set num_threads=1")
+        self.command("set num_threads=1", "set wr_singlescale", "option numdgt=8")
 
     def command(self, *commands):
         for c in commands:
@@ -113,7 +132,8 @@ class Session:
         output = "".join(text)
         self.log.write(output)
         lowered = output.lower()
-        if "error" in lowered and "no error" not in lowered or "aborted" in lowered:
+        if ("error" in lowered and "no error" not in lowered or "aborted" in lowered
+                or "timestep too small" in lowered):
             raise BenchError("ngspice reported an error:\n" + output[-2000:])
         return output
 
@@ -124,15 +144,45 @@ class Session:
 
 
 def read_wrdata(path, count):
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 2 * count or len(data) < 10:
+    """Time and count columns from a single-scale wrdata file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != count + 1 or len(data) < 10 or not np.all(np.isfinite(data)):
         raise BenchError(f"unexpected data in {path}: shape {data.shape}")
-    return data[:, 0], data[:, 1::2]
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"time not increasing in {path}")
+    return data[:, 0], data[:, 1:]
 
 
-def sample_times(name, cycles):
-    # q is read 0.8 ns after each evaluating edge, well past clock-to-Q and before the next one
-    return np.array([0.2 + PHASE_NS[name] + k * PERIOD_NS + 0.8 for k in range(cycles)]) * 1e-9
+def edge_times(name, start, stop):
+    """Clock edges of one slicer from start (inclusive) to stop (exclusive), in seconds."""
+    first = CLOCK_DELAY_NS + PHASE_NS[name]
+    k = np.arange(np.ceil((start * 1e9 - first) / PERIOD_NS - 1e-9), (stop * 1e9 - first) / PERIOD_NS)
+    return (first + k * PERIOD_NS) * 1e-9
+
+
+def decisions_at(t, q, edges):
+    """Decisions latched after each edge, 1 for q high; raises on a level between the rails."""
+    read = edges + READ_NS * 1e-9
+    if len(edges) == 0 or read[-1] > t[-1]:
+        raise BenchError("decision read past the end of the run")
+    level = np.interp(read, t, q)
+    if np.any((level > 0.2 * VDD) & (level < 0.8 * VDD)):
+        raise BenchError(f"slicer output not settled when read: {level}")
+    return (level > VDD / 2).astype(int)
+
+
+def count_ones(t, q, names, start, count):
+    """Ones among the first count decisions of each slicer from start on."""
+    ones = {}
+    for i, name in enumerate(names):
+        edges = edge_times(name, start, start + count * PERIOD_NS * 1e-9)
+        if len(edges) != count:
+            raise BenchError(f"expected {count} edges of {name}, found {len(edges)}")
+        ones[name] = int(np.sum(decisions_at(t, q[:, i], edges)))
+    return ones
 
 
 def set_codes(codes):
@@ -140,61 +190,136 @@ def set_codes(codes):
             for name, code in codes.items() for bit, value in zip(range(5, -1, -1), code_bits(code))]
 
 
-def decisions(session, codes, workdir):
-    session.command(*set_codes(codes))
-    cycles = WARMUP + COUNT
-    stop = (cycles + 1.2) * PERIOD_NS
+def search_trims(session, workdir, log):
+    """Trim search in one transient, stopped after each step to set the next codes.
+
+    Restarting from an operating point at every step cost about as much as the step itself,
+    so the transient is paused with stop and resumed after the codes are altered.
+    """
+    state = {"change": 0.0, "started": False}
     out = workdir / "search.dat"
-    if out.exists():
-        out.unlink()
-    session.command(f"tran 10p {stop}n", "wrdata search.dat " + " ".join(f"v(q_{n})" for n in codes))
-    t, v = read_wrdata(out, len(codes))
-    ones = {}
-    for i, name in enumerate(codes):
-        level = np.interp(sample_times(name, cycles)[WARMUP:], t, v[:, i])
-        if np.any((level > 0.2 * VDD) & (level < 0.8 * VDD)):
-            raise BenchError(f"slicer {name} output not settled at a sampling point: {level}")
-        ones[name] = int(np.sum(level > VDD / 2))
-    return ones
+
+    def measure(codes):
+        session.command(*set_codes(codes))
+        settle = SETTLE_NS if state["started"] else FIRST_SETTLE_NS
+        start = state["change"] + settle * 1e-9
+        stop = start + (COUNT * PERIOD_NS + READ_NS) * 1e-9
+        if stop > SEARCH_LIMIT_NS * 1e-9:
+            raise BenchError("trim search ran past its transient")
+        session.command("delete all", f"stop when time > {stop:.6e}")
+        if state["started"]:
+            session.command("resume")
+        else:
+            session.command(f"tran 10p {SEARCH_LIMIT_NS}n 0 50p")
+            state["started"] = True
+        if out.exists():
+            out.unlink()
+        session.command("wrdata search.dat " + " ".join(f"v(q_{n})" for n in SLICERS))
+        t, q = read_wrdata(out, len(SLICERS))
+        if t[-1] < stop:
+            raise BenchError(f"search transient ended at {t[-1]:.3e} s, before {stop:.3e} s")
+        state["change"] = t[-1]
+        columns = [SLICERS.index(n) for n in codes]
+        ones = count_ones(t, q[:, columns], list(codes), start, COUNT)
+        log.write(f"step at {1e9 * start:.3f} ns codes {codes} ones {ones} "
+                  f"at {time.monotonic() - START:.0f} s\n")
+        return ones
+
+    return search_many(measure, SLICERS, COUNT)
+
+
+def ramp_sources(ramp_mv, ramp_ns):
+    """Line sources: zero differential, then down to -ramp/2 and up to +ramp/2."""
+    half = ramp_mv / 2000
+    end = RAMP_START_NS + ramp_ns
+    commands = []
+    for side, sign in (("p", 1), ("n", -1)):
+        points = [(0, 0), (ZERO_WINDOW_NS[1], 0), (RAMP_START_NS, -sign * half), (end, sign * half)]
+        text = " ".join(f"{t}n {LINE_LEVEL + v:.6f}" for t, v in points)
+        commands.append(f"alter @vsrc{side}[pwl] = [ {text} ]")
+    return commands
+
+
+def resample(t, values, start, stop, step=1e-12):
+    grid = np.arange(start, stop, step)
+    return grid, np.interp(grid, t, values)
 
 
 def threshold(levels, bits):
-    """Input level that best separates zeros (below) from ones (above) along a rising ramp."""
+    """Level where the ones density crosses one half along a rising ramp of equally spaced levels.
+
+    The zeros are counted rather than the single best split taken, because near its threshold a
+    slicer can dither over several levels (its own and its neighbours' last decisions move it),
+    and the count stays centred on such a band.
+    """
     levels = np.asarray(levels, float)
     bits = np.asarray(bits, int)
-    if len(levels) != len(bits) or len(levels) < 4:
+    if len(levels) != len(bits) or len(levels) < 6:
         raise BenchError("too few ramp decisions")
-    errors = [np.sum(bits[:k] == 1) + np.sum(bits[k:] == 0) for k in range(len(bits) + 1)]
-    best = np.flatnonzero(errors == np.min(errors))
-    k = int(best[len(best) // 2])
-    if k == 0 or k == len(bits):
-        raise BenchError("the slicer did not change its decision over the ramp")
-    return 0.5 * (levels[k - 1] + levels[k])
+    step = (levels[-1] - levels[0]) / (len(levels) - 1)
+    if step <= 0 or np.any(np.abs(np.diff(levels) - step) > 0.01 * step):
+        raise BenchError("ramp levels not rising in equal steps")
+    if np.any(bits[:2] != 0) or np.any(bits[-2:] != 1):
+        raise OutOfRamp("the decisions do not settle at both ends of the ramp")
+    errors = min(np.sum(bits[:k] == 1) + np.sum(bits[k:] == 0) for k in range(len(bits) + 1))
+    if errors > len(bits) // 3:
+        raise BenchError(f"{errors} of {len(bits)} decisions disagree with any one threshold")
+    return levels[0] + (np.sum(bits == 0) - 0.5) * step
 
 
-def residuals(t, signal_in, signal_out, q, names):
-    """Residual offset of each slicer at its input, in volts, from one rising ramp.
+def residuals(t, signal_in, signal_out, q, names, ramp_ns):
+    """Residual threshold of each slicer at its input, in volts, from one rising ramp.
 
-    The CTLE output is taken from a straight-line fit over the ramp, so the kickback that
-    rides on it at each sampling instant counts towards the slicer's own threshold. The
-    zero is the fitted output where the line input crosses zero.
+    Returns the residuals, the CTLE gain, its output zero and the ramp's step a clock period,
+    all at the slicer input.
+
+    The threshold is read on a straight line fitted to the CTLE output over the ramp, so the
+    kickback at each sampling instant counts towards the slicer's own threshold. The zero is
+    the CTLE output averaged over whole clock periods with the line held at zero. It is not
+    taken where the fitted input crosses zero because the CTLE's peaking leads a ramp, which
+    put that zero 0.7 mV away at tt.
     """
-    start = (RAMP_START_NS + 2) * 1e-9
-    stop = (RAMP_START_NS + RAMP_NS - 1) * 1e-9
-    window = (t > start) & (t < stop)
-    slope, intercept = np.polyfit(t[window], signal_out[window], 1)
-    in_slope, in_intercept = np.polyfit(t[window], signal_in[window], 1)
+    ramp_end = (RAMP_START_NS + ramp_ns) * 1e-9
+    start = (RAMP_START_NS + FIT_DELAY_NS) * 1e-9
+    if t[0] > ZERO_WINDOW_NS[0] * 1e-9 or t[-1] < ramp_end:
+        raise BenchError("ramp record too short")
+    grid, out = resample(t, signal_out, start, ramp_end)
+    _, line = resample(t, signal_in, start, ramp_end)
+    slope, intercept = np.polyfit(grid, out, 1)
+    in_slope, _ = np.polyfit(grid, line, 1)
     if slope <= 0 or in_slope <= 0:
         raise BenchError(f"ramp not rising (output {slope:.3g} V/s, input {in_slope:.3g} V/s)")
-    zero = slope * (-in_intercept / in_slope) + intercept
+    gain = slope / in_slope
+
+    # zero at the CTLE output
+    _, out_zero = resample(t, signal_out, *(np.array(ZERO_WINDOW_NS) * 1e-9))
+    _, in_zero = resample(t, signal_in, *(np.array(ZERO_WINDOW_NS) * 1e-9))
+    zero = np.mean(out_zero) - gain * np.mean(in_zero)
+
     result = {}
+    missing = []
     for i, name in enumerate(names):
-        edges = np.arange(0.2 + PHASE_NS[name], stop * 1e9, PERIOD_NS) * 1e-9
-        edges = edges[edges > start]
-        level = slope * (edges + 60e-12) + intercept
-        bits = (np.interp(edges + 0.8e-9, t, q[:, i]) > VDD / 2).astype(int)
-        result[name] = threshold(level, bits) - zero
-    return result, slope / in_slope
+        edges = edge_times(name, start, ramp_end - APERTURE_NS * 1e-9)
+        level = slope * (edges + APERTURE_NS * 1e-9) + intercept
+        try:
+            result[name] = threshold(level, decisions_at(t, q[:, i], edges)) - zero
+        except OutOfRamp:
+            missing.append(name)
+    if missing:
+        raise OutOfRamp(f"no threshold within the ramp for {', '.join(missing)}")
+    return result, gain, zero, slope * PERIOD_NS * 1e-9
+
+
+def ramp_run(session, workdir, codes, ramp_mv, ramp_ns):
+    session.command(*set_codes(codes), "alter vcal dc = 0", *ramp_sources(ramp_mv, ramp_ns))
+    stop = RAMP_START_NS + ramp_ns + READ_NS + 0.2
+    out = workdir / "ramp.dat"
+    if out.exists():
+        out.unlink()
+    session.command("delete all", f"tran 10p {stop}n 0 50p", "wrdata ramp.dat v(inp,inn) v(outp,outn) "
+                    + " ".join(f"v(q_{n})" for n in SLICERS))
+    t, v = read_wrdata(out, 2 + len(SLICERS))
+    return residuals(t, v[:, 0], v[:, 1], v[:, 2:], SLICERS, ramp_ns)
 
 
 def main():
@@ -210,34 +335,32 @@ def main():
 
     with open(workdir / "offset.log", "w") as log:
         session = Session(deck, workdir, log)
+        searches = search_trims(session, workdir, log)
+        codes = {name: searches[name].code for name in SLICERS}
 
-        # trim search, CTLE in cal
-        steps = []
-        def measure(codes):
-            ones = decisions(session, codes, workdir)
-            steps.append((dict(codes), dict(ones)))
-            log.write(f"step codes {codes} ones {ones}\n")
-            return ones
-        searches = search_many(measure, SLICERS, COUNT)
-
-        # residual with cal off and the trims applied
-        session.command(*set_codes({name: searches[name].code for name in SLICERS}), "alter vcal dc = 0")
-        stop = RAMP_START_NS + RAMP_NS + 1
-        out = workdir / "ramp.dat"
-        session.command(f"tran 10p {stop}n", "wrdata ramp.dat v(rxp,rxn) v(outp,outn) "
-                        + " ".join(f"v(q_{n})" for n in SLICERS))
+        # residual with cal off and the trims applied; the wide ramp only when one is out of reach
+        for ramp_mv, ramp_ns in RAMPS:
+            try:
+                offsets, gain, zero, step = ramp_run(session, workdir, codes, ramp_mv, ramp_ns)
+                break
+            except OutOfRamp as error:
+                if (ramp_mv, ramp_ns) == RAMPS[-1]:
+                    raise
+                log.write(f"{error}, repeating with a wider ramp\n")
         session.close()
-        t, v = read_wrdata(out, 2 + len(SLICERS))
-        offsets, gain = residuals(t, v[:, 0], v[:, 1], v[:, 2:], SLICERS)
-        log.write(f"ctle dc gain in ramp {gain:.3f}\n")
+        log.write(f"ramp {ramp_mv} mV in {ramp_ns} ns, ctle dc gain {gain:.3f}, "
+                  f"zero {1000 * zero:.3f} mV, {1000 * step:.3f} mV a decision\n")
+        log.write(f"ngspice cpu {os.times().children_user:.1f} s, wall {time.monotonic() - START:.0f} s\n")
 
     worst = max(abs(o) for o in offsets.values())
     print(f"residual_mv = {1000 * worst:.3f}")
     for name in SLICERS:
         print(f"residual_{name}_mv = {1000 * offsets[name]:.3f}")
     for name in SLICERS:
-        print(f"trim_{name} = {searches[name].code}")
+        print(f"trim_{name} = {codes[name]}")
     print(f"trim_failures = {sum(s.failed for s in searches.values())}")
+    print(f"ctle_zero_mv = {1000 * zero:.3f}")
+    print(f"ramp_step_mv = {1000 * step:.3f}")
 
 
 if __name__ == "__main__":
