@@ -40,7 +40,9 @@ def main():
                     if name in figures:
                         raise RuntimeError(f"{name} is given by two parts")
                     figures[name] = value
-                log.write(f"{part}: {len(result)} figures\n")
+                # simulator CPU time, summed over the parts so far
+                times = os.times()
+                log.write(f"{part}: {len(result)} figures, {times.children_user + times.children_system:.0f} CPU s\n")
             except Exception:
                 failed.append(part)
                 log.write(f"{part} failed\n{traceback.format_exc()}\n")

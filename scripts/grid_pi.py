@@ -72,11 +72,14 @@ def deck(header, netlist):
     ]
 
     lines += [
-        "* supplies and bias reference",
+        "* supplies and bias",
         *(f"V{name} {name} 0 {{vdd}}" for name in SUPPLIES),
         "Vdd_load vdd_load 0 {vdd}",
-        "Iref vdd_load vbn 50u",
-        "Xref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4",
+        "Xbias vbn vref 0 vdd_load 0 rx_bias",
+        # starting guesses only: without them the bandgap's operating point at ff passes
+        # through a failed gmin step that overflows a resistor expression
+        ".nodeset v(vbn)=0.9 v(vref)=1.2 v(xbias.nb)=1.2 v(xbias.nb1)=0.9 v(xbias.tail)=0.43",
+        ".nodeset v(xbias.pg)={vdd-0.95} v(xbias.pg2)={vdd-0.95} v(xbias.od)={vdd-0.9}",
         "",
         "* bench clocks, Q a quarter period after I",
         bench_clock("cip", "ckip", 0, False),

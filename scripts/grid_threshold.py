@@ -18,14 +18,16 @@ STEP = 25e-12
 CODES = range(-32, 32)
 NOMINAL_LSB_MV = 5.1
 
-# staircase search, one transient a pass
-LEVELS = 5
-WINDOW_MV = 0.25
-FIRST_WINDOW_MV = 4.0
-RETRIES = 8
+# bisection, one decision a transient
+RESOLUTION_MV = 0.125
+WINDOW_MV = 0.5
+FIRST_WINDOW_MV = 8.0
+DECISIONS = 24
 TRIM_COUNT = 4
+MEMORY_CYCLES = 8
 CHANGE_AT = 0.2e-9
-PRESET_MV = 20.0
+# beyond the trim range, so a preset decides zero at any trim code
+PRESET_MV = 60.0
 SAMPLE_DELAY = 0.45e-9
 # the last decision is read 0.1 ns after the last full period
 TAIL = 0.1e-9
@@ -35,6 +37,11 @@ SOURCE_OHMS = 400
 LINE_VCM = 1.1
 Q_LOAD = "8f"
 QB_LOAD = "3f"
+
+
+# starting guesses only: without them the bandgap's operating point at ff passes
+# through a failed gmin step that overflows a resistor expression
+NODESET = ".nodeset v(vbn)=0.9 v(vref)=1.2 v(xbias.nb)=1.2 v(xbias.nb1)=0.9"
 
 
 class GridError(RuntimeError):
@@ -91,6 +98,7 @@ def level_deck(header, netlist):
         f".include {netlist}",
         "vdd vdd 0 {vdd}",
         "xbias vbn vref 0 vdd 0 rx_bias",
+        NODESET,
         f"vline line 0 {LINE_VCM}",
         "rinp line inp 50",
         "rinn line inn 50",
@@ -128,11 +136,15 @@ def monitor_deck(header, netlist, common_mode):
     return "\n".join([
         "* monitor threshold grid",
         f".include {header}",
-        ".option bypass=1",
+        # A 25 ps step limit alone moved the thresholds by up to 1 mV from one transient to the
+        # next at ff and put the input-referred step 9 % low. A tight truncation error limit keeps
+        # every code within 1.3 % of a run at 2.5 ps and costs less than a finer step limit.
+        ".option trtol=1",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'monitor.spice'}",
         "vdd vdd 0 {vdd}",
         "xbias vbn vref 0 vdd 0 rx_bias",
+        NODESET,
         "",
         "* 1 GHz clock from 50 ohm through the slicer clock buffer",
         f"vclock clocksrc 0 pulse(0 {{vdd}} {PERIOD / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
@@ -161,6 +173,7 @@ class Monitor:
         self.workdir = workdir
         self.common_mode = common_mode
         self.runs = 0
+        self.cycles = 0
 
     def set_bits(self, prefix, bits):
         for bit, value in zip(range(5, -1, -1), bits):
@@ -175,16 +188,10 @@ class Monitor:
         word = code & 63
         self.set_bits("h", [(word >> bit) & 1 for bit in range(5, -1, -1)])
 
-    def decide(self, levels_mv):
-        """One transient, each level preceded by a cycle well below it; returns the decisions."""
-        # The comparator remembers its last decision, so every measured cycle follows a
-        # forced low decision to give all of them the same history.
-        low = min(levels_mv) - PRESET_MV
-        levels = []
-        for level in levels_mv:
-            levels += [low, level]
+    def run(self, levels_mv):
+        """One transient with one clock cycle at each differential input level; its decisions."""
         points = {"p": [], "n": []}
-        for index, level in enumerate(levels):
+        for index, level in enumerate(levels_mv):
             # change the input in the reset phase, well away from the rising edge
             change = index * PERIOD + CHANGE_AT
             for side, sign in (("p", 1), ("n", -1)):
@@ -194,12 +201,13 @@ class Monitor:
                 else:
                     points[side].append((change, points[side][-1][1]))
                     points[side].append((change + EDGE, value))
-        stop = len(levels) * PERIOD + TAIL
+        stop = len(levels_mv) * PERIOD + TAIL
         for side in ("p", "n"):
             values = " ".join(f"{t:.6g} {v:.9f}" for t, v in points[side])
             self.spice.command(f"alter @vin{side}[pwl] = [ {values} ]")
 
         self.runs += 1
+        self.cycles += len(levels_mv)
         data = self.workdir / "grid_run.dat"
         if data.exists():
             data.unlink()
@@ -212,53 +220,80 @@ class Monitor:
         # decision of cycle k is read in its own reset phase
         high = clock > swing / 2
         rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
-        if len(rises) != len(levels):
-            raise GridError(f"saw {len(rises)} clock edges for {len(levels)} levels")
-        decisions = [int(np.interp(time[rise] + SAMPLE_DELAY, time, q) > swing / 2) for rise in rises]
+        if len(rises) != len(levels_mv):
+            raise GridError(f"saw {len(rises)} clock edges for {len(levels_mv)} levels")
+        return [int(np.interp(time[rise] + SAMPLE_DELAY, time, q) > swing / 2) for rise in rises]
+
+    def decide(self, levels_mv, after=0):
+        """Decisions at each level, every one after a cycle well below it (or above, after=1)."""
+        # The comparator and the DAC keep a trace of the last decision, so every
+        # measured cycle follows a forced decision to give all of them the same history.
+        if after not in (0, 1):
+            raise GridError(f"after must be 0 or 1, got {after!r}")
+        preset = max(levels_mv) + PRESET_MV if after else min(levels_mv) - PRESET_MV
+        levels = []
+        for level in levels_mv:
+            levels += [preset, level]
+        decisions = self.run(levels)
+        if decisions[0::2] != [after] * len(levels_mv):
+            raise GridError(f"preset cycles decided {decisions[0::2]}, expected {after}")
         return decisions[1::2]
 
 
-def bracket(levels, decisions):
-    """Highest level decided low and lowest decided high, from a rising staircase."""
-    if len(levels) != len(decisions):
-        raise GridError("levels and decisions differ in length")
-    if any(b < a for a, b in zip(decisions, decisions[1:])):
-        raise GridError(f"decisions not monotonic in the input: {decisions}")
-    if all(decisions):
-        return None, levels[0]
-    if not any(decisions):
-        return levels[-1], None
-    first = decisions.index(1)
-    return levels[first - 1], levels[first]
+def locate(decide, guess_mv, window_mv, resolution_mv=RESOLUTION_MV):
+    """Threshold by bisection to within resolution_mv, both ends of the final bracket decided.
 
-
-def enclose(monitor, guess_mv, window_mv):
-    """Two neighbouring levels, the lower decided low and the upper decided high."""
+    decide(level) returns the decision at one differential input level in mV.
+    """
     low, high = guess_mv - window_mv, guess_mv + window_mv
-    for _ in range(RETRIES):
-        levels = list(np.linspace(low, high, LEVELS))
-        found_low, found_high = bracket(levels, monitor.decide(levels))
-        if found_low is not None and found_high is not None:
-            return found_low, found_high
-
-        # move the window past the side that saw no change, and widen it
-        width = 4 * (high - low)
-        if found_low is None:
-            low, high = found_high - width, found_high
+    low_seen = high_seen = False
+    reach = 4 * window_mv
+    for _ in range(DECISIONS):
+        if high - low > resolution_mv * 1.001:
+            level = 0.5 * (low + high)
+        elif not low_seen:
+            level = low
+        elif not high_seen:
+            level = high
         else:
-            low, high = found_low, found_low + width
-    raise GridError(f"no decision change near {guess_mv:.2f} mV")
+            return 0.5 * (low + high)
+
+        decision = decide(level)
+        if decision not in (0, 1):
+            raise GridError(f"decision {decision!r} at {level:.3f} mV")
+        if decision:
+            if level == low:
+                # outside the window: move past it, four times as far each time
+                low, high, high_seen = low - reach, low, True
+                reach *= 4
+            else:
+                high, high_seen = level, True
+        else:
+            if level == high:
+                low, high, low_seen = high, high + reach, True
+                reach *= 4
+            else:
+                low, low_seen = level, True
+    raise GridError(f"no threshold found near {guess_mv:.2f} mV in {DECISIONS} decisions")
 
 
-def refine(monitor, guess_mv, window_mv, passes):
-    """Input-referred threshold, the middle of a bracket narrowed by each further pass."""
-    low, high = enclose(monitor, guess_mv, window_mv)
-    for _ in range(passes - 1):
-        levels = list(np.linspace(low, high, LEVELS + 2)[1:-1])
-        inner_low, inner_high = bracket(levels, monitor.decide(levels))
-        low = low if inner_low is None else inner_low
-        high = high if inner_high is None else inner_high
-    return 0.5 * (low + high)
+def walk(measure_code):
+    """Threshold of every code, walking out from code 0 with the last step as the guess.
+
+    measure_code(code, guess_mv, window_mv) returns the threshold in mV.
+    """
+    values = {0: measure_code(0, 0.0, FIRST_WINDOW_MV)}
+    for direction in (1, -1):
+        code = direction
+        while code in CODES:
+            previous = values[code - direction]
+            if abs(code) == 1:
+                guess, window = previous + direction * NOMINAL_LSB_MV, FIRST_WINDOW_MV
+            else:
+                guess, window = 2 * previous - values[code - 2 * direction], WINDOW_MV
+            values[code] = measure_code(code, guess, window)
+            code += direction
+    return values
 
 
 def supply_voltage(header):
@@ -302,8 +337,7 @@ def measure(header, netlist, workdir):
 
             def ones(code):
                 monitor.set_trim(code)
-                decisions = monitor.decide([0.0] * TRIM_COUNT)
-                return sum(decisions)
+                return sum(monitor.decide([0.0] * TRIM_COUNT))
 
             trim = search(ones, TRIM_COUNT)
             if trim.failed:
@@ -311,20 +345,20 @@ def measure(header, netlist, workdir):
             monitor.set_trim(trim.code)
             log.write(f"monitor trim code {trim.code}\n")
 
-            # every code, walking out from code 0 with the last step as the guess
-            values = {0: refine(monitor, 0.0, FIRST_WINDOW_MV, 3)}
-            for direction in (1, -1):
-                code = direction
-                while code in CODES:
-                    previous = values[code - direction]
-                    if abs(code) == 1:
-                        guess, window = previous + direction * NOMINAL_LSB_MV, FIRST_WINDOW_MV
-                    else:
-                        guess, window = 2 * previous - values[code - 2 * direction], WINDOW_MV
-                    monitor.set_threshold(code)
-                    values[code] = refine(monitor, guess, window, 3 if abs(code) == 1 else 1)
-                    code += direction
-            log.write(f"{monitor.runs} transients\n")
+            def measure_code(code, guess, window):
+                monitor.set_threshold(code)
+                return locate(lambda level: monitor.decide([level])[0], guess, window)
+
+            values = walk(measure_code)
+
+            # decision memory at code 0: the threshold after a one, and a run held between both
+            monitor.set_threshold(0)
+            after_one = locate(lambda level: monitor.decide([level], after=1)[0], values[0], WINDOW_MV)
+            held = 0.5 * (values[0] + after_one)
+            pattern = monitor.run([held - PRESET_MV] + [held] * MEMORY_CYCLES)[1:]
+            log.write(f"code 0 threshold {values[0]:.3f} mV after a zero, {after_one:.3f} mV after a one; "
+                      f"held at {held:.3f} mV it decided {''.join(map(str, pattern))}\n")
+            log.write(f"{monitor.runs} transients, {monitor.cycles} clock cycles\n")
         finally:
             spice.close()
 
@@ -341,6 +375,7 @@ def measure(header, netlist, workdir):
         "thr_step_max_mv": result["step_max"],
         "thr_step_min_mv": result["step_min"],
         "thr_code0_mv": zero,
+        "thr_memory_mv": after_one - zero,
     }
 
 

@@ -4,47 +4,78 @@ import grid_threshold as grid
 
 
 class FakeMonitor:
+    """Comparator with a fixed threshold; counts its decisions."""
+
     def __init__(self, threshold_mv, invert=False):
         self.threshold_mv = threshold_mv
         self.invert = invert
-        self.calls = 0
+        self.levels = []
 
-    def decide(self, levels):
-        self.calls += 1
-        return [int((level > self.threshold_mv) != self.invert) for level in levels]
+    def decide(self, level):
+        self.levels.append(level)
+        return int((level > self.threshold_mv) != self.invert)
 
 
 @pytest.mark.parametrize("true_mv", [0.0, 12.34, -158.2, 3.3])
 def test_threshold_found_within_resolution(true_mv):
     monitor = FakeMonitor(true_mv)
-    found = grid.refine(monitor, 0.0, grid.FIRST_WINDOW_MV, 3)
-    assert found == pytest.approx(true_mv, abs=0.1)
+    found = grid.locate(monitor.decide, true_mv + 0.6, grid.WINDOW_MV)
+    assert found == pytest.approx(true_mv, abs=grid.RESOLUTION_MV / 2)
 
 
-def test_guess_far_off_still_converges():
-    monitor = FakeMonitor(40.0)
-    low, high = grid.enclose(monitor, 0.0, 0.25)
-    assert low < 40.0 <= high
-    assert monitor.calls > 1
+def test_final_bracket_has_both_ends_decided():
+    monitor = FakeMonitor(0.1)
+    found = grid.locate(monitor.decide, 0.0, grid.WINDOW_MV)
+    low, high = found - grid.RESOLUTION_MV / 2, found + grid.RESOLUTION_MV / 2
+    assert low < 0.1 < high
+    assert low in monitor.levels and high in monitor.levels
+
+
+def test_first_code_from_a_wide_window():
+    monitor = FakeMonitor(-2.71)
+    found = grid.locate(monitor.decide, 0.0, grid.FIRST_WINDOW_MV)
+    assert found == pytest.approx(-2.71, abs=grid.RESOLUTION_MV / 2)
+
+
+@pytest.mark.parametrize("true_mv", [6.0, -6.0])
+def test_guess_off_the_window_moves_it(true_mv):
+    monitor = FakeMonitor(true_mv)
+    found = grid.locate(monitor.decide, 0.0, grid.WINDOW_MV)
+    assert found == pytest.approx(true_mv, abs=grid.RESOLUTION_MV / 2)
+    assert len(monitor.levels) > 4
+
+
+def test_guess_far_off_runs_out_of_decisions():
+    with pytest.raises(grid.GridError):
+        grid.locate(FakeMonitor(400.0).decide, 0.0, grid.WINDOW_MV)
 
 
 def test_inverted_decisions_raise():
     with pytest.raises(grid.GridError):
-        grid.enclose(FakeMonitor(1.0, invert=True), 0.0, 4.0)
+        grid.locate(FakeMonitor(1.0, invert=True).decide, 0.0, grid.FIRST_WINDOW_MV)
 
 
-def test_bracket_both_orders():
-    assert grid.bracket([1.0, 2.0, 3.0], [0, 0, 1]) == (2.0, 3.0)
-    assert grid.bracket([1.0, 2.0, 3.0], [0, 1, 1]) == (1.0, 2.0)
-    assert grid.bracket([1.0, 2.0], [1, 1]) == (None, 1.0)
-    assert grid.bracket([1.0, 2.0], [0, 0]) == (2.0, None)
-
-
-def test_bracket_rejects_garbled_decisions():
+def test_garbled_decision_raises():
     with pytest.raises(grid.GridError):
-        grid.bracket([1.0, 2.0, 3.0], [0, 1, 0])
-    with pytest.raises(grid.GridError):
-        grid.bracket([1.0, 2.0, 3.0], [0, 1])
+        grid.locate(lambda level: 2, 0.0, grid.WINDOW_MV)
+
+
+def test_walk_follows_the_steps_in_both_directions():
+    # steps alternate 5.0 and 5.4 mV, offset 1.2 mV at code 0
+    def threshold(code):
+        return 1.2 + 5.2 * code + (0.2 if code % 2 else 0.0)
+
+    calls = []
+
+    def measure_code(code, guess, window):
+        calls.append(code)
+        return grid.locate(FakeMonitor(threshold(code)).decide, guess, window)
+
+    values = grid.walk(measure_code)
+    assert sorted(values) == list(grid.CODES)
+    assert calls[:3] == [0, 1, 2] and calls[32] == -1
+    for code in grid.CODES:
+        assert values[code] == pytest.approx(threshold(code), abs=grid.RESOLUTION_MV / 2)
 
 
 def test_supply_voltage(tmp_path, monkeypatch):
