@@ -90,10 +90,13 @@ row whose covering run is not built yet says so and is listed in
        before the data slicer, with an unbalanced and partly differential
        kick that the CTLE output has not recovered from.
      - major
-     - A kickback bench with the CTLE and five slicers sweeps roam at both
-       extreme thresholds at every corner, holds the data slicer's
-       threshold shift to 3 mV, and the lane runs at the worst code found.
-     - Not built yet; listed in ``signoff/pending``.
+     - Full precharge of the comparator's internal nodes and a kickback
+       bench: the CTLE drives the five slicers, the monitor sweeps roam
+       over -16 to +16 at threshold codes -32 and +31, and the even data
+       slicer's threshold shift is held to 3 mV.
+     - ``kickback`` bench (project row ``kickback_data_shift``). The lane
+       still runs the monitor at roam +8, not at the worst code found,
+       which is listed in ``signoff/pending``.
    * - N2
      - After a code change, monitor bits taken at the old point are still
        in the deserialiser and gearbox and the DAC is still settling, so an
@@ -103,7 +106,9 @@ row whose covering run is not built yet says so and is listed in
        after every change, covering the worst settling plus the stream
        latency. The DAC, interpolator and CTLE settling times go into the
        datasheet.
-     - Not built yet (logic and model); listed in ``signoff/pending``.
+     - The threshold DAC's settling (20 ns at ss) is stated in
+       ``doc/interfaces.rst``. The discard rule in the logic is not built
+       yet and is listed in ``signoff/pending``.
    * - N3
      - With 64 codes over +-157 mV no code is zero. In straight binary,
        code zero is -157 mV and calibration at code zero fails. In two's

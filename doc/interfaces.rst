@@ -56,12 +56,15 @@ The trim DAC moves the slicer's threshold. Its code is sign-magnitude:
 referred a step, so the range is about +-40 mV. A positive code raises the
 threshold.
 
-``thr_dac`` has the ports ``b[5:0] outp outn vbn vref vdd vss``. The
-monitor's threshold DAC is two's complement: ``b[5:0]`` read as a
-signed number ``n`` from -32 to +31 puts the monitor's input-referred
-threshold at ``n`` times 5.1 mV, after the monitor's trim is found at
-``n = 0``. The top code then reaches +158 mV and the bottom -163 mV
-nominal, so the +-150 mV span holds with 3 % spread.
+``thr_dac`` has the ports ``b[5:0] outp outn vbn vref vdd vss``. Its
+code is two's complement: ``b[5:0]`` read as a signed number ``n`` from
+-32 to +31 moves the monitor's threshold by ``n`` steps from code 0, and
+the monitor's trim is found at ``n = 0``. The DAC's own output step is
+4.57 mV. The comparator weights its threshold pair a little more than its
+input pair, so the input-referred step is about 5.2 mV at tt (the ``grid``
+bench measures it at each corner), and the span reaches past +-150 mV.
+After a code change the DAC settles to 0.1 LSB within 20 ns at ss, so a
+scan waits that long before it counts.
 
 Interpolator codes
 ------------------

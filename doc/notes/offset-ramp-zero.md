@@ -10,7 +10,7 @@ shifted by the difference.
 ## Cause
 
 In the long setting the CTLE peaks by 13 dB, so on a slow ramp its output leads the input.
-The lead is the gain times the ramp's slope times the low-frequency zero's time constant,
+That lead is the gain times the ramp's slope times the low-frequency zero's time constant,
 about 0.7 mV on the 2 mV/ns line ramp.
 
 ## Fix
