@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lane lane_short test unit signoff plots clean
+.PHONY: all netlists lane lane_short test unit signoff plots clean model-sim rtl-lint logic logic-build
 
 all: netlists
 
@@ -17,6 +17,52 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Real-number lane model around the logic, one Verilator binary
+MODEL_SOURCES := $(addprefix model/,model_parameters.sv random.sv transmitter.sv ctle.sv channel.sv \
+  slicer.sv interpolator.sv deserialiser.sv saascan_lane_model.sv saascan_model_top.sv)
+LOGIC_SOURCES ?= $(wildcard rtl/*.sv)
+
+model-sim: build/model/saascan_model
+
+# The model mixes longint cycle counts with int codes, so widths are not linted here
+build/model/saascan_model: $(MODEL_SOURCES) model/cpu_time.cpp $(LOGIC_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing --assert -O3 -j 2 -MAKEFLAGS OPT_FAST=-O2 -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC \
+	  --top-module saascan_model_top \
+	  --Mdir build/model/obj -o ../saascan_model $(MODEL_SOURCES) $(LOGIC_SOURCES) model/cpu_time.cpp
+
+# Logic: lint, benches around the stand-in lane and the model, Icarus reset test
+RTL := $(wildcard rtl/*.sv)
+LANE_MODEL := $(filter-out model/saascan_model_top.sv,$(MODEL_SOURCES))
+BENCH_FLAGS := --binary --timing --timescale 1ps/1ps -Itb --build-jobs 2
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module saascan_logic $(RTL)
+
+build/logic/logic_tb: $(RTL) tb/bench_common.svh tb/lane_standin.sv tb/logic_tb.sv
+	verilator $(BENCH_FLAGS) --top-module logic_tb -Mdir build/logic/standin -o ../logic_tb \
+	  $(RTL) tb/lane_standin.sv tb/logic_tb.sv
+
+build/logic/logic_model_tb: $(RTL) $(LANE_MODEL) tb/bench_common.svh tb/logic_model_tb.sv
+	verilator $(BENCH_FLAGS) --assert -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC --top-module logic_model_tb \
+	  -Mdir build/logic/model -o ../logic_model_tb $(LANE_MODEL) $(RTL) tb/logic_model_tb.sv
+
+build/logic/reset_tb.vvp: $(RTL) tb/reset_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s reset_tb -o $@ $(RTL) tb/reset_tb.sv
+
+# ee offset past the trim range, the calibration case that can't succeed
+build/logic/params_stuck.txt: tests/cases/model_params_simple.txt
+	@mkdir -p $(@D)
+	sed 's/^slicer_ee_offset_mv .*/slicer_ee_offset_mv 80/' $< > $@
+	@grep -q '^slicer_ee_offset_mv 80$$' $@ || { echo "no ee offset in $<"; rm -f $@; exit 1; }
+
+logic-build: rtl-lint build/logic/logic_tb build/logic/logic_model_tb build/logic/reset_tb.vvp \
+  build/logic/params_stuck.txt
+
+logic:
+	$(PYTHON) scripts/logic.py
 
 lane: netlists
 	signoff sim signoff/saascan.toml lane --corner tt

@@ -80,8 +80,10 @@ Ta2p a2p 0 a2po 0 z0=50 td=1.122n rel=10
 Ta2n a2n 0 a2no 0 z0=50 td=1.122n rel=10
 .ends channel_delay_short
 
-* Drive the transmit side at the termination's 1.1 V common mode. With a DC voltage across
-* these 100 nF capacitors, the transient needs several times more Newton iterations a step.
+* Receive-end coupling capacitors
+* The bench transmitters sit at 0.9 V and the termination at 1.1 V, so these capacitors hold
+* the 0.2 V difference from the operating point on. Transmitters at 1.1 V changed neither the
+* CTLE output nor the Newton iterations of a 20 ns lane run at tt.
 .subckt channel_coupling vp vn a1p a1n a2p a2n vpo vno a1po a1no a2po a2no
 Cvp vp vpo 100n
 Cvn vn vno 100n

@@ -134,6 +134,11 @@ C {lab_pin.sym} 2100 -30 0 0 {name=l72 lab=top1}
 C {lab_pin.sym} 2100 30 0 0 {name=l73 lab=mid_n}
 C {lab_pin.sym} 2080 0 0 0 {name=l74 lab=vss}
 T {matches R1P} 2140 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2520 0 0 0 {name=RD1 W=1.41 L=12.67 model=res_high_po spiceprefix=X mult=2}
+C {lab_pin.sym} 2520 -30 0 0 {name=l275 lab=mid_n}
+C {lab_pin.sym} 2520 30 0 0 {name=l276 lab=mid_p}
+C {lab_pin.sym} 2500 0 0 0 {name=l277 lab=vss}
+T {differential shunt, two units for 1.6 kohm, halves stage 1's gain so the long eye stays inside the monitor's span; carries no common-mode current} 2560 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=RT1 W=1.41 L=12.67 model=res_high_po spiceprefix=X mult=4}
 C {lab_pin.sym} 0 230 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 0 290 0 0 {name=l76 lab=top1}

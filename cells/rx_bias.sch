@@ -227,3 +227,30 @@ C {capa.sym} 720 1560 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire loa
 C {lab_pin.sym} 720 1530 0 0 {name=l139 lab=vref}
 C {lab_pin.sym} 720 1590 0 1 {name=l140 lab=vss}
 T {wire-load estimate, vref routing 10 fF} 770 1490 0 0 0.2 0.2 {}
+C {opin.sym} 2400 -220 0 0 {name=p6 lab=vbnc}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=M30 L=2 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M7, 50 uA into the clock path's own unit} 50 1750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1790 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} -20 1820 0 0 {name=l142 lab=pg}
+C {lab_pin.sym} 20 1850 0 1 {name=l143 lab=vbnc}
+C {lab_pin.sym} 20 1820 0 1 {name=l144 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1820 0 0 {name=M31 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {vbnc reference unit, same 4/1 as M8} 410 1750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 1790 0 1 {name=l145 lab=vbnc}
+C {lab_pin.sym} 340 1820 0 0 {name=l146 lab=vbnc}
+C {lab_pin.sym} 380 1850 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 380 1820 0 1 {name=l148 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1820 0 0 {name=C6 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+T {vbnc decoupling beside about 4 pF of clock-path gates} 770 1750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 1790 0 0 {name=l149 lab=vbnc}
+C {lab_pin.sym} 720 1850 0 1 {name=l150 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1820 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {power-down switch, pulls vbnc to vss} 1130 1750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 1790 0 1 {name=l151 lab=vbnc}
+C {lab_pin.sym} 1060 1820 0 0 {name=l152 lab=pd}
+C {lab_pin.sym} 1100 1850 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 1100 1820 0 1 {name=l154 lab=vss}
+C {capa.sym} 1440 1820 0 0 {name=C7 m=1 value=20f footprint=1206 device="wire load estimate"}
+T {wire-load estimate, vbnc routing 20 fF} 1490 1750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1440 1790 0 0 {name=l155 lab=vbnc}
+C {lab_pin.sym} 1440 1850 0 1 {name=l156 lab=vss}

@@ -197,3 +197,131 @@ ngspice leaves every subcircuit port past the hundredth unconnected once a
 deck holds a ``.param``, so no level above a cell has more than 100 ports.
 ``rx_lane`` keeps under that by leaving the CTLE outputs and the edge word
 inside, where benches probe them (``v(xlane.ctlep)``, ``v(xlane.e[7])``).
+
+Logic
+-----
+
+``saascan_logic`` takes the deserialiser's words at clk250 and runs
+everything else at ``clk_word``, which it divides from clk250 by two. The
+gearbox pairs two clk250 words into 16 data, 16 edge and 8 monitor bits.
+It lines each monitor bit up with its own even data bit by the pairing rule
+above, so the eye scan compares ``monitor[i]`` with the even bit of the same
+cycle. ``word[0]`` is the oldest bit, and ``word_valid`` is asserted a few
+cycles after reset, once the carried even bit is valid. ``rst_n`` is asserted
+asynchronously and released through a two-stage synchroniser in each clock
+domain.
+
+Every analog code is a registered output of ``clk_word``. The monitor's
+interpolator code is the CDR code plus the roam, taken in the same cycle.
+The roam walks one code per cycle towards its target, and only in a cycle
+where the CDR code does not move, so the monitor code never steps by more
+than one.
+
+Register map
+~~~~~~~~~~~~
+
+The register port is synchronous to ``clk_word``. A write takes effect at
+the clock edge where ``reg_write`` is high, and ``reg_rdata`` follows
+``reg_addr`` without a clock. ``reg_read`` is a one-cycle strobe that goes
+with a read; only a read of SCAN_RESULT uses it. Fields not listed read as
+zero, and writes to read-only registers are ignored.
+
+=========  ==============  ======  ======  =====================================================
+Address    Name            Access  Reset   Fields
+=========  ==============  ======  ======  =====================================================
+0x00       CONTROL         rw      0x0000  [0] run, [1] prbs31, [2] scan_free, [3] scan_start,
+                                           [4] manual, [5] long, [6] cal, [7] cdr_enable,
+                                           [8] prbs_clear
+0x01       STATUS          r               [3:0] sequencer state, [4] error, [5] traffic,
+                                           [10:6] calibration fail of de, do, ee, eo, mon,
+                                           [11] long chosen, [12] scan_ready, [13] scan_done,
+                                           [14] prbs_sync
+0x02       ERROR_STEP      r               state in which the time-out happened
+0x03       CDR_GAIN        rw      0x00A4  [3:0] proportional shift, [7:4] integral shift
+0x04       CDR_CODE        rw      0x0000  [5:0] CDR code
+0x05       ROAM            rw      0x0000  [5:0] roam, signed, clamped to -16..+16 when used
+0x06       THRESHOLD       rw      0x0000  [5:0] monitor threshold code, signed
+0x07       TRIM_DE         rw      0x0000  [5:0] trim code, sign-magnitude
+0x08       TRIM_DO         rw      0x0000  [5:0]
+0x09       TRIM_EE         rw      0x0000  [5:0]
+0x0A       TRIM_EO         rw      0x0000  [5:0]
+0x0B       TRIM_MON        rw      0x0000  [5:0]
+0x0C       SCAN_ROAM       rw      0x1030  [5:0] first roam, [13:8] last roam, signed
+0x0D       SCAN_THRESHOLD  rw      0x1C24  [5:0] first threshold, [13:8] last threshold, signed
+0x0E       SCAN_STEP       rw      0x0084  [3:0] roam step, [7:4] threshold step
+0x0F       SCAN_BITS       rw      0x0100  monitor bits compared at each grid point
+0x10       SCAN_RESULT     r               disagreements at the point in SCAN_POINT
+0x11       SCAN_POINT      r               [5:0] roam, [13:8] threshold
+0x12       EYE_AREA        r               grid points with no disagreement in the last scan
+0x13       PRBS_BITS_LO    r               bits checked, [15:0]
+0x14       PRBS_BITS_HI    r               bits checked, [31:16]
+0x15       PRBS_ERRORS_LO  r               errors counted, [15:0]
+0x16       PRBS_ERRORS_HI  r               errors counted, [31:16]
+0x17       SETTLE          rw      0x000D  settle time, 1,024 clk_word cycles a unit
+0x18       TIMEOUT         rw      0x0010  time-out of every wait, 1,024 clk_word cycles a unit
+0x19       DISCARD         rw      0x000C  clk_word cycles discarded after a code change
+0x1A       CAL_COUNT       rw      0x00FF  decisions per slicer at each trim step
+0x1B       AREA_SHORT      r               eye area in the short setting, CTLE choice
+0x1C       AREA_LONG       r               eye area in the long setting, CTLE choice
+=========  ==============  ======  ======  =====================================================
+
+CONTROL bits 3 (scan_start) and 8 (prbs_clear) clear themselves and read as
+zero. With ``manual`` set the sequencer stays idle and the codes come from
+the registers: CDR_CODE (or the CDR loop while ``cdr_enable`` is set), ROAM,
+THRESHOLD, the five trims, ``long`` and ``cal``. CDR_CODE always reads the
+live code, and a write loads it only in manual mode. The calibration writes
+its results into the five TRIM registers, so they read the trims in use.
+While it runs, the trim outputs carry its trial codes and ``thr`` is held
+at code 0.
+
+A zero step in SCAN_STEP counts as one. The scan visits the roam values from
+first to last in steps of the roam step, and at each roam every threshold
+from first to last. A value past the last one ends its row. Between roam
+columns the roam walks one code a cycle, and the scan starts counting at a
+point only after the DISCARD window that follows the last change of roam or
+threshold. In host-paced mode (``scan_free`` clear) each point's count is
+held in SCAN_RESULT with ``scan_ready`` set, and the scan waits until the
+host reads SCAN_RESULT with ``reg_read``. In free-running mode it does not
+wait. Both modes count the eye area, and ``scan_done`` is set at the end of
+the grid. The reset values give the coarse grid that the sequencer scans
+(roam -16 to +16 in steps of 4, threshold -28 to +28 in steps of 8, 72
+points of 256 bits).
+
+DISCARD must cover the settling of the slowest code plus the time a decision
+takes to reach the counters. The reset value of 12 cycles (96 ns) holds the
+output register (8 ns), 40 ns of settling, the deserialiser's worst latency
+of 8.5 ns, the gearbox (8 ns) and the counter's own register (8 ns), 72.5 ns
+in all, with about 20 ns to spare.
+
+Sequencer
+~~~~~~~~~
+
+Setting ``run`` (with ``manual`` clear) starts the power-up sequence from
+IDLE. Every wait ends in ERROR after TIMEOUT × 1,024 clk_word cycles, and
+ERROR_STEP then holds the state that timed out. Clearing ``run`` returns to
+IDLE from any state.
+
+=====  ============  ==================================================================
+State  Name          Action
+=====  ============  ==================================================================
+0      IDLE          codes held, waits for ``run``
+1      SETTLE        waits SETTLE × 1,024 cycles (no time-out)
+2      CALIBRATE     offset calibration with the CTLE in ``cal``, short setting
+3      LOCK          CDR enabled, waits for lock
+4      SHORT_LOCK    short setting, relock
+5      SHORT_SCAN    free-running scan of the grid, area kept in AREA_SHORT
+6      LONG_LOCK     long setting, relock
+7      LONG_SCAN     free-running scan, area kept in AREA_LONG
+8      RECALIBRATE   calibration in the chosen setting (long if its area is not smaller)
+9      RELOCK        CDR lock in the chosen setting
+10     TRAFFIC       sequence done, host scans allowed
+11     ERROR         waits for ``run`` to clear
+=====  ============  ==================================================================
+
+A slicer that fails calibration sets its fail bit in STATUS, keeps the trim
+at the end of its range, and the sequence goes on. The CDR counts as locked
+when, over four windows of 256 cycles in a row, the summed Alexander votes
+of each window stay within ±32 and the window held at least 256 data
+transitions. A steady frequency offset leaves the votes balanced once the
+integral path carries it, so this holds at ±300 ppm, while a line without
+transitions never locks.

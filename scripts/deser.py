@@ -40,7 +40,6 @@ MONITOR_CLOCK_TO_Q = (60e-12, 450e-12)
 # Bench loads
 OUTPUT_LOAD = "10f"
 CLK250_LOAD = "50f"
-SLICER_CLOCK_LOAD = "15f"
 
 SEGMENT = 24
 CYCLES = SEGMENT * len(ROAMS)
@@ -184,6 +183,23 @@ def read_words(time, waves, vdd, start, delay):
     return words, float(np.mean(divider))
 
 
+def branch_delay(time, clock, branch, vdd):
+    """Mean delay of each branch rising edge after the clock's rising edge before it."""
+    rises = crossings(time, clock, vdd / 2, "rise")
+    later = crossings(time, branch, vdd / 2, "rise")
+    delays = []
+    for edge in later:
+        earlier = rises[rises <= edge]
+        if earlier.size:
+            delays.append(edge - earlier[-1])
+    if not delays:
+        raise ValueError("no branch edge follows a clock edge")
+    delays = np.array(delays)
+    if np.ptp(delays) > PERIOD / 4 or not 0 <= np.mean(delays) < PERIOD / 4:
+        raise ValueError("branch edges do not follow the clock closely")
+    return float(np.mean(delays))
+
+
 def mean_current(time, current, start, stop):
     """Mean of current over start..stop by the trapezoid rule."""
     time = np.asarray(time, dtype=float)
@@ -247,7 +263,7 @@ def stimulus(seed=SEED):
 
 CLOCK_PHASES = {"clk_d": 0.0, "clk_db": 0.5, "clk_e": 0.25, "clk_eb": 0.75}
 STREAM_CLOCK = {"de": "clk_d", "do": "clk_db", "ee": "clk_e", "eo": "clk_eb", "mon": "clk_d"}
-PROBES = ["clk_d", "clk_db", "clk_e", "clk_eb", "clk250"] + \
+PROBES = ["clk_d", "clk_db", "clk_e", "clk_eb", "clk_d_deser", "clk250"] + \
     [f"{f}{i}" for f in LAYOUT for i in range(len(LAYOUT[f]))]
 SETTLE = 6e-9
 
@@ -263,16 +279,24 @@ def deck(header, netlist, streams, changes, vdd, output):
     costs more than the short run."""
     lines = ["* deser bench", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'spice' / 'deser.spice'}",
-             "vdeser vdd_deser 0 {vdd}", "vclk vdd_clk 0 {vdd}"]
+             "vdeser vdd_deser 0 {vdd}", "vclk vdd_clk 0 {vdd}",
+             "* StrongARM clock devices, 12 um tail and 10 um of reset",
+             ".subckt slicer_clock clk vdd vss",
+             "xtail vss clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 m=6",
+             "xreset vdd clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 m=2",
+             "xprecharge vdd clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 m=2",
+             ".ends"]
 
-    # clocks from 50 ohm through clkbuf, each with one slicer's clock pin
+    # Each clock comes from 50 ohm into two clkbufs as in pi_cdr: one drives a slicer's
+    # clock pin, the other the deserialiser's branch.
     for name, phase in CLOCK_PHASES.items():
         delay = START + phase * PERIOD - EDGE / 2
         lines += [f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
                   f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
                   f"r{name} {name}_src {name}_in 50",
                   f"x{name} {name}_in {name} vdd_clk 0 clkbuf",
-                  f"c{name} {name} 0 {SLICER_CLOCK_LOAD}"]
+                  f"x{name}_slicer {name} vdd_clk 0 slicer_clock",
+                  f"x{name}_branch {name}_in {name}_deser vdd_clk 0 clkbuf"]
 
     pwl = {name: stream_pwl(streams[name], changes[name], vdd) for name in STREAM_CLOCK}
     for name, pairs in pwl.items():
@@ -281,7 +305,8 @@ def deck(header, netlist, streams, changes, vdd, output):
 
     outputs = " ".join([f"d{i}" for i in range(7, -1, -1)] + [f"e{i}" for i in range(7, -1, -1)] +
                        [f"m{i}" for i in range(3, -1, -1)])
-    lines.append(f"xdut de do ee eo mon clk_d clk_db clk_e clk_eb {outputs} clk250 vdd_deser 0 deser")
+    lines.append(f"xdut de do ee eo mon clk_d_deser clk_db_deser clk_e_deser clk_eb_deser {outputs} "
+                 "clk250 vdd_deser 0 deser")
     for name in outputs.split():
         lines.append(f"cl{name} {name} 0 {OUTPUT_LOAD}")
     lines.append(f"cl250 clk250 0 {CLK250_LOAD}")
@@ -357,6 +382,7 @@ def main():
         log.write(f"clock buffer delays {delays}\n")
 
         words, divider = read_words(waves["time"], waves, vdd, START, delays["clk_d"])
+        branch = branch_delay(waves["time"], waves["clk_d"], waves["clk_d_deser"], vdd)
         latency, latency_checked = latency_errors(words, streams)
         pairing, pairing_checked = pairing_errors(words, CYCLES)
         if latency_checked == 0 or pairing_checked == 0:
@@ -374,6 +400,7 @@ def main():
     print(f"bits_checked = {latency_checked + pairing_checked}")
     print(f"supply_ma = {supply * 1e3:.4f}")
     print(f"clk250_delay_ps = {divider * 1e12:.1f}")
+    print(f"branch_delay_ps = {branch * 1e12:.1f}")
 
 
 if __name__ == "__main__":

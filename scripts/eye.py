@@ -132,6 +132,49 @@ def measure(open_, ui, margin=55e-12):
             "height_margin": margin_height}
 
 
+def sampled(time, value, bits, ui, delay, instants, margin=55e-12, points=45):
+    """Eye at measured sampling instants and held across +-margin of them.
+
+    Each instant samples the bit whose UI holds it, bit k spanning
+    [delay + k ui, delay + (k + 1) ui). Returns the inner edges at the
+    instants (lowest one, highest zero), the height there, and the least
+    height across the margin.
+    """
+    time, value = _check_waveform(time, value)
+    bits = _check_bits(bits)
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size < 2:
+        raise ValueError("at least two sampling instants are needed")
+    if not np.isfinite(instants).all():
+        raise ValueError("sampling instants hold NaN or infinity")
+    if points < 3 or points % 2 == 0:
+        raise ValueError("points must be odd and at least 3, so the instant itself is one")
+    if instants.min() - margin < time[0] or instants.max() + margin > time[-1]:
+        raise ValueError("the margin window runs outside the waveform")
+    index = np.floor((instants - delay) / ui).astype(int)
+    if index.min() < 0 or index.max() >= bits.size:
+        raise ValueError("an instant falls outside the bits sent")
+
+    offsets = np.linspace(-margin, margin, points)
+    traces = np.interp(instants[:, None] + offsets[None, :], time, value)
+    labels = bits[index]
+    open_ = opening(traces, labels)
+    middle = points // 2
+    top = float(traces[labels == 1, middle].min())
+    bottom = float(traces[labels == 0, middle].max())
+    return {"top": top, "bottom": bottom, "height": top - bottom,
+            "height_margin": float(open_.min()), "bits": int(instants.size)}
+
+
+def both_clocks(time, value, bits, ui, delay, rising, falling, margin=55e-12):
+    """Sampled eyes of the even (rising) and odd (falling) clock, and the worse."""
+    even = sampled(time, value, bits, ui, delay, rising, margin)
+    odd = sampled(time, value, bits, ui, delay, falling, margin)
+    worse = even if even["height_margin"] <= odd["height_margin"] else odd
+    return {"even": even, "odd": odd, "height_margin": worse["height_margin"],
+            "worse": "even" if worse is even else "odd"}
+
+
 def eye(time, value, bits, ui, earliest, latest, skip=0, phases=200, margin=55e-12):
     """Eye of `value` against the sent `bits`, ignoring the first `skip` bits.
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Grid bench: monitor threshold codes, then the monitor and CDR interpolator codes."""
+"""Grid bench: monitor threshold codes, then the clock path in one transient."""
 
 import importlib
 import math
@@ -49,6 +49,8 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    times = os.times()
+    print(f"cpu_s = {times.children_user + times.children_system:.0f}")
     if failed:
         sys.stderr.write(f"grid: {', '.join(failed)} failed, see {workdir / 'grid.log'}\n")
         return 1

@@ -1,134 +1,267 @@
-"""Interpolator sweep of the clock path: delay of every code, steps and clock quality."""
+"""Clock path in one transient: interpolator codes, clock quality, bias ripple and settling."""
 
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
-from crossings import crossings, first_after
+from crossings import crossings
 from pi_code import CODES, UNITS, decode
 from steps import steps
 
 ROOT = Path(__file__).resolve().parents[1]
 
 PERIOD = 1e-9
-SETTLE = 2e-9
-STOP = 4.7e-9
-
-# Code 0 (all weight on +I) has the shortest path from the bench pin to a
-# slicer pin, somewhere between these two. Every code is then timed from the
-# bench edge after SETTLE, over one period starting just before the code 0
-# delay, so all 64 edges follow the same bench edge. Switching bench edges
-# between codes shows up as a false step of a few ps at ss, where the input
-# buffer is still settling.
-LATENCY_MIN = 0.5e-9
-LATENCY_MAX = 1.5e-9
-MARGIN = 5e-12
 STEP = 10e-12
+# differential zero crossing of the bench's I clock, rising
+BENCH_EDGE = 20e-12
+# codes change a little after a bench edge, as a logic clock would change them
+CHANGE_PHASE = 0.3e-9
+BIT_EDGE = 50e-12
 
-# (slicer clock pins, flip-flop clock pins) hung on each clock
-LOADS = {
-    "clk_d": (1, 1),
-    "clk_db": (1, 1),
-    "clk_e": (1, 1),
-    "clk_eb": (1, 1),
-    "clk_m": (1, 0),
-    "clk_mb": (0, 0),
+# Schedule, counted in clock periods
+START_PERIODS = 16
+HOLD_PERIODS = 3
+TIMED_PERIODS = 2
+ROAM_JUMP = 32
+ROAM_HOLD_PERIODS = 5
+DAC_CODES = (31, -32, 0)
+DAC_HOLD_PERIODS = 32
+CTLE_CHANGES = (("long", 0), ("cal", 1), ("cal", 0), ("long", 1))
+CTLE_HOLD_PERIODS = 24
+# codes 1 to RIPPLE_CODES step with nothing else moving
+RIPPLE_CODES = 32
+
+# settled means within these of the last samples of a hold
+PI_TOLERANCE = 1e-12
+DAC_TOLERANCE_LSB = 0.1
+CTLE_DIFF_TOLERANCE = 1e-3
+CTLE_CM_TOLERANCE = 10e-3
+# sample DAC and CTLE outputs this long before a clock rises
+SAMPLE_LEAD = 25e-12
+
+LINE_VCM = 1.1
+# trim DAC output common mode
+AUX_LEVEL = 1.3
+QUADRANT_CODES = (0, 16, 32, 48)
+SUMMING = (("xpimon.mix_p", "xpimon.mix_n"), ("xcdr.mixd_p", "xcdr.mixd_n"), ("xcdr.mixe_p", "xcdr.mixe_n"))
+SUPPLIES = ("vdd_inbuf", "vdd_cdr", "vdd_mon")
+SLICER_CLOCKS = ("clk_d", "clk_db", "clk_e", "clk_eb")
+TAIL = "@m.xctle.xmt2p.msky130_fd_pr__nfet_01v8[id]"
+
+# (flip-flop clock pins, wire) on the deserialiser branch
+DESER_LOADS = {
+    "clk_ds": (20, "15f"),
+    "clk_dsb": (5, "6f"),
+    "clk_es": (0, "0"),
+    "clk_esb": (1, "3f"),
 }
 
-SUMMING = ("xmon.mix_p", "xmon.mix_n"), ("xcdr.mixd_p", "xcdr.mixd_n"), ("xcdr.mixe_p", "xcdr.mixe_n")
-QUADRANT_CODES = (0, 16, 32, 48)
 
-SUPPLIES = ("vdd_inbuf", "vdd_cdr", "vdd_mon")
+class GridError(RuntimeError):
+    pass
+
+
+class Window(NamedTuple):
+    kind: str
+    start: float
+    stop: float
+    value: int
+
+
+class Plan(NamedTuple):
+    windows: tuple
+    controls: dict
+    stop: float
+
+
+def change_time(period):
+    return period * PERIOD + CHANGE_PHASE
+
+
+def plan():
+    """Every change of the transient, and the windows that judge them."""
+    state = {"cdr": 0, "mon": 0, "long": 1, "cal": 0}
+    events = [(0.0, dict(state))]
+    windows = [Window("start", 0.0, change_time(START_PERIODS), 0)]
+
+    def change(period, **values):
+        state.update(values)
+        events.append((change_time(period), dict(state)))
+
+    # one code a step round the whole circle, monitor at roam 0
+    period = START_PERIODS
+    for step in range(1, CODES + 1):
+        code = step % CODES
+        change(period, cdr=code, mon=code)
+        windows.append(Window("code", change_time(period), change_time(period + HOLD_PERIODS), code))
+        period += HOLD_PERIODS
+    quiet = START_PERIODS + RIPPLE_CODES * HOLD_PERIODS
+    windows.append(Window("ripple", change_time(START_PERIODS), change_time(quiet), 0))
+
+    # the monitor's largest roam step, out and back
+    for jump in (ROAM_JUMP, -ROAM_JUMP):
+        code = (state["mon"] + jump) % CODES
+        change(period, mon=code)
+        windows.append(Window("roam", change_time(period), change_time(period + ROAM_HOLD_PERIODS), code))
+        period += ROAM_HOLD_PERIODS
+    stop = change_time(period)
+
+    # threshold and CTLE steps run beside the second half of the code sweep
+    threshold = [(0.0, 0)]
+    setting = {"long": [(0.0, 1)], "cal": [(0.0, 0)]}
+    at = quiet
+    for code in DAC_CODES:
+        threshold.append((change_time(at), code))
+        windows.append(Window("dac", change_time(at), change_time(at + DAC_HOLD_PERIODS), code))
+        at += DAC_HOLD_PERIODS
+    last = at
+    at = quiet
+    for name, value in CTLE_CHANGES:
+        setting[name].append((change_time(at), value))
+        windows.append(Window(f"ctle_{name}", change_time(at), change_time(at + CTLE_HOLD_PERIODS), value))
+        at += CTLE_HOLD_PERIODS
+    if change_time(max(last, at)) > stop:
+        raise GridError("threshold or CTLE steps outrun the transient")
+
+    controls = {name: [(time, settings[name]) for time, settings in events] for name in ("cdr", "mon")}
+    controls.update(setting)
+    controls["thr"] = threshold
+    return Plan(tuple(windows), controls, stop)
+
+
+def code_levels(code):
+    word = decode(code)
+    levels = {f"w{j}": (word.wi >> j) & 1 for j in range(UNITS)}
+    levels["si"] = word.si
+    levels["sq"] = word.sq
+    return levels
+
+
+def threshold_levels(code):
+    if not -32 <= code <= 31:
+        raise GridError(f"threshold code {code} outside -32..31")
+    word = code & 63
+    return {f"h{bit}": (word >> bit) & 1 for bit in range(6)}
+
+
+def pwl(changes):
+    """PWL pairs of a 0/1 control that starts at its first level."""
+    pairs = [(0.0, changes[0][1])]
+    for time, level in changes[1:]:
+        if level != pairs[-1][1]:
+            pairs += [(time, pairs[-1][1]), (time + BIT_EDGE, level)]
+    return pairs
+
+
+def control_sources(schedule):
+    """Bit-level PWL for every control net, as (net, pairs)."""
+    sources = []
+    for prefix, name in (("c", "cdr"), ("m", "mon")):
+        bits = [(time, code_levels(code)) for time, code in schedule.controls[name]]
+        for bit in bits[0][1]:
+            sources.append((f"{prefix}{bit}", pwl([(time, levels[bit]) for time, levels in bits])))
+    bits = [(time, threshold_levels(code)) for time, code in schedule.controls["thr"]]
+    for bit in bits[0][1]:
+        sources.append((bit, pwl([(time, levels[bit]) for time, levels in bits])))
+    for name in ("long", "cal"):
+        sources.append((name, pwl(schedule.controls[name])))
+    return sources
 
 
 def bench_clock(name, node, start, high_first):
     low, high = (1.4, 1.0) if high_first else (1.0, 1.4)
     return (f"V{name} {node}_src 0 PULSE({low} {high} {start:g} 40p 40p 460p 1n)\n"
-            f"R{name} {node}_src {node} 50\n")
+            f"R{name} {node}_src {node} 50")
 
 
-def deck(header, netlist):
-    word = " ".join(f"w{j}" for j in reversed(range(UNITS)))
+def deck(header, netlist, schedule):
+    cdr_word = " ".join(f"c{bit}" for bit in [f"w{j}" for j in reversed(range(UNITS))] + ["si", "sq"])
+    mon_word = " ".join(f"m{bit}" for bit in [f"w{j}" for j in reversed(range(UNITS))] + ["si", "sq"])
+    threshold = " ".join(f"h{bit}" for bit in range(5, -1, -1))
     lines = [
-        "* clock path: interpolator codes",
+        "* clock path in one transient",
         f".include {header}",
+        ".options klu",
         f".include {netlist}",
-        f".include {ROOT / 'spice' / 'pi_cdr.spice'}",
-        f".include {ROOT / 'spice' / 'pi_mon.spice'}",
-        ".csparam supply={vdd}",
+        *(f".include {ROOT / 'spice' / name}" for name in ("pi_cdr.spice", "pi_mon.spice")),
         "",
-        "* clock pin loads: StrongARM clock devices and deserialiser flip-flop pins",
-        ".subckt slicer_clock clk vdd vss",
-        "Xtail vss clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2",
-        "Xreset vdd clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4",
-        ".ends",
-        ".subckt flop_clock clk vdd vss",
-        "Xn vss clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6",
-        "Xp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12",
+        "* flip-flop clock pin",
+        ".subckt flop_pin clk vdd vss",
+        "xp ckn clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84",
+        "xn ckn clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42",
         ".ends",
         "",
-    ]
-
-    lines += [
         "* supplies and bias",
         *(f"V{name} {name} 0 {{vdd}}" for name in SUPPLIES),
         "Vdd_load vdd_load 0 {vdd}",
-        "Xbias vbn vref 0 vdd_load 0 rx_bias",
-        # starting guesses only: without them the bandgap's operating point at ff passes
-        # through a failed gmin step that overflows a resistor expression
-        ".nodeset v(vbn)=0.9 v(vref)=1.2 v(xbias.nb)=1.2 v(xbias.nb1)=0.9 v(xbias.tail)=0.43",
-        ".nodeset v(xbias.pg)={vdd-0.95} v(xbias.pg2)={vdd-0.95} v(xbias.od)={vdd-0.9}",
+        "Xbias vbn vref 0 vdd_load 0 vbnc rx_bias",
+        "",
+        "* line at its common mode, CTLE and the five slicers it drives",
+        f"Vline line 0 {LINE_VCM}",
+        "Rlinep line inp 50",
+        "Rlinen line inn 50",
+        "Xctle inp inn line ctlep ctlen long cal vbn vref vdd_load 0 ctle",
+        # slicers without their trim DACs, which only cost time here
+        f"Vaux aux 0 {AUX_LEVEL}",
+        *(f"X{name} {clock} ctlep ctlen aux aux {name}_p {name}_n vdd_load 0 strongarm\n"
+          f"X{name}_latch {name}_n {name}_p {name} {name}b vdd_load 0 sr_latch"
+          for name, clock in zip(("de", "do", "ee", "eo"), SLICER_CLOCKS)),
+        f"Xmon clk_m ctlep ctlen aux aux thrp thrn mon_p mon_n vdd_load 0 strongarm_mon",
+        "Xmon_latch mon_n mon_p mon monb vdd_load 0 sr_latch",
+        f"Xthr {threshold} thrp thrn vbn vref vdd_load 0 thr_dac",
+        *(f"C{name} {name} 0 8f" for name in ("de", "do", "ee", "eo", "mon")),
+        *(f"C{name}b {name}b 0 3f" for name in ("de", "do", "ee", "eo", "mon")),
         "",
         "* bench clocks, Q a quarter period after I",
         bench_clock("cip", "ckip", 0, False),
         bench_clock("cin", "ckin", 0, True),
         bench_clock("cqp", "ckqp", 250e-12, False),
         bench_clock("cqn", "ckqn", 250e-12, True),
-        "Xinbuf_i ckip ckin ip in vbn vdd_inbuf 0 clk_inbuf",
-        "Xinbuf_q ckqp ckqn qp qn vbn vdd_inbuf 0 clk_inbuf",
+        "Xinbuf_i ckip ckin ip in vbnc vdd_inbuf 0 clk_inbuf",
+        "Xinbuf_q ckqp ckqn qp qn vbnc vdd_inbuf 0 clk_inbuf",
         "",
-        "* code word",
-        *(f"Vw{j} w{j} 0 0" for j in range(UNITS)),
-        "Vsi si 0 0",
-        "Vsq sq 0 0",
-        f"Xcdr ip in qp qn {word} si sq clk_d clk_db clk_e clk_eb vbn vdd_cdr 0 pi_cdr",
-        f"Xmon ip in qp qn {word} si sq clk_m clk_mb vbn vdd_mon 0 pi_mon",
+        "* interpolators",
+        f"Xcdr ip in qp qn {cdr_word} clk_d clk_db clk_e clk_eb clk_ds clk_dsb clk_es clk_esb vbnc vdd_cdr 0 pi_cdr",
+        f"Xpimon ip in qp qn {mon_word} clk_m clk_mb vbnc vdd_mon 0 pi_mon",
         "",
+        "* deserialiser clock pins and wire",
     ]
-    for clock, (slicers, flops) in LOADS.items():
-        for j in range(slicers):
-            lines.append(f"Xs_{clock}_{j} {clock} vdd_load 0 slicer_clock")
-        for j in range(flops):
-            lines.append(f"Xf_{clock}_{j} {clock} vdd_load 0 flop_clock")
+    for clock, (pins, wire) in DESER_LOADS.items():
+        lines += [f"Xpin_{clock}_{j} {clock} vdd_load 0 flop_pin" for j in range(pins)]
+        if pins:
+            lines.append(f"Cw_{clock} {clock} 0 {wire}")
+
+    lines += ["", "* codes, threshold and CTLE setting"]
+    for net, pairs in control_sources(schedule):
+        values = " ".join(f"{time:.6e} " + ("{vdd}" if level else "0") for time, level in pairs)
+        lines.append(f"V{net} {net} 0 PWL({values})")
     return "\n".join(lines) + "\n"
 
 
-def control(workdir, codes=range(CODES)):
-    probes = ["v(ckip)", "v(ckin)", "v(ip)", "v(in)", "v(qp)", "v(qn)"]
-    probes += [f"v({clock})" for clock in ("clk_d", "clk_db", "clk_e", "clk_m")]
-    probes += [f"v({node})" for pair in SUMMING for node in pair]
-    probes += [f"i(v{name})" for name in SUPPLIES]
+def probes():
+    names = [f"v({clock})" for clock in SLICER_CLOCKS + ("clk_m",)]
+    names += [f"v({node})" for pair in SUMMING for node in pair]
+    names += ["v(vbn)", "v(vbnc)", "v(ctlep)", "v(ctlen)", "v(thrp)", "v(thrn)"]
+    names += [f"i(v{name})" for name in SUPPLIES]
+    return names
 
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=9", "save " + " ".join(probes)]
-    previous = None
-    for code in codes:
-        word = decode(code)
-        levels = {f"vw{j}": (word.wi >> j) & 1 for j in range(UNITS)}
-        levels["vsi"] = word.si
-        levels["vsq"] = word.sq
-        for source, level in levels.items():
-            if previous is None or previous[source] != level:
-                lines.append(f"alter {source} dc = " + ("$&supply" if level else "0"))
-        previous = levels
-        lines.append(f"tran {STEP:g} {STOP:g}")
-        lines.append(f"wrdata {workdir / f'code{code:02d}.dat'} " + " ".join(probes))
-        lines.append("destroy all")
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
+def control(workdir, schedule):
+    names = probes()
+    output = workdir / "pi_run.dat"
+    return "\n".join([
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+        "save " + " ".join(names) + f" {TAIL}",
+        f"tran {STEP:g} {schedule.stop:.6e} 0 {STEP:g}",
+        f"let tail = {TAIL}",
+        f"wrdata {output} " + " ".join(names) + " tail",
+        "quit", ".endc", ".end", ""])
+
+
+# Reading
 
 def read_table(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
@@ -161,13 +294,7 @@ def column(table, name):
     raise KeyError(f"no column {name} in the simulation output")
 
 
-def edge_times(table, node, level, edge, reference=None):
-    time = column(table, "time")
-    value = column(table, f"v({node})")
-    if reference is not None:
-        value = value - column(table, f"v({reference})")
-    return crossings(time, value, level, edge)
-
+# Measures
 
 def rise_time(time, value):
     """10-90% times of the first whole rising and falling edges; the shorter one.
@@ -216,56 +343,173 @@ def unwrap(delays):
     return result
 
 
-def analyse(tables):
-    if len(tables) != CODES:
-        raise ValueError(f"{len(tables)} codes simulated, expected {CODES}")
-    monitor, data, edge, dcd = [], [], [], []
-    rise, third = [], []
-    currents = {}
+def phase(times):
+    return np.mod(np.asarray(times, dtype=float) - BENCH_EDGE, PERIOD)
 
-    floor = None
-    for code, table in enumerate(tables):
-        time = column(table, "time")
-        reference = first_after(edge_times(table, "ckip", 0.0, "rise", "ckin"), SETTLE)
-        level = np.max(column(table, "v(clk_d)")[time >= SETTLE]) / 2
 
-        if floor is None:
-            first = min(first_after(edge_times(table, node, level, "rise"), reference + LATENCY_MIN)
-                        for node in ("clk_m", "clk_d")) - reference
-            if first >= LATENCY_MAX:
-                raise ValueError(f"code 0 latency {first * 1e12:.0f} ps is outside the expected range")
-            floor = first - MARGIN
+def offset(phases, reference):
+    """Phase minus reference, folded into half a period either way."""
+    return np.mod(np.asarray(phases) - reference + PERIOD / 2, PERIOD) - PERIOD / 2
 
-        def delay(node):
-            return first_after(edge_times(table, node, level, "rise"), reference + floor) - reference
 
-        monitor.append(delay("clk_m"))
-        data.append(delay("clk_d"))
-        edge.append(delay("clk_e"))
+class Clocks:
+    """Rising and falling edges of the clocks, at half the clock swing."""
 
-        rising = edge_times(table, "clk_d", level, "rise")
-        falling = edge_times(table, "clk_d", level, "fall")
-        start = first_after(rising, reference + floor)
-        dcd.append(abs(first_after(falling, start) - start - PERIOD / 2))
+    def __init__(self, table, names):
+        self.time = column(table, "time")
+        self.rises = {}
+        self.falls = {}
+        for name in names:
+            value = column(table, f"v({name})")
+            level = (np.max(value) + np.min(value)) / 2
+            if not np.max(value) - np.min(value) > 0.5:
+                raise GridError(f"{name} does not switch")
+            self.rises[name] = crossings(self.time, value, level, "rise")
+            self.falls[name] = crossings(self.time, value, level, "fall")
 
-        if code in QUADRANT_CODES:
-            window = time >= SETTLE
-            for plus, minus in SUMMING:
-                value = column(table, f"v({plus})") - column(table, f"v({minus})")
-                rise.append(rise_time(time[window], value[window]))
-                third.append(harmonic_db(time, value, SETTLE))
+    def rising(self, name, start, stop):
+        edges = self.rises[name]
+        return edges[(edges >= start) & (edges < stop)]
 
-        if code == 0:
-            window = (time >= SETTLE) & (time <= SETTLE + PERIOD)
-            for name in SUPPLIES:
-                current = -column(table, f"i(v{name})")
-                currents[name] = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+    def settled(self, name, window):
+        """Phase of the last edges of a window, and the time from its change
+        to the first edge after which every edge stays within PI_TOLERANCE."""
+        edges = self.rising(name, window.start, window.stop)
+        if edges.size < TIMED_PERIODS:
+            raise GridError(f"{name}: {edges.size} edges in the window at {window.start * 1e9:.2f} ns")
+        phases = phase(edges)
+        final = phases[-TIMED_PERIODS] + np.mean(offset(phases[-TIMED_PERIODS:], phases[-TIMED_PERIODS]))
+        final = float(np.mod(final, PERIOD))
+        away = np.abs(offset(phases, final)) > PI_TOLERANCE
+        if np.any(away[-TIMED_PERIODS:]):
+            raise GridError(f"{name} still moves at the end of the window at {window.start * 1e9:.2f} ns")
+        late = np.flatnonzero(away)
+        first = 0 if late.size == 0 else late[-1] + 1
+        return final, float(edges[first] - window.start)
 
-    monitor = unwrap(monitor)
-    data = unwrap(data)
+    def duty_error(self, name, window):
+        """Largest high time error against half a period over the timed edges."""
+        errors = []
+        for rise in self.rising(name, window.stop - TIMED_PERIODS * PERIOD, window.stop):
+            falls = self.falls[name][self.falls[name] > rise]
+            if falls.size == 0:
+                raise GridError(f"{name} has no falling edge after {rise * 1e9:.3f} ns")
+            errors.append(abs(falls[0] - rise - PERIOD / 2))
+        if not errors:
+            raise GridError(f"{name} has no timed edge before {window.stop * 1e9:.2f} ns")
+        return max(errors)
+
+
+def samples(table, node_value, clocks, clock, window):
+    """Value before every rising edge of a clock in a window, with the edge times."""
+    edges = clocks.rising(clock, window.start, window.stop)
+    if edges.size < 3:
+        raise GridError(f"too few {clock} edges in the window at {window.start * 1e9:.2f} ns")
+    return edges, np.interp(edges - SAMPLE_LEAD, clocks.time, node_value)
+
+
+def settle_time(edges, values, start, tolerance, what):
+    """Time from start to the first sample after which all stay within tolerance of the last."""
+    away = np.abs(values - values[-1]) > tolerance
+    if np.any(away[-3:]):
+        raise GridError(f"{what} still moves at the end of its window")
+    late = np.flatnonzero(away)
+    first = 0 if late.size == 0 else late[-1] + 1
+    return float(edges[first] - start)
+
+
+def analyse(table, schedule):
+    clocks = Clocks(table, SLICER_CLOCKS + ("clk_m",))
+    time = clocks.time
+    windows = schedule.windows
+    by_kind = {}
+    for window in windows:
+        by_kind.setdefault(window.kind, []).append(window)
+    if len(by_kind.get("code", [])) != CODES:
+        raise GridError("the schedule does not walk every code")
+
+    # code 0 is timed at the end of the start-up window and again after the wrap
+    start = by_kind["start"][0]
+    walk = [start] + by_kind["code"][:-1]
+    delays = {"clk_m": [], "clk_d": [], "clk_e": []}
+    settles = []
+    dcd = []
+    spacing = []
+    for index, window in enumerate(walk + [by_kind["code"][-1]]):
+        found = {}
+        for name in delays:
+            found[name], settle = clocks.settled(name, window)
+            if window.kind == "code" and name in ("clk_m", "clk_d"):
+                settles.append(settle)
+        if index < CODES:
+            for name in delays:
+                delays[name].append(found[name])
+            spacing.append(float(np.mod(found["clk_e"] - found["clk_d"], PERIOD)))
+            dcd.append(clocks.duty_error("clk_d", window))
+    closing = by_kind["code"][-1]
+    for name in ("clk_m", "clk_d"):
+        again, _ = clocks.settled(name, closing)
+        drift = float(offset(again, delays[name][0]))
+        if abs(drift) > PI_TOLERANCE:
+            raise GridError(f"{name} at code 0 moved {drift * 1e12:.2f} ps over the sweep")
+
+    monitor = unwrap(delays["clk_m"])
+    data = unwrap(delays["clk_d"])
     monitor_steps = steps(list(enumerate(monitor)), wrap=True, period=PERIOD)
     data_steps = steps(list(enumerate(data)), wrap=True, period=PERIOD)
-    offset = (edge[0] - data[0]) % PERIOD
+
+    # mixer inputs at the quadrant codes
+    rise, third = [], []
+    for code in QUADRANT_CODES:
+        window = walk[code]
+        inside = (time >= window.stop - TIMED_PERIODS * PERIOD) & (time < window.stop)
+        for plus, minus in SUMMING:
+            value = column(table, f"v({plus})") - column(table, f"v({minus})")
+            rise.append(rise_time(time[inside], value[inside]))
+            third.append(harmonic_db(time, value, window.stop - PERIOD))
+
+    inside = (time >= start.stop - TIMED_PERIODS * PERIOD) & (time < start.stop)
+    currents = {name: -np.trapezoid(column(table, f"i(v{name})")[inside], time[inside])
+                / (time[inside][-1] - time[inside][0]) for name in SUPPLIES}
+
+    # bias ripple while the codes step and the clocks run
+    ripple = by_kind["ripple"][0]
+    inside = (time >= ripple.start) & (time < ripple.stop)
+    if np.count_nonzero(inside) < 10:
+        raise GridError("no samples in the ripple window")
+    tail = column(table, "tail")[inside]
+    vbn = column(table, "v(vbn)")[inside]
+    vbnc = column(table, "v(vbnc)")[inside]
+
+    # roam steps
+    roam = [clocks.settled("clk_m", window)[1] for window in by_kind["roam"]]
+
+    # threshold DAC, sampled before the monitor decides
+    thr = column(table, "v(thrp)") - column(table, "v(thrn)")
+    finals = {}
+    dac = []
+    for window in by_kind["dac"]:
+        edges, values = samples(table, thr, clocks, "clk_m", window)
+        finals[window.value] = values[-1]
+        dac.append((window, edges, values))
+    if not {31, -32} <= set(finals):
+        raise GridError("threshold steps do not reach both ends")
+    lsb = (finals[31] - finals[-32]) / 63
+    if not lsb > 0:
+        raise GridError(f"threshold DAC output step {lsb * 1e3:.3f} mV is not positive")
+    dac_settle = [settle_time(edges, values, window.start, DAC_TOLERANCE_LSB * lsb,
+                              f"threshold code {window.value}") for window, edges, values in dac]
+
+    # CTLE setting changes, sampled before clk_d rises
+    plus, minus = column(table, "v(ctlep)"), column(table, "v(ctlen)")
+    ctle = []
+    for window in windows:
+        if not window.kind.startswith("ctle_"):
+            continue
+        edges, difference = samples(table, plus - minus, clocks, "clk_d", window)
+        _, common = samples(table, (plus + minus) / 2, clocks, "clk_d", window)
+        ctle.append(max(settle_time(edges, difference, window.start, CTLE_DIFF_TOLERANCE, window.kind),
+                        settle_time(edges, common, window.start, CTLE_CM_TOLERANCE, window.kind)))
 
     figures = {
         "pi_step_min_ps": min(monitor_steps) * 1e12,
@@ -274,36 +518,48 @@ def analyse(tables):
         "cdr_step_max_ps": max(data_steps) * 1e12,
         "inbuf_rise_ps": min(rise) * 1e12,
         "inbuf_h3_db": min(third),
-        "cdr_edge_offset_ps": offset * 1e12,
+        "edge_spacing_min_ps": min(spacing) * 1e12,
+        "edge_spacing_max_ps": max(spacing) * 1e12,
         "dcd_ps": max(dcd) * 1e12,
         "inbuf_ma": currents["vdd_inbuf"] * 1e3,
         "pi_cdr_ma": currents["vdd_cdr"] * 1e3,
         "pi_mon_ma": currents["vdd_mon"] * 1e3,
+        "vbn_ripple_uv": (np.max(vbn) - np.min(vbn)) * 1e6,
+        "vbnc_ripple_uv": (np.max(vbnc) - np.min(vbnc)) * 1e6,
+        "ctle_tail_ripple_pct": (np.max(tail) - np.min(tail)) / np.mean(tail) * 100,
+        "pi_settle_ns": max(settles) * 1e9,
+        "pi_roam_settle_ns": max(roam) * 1e9,
+        "thr_settle_ns": max(dac_settle) * 1e9,
+        "ctle_settle_ns": max(ctle) * 1e9,
     }
-    table = {"monitor_ps": [value * 1e12 for value in monitor], "data_ps": [value * 1e12 for value in data]}
-    return figures, table
+    delays = {"monitor_ps": [value * 1e12 for value in monitor], "data_ps": [value * 1e12 for value in data]}
+    return figures, delays
 
 
 def measure(header, netlist, workdir):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    for stale in workdir.glob("code*.dat"):
-        stale.unlink()
-    path = workdir / "pi_sweep.sp"
-    path.write_text(deck(header, netlist) + control(workdir))
+    (workdir / ".spiceinit").write_text("set num_threads=1\n")
+    output = workdir / "pi_run.dat"
+    output.unlink(missing_ok=True)
+    schedule = plan()
+    path = workdir / "pi_run.sp"
+    path.write_text(deck(header, netlist, schedule) + control(workdir, schedule))
 
-    log = workdir / "pi_sweep.log"
+    log = workdir / "pi_run.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed with code {result.returncode}, see {log}")
+        raise GridError(f"ngspice failed with code {result.returncode}, see {log}")
     text = log.read_text()
     for marker in ("Error", "error:", "doAnalyses", "singular", "Timestep too small"):
         if marker in text:
-            raise RuntimeError(f"ngspice reported '{marker}', see {log}")
+            raise GridError(f"ngspice reported '{marker}', see {log}")
 
-    tables = [read_table(workdir / f"code{code:02d}.dat") for code in range(CODES)]
-    figures, delays = analyse(tables)
+    table = read_table(output)
+    if column(table, "time")[-1] < schedule.stop * 0.999:
+        raise GridError("the transient stopped early")
+    figures, delays = analyse(table, schedule)
     with open(workdir / "pi_delays.csv", "w") as handle:
         handle.write("code,monitor_ps,data_ps\n")
         for code in range(CODES):

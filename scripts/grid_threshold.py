@@ -1,12 +1,12 @@
-"""Monitor threshold grid: the input-referred threshold of every thr_dac code, relative to code 0."""
+"""Monitor threshold grid: every thr_dac code relative to code 0, and the span at the CTLE output."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from spice_session import Session, SpiceError, figures, front_end_includes, front_end_instance, run
 from steps import summary
 from trim_search import code_bits, search
 
@@ -14,11 +14,12 @@ ROOT = Path(__file__).resolve().parents[1]
 
 PERIOD = 1e-9
 EDGE = 40e-12
-STEP = 25e-12
+# the comparator regenerates in about 40 ps at ff
+STEP = 10e-12
 CODES = range(-32, 32)
 NOMINAL_LSB_MV = 5.1
 
-# bisection, one decision a transient
+# bisection, one decision after each preset cycle
 RESOLUTION_MV = 0.125
 WINDOW_MV = 0.5
 FIRST_WINDOW_MV = 8.0
@@ -29,15 +30,20 @@ CHANGE_AT = 0.2e-9
 # beyond the trim range, so a preset decides zero at any trim code
 PRESET_MV = 60.0
 SAMPLE_DELAY = 0.45e-9
+# the CTLE output is read this long before the monitor's clock rises
+SAMPLE_LEAD = 20e-12
 # the last decision is read 0.1 ns after the last full period
 TAIL = 0.1e-9
 
-# ctle output level and impedance seen by the monitor
+# the monitor alone sees the CTLE's output level through its output impedance
 SOURCE_OHMS = 400
 LINE_VCM = 1.1
 Q_LOAD = "8f"
 QB_LOAD = "3f"
+SPAN_CODES = (-32, 31)
 
+# rising edge of each front-end clock within the period, monitor at roam 0
+FRONT_END_CLOCKS = {"de": 0.5, "do": 0.0, "ee": 0.75, "eo": 0.25, "mon": 0.5}
 
 # starting guesses only: without them the bandgap's operating point at ff passes
 # through a failed gmin step that overflows a resistor expression
@@ -48,56 +54,13 @@ class GridError(RuntimeError):
     pass
 
 
-class Spice:
-    """ngspice in pipe mode, so one loaded circuit serves every search step."""
-
-    MARKER = "@@grid-done"
-    FAILURES = ("error", "singular", "timestep too small", "doanalyses", "aborted")
-
-    def __init__(self, deck, workdir, log):
-        self.log = log
-        self.process = subprocess.Popen(
-            ["ngspice", "-p", str(deck)], cwd=workdir, stdin=subprocess.PIPE,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.command("echo loaded")
-
-    def command(self, text):
-        self.process.stdin.write(f"{text}\necho {self.MARKER}\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise GridError(f"ngspice ended during '{text}'")
-            line = line.rstrip("\n")
-            if line.strip() == self.MARKER:
-                break
-            lines.append(line)
-        self.log.write("\n".join(lines) + "\n")
-        for line in lines:
-            lowered = line.lower()
-            if lowered.startswith("ngspice") and "->" in lowered:
-                continue
-            if any(word in lowered for word in self.FAILURES) and "warning" not in lowered:
-                raise GridError(f"ngspice reported '{line.strip()}' during '{text}'")
-        return lines
-
-    def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            pass
-        self.process.wait(timeout=60)
-
-
 def level_deck(header, netlist):
     return "\n".join([
         "* ctle output level for the threshold grid",
         f".include {header}",
         f".include {netlist}",
         "vdd vdd 0 {vdd}",
-        "xbias vbn vref 0 vdd 0 rx_bias",
+        "xbias vbn vref 0 vdd 0 vbnc rx_bias",
         NODESET,
         f"vline line 0 {LINE_VCM}",
         "rinp line inp 50",
@@ -107,80 +70,101 @@ def level_deck(header, netlist):
         "xctle inp inn line outp outn long cal vbn vref vdd 0 ctle",
         ".control",
         "op",
-        "print (v(outp) + v(outn)) / 2",
+        "let common = (v(outp) + v(outn)) / 2",
+        "print common",
         ".endc",
         ".end",
         "",
     ])
 
 
-def ctle_level(header, netlist, workdir, log):
-    path = workdir / "grid_level.sp"
-    path.write_text(level_deck(header, netlist))
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, capture_output=True, text=True)
-    log.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise GridError(f"ctle level run failed with code {result.returncode}")
-    for line in result.stdout.splitlines():
-        if "=" in line and line.split("=")[0].strip().startswith("(v(outp)"):
-            return float(line.split("=")[1])
-    raise GridError("ctle level run printed no common mode")
+def ctle_level(header, netlist, workdir):
+    text, _ = run(level_deck(header, netlist), workdir, "grid_level")
+    found = figures(text)
+    if "common" not in found:
+        raise GridError("ctle level run printed no common mode")
+    return found["common"]
+
+
+def clock_source(name, node, rise):
+    """A 1 GHz clock from 50 ohm through the slicer clock buffer, rising a fraction rise into each period."""
+    delay = (rise * PERIOD - EDGE / 2) % PERIOD
+    return [f"vclock_{name} {node}_src 0 pulse(0 {{vdd}} {delay:.6g} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+            f"rclock_{name} {node}_src {node}_in 50",
+            f"xclock_{name} {node}_in {node} vdd 0 clkbuf"]
 
 
 def monitor_deck(header, netlist, common_mode):
     bits = []
     for bit in range(5, -1, -1):
-        bits += [f"vt{bit} t{bit} 0 0", f"vh{bit} h{bit} 0 0"]
-    trim = " ".join(f"t{bit}" for bit in range(5, -1, -1))
-    threshold = " ".join(f"h{bit}" for bit in range(5, -1, -1))
+        bits += [f"vt_mon_{bit} t_mon_{bit} 0 0", f"vh_{bit} h_{bit} 0 0"]
+    trim = " ".join(f"t_mon_{bit}" for bit in range(5, -1, -1))
+    threshold = " ".join(f"h_{bit}" for bit in range(5, -1, -1))
     return "\n".join([
         "* monitor threshold grid",
         f".include {header}",
-        # A 25 ps step limit alone moved the thresholds by up to 1 mV from one transient to the
-        # next at ff and put the input-referred step 9 % low. A tight truncation error limit keeps
-        # every code within 1.3 % of a run at 2.5 ps and costs less than a finer step limit.
-        ".option trtol=1",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'monitor.spice'}",
         "vdd vdd 0 {vdd}",
-        "xbias vbn vref 0 vdd 0 rx_bias",
+        "xbias vbn vref 0 vdd 0 vbnc rx_bias",
         NODESET,
         "",
-        "* 1 GHz clock from 50 ohm through the slicer clock buffer",
-        f"vclock clocksrc 0 pulse(0 {{vdd}} {PERIOD / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
-        "rclock clocksrc clockin 50",
-        "xclock clockin clk vdd 0 clkbuf",
+        *clock_source("mon", "ck_mon", FRONT_END_CLOCKS["mon"]),
         "",
         "* input at the ctle output level and impedance",
         f"vinp sourcep 0 pwl(0 {common_mode} 1 {common_mode})",
         f"vinn sourcen 0 pwl(0 {common_mode} 1 {common_mode})",
-        f"rinp sourcep inp {SOURCE_OHMS}",
-        f"rinn sourcen inn {SOURCE_OHMS}",
+        f"rinp sourcep outp {SOURCE_OHMS}",
+        f"rinn sourcen outn {SOURCE_OHMS}",
         "",
         *bits,
-        f"xmon inp inn clk {trim} {threshold} q qb vbn vref vdd 0 monitor",
-        f"cq q 0 {Q_LOAD}",
-        f"cqb qb 0 {QB_LOAD}",
+        f"xmon outp outn ck_mon {trim} {threshold} q_mon qb_mon vbn vref vdd 0 monitor",
+        f"cq q_mon 0 {Q_LOAD}",
+        f"cqb qb_mon 0 {QB_LOAD}",
         ".end",
         "",
     ])
 
 
+def front_end_deck(header, netlist):
+    lines = ["* monitor threshold span at the CTLE output", f".include {header}", f".include {netlist}",
+             *front_end_includes(), "vdd vdd 0 {vdd}", NODESET.replace("xbias", "xfe.xbias"),
+             "vlong long 0 0", "vcal cal 0 0", "",
+             "* line at the termination's common mode, from 50 ohm",
+             f"vinp linep 0 pwl(0 {LINE_VCM} 1 {LINE_VCM})",
+             f"vinn linen 0 pwl(0 {LINE_VCM} 1 {LINE_VCM})",
+             "rlinep linep padp 50", "rlinen linen padn 50", ""]
+    for name, rise in FRONT_END_CLOCKS.items():
+        lines += clock_source(name, f"ck_{name}", rise)
+    for name in FRONT_END_CLOCKS:
+        lines += [f"vt_{name}_{bit} t_{name}_{bit} 0 0" for bit in range(5, -1, -1)]
+    lines += [f"vh_{bit} h_{bit} 0 0" for bit in range(5, -1, -1)]
+    lines += ["", front_end_instance(), ".end", ""]
+    return "\n".join(lines)
+
+
 class Monitor:
-    def __init__(self, spice, workdir, common_mode, supply):
-        self.spice = spice
+    """Decisions of the monitor with its input held at one level a clock cycle.
+
+    The input sources sit at common_mode plus and minus half the level, divided by gain:
+    the monitor's own input with gain 1, or the pads ahead of the CTLE.
+    """
+
+    def __init__(self, session, supply, common_mode, gain=1.0, read_output=False):
+        self.session = session
         self.supply = supply
-        self.workdir = workdir
         self.common_mode = common_mode
-        self.runs = 0
+        self.gain = gain
+        self.read_output = read_output
         self.cycles = 0
+        self.transfer = {}
 
     def set_bits(self, prefix, bits):
-        for bit, value in zip(range(5, -1, -1), bits):
-            self.spice.command(f"alter v{prefix}{bit} dc = {self.supply if value else 0}")
+        self.session.set_sources({f"v{prefix}_{bit}": self.supply if value else 0
+                                  for bit, value in zip(range(5, -1, -1), bits)})
 
     def set_trim(self, code):
-        self.set_bits("t", code_bits(code))
+        self.set_bits("t_mon", code_bits(code))
 
     def set_threshold(self, code):
         if not -32 <= code <= 31:
@@ -189,32 +173,26 @@ class Monitor:
         self.set_bits("h", [(word >> bit) & 1 for bit in range(5, -1, -1)])
 
     def run(self, levels_mv):
-        """One transient with one clock cycle at each differential input level; its decisions."""
+        """One transient with one clock cycle at each level; its decisions."""
         points = {"p": [], "n": []}
         for index, level in enumerate(levels_mv):
             # change the input in the reset phase, well away from the rising edge
             change = index * PERIOD + CHANGE_AT
             for side, sign in (("p", 1), ("n", -1)):
-                value = self.common_mode + sign * level / 2000
+                value = self.common_mode + sign * level / self.gain / 2000
                 if index == 0:
                     points[side].append((0.0, value))
                 else:
                     points[side].append((change, points[side][-1][1]))
                     points[side].append((change + EDGE, value))
-        stop = len(levels_mv) * PERIOD + TAIL
         for side in ("p", "n"):
-            values = " ".join(f"{t:.6g} {v:.9f}" for t, v in points[side])
-            self.spice.command(f"alter @vin{side}[pwl] = [ {values} ]")
+            self.session.set_pwl(f"vin{side}", points[side])
 
-        self.runs += 1
+        probes = ["v(ck_mon)", "v(q_mon)"] + (["v(outp)", "v(outn)"] if self.read_output else [])
+        stop = len(levels_mv) * PERIOD + TAIL
         self.cycles += len(levels_mv)
-        data = self.workdir / "grid_run.dat"
-        if data.exists():
-            data.unlink()
-        self.spice.command(f"tran {STEP} {stop:.6g} 0 {STEP}")
-        self.spice.command(f"wrdata {data.name} v(clk) v(q)")
-        self.spice.command("destroy all")
-        time, clock, q = read_wrdata(data, 2)
+        table = self.session.tran(STEP, stop, STEP, probes, "grid_run.dat")
+        time, clock, q = table["time"], table["v(ck_mon)"], table["v(q_mon)"]
         swing = clock.max()
 
         # decision of cycle k is read in its own reset phase
@@ -222,7 +200,12 @@ class Monitor:
         rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
         if len(rises) != len(levels_mv):
             raise GridError(f"saw {len(rises)} clock edges for {len(levels_mv)} levels")
-        return [int(np.interp(time[rise] + SAMPLE_DELAY, time, q) > swing / 2) for rise in rises]
+        decisions = [int(np.interp(time[rise] + SAMPLE_DELAY, time, q) > swing / 2) for rise in rises]
+        if self.read_output:
+            difference = (table["v(outp)"] - table["v(outn)"]) * 1000
+            for level, rise in zip(levels_mv, rises):
+                self.transfer[level] = float(np.interp(time[rise] - SAMPLE_LEAD, time, difference))
+        return decisions
 
     def decide(self, levels_mv, after=0):
         """Decisions at each level, every one after a cycle well below it (or above, after=1)."""
@@ -238,6 +221,16 @@ class Monitor:
         if decisions[0::2] != [after] * len(levels_mv):
             raise GridError(f"preset cycles decided {decisions[0::2]}, expected {after}")
         return decisions[1::2]
+
+    def at_output(self, level_mv):
+        """CTLE output differential seen at a drive level, from the two nearest drives that were run."""
+        if not self.transfer:
+            raise GridError("no CTLE output was read")
+        drives = np.array(sorted(self.transfer))
+        outputs = np.array([self.transfer[d] for d in drives])
+        if not drives[0] <= level_mv <= drives[-1]:
+            raise GridError(f"{level_mv:.3f} mV lies outside the drives that were run")
+        return float(np.interp(level_mv, drives, outputs))
 
 
 def locate(decide, guess_mv, window_mv, resolution_mv=RESOLUTION_MV):
@@ -307,60 +300,70 @@ def supply_voltage(header):
     raise GridError(f"no vdd parameter in {header}")
 
 
-def read_wrdata(path, columns):
-    if not path.exists():
-        raise GridError(f"no simulation output {path}")
-    raw = np.loadtxt(path)
-    if raw.ndim != 2 or raw.shape[1] != 2 * columns or len(raw) < 10:
-        raise GridError(f"unexpected table shape {raw.shape} in {path}")
-    return [raw[:, 0]] + [raw[:, 2 * i + 1] for i in range(columns)]
+def grid(header, netlist, workdir, supply, log):
+    """Monitor alone: trim at code 0, then every code, then its decision memory."""
+    common_mode = ctle_level(header, netlist, workdir)
+    if not 1.0 < common_mode < 1.6:
+        raise GridError(f"ctle output level {common_mode:.3f} V is implausible")
+    log.write(f"ctle output common mode {common_mode:.4f} V\n")
+
+    with Session(monitor_deck(header, netlist, common_mode), workdir, "grid_monitor", log) as session:
+        monitor = Monitor(session, supply, common_mode)
+        monitor.set_threshold(0)
+
+        def ones(code):
+            monitor.set_trim(code)
+            return sum(monitor.decide([0.0] * TRIM_COUNT))
+
+        trim = search(ones, TRIM_COUNT)
+        if trim.failed:
+            raise GridError(f"monitor trim search ran out of range at {trim.code}")
+        monitor.set_trim(trim.code)
+        log.write(f"monitor trim code {trim.code}\n")
+
+        def measure_code(code, guess, window):
+            monitor.set_threshold(code)
+            return locate(lambda level: monitor.decide([level])[0], guess, window)
+
+        values = walk(measure_code)
+
+        # decision memory at code 0: the threshold after a one, and a run held between both
+        monitor.set_threshold(0)
+        after_one = locate(lambda level: monitor.decide([level], after=1)[0], values[0], WINDOW_MV)
+        held = 0.5 * (values[0] + after_one)
+        pattern = monitor.run([held - PRESET_MV] + [held] * MEMORY_CYCLES)[1:]
+        log.write(f"code 0 threshold {values[0]:.3f} mV after a zero, {after_one:.3f} mV after a one; "
+                  f"held at {held:.3f} mV it decided {''.join(map(str, pattern))}\n")
+        log.write(f"{session.runs} transients, {monitor.cycles} clock cycles\n")
+    return values, trim.code, after_one
+
+
+def span(header, netlist, workdir, supply, trim, guesses, log):
+    """Thresholds of code 0 and both end codes at the CTLE output, every slicer clocked."""
+    with Session(front_end_deck(header, netlist), workdir, "grid_front_end", log) as session:
+        monitor = Monitor(session, supply, LINE_VCM, read_output=True)
+        monitor.set_trim(trim)
+        found = {}
+        for code in (0,) + SPAN_CODES:
+            monitor.set_threshold(code)
+            drive = locate(lambda level: monitor.decide([level])[0], guesses[code], FIRST_WINDOW_MV)
+            found[code] = monitor.at_output(drive)
+            log.write(f"front end: code {code} decides at {drive:.3f} mV at the pads, "
+                      f"{found[code]:.3f} mV at the CTLE output\n")
+        log.write(f"front end: {session.runs} transients, {monitor.cycles} clock cycles\n")
+    return found
 
 
 def measure(header, netlist, workdir):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set num_threads=1\n")
-    with open(workdir / "grid_threshold.log", "w") as log:
-        common_mode = ctle_level(header, netlist, workdir, log)
-        if not 1.0 < common_mode < 1.6:
-            raise GridError(f"ctle output level {common_mode:.3f} V is implausible")
-        log.write(f"ctle output common mode {common_mode:.4f} V\n")
-
-        deck = workdir / "grid_threshold.sp"
-        deck.write_text(monitor_deck(header, netlist, common_mode))
-        spice = Spice(deck, workdir, log)
-        try:
-            monitor = Monitor(spice, workdir, common_mode, supply_voltage(header))
-
-            # trim at threshold code 0, zero differential input
-            monitor.set_threshold(0)
-
-            def ones(code):
-                monitor.set_trim(code)
-                return sum(monitor.decide([0.0] * TRIM_COUNT))
-
-            trim = search(ones, TRIM_COUNT)
-            if trim.failed:
-                raise GridError(f"monitor trim search ran out of range at {trim.code}")
-            monitor.set_trim(trim.code)
-            log.write(f"monitor trim code {trim.code}\n")
-
-            def measure_code(code, guess, window):
-                monitor.set_threshold(code)
-                return locate(lambda level: monitor.decide([level])[0], guess, window)
-
-            values = walk(measure_code)
-
-            # decision memory at code 0: the threshold after a one, and a run held between both
-            monitor.set_threshold(0)
-            after_one = locate(lambda level: monitor.decide([level], after=1)[0], values[0], WINDOW_MV)
-            held = 0.5 * (values[0] + after_one)
-            pattern = monitor.run([held - PRESET_MV] + [held] * MEMORY_CYCLES)[1:]
-            log.write(f"code 0 threshold {values[0]:.3f} mV after a zero, {after_one:.3f} mV after a one; "
-                      f"held at {held:.3f} mV it decided {''.join(map(str, pattern))}\n")
-            log.write(f"{monitor.runs} transients, {monitor.cycles} clock cycles\n")
-        finally:
-            spice.close()
+    supply = supply_voltage(header)
+    try:
+        with open(workdir / "grid_threshold.log", "w") as log:
+            values, trim, after_one = grid(header, netlist, workdir, supply, log)
+            ends = span(header, netlist, workdir, supply, trim, values, log)
+    except SpiceError as error:
+        raise GridError(str(error)) from error
 
     zero = values[0]
     points = [(code, values[code] - zero) for code in CODES]
@@ -370,8 +373,10 @@ def measure(header, netlist, workdir):
             handle.write(f"{code},{values[code]:.4f},{values[code] - zero:.4f}\n")
     result = summary(points)
     return {
-        "thr_low_mv": result["low"],
-        "thr_high_mv": result["high"],
+        "thr_low_mv": ends[SPAN_CODES[0]] - ends[0],
+        "thr_high_mv": ends[SPAN_CODES[1]] - ends[0],
+        "thr_low_alone_mv": result["low"],
+        "thr_high_alone_mv": result["high"],
         "thr_step_max_mv": result["step_max"],
         "thr_step_min_mv": result["step_min"],
         "thr_code0_mv": zero,

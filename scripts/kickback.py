@@ -1,18 +1,16 @@
 #!/usr/bin/env python3
-"""Kickback bench: threshold shift of the even data slicer while the monitor fires near it."""
+"""Kickback bench: threshold shift of each data and edge slicer while the monitor fires near it."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
+from spice_session import Session, front_end_includes, front_end_instance
 
 # clock phases as in the lane, monitor roam in interpolator codes
 SLICERS = ["de", "do", "ee", "eo"]
-FIRM = ("do", "ee", "eo")
 PHASE_NS = {"de": 0.0, "ee": 0.25, "do": 0.5, "eo": 0.75}
 PERIOD_NS = 1.0
 CODE_PS = 1000.0 / 64
@@ -27,74 +25,23 @@ COARSE_ROAMS = (-16, -8, -4, -2, 0, 2, 8, 16)
 NEIGHBOURS = 3
 ROAM_LIMIT = 16
 
-# differential line levels, of which the slicer sees about half
-START_LEVELS_MV = (-1.5, 1.5)
-START_STEP_MV = 3.0
-EXPAND_MV = 8.0
-TOLERANCE_MV = 0.8
+# differential line levels, of which the slicer sees about a quarter behind the termination
+START_LEVELS_MV = (-3.0, 3.0)
+START_STEP_MV = 6.0
+EXPAND_MV = 16.0
+TOLERANCE_MV = 1.6
 MAX_STEPS = 40
 # A 40 ps step let the data slicer decide wrongly by over 10 mV at ff; 20 ps and 10 ps agree.
 MAX_STEP_PS = 20
 
-Q_LOAD = "8f"     # deserialiser flip-flop input plus wire
-QB_LOAD = "3f"    # wire only
-
-FATAL = ("aborted", "timestep too small", "no circuit", "fatal")
+LINE_LEVEL = 1.1
+# A Newton step of rx_bias's operating point can overflow the xhigh-poly body term, which
+# ngspice reports and then retries; the point it settles on is unique, so the message passes.
+TOLERATE = ("out of range for",)
 
 
 class BenchError(RuntimeError):
     pass
-
-
-class Session:
-    """One interactive ngspice for the whole bench."""
-
-    def __init__(self, deck, workdir, log):
-        self.log = log
-        self.proc = subprocess.Popen(
-            ["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=workdir, stdin=subprocess.PIPE,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.command("set num_threads=1")
-
-    def command(self, *commands):
-        for line in commands:
-            self.proc.stdin.write(line + "\n")
-        self.proc.stdin.write("echo @@end\n")
-        self.proc.stdin.flush()
-        text = []
-        for line in self.proc.stdout:
-            if line.strip() == "@@end":
-                break
-            text.append(line)
-        else:
-            raise BenchError("ngspice ended early")
-        output = "".join(text)
-        self.log.write(output)
-        check_output(output)
-        return output
-
-    def close(self):
-        self.proc.stdin.write("quit\n")
-        self.proc.stdin.flush()
-        self.proc.wait(timeout=60)
-
-
-def check_output(output):
-    for line in output.lower().splitlines():
-        # an overflow inside a Newton step of the operating point is retried by ngspice
-        if "out of range for" in line:
-            continue
-        if "error" in line or any(word in line for word in FATAL):
-            raise BenchError("ngspice reported an error:\n" + output[-2000:])
-
-
-def read_wrdata(path, count):
-    if not Path(path).exists():
-        raise BenchError(f"no data written to {path}")
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 2 * count or len(data) < 10:
-        raise BenchError(f"unexpected data in {path}: shape {data.shape}")
-    return data[:, 0], data[:, 1::2]
 
 
 def threshold_bits(code):
@@ -128,81 +75,81 @@ def deck_text(header, netlist):
         "* kickback bench",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'spice' / 'slicer.spice'}",
-        f".include {ROOT / 'spice' / 'monitor.spice'}",
+        *front_end_includes(),
         "",
         "vdd vdd 0 {vdd}",
-        "xbias vbn vref 0 vdd 0 rx_bias",
         "vlong long 0 {vdd}",
         "vcal cal 0 0",
     ]
 
-    # line at the termination level, 50 ohm a side, straight into the CTLE
-    lines += [
-        "vsrcp srcp 0 dc 1.1",
-        "vsrcn srcn 0 dc 1.1",
-        "rsp srcp rxp 50",
-        "rsn srcn rxn 50",
-        "vvcm vcmsrc 0 dc 1.1",
-        "rvcm vcmsrc vcm 50",
-        "xctle rxp rxn vcm outp outn long cal vbn vref vdd 0 ctle",
-    ]
+    # line levels from 50 ohm a side, DC-coupled so that each transient holds its level
+    lines += [f"vsrcp srcp 0 dc {LINE_LEVEL}",
+              f"vsrcn srcn 0 dc {LINE_LEVEL}",
+              "rsp srcp padp 50",
+              "rsn srcn padn 50"]
 
-    # data and edge clocks, each through its own buffer
+    # data and edge clocks from 50 ohm, each through its own buffer
     for name in SLICERS:
         delay = START_NS + PHASE_NS[name]
-        lines.append(f"vck_{name} cka_{name} 0 pulse(0 {{vdd}} {delay}n {EDGE_PS}p {EDGE_PS}p "
+        lines.append(f"vck_{name} cks_{name} 0 pulse(0 {{vdd}} {delay}n {EDGE_PS}p {EDGE_PS}p "
                      f"{500 - EDGE_PS}p {PERIOD_NS}n)")
+        lines.append(f"rck_{name} cks_{name} cka_{name} 50")
         lines.append(f"xck_{name} cka_{name} ck_{name} vdd 0 clkbuf")
-    lines.append("vck_mon cka_mon 0 pwl(0 0 1n 0)")
+    lines.append("vck_mon cks_mon 0 pwl(0 0 1n 0)")
+    lines.append("rck_mon cks_mon cka_mon 50")
     lines.append("xck_mon cka_mon ck_mon vdd 0 clkbuf")
 
-    # trims: the even data slicer and the monitor at zero, the others at +31
-    # Near their own threshold the other slicers regenerate slowly and kick the even slicer by an
-    # amount that changes with the level, which breaks the search, so they are set to decide firmly.
+    # trims and threshold bits, set per target slicer
     for name in SLICERS + ["mon"]:
         for bit in range(6):
-            level = "{vdd}" if name in FIRM and bit < 5 else "0"
-            lines.append(f"vt_{name}_{bit} t_{name}_{bit} 0 dc {level}")
+            level = trim_level(name, bit, SLICERS[0])
+            lines.append(f"vt_{name}_{bit} t_{name}_{bit} 0 dc {'{vdd}' if level else 0}")
     for bit in range(6):
         lines.append(f"vh_{bit} h_{bit} 0 dc 0")
 
-    trims = lambda name: " ".join(f"t_{name}_{bit}" for bit in range(5, -1, -1))
-    for name in SLICERS:
-        lines.append(f"x{name} outp outn ck_{name} {trims(name)} q_{name} qb_{name} vbn vdd 0 slicer")
-    thr = " ".join(f"h_{bit}" for bit in range(5, -1, -1))
-    lines.append(f"xmon outp outn ck_mon {trims('mon')} {thr} q_mon qb_mon vbn vref vdd 0 monitor")
-    for name in SLICERS + ["mon"]:
-        lines.append(f"cq_{name} q_{name} 0 {Q_LOAD}")
-        lines.append(f"cqb_{name} qb_{name} 0 {QB_LOAD}")
-    lines.append(".nodeset " + " ".join(f"v(q_{n})={{vdd}} v(qb_{n})=0" for n in SLICERS + ["mon"]))
+    lines.append(front_end_instance())
+    lines.append(".nodeset " + " ".join(f"v(q_{n})={{vdd}}" for n in SLICERS + ["mon"]))
     lines += [".end", ""]
     return "\n".join(lines)
 
 
-def expand_schedule(schedule):
+def trim_level(name, bit, target):
+    """Trim bit of a slicer while target is searched: 1 for a high bit.
+
+    Near their own threshold the other slicers regenerate slowly and kick the target by an
+    amount that changes with the level, which breaks the search, so they sit at +31 and decide
+    firmly. The target and the monitor stay at zero.
+    """
+    if target not in SLICERS:
+        raise BenchError(f"unknown target slicer {target!r}")
+    firm = name in SLICERS and name != target
+    return int(firm and bit < 5)
+
+
+def expand_schedule(schedule, phase_ns=0.0):
     """Clock cycles for a schedule, and the cycles whose decisions count.
 
     The lane clocks the monitor at one roam for a whole scan point, and a firing one cycle
-    earlier still moves the data threshold, so every point repeats its roam for REPEAT cycles
-    and only the last one is read.
+    earlier or later still moves a threshold, so every point repeats its roam for REPEAT
+    cycles. A slicer in the first half of the period is read in the last of them, one in the
+    second half in the first, so the firings on both sides of the decision share its roam.
     """
     cycles = [None] * WARMUP
     picks = []
     for key in schedule:
         cycles += [key] * REPEAT
-        picks.append(len(cycles) - 1)
+        picks.append(len(cycles) - (1 if phase_ns < PERIOD_NS / 2 else REPEAT))
     return cycles, np.array(picks, int)
 
 
-def decisions_from_wave(t, q, cycles, vdd):
-    """Even data decision of every cycle, read SAMPLE_NS after its clock edge."""
-    times = (START_NS + np.arange(cycles) * PERIOD_NS + SAMPLE_NS) * 1e-9
+def decisions_from_wave(t, q, cycles, vdd, phase_ns=0.0):
+    """Decision of one slicer in every cycle, read SAMPLE_NS after its clock edge."""
+    times = (START_NS + np.arange(cycles) * PERIOD_NS + phase_ns + SAMPLE_NS) * 1e-9
     if len(t) < 2 or times[-1] > t[-1]:
         raise BenchError("waveform ends before the last decision")
     level = np.interp(times, t, q)
     if np.any((level > 0.2 * vdd) & (level < 0.8 * vdd)):
-        raise BenchError(f"even data slicer not settled at a sampling point: {level}")
+        raise BenchError(f"slicer not settled at a sampling point: {level}")
     return (level > vdd / 2).astype(int)
 
 
@@ -325,14 +272,19 @@ def line_gain(levels, outputs):
 
 
 class Bench:
-    def __init__(self, session, workdir, vdd, log):
+    def __init__(self, session, vdd, log):
         self.session = session
-        self.workdir = workdir
         self.vdd = vdd
         self.log = log
+        self.target = SLICERS[0]
         self.levels = []
         self.outputs = []
         self.runs = 0
+
+    def set_target(self, target):
+        self.session.command(*[f"alter vt_{name}_{bit} dc = {trim_level(name, bit, target) * self.vdd}"
+                               for name in SLICERS for bit in range(6)])
+        self.target = target
 
     def set_threshold(self, code):
         bits = threshold_bits(code)
@@ -340,32 +292,29 @@ class Bench:
                                for bit, value in zip(range(5, -1, -1), bits)])
 
     def run(self, schedule, level_mv):
-        """Even data decisions for one schedule at one differential line level."""
-        full, picks = expand_schedule(schedule)
+        """Decisions of the target slicer for one schedule at one differential line level."""
+        phase = PHASE_NS[self.target]
+        full, picks = expand_schedule(schedule, phase)
         cycles = len(full)
         half = level_mv * 5e-4
-        stop = START_NS + cycles * PERIOD_NS + 0.1
-        out = self.workdir / "kick.dat"
-        if out.exists():
-            out.unlink()
+        stop = START_NS + cycles * PERIOD_NS + phase + 0.1
         self.session.command(
-            f"alter vsrcp dc = {1.1 + half:.7f}",
-            f"alter vsrcn dc = {1.1 - half:.7f}",
-            f"alter @vck_mon[pwl] = [ {monitor_clock(full, self.vdd).replace('p', 'e-12')} ]",
-            f"tran 10p {stop:.3f}n 0 {MAX_STEP_PS}p",
-            "wrdata kick.dat v(q_de) v(outp,outn)")
+            f"alter vsrcp dc = {LINE_LEVEL + half:.7f}",
+            f"alter vsrcn dc = {LINE_LEVEL - half:.7f}",
+            f"alter @vck_mon[pwl] = [ {monitor_clock(full, self.vdd).replace('p', 'e-12')} ]")
+        probe = f"v(q_{self.target})"
+        table = self.session.tran(10e-12, stop * 1e-9, MAX_STEP_PS * 1e-12,
+                                  [probe, "v(outp)", "v(outn)"], "kick.dat")
         self.runs += 1
-        t, v = read_wrdata(out, 2)
-        if t[-1] < stop * 1e-9 - 1e-12:
-            raise BenchError(f"transient stopped at {t[-1]:.4g} s of {stop}n")
+        t = table["time"]
         settle = (START_NS - 0.05) * 1e-9
         self.levels.append(level_mv)
-        self.outputs.append(1e3 * float(np.interp(settle, t, v[:, 1])))
-        bits = decisions_from_wave(t, v[:, 0], cycles, self.vdd)[picks]
-        self.log.write(f"level {level_mv:.4f} mV schedule {schedule} bits {[int(b) for b in bits]}\n")
+        self.outputs.append(1e3 * float(np.interp(settle, t, table["v(outp)"] - table["v(outn)"])))
+        bits = decisions_from_wave(t, table[probe], cycles, self.vdd, phase)[picks]
+        self.log.write(f"{self.target} level {level_mv:.4f} mV schedule {schedule} "
+                       f"bits {[int(b) for b in bits]}\n")
         self.log.flush()
         return bits
-
     def search(self, roams, levels, idle=None, floor=0.0):
         """Bisect the line level for the idle point alone (no idle given) or for every roam.
 
@@ -398,8 +347,32 @@ class Bench:
 def summary(shifts, idle, gain):
     """Figures at the slicer input from line-level shifts and the CTLE's static gain."""
     (code, roam), shift = worst_shift(shifts)
-    return {"data_shift_mv": abs(gain * shift), "worst_roam": roam, "worst_thr_code": code,
+    return {"shift_mv": abs(gain * shift), "roam": roam, "thr_code": code,
             "idle_threshold_mv": gain * idle}
+
+
+def worst_target(results):
+    """Target slicer whose summary holds the largest shift; results maps slicer to summary."""
+    if not results:
+        raise BenchError("no slicer results to compare")
+    return max(results, key=lambda name: (results[name]["shift_mv"], -SLICERS.index(name)))
+
+
+def figures(results):
+    """Printed figures: the even data slicer's under their first names, then each slicer's."""
+    de = results["de"]
+    out = {"data_shift_mv": de["shift_mv"], "worst_roam": de["roam"], "worst_thr_code": de["thr_code"],
+           "idle_threshold_mv": de["idle_threshold_mv"]}
+    for name, result in results.items():
+        out[f"shift_{name}_mv"] = result["shift_mv"]
+        out[f"roam_{name}"] = result["roam"]
+        out[f"thr_code_{name}"] = result["thr_code"]
+    worst = worst_target(results)
+    out["worst_any_shift_mv"] = results[worst]["shift_mv"]
+    out["worst_any_roam"] = results[worst]["roam"]
+    out["worst_any_thr_code"] = results[worst]["thr_code"]
+    out["worst_any_slicer"] = SLICERS.index(worst)
+    return out
 
 
 def shifts_of(points, idle):
@@ -426,6 +399,33 @@ def neighbourhood(roam, coarse):
     return [m for m in range(max(low + 1, roam - NEIGHBOURS), min(high, roam + NEIGHBOURS + 1)) if m != roam]
 
 
+def measure_target(bench, target):
+    """Idle threshold and every roam's shift for one slicer, in line millivolts."""
+    bench.set_target(target)
+    shifts = {}
+    spans = {}
+
+    # idle threshold alone, then coarse roam at both extreme thresholds
+    bench.set_threshold(THRESHOLD_CODES[0])
+    idle = idle_estimate(bench.search([], START_LEVELS_MV)[None])
+    start = (idle - START_STEP_MV, idle + START_STEP_MV)
+    for code in THRESHOLD_CODES:
+        bench.set_threshold(code)
+        found, span = shifts_of(bench.search(COARSE_ROAMS, start, idle), idle)
+        shifts.update({(code, roam): value for roam, value in found.items()})
+        spans.update({(code, roam): value for roam, value in span.items()})
+
+    # every code around the worst coarse point
+    (code, roam), worst = worst_shift(shifts)
+    extra = neighbourhood(roam, COARSE_ROAMS)
+    if extra:
+        bench.set_threshold(code)
+        found, span = shifts_of(bench.search(extra, start, idle, abs(worst) - 0.5 * TOLERANCE_MV), idle)
+        shifts.update({(code, r): value for r, value in found.items()})
+        spans.update({(code, r): value for r, value in span.items()})
+    return shifts, spans, idle
+
+
 def main():
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not os.environ.get(key):
@@ -436,39 +436,20 @@ def main():
     deck = workdir / "kickback.sp"
     deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
 
-    with open(workdir / "kickback.log", "w") as log:
-        session = Session(deck, workdir, log)
-        bench = Bench(session, workdir, vdd, log)
-        shifts = {}
-        spans = {}
-
-        # idle threshold alone, then coarse roam at both extreme thresholds
-        bench.set_threshold(THRESHOLD_CODES[0])
-        idle = idle_estimate(bench.search([], START_LEVELS_MV)[None])
-        start = (idle - START_STEP_MV, idle + START_STEP_MV)
-        for code in THRESHOLD_CODES:
-            bench.set_threshold(code)
-            found, span = shifts_of(bench.search(COARSE_ROAMS, start, idle), idle)
-            shifts.update({(code, roam): value for roam, value in found.items()})
-            spans.update({(code, roam): value for roam, value in span.items()})
-
-        # every code around the worst coarse point
-        (code, roam), worst = worst_shift(shifts)
-        extra = neighbourhood(roam, COARSE_ROAMS)
-        if extra:
-            bench.set_threshold(code)
-            found, span = shifts_of(bench.search(extra, start, idle, abs(worst) - 0.5 * TOLERANCE_MV), idle)
-            shifts.update({(code, r): value for r, value in found.items()})
-            spans.update({(code, r): value for r, value in span.items()})
-        session.close()
+    with open(workdir / "kickback.log", "w") as log, \
+            Session(deck, workdir, "kickback", log, tolerate=TOLERATE) as session:
+        bench = Bench(session, vdd, log)
+        found = {target: measure_target(bench, target) for target in SLICERS}
 
         gain = line_gain(bench.levels, bench.outputs)
-        for key in sorted(spans):
-            low, high = spans[key]
-            log.write(f"code {key[0]} roam {key[1]} shift {gain * low:.3f} to {gain * high:.3f} mV\n")
+        for target, (shifts, spans, idle) in found.items():
+            for key in sorted(spans):
+                low, high = spans[key]
+                log.write(f"{target} code {key[0]} roam {key[1]} shift {gain * low:.3f} to {gain * high:.3f} mV\n")
         log.write(f"ctle gain {gain:.4f}, {bench.runs} transients\n")
 
-    for name, value in summary(shifts, idle, gain).items():
+    results = {target: summary(shifts, idle, gain) for target, (shifts, _, idle) in found.items()}
+    for name, value in figures(results).items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
 
 

@@ -3,7 +3,7 @@
 
 import argparse
 import os
-import subprocess
+import resource
 import sys
 import time as clock
 from pathlib import Path
@@ -11,11 +11,15 @@ from pathlib import Path
 import numpy as np
 
 import bits
+import clocks
 import eye
 import prbs
+from clocks import phase, wrap
 from crossings import crossings, first_after
-from pi_code import CODES, UNITS, decode
-from trim_search import TrimError, code_bits, search_many
+from pi_code import CODES, UNITS
+from spice_session import Session, SpiceError, front_end_includes, front_end_instance
+from spice_session import run as run_batch
+from trim_search import code_bits, search_many
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -32,29 +36,49 @@ SLICERS = ("de", "do", "ee", "eo", "mon")
 TRIM_BUS = {"de": "tde", "do": "tdo", "ee": "tee", "eo": "teo", "mon": "tm"}
 SLICER_CLOCK = {"de": "clk_d", "do": "clk_db", "ee": "clk_e", "eo": "clk_eb", "mon": "clk_m"}
 
-# monitor operating point during the run
+# Monitor operating point during the compared bits. Roam +8 and threshold
+# code +5 stay until the kickback sweep's worst code at each corner is
+# recorded, because benches share no results.
 ROAM = 8
 THRESHOLD_CODE = 5
+ROAM_LOW, ROAM_HIGH = -16, 16
 
 # transmitters: (pattern order, seed)
 VICTIM = (7, 0x5A)
 AGGRESSORS = ((9, 0x0A7), (11, 0x3C5))
 TX_COMMON = 0.9
+TX_SWING = 0.8
+TX_EDGE = 40e-12
 TX_START = 1e-9
+
+# tanh argument whose 10-90 % edge is CLOCK_EDGE at 1 GHz
+CLOCK_EDGE = 40e-12
+CLOCK_SHARPNESS = 2 * np.arctanh(0.8) / (2 * np.pi / PERIOD * CLOCK_EDGE)
 
 # The first word compared must hold only bits that left the transmitter:
 # data reaches the CTLE output about 4 ns after TX_START and a decision
 # takes up to 5.5 ns to reach a loaded word.
 RUN_BITS = 306
+RUN_END = TX_START + RUN_BITS * UI
 SETTLE = 17e-9
 FRONT_BITS = 110
 FRONT_SETTLE = 10e-9
+
+# roam walk after the compared bits, one code a clk_d period
+WALK_STEP = 1e-9
+WALK_EDGE = 50e-12
+WORD_TAIL = 8e-9
+
 CAL_SETTLE = 1.5e-9
 CAL_READ = 0.8e-9
 PHASE_SETTLE = 3.5e-9
 CAL_STOP = 4.6e-9
 MAX_STEP = 10e-12
 CTLE_P, CTLE_N = "xlane.ctlep", "xlane.ctlen"
+
+# KLU halves the lane's solve time; a 20 ns run at tt gave the same
+# decisions and clock edges as the default solver.
+OPTIONS = ".options klu"
 
 # Deserialiser word layout. Columns are numbered from the word's top bit
 # (d[7] is column 0). d[0] holds the oldest bit and even and odd alternate,
@@ -102,9 +126,8 @@ def threshold_word(code):
     return [((code & 0x3F) >> j) & 1 for j in reversed(range(6))]
 
 
-def pi_word(code):
-    word = decode(code)
-    return word.bits() + [word.si, word.sq]
+def monitor_nets():
+    return bus("wm", UNITS).split() + ["sim", "sqm"]
 
 
 def code_levels(codes):
@@ -113,8 +136,8 @@ def code_levels(codes):
     for name in SLICERS:
         levels.update(zip(bus(TRIM_BUS[name], 6).split(), code_bits(codes["trim"][name])))
     levels.update(zip(bus("h", 6).split(), threshold_word(codes["threshold"])))
-    levels.update(zip(bus("wc", UNITS).split() + ["sic", "sqc"], pi_word(codes["cdr"])))
-    levels.update(zip(bus("wm", UNITS).split() + ["sim", "sqm"], pi_word(codes["monitor"])))
+    levels.update(zip(bus("wc", UNITS).split() + ["sic", "sqc"], clocks.weight_levels(codes["cdr"])))
+    levels.update(zip(monitor_nets(), clocks.weight_levels(codes["monitor"])))
     return levels
 
 
@@ -123,8 +146,14 @@ def control_nets():
     for name in SLICERS:
         nets += bus(TRIM_BUS[name], 6).split()
     nets += bus("h", 6).split() + bus("wc", UNITS).split() + ["sic", "sqc"]
-    nets += bus("wm", UNITS).split() + ["sim", "sqm"]
-    return nets
+    return nets + monitor_nets()
+
+
+def control_sources():
+    """DC sources for the static codes, PWL for the monitor's so that it can roam."""
+    roaming = set(monitor_nets())
+    return [f"vc_{net} {net} 0 pwl(0 0 1 0)" if net in roaming else f"vc_{net} {net} 0 0"
+            for net in control_nets()]
 
 
 def lane_instance():
@@ -133,27 +162,49 @@ def lane_instance():
     return "xlane " + " ".join(nets) + " rx_lane"
 
 
+def clock_wave(time, delay, sign):
+    """Open-circuit level of one bench clock, as its B source computes it."""
+    return 1.2 + sign * 0.2 * np.tanh(CLOCK_SHARPNESS * np.sin(2 * np.pi / PERIOD * (time - delay - CLOCK_EDGE / 2)))
+
+
 def bench_clocks():
-    """1 GHz quadrature from 50 ohm, 0.8 Vppd open circuit around 1.2 V."""
+    """1 GHz quadrature from 50 ohm, 0.8 Vppd open circuit around 1.2 V, 40 ps edges.
+
+    A clipped sine with the same 10-90 % edge stands in for a trapezoid.
+    ngspice cuts its step to a tenth at every source corner, which cost a
+    quarter of the lane's time points; a smooth source has no corners.
+    """
     lines = []
-    for name, delay, high_first in (("ckip", 0, False), ("ckin", 0, True),
-                                    ("ckqp", 250e-12, False), ("ckqn", 250e-12, True)):
-        low, high = (1.4, 1.0) if high_first else (1.0, 1.4)
-        lines.append(f"v{name} {name}_src 0 pulse({low} {high} {delay:g} 40p 40p 460p 1n)")
+    for name, delay, sign in (("ckip", 0, 1), ("ckin", 0, -1), ("ckqp", 250e-12, 1), ("ckqn", 250e-12, -1)):
+        lines.append(f"b{name} {name}_src 0 v = 1.2 {'+' if sign > 0 else '-'} 0.2 * tanh({CLOCK_SHARPNESS:.4f} "
+                     f"* sin({2 * np.pi / PERIOD:.9g} * (time - {delay + CLOCK_EDGE / 2:g})))")
         lines.append(f"r{name} {name}_src {name} 50")
     return lines
 
 
+def transmitter(path, pattern, plus, minus, name):
+    """One transmitter's two lines from 50 ohm, as PWL functions without breakpoints."""
+    half = TX_SWING / 2
+    with open(path, "w") as out:
+        for leg, node, high, low in (("p", plus, TX_COMMON + half, TX_COMMON - half),
+                                     ("n", minus, TX_COMMON - half, TX_COMMON + half)):
+            times, values = prbs.nrz_pwl(pattern, UI, TX_EDGE, high, low, TX_COMMON, TX_START)
+            points = [f"{t:.6e}, {v:.6f}" for t, v in zip(times + [1.0], values + [values[-1]])]
+            out.write(f"r{name}{leg} {name}{leg}_src {node} 50\n")
+            out.write(f"b{name}{leg} {name}{leg}_src 0 v = pwl(time,\n")
+            out.write(",\n".join(f"+ {point}" for point in points) + ")\n")
+    return path
+
+
 def transmitters(workdir, count):
-    """Victim and aggressor PWL files; returns include lines and the victim's bits."""
+    """Victim and aggressor sources; returns include lines and the victim's bits."""
     lines = []
     victim = None
     for name, (order, seed), nodes in (("tx", VICTIM, ("vtxp", "vtxn")),
                                        ("ta", AGGRESSORS[0], ("a1txp", "a1txn")),
                                        ("tb", AGGRESSORS[1], ("a2txp", "a2txn"))):
         pattern = prbs.prbs(order, count, seed=seed)
-        path = prbs.write_differential(workdir / f"{name}.pwl", pattern, *nodes,
-                                       common=TX_COMMON, start=TX_START, name=name)
+        path = transmitter(workdir / f"{name}.sp", pattern, *nodes, name)
         lines.append(f".include {path}")
         if victim is None:
             victim = pattern
@@ -165,128 +216,7 @@ def board(channel):
             "ra1p a1rxp 0 50", "ra1n a1rxn 0 50", "ra2p a2rxp 0 50", "ra2n a2rxn 0 50"]
 
 
-def control(stop, output, probes):
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "option numdgt=8", "save " + " ".join(probes),
-            f"tran 1p {stop:g} 0 {MAX_STEP:g}",
-            f"wrdata {output} " + " ".join(probes), "quit", ".endc", ".end"]
-
-
-# ---------------------------------------------------------------- running
-
-def check_output(name, text):
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith("error") or "aborted" in line.lower()
-           or "timestep too small" in line.lower()]
-    if bad:
-        raise SimulationError(f"{name} failed: " + "; ".join(bad[:3]))
-
-
-def simulate(workdir, name, lines, stop):
-    """One batch ngspice run of a small deck."""
-    deck = workdir / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    output = workdir / f"{name}.dat"
-    if output.exists():
-        output.unlink()
-    start = clock.time()
-    with open(workdir / f"{name}.out", "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    log(f"{name}: ngspice exit {result.returncode}, {clock.time() - start:.0f} s")
-    if result.returncode != 0:
-        raise SimulationError(f"{name} failed: ngspice exit {result.returncode}")
-    check_output(name, (workdir / f"{name}.out").read_text(errors="replace"))
-    return read_run(output, stop)
-
-
-def read_run(path, stop):
-    table = read_table(path)
-    if table["time"][-1] < stop * 0.999:
-        raise SimulationError(f"{path.name} stops at {table['time'][-1]:g} s of {stop:g} s")
-    return table
-
-
-def read_table(path):
-    path = Path(path)
-    if not path.exists():
-        raise SimulationError(f"no simulation output {path}")
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if len(names) < 2 or data.shape[1] != len(names) or data.shape[0] < 2:
-        raise SimulationError(f"{path}: output has {data.shape} values under {len(names)} names")
-    if not np.isfinite(data).all():
-        raise SimulationError(f"{path}: output holds a value that is not finite")
-    return {name.lower(): data[:, j] for j, name in enumerate(names)}
-
-
-class Session:
-    """The lane deck held open in one ngspice process.
-
-    Expanding the lane's subcircuits takes minutes, so every run of the
-    lane (calibration and the PRBS run) goes through one process, with the
-    control nets set between runs by altering their sources.
-    """
-
-    def __init__(self, workdir, lines, vdd):
-        self.workdir = workdir
-        self.vdd = vdd
-        self.levels = {}
-        deck = workdir / "lane.sp"
-        deck.write_text("\n".join(lines) + "\n")
-        self.transcript = open(workdir / "lane.out", "w")
-        start = clock.time()
-        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=workdir,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.command("set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                     "option numdgt=8")
-        log(f"lane deck loaded in {clock.time() - start:.0f} s")
-
-    def command(self, *commands):
-        for line in commands:
-            self.process.stdin.write(line + "\n")
-        self.process.stdin.write("echo @@done\n")
-        self.process.stdin.flush()
-        text = []
-        for line in self.process.stdout:
-            if line.strip() == "@@done":
-                break
-            text.append(line)
-        else:
-            raise SimulationError("ngspice ended before the command finished")
-        output = "".join(text)
-        self.transcript.write(output)
-        self.transcript.flush()
-        check_output("lane", output)
-        return output
-
-    def set_codes(self, codes):
-        changes = []
-        for net, bit in code_levels(codes).items():
-            if self.levels.get(net) != bit:
-                changes.append(f"alter vc_{net} dc = {self.vdd * bit:g}")
-                self.levels[net] = bit
-        if changes:
-            self.command(*changes)
-
-    def run(self, name, stop, probes):
-        output = self.workdir / f"{name}.dat"
-        if output.exists():
-            output.unlink()
-        start = clock.time()
-        self.command(f"tran 1p {stop:g} 0 {MAX_STEP:g}",
-                     f"wrdata {output} " + " ".join(probes), "destroy all")
-        log(f"{name}: {1e9 * stop:.1f} ns in {clock.time() - start:.0f} s")
-        return read_run(output, stop)
-
-    def close(self):
-        self.process.stdin.write("quit\n")
-        self.process.stdin.flush()
-        self.process.wait(timeout=120)
-        self.transcript.close()
-
+# ---------------------------------------------------------------- reading
 
 def column(table, name):
     key = name.lower()
@@ -295,53 +225,112 @@ def column(table, name):
     return table[key]
 
 
-def rising(table, node, vdd):
-    return crossings(column(table, "time"), column(table, f"v({node})"), vdd / 2, "rise")
+def edges(table, node, vdd, edge="rise"):
+    return crossings(column(table, "time"), column(table, f"v({node})"), vdd / 2, edge)
 
 
 def sample(table, node, times):
     return np.interp(times, column(table, "time"), column(table, f"v({node})"))
 
 
-def wrap(value, span):
-    return (value + span / 2) % span - span / 2
-
-
-def phase(times, period):
-    """Mean position of edges within a period, taken on the circle."""
-    angles = np.exp(2j * np.pi * np.asarray(times) / period)
-    return float(np.angle(angles.mean()) % (2 * np.pi) * period / (2 * np.pi))
+def process_usage(pid):
+    """CPU seconds and peak resident memory (MB) of a running process."""
+    with open(f"/proc/{pid}/stat") as handle:
+        fields = handle.read().rsplit(")", 1)[1].split()
+    cpu = (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    peak = None
+    with open(f"/proc/{pid}/status") as handle:
+        for line in handle:
+            if line.startswith("VmHWM:"):
+                peak = int(line.split()[1]) / 1024
+    if peak is None:
+        raise SimulationError(f"no peak memory for process {pid}")
+    return cpu, peak
 
 
 # ---------------------------------------------------------------- front end
 
 def front_end(workdir, header, channel, long_setting, vdd):
-    """CTLE output eye on the channel: time of the eye centre.
-
-    The CTLE is loaded by the five comparators' input pairs with their clocks
-    low. Their DACs load only the auxiliary pairs and are left out, which
-    keeps this deck small.
-    """
+    """CTLE output eye on the channel with the slicer clocks held low: time of its centre."""
     tx, victim = transmitters(workdir, FRONT_BITS)
-    lines = ["* lane front end: CTLE output eye", *header, *tx, *board(channel),
-             "vdd_slice vdd 0 {vdd}", "vhi hi 0 {vdd}", "vaux aux_src 0 1.3", "raux aux_src aux 1k",
-             "xpadp vrxp inp vdd 0 rx_pad", "xpadn vrxn inn vdd 0 rx_pad",
-             "xterm inp inn vcm vdd 0 rx_term", "xbias vbn vref 0 vdd 0 rx_bias",
-             f"xctle inp inn vcm ctlep ctlen {'hi' if long_setting else '0'} 0 vbn vref vdd 0 ctle"]
-    for name in SLICERS[:4]:
-        lines.append(f"x{name} 0 ctlep ctlen aux aux p{name} n{name} vdd 0 strongarm")
-    lines.append("xmon 0 ctlep ctlen aux aux aux aux pmon nmon vdd 0 strongarm_mon")
+    lines = ["* lane front end: CTLE output eye", *header, *front_end_includes(), *tx,
+             *board(channel), "vdd_slice vdd 0 {vdd}", f"vlong long 0 {vdd if long_setting else 0:g}"]
+    instance = front_end_instance("xfe", padp="vrxp", padn="vrxn", long="long", cal="0")
+    held = [net for net in instance.split()[1:] if net.startswith(("ck_", "t_", "h_"))]
+    lines += [f"v{net} {net} 0 0" for net in held]
     stop = TX_START + FRONT_BITS * UI
-    lines += control(stop, workdir / "front.dat", ["v(ctlep)", "v(ctlen)"])
-    table = simulate(workdir, "front", lines, stop)
+    probes = ["v(outp)", "v(outn)"]
+    lines += [instance, OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=8", "save " + " ".join(probes), f"tran 1p {stop:g} 0 {MAX_STEP:g}",
+              "wrdata front.dat " + " ".join(probes), "quit", ".endc", ".end"]
+    start = clock.time()
+    _, table = run_batch(lines, workdir, "front", output="front.dat", columns=probes)
+    log(f"front end: {clock.time() - start:.0f} s")
     time = column(table, "time")
-    diff = column(table, "v(ctlep)") - column(table, "v(ctlen)")
+    if time[-1] < stop * 0.999:
+        raise SimulationError(f"front end stops at {time[-1]:g} s of {stop:g} s")
+    diff = column(table, "v(outp)") - column(table, "v(outn)")
     skip = int(np.ceil((FRONT_SETTLE - TX_START) / UI))
     result = eye.eye(time, diff, victim, UI, TX_START, TX_START + 20e-9, skip=skip)
     centre = result["delay"] + result["centre"]
     log(f"front end: eye {1e3 * result['height']:.1f} mV x {result['width_ui']:.3f} UI, "
         f"centre of bit 0 at {1e12 * centre:.1f} ps")
     return centre
+
+
+# ---------------------------------------------------------------- lane session
+
+class Lane:
+    """The lane deck held open in one ngspice session, codes set between runs."""
+
+    def __init__(self, workdir, lines, vdd):
+        self.vdd = vdd
+        self.levels = {}
+        start = clock.time()
+        self.session = Session(lines, workdir, "lane")
+        log(f"lane deck loaded in {clock.time() - start:.0f} s")
+
+    def set_codes(self, codes):
+        roaming = set(monitor_nets())
+        changes = {}
+        for net, bit in code_levels(codes).items():
+            if self.levels.get(net) == bit:
+                continue
+            self.levels[net] = bit
+            if net in roaming:
+                self.session.set_pwl(f"vc_{net}", [(0.0, self.vdd * bit), (1.0, self.vdd * bit)])
+            else:
+                changes[f"vc_{net}"] = self.vdd * bit
+        if changes:
+            self.session.set_sources(changes)
+
+    def roam(self, codes, cdr, first):
+        """Monitor roam codes, code j from first + j WALK_STEP."""
+        monitor = [(cdr + code) % CODES for code in codes]
+        schedule = clocks.schedule(monitor, first, WALK_STEP, WALK_EDGE, self.vdd)
+        for net, points in zip(monitor_nets(), schedule):
+            self.session.set_pwl(f"vc_{net}", points + [(1.0, points[-1][1])])
+            self.levels.pop(net, None)
+
+    def run(self, name, stop, probes):
+        start = clock.time()
+        cpu_before, _ = process_usage(self.session.process.pid)
+        try:
+            table = self.session.tran(1e-12, stop, MAX_STEP, probes, output=f"{name}.dat")
+        except SpiceError as error:
+            raise SimulationError(str(error)) from error
+        cpu, peak = process_usage(self.session.process.pid)
+        self.cpu = cpu - cpu_before
+        self.peak = peak
+        log(f"{name}: {1e9 * stop:.1f} ns in {clock.time() - start:.0f} s, "
+            f"{self.cpu:.0f} CPU s, {table['time'].size} points, peak {peak:.0f} MB")
+        return table
+
+    def close(self):
+        self.session.close()
+
+    def kill(self):
+        self.session.kill()
 
 
 # ---------------------------------------------------------------- calibration
@@ -369,13 +358,14 @@ class Calibration:
     corrected by its own measured error.
     """
 
-    def __init__(self, session, long_setting, centre):
-        self.session = session
+    def __init__(self, lane, long_setting, centre):
+        self.lane = lane
         self.long_setting = long_setting
         self.centre = centre
         self.trims = {name: 0 for name in SLICERS}
         self.phases = {}
         self.runs = 0
+        self.cpu = 0.0
 
     def next_code(self):
         if self.runs < 4:
@@ -391,24 +381,24 @@ class Calibration:
         code = self.next_code()
         self.runs += 1
         name = f"cal{self.runs}"
-        self.session.set_codes({"long": self.long_setting, "cal": 1, "trim": self.trims,
-                                "threshold": 0, "cdr": code, "monitor": (code + ROAM) % CODES})
+        self.lane.set_codes({"long": self.long_setting, "cal": 1, "trim": self.trims,
+                             "threshold": 0, "cdr": code, "monitor": (code + ROAM) % CODES})
         probes = [f"v(xlane.{slicer})" for slicer in SLICERS]
         probes += [f"v(xlane.{net})" for net in sorted(set(SLICER_CLOCK.values()))]
-        table = self.session.run(name, CAL_STOP, probes)
-        vdd = self.session.vdd
+        table = self.lane.run(name, CAL_STOP, probes)
+        self.cpu += self.lane.cpu
+        vdd = self.lane.vdd
 
         # the clock input buffer settles slowly, so only the last edges count
-        edges = rising(table, "xlane.clk_d", vdd)
-        edges = edges[edges > PHASE_SETTLE]
-        if edges.size < 1:
+        rises = edges(table, "xlane.clk_d", vdd)
+        rises = rises[rises > PHASE_SETTLE]
+        if rises.size < 1:
             raise SimulationError(f"{name}: clk_d does not run")
-        self.phases[code] = phase(edges, PERIOD)
+        self.phases[code] = phase(rises, PERIOD)
 
         ones = {}
         for slicer in trims:
-            edges = rising(table, f"xlane.{SLICER_CLOCK[slicer]}", vdd)
-            decision = first_after(edges, CAL_SETTLE)
+            decision = first_after(edges(table, f"xlane.{SLICER_CLOCK[slicer]}", vdd), CAL_SETTLE)
             level = bits.logic(sample(table, f"xlane.{slicer}", [decision + CAL_READ]), vdd)
             ones[slicer] = int(level[0])
         log(f"{name}: code {code}, clk_d at {1e12 * self.phases[code]:.1f} ps, "
@@ -418,19 +408,47 @@ class Calibration:
 
 # ---------------------------------------------------------------- lane run
 
+def walk_codes():
+    return clocks.walk(ROAM, ROAM_LOW, ROAM_HIGH)
+
+
+def walk_end():
+    return RUN_END + len(walk_codes()) * WALK_STEP
+
+
+def run_stop():
+    return walk_end() + WORD_TAIL
+
+
+def walk_bits(delay, shift, count):
+    """Received de bits whose whole UI at the CTLE output lies inside the roam walk.
+
+    Received bit i is sent bit i + shift, and even received bits are de's.
+    """
+    starts = delay + (shift + np.arange(count)) * UI
+    return (starts >= RUN_END) & (starts + UI <= walk_end()) & (np.arange(count) % 2 == 0)
+
+
 def lane_lines(workdir, header, channel):
-    tx, victim = transmitters(workdir, RUN_BITS)
+    count = int(np.ceil((run_stop() - TX_START) / UI))
+    tx, victim = transmitters(workdir, count)
     lines = ["* lane: PRBS7 through the channel with both aggressors", *header, *tx,
-             *board(channel), *bench_clocks(), "vdd_slice vdd 0 {vdd}"]
-    lines += [f"vc_{net} {net} 0 0" for net in control_nets()]
-    lines += [lane_instance(), ".end"]
+             *board(channel), *bench_clocks(), "vdd_slice vdd 0 {vdd}", *control_sources(),
+             lane_instance(), OPTIONS, ".end"]
     return lines, victim
 
 
 def run_probes():
-    probes = [f"v({CTLE_P})", f"v({CTLE_N})", "v(clk250)", "v(xlane.clk_d)", "i(vdd_slice)"]
+    probes = [f"v({CTLE_P})", f"v({CTLE_N})", "v(clk250)", "i(vdd_slice)"]
+    probes += [f"v(xlane.{net})" for net in ("clk_d", "clk_db", "clk_e", "clk_eb")]
     probes += [f"v(d{j})" for j in reversed(range(8))] + [f"v(m{j})" for j in reversed(range(4))]
     return probes
+
+
+def read_words(table, reads, vdd):
+    data = np.stack([bits.logic(sample(table, f"d{j}", reads), vdd) for j in reversed(range(8))], axis=1)
+    monitor = np.stack([bits.logic(sample(table, f"m{j}", reads), vdd) for j in reversed(range(4))], axis=1)
+    return data, monitor
 
 
 def analyse(table, victim, vdd):
@@ -438,35 +456,55 @@ def analyse(table, victim, vdd):
     figures = {}
 
     # words, read just before each clk250 rising edge after settling
-    loads = rising(table, "clk250", vdd)
+    loads = edges(table, "clk250", vdd)
     reads = loads[loads > SETTLE] - 20e-12
-    if reads.size < 2:
-        raise SimulationError(f"only {reads.size} words after settling")
-    data_words = np.stack([bits.logic(sample(table, f"d{j}", reads), vdd)
-                           for j in reversed(range(8))], axis=1)
-    monitor_words = np.stack([bits.logic(sample(table, f"m{j}", reads), vdd)
-                              for j in reversed(range(4))], axis=1)
+    compared_reads = reads[reads <= RUN_END]
+    if compared_reads.size < 2:
+        raise SimulationError(f"only {compared_reads.size} words after settling")
+    data_words, monitor_words = read_words(table, reads, vdd)
     received = bits.unpack(data_words, DATA_ORDER)
-    errors, compared, shift = bits.align(received, victim, range(victim.size))
+    count = 8 * compared_reads.size
+    errors, compared, shift = bits.align(received[:count], victim, range(victim.size))
     figures["errors"] = errors
     figures["bits"] = compared
     log(f"data: {errors} errors in {compared} bits, received bit 0 is sent bit {shift}")
 
-    even = data_words[:, list(EVEN)].reshape(-1)
-    monitor = bits.unpack(monitor_words, MONITOR_ORDER)
+    even = data_words[:compared_reads.size, list(EVEN)].reshape(-1)
+    monitor = bits.unpack(monitor_words[:compared_reads.size], MONITOR_ORDER)
     figures["mon_disagreements"], figures["mon_bits"] = bits.disagreements(even, monitor, MONITOR_LAG)
 
-    # eye at the CTLE output
+    # folded eye at the CTLE output over the compared bits
     diff = column(table, f"v({CTLE_P})") - column(table, f"v({CTLE_N})")
+    before = time <= RUN_END
     skip = int(np.ceil((SETTLE - TX_START) / UI))
-    result = eye.eye(time, diff, victim, UI, TX_START, TX_START + 20e-9, skip=skip)
+    result = eye.eye(time[before], diff[before], victim, UI, TX_START, TX_START + 20e-9, skip=skip)
     figures["eye_height_mv"] = 1e3 * result["height"]
     figures["eye_width_ui"] = result["width_ui"]
-    figures["eye_height_55ps_mv"] = 1e3 * result["height_margin"]
+    figures["eye_height_centre_55ps_mv"] = 1e3 * result["height_margin"]
+
+    # eye at the instants where de (clk_d rising) and do (clk_db rising) sample
+    first = result["delay"] + skip * UI
+    window = (first + UI, RUN_END - UI)
+    instants = {}
+    for net in ("clk_d", "clk_db"):
+        rises = edges(table, f"xlane.{net}", vdd)
+        instants[net] = rises[(rises > window[0]) & (rises < window[1])]
+    sampled = eye.both_clocks(time, diff, victim, UI, result["delay"], instants["clk_d"], instants["clk_db"])
+    figures["eye_height_55ps_mv"] = 1e3 * sampled["height_margin"]
+    figures["eye_height_55ps_even_mv"] = 1e3 * sampled["even"]["height_margin"]
+    figures["eye_height_55ps_odd_mv"] = 1e3 * sampled["odd"]["height_margin"]
+    figures["eye_inner_top_mv"] = 1e3 * sampled["even"]["top"]
+    figures["eye_inner_bottom_mv"] = 1e3 * sampled["even"]["bottom"]
+    centre = result["delay"] + result["centre"]
+    for net, name in (("clk_d", "even"), ("clk_db", "odd")):
+        offset = wrap(phase(instants[net], UI) - centre, UI)
+        figures[f"sample_offset_{name}_ps"] = 1e12 * offset
+        log(f"{net} rises {1e12 * offset:.1f} ps from the folded eye's centre; "
+            f"{name} eye {1e3 * sampled[name]['height']:.1f} mV at the instant, "
+            f"{1e3 * sampled[name]['height_margin']:.1f} mV across +-55 ps, {sampled[name]['bits']} bits")
 
     # common mode and mean differential over two whole PRBS7 periods
-    first = result["delay"] + skip * UI
-    if first + 254 * UI > time[-1]:
+    if first + 254 * UI > RUN_END:
         raise SimulationError("run too short for two PRBS7 periods after settling")
     window = (time >= first) & (time <= first + 254 * UI)
     span = time[window][-1] - time[window][0]
@@ -475,17 +513,63 @@ def analyse(table, victim, vdd):
     figures["ctle_vdiff_mean_mv"] = 1e3 * np.trapezoid(diff[window], time[window]) / span
 
     # supply power over the words compared
-    window = (time >= reads[0] - 4 * PERIOD) & (time <= reads[-1])
+    window = (time >= compared_reads[0] - 4 * PERIOD) & (time <= compared_reads[-1])
     span = time[window][-1] - time[window][0]
     power = -vdd * np.trapezoid(column(table, "i(vdd_slice)")[window], time[window]) / span
     figures["energy_pj_per_bit"] = 1e12 * power / RATE
 
-    # where the data clock sat in the eye, for the log
-    edges = rising(table, "xlane.clk_d", vdd)
-    edges = edges[edges > SETTLE]
-    offset = wrap(phase(edges, UI) - (result["delay"] + result["centre"]), UI)
-    log(f"clk_d rises {1e12 * offset:.1f} ps from the eye centre")
+    # edge clocks a quarter period after the data clocks, as built
+    steady = {}
+    for net in ("clk_d", "clk_db", "clk_e", "clk_eb"):
+        rises = edges(table, f"xlane.{net}", vdd)
+        steady[net] = rises[(rises > first) & (rises < RUN_END)]
+    rise = clocks.spacing(steady["clk_d"], steady["clk_e"], PERIOD)
+    fall = clocks.spacing(steady["clk_db"], steady["clk_eb"], PERIOD)
+    figures["edge_spacing_rise_ps"] = 1e12 * rise[0]
+    figures["edge_spacing_fall_ps"] = 1e12 * fall[0]
+    figures["edge_spacing_ps"] = 1e12 * clocks.worst_spacing([rise[0], fall[0]], UI / 2)
+    log(f"clk_e after clk_d {1e12 * rise[1]:.1f} to {1e12 * rise[2]:.1f} ps, "
+        f"clk_eb after clk_db {1e12 * fall[1]:.1f} to {1e12 * fall[2]:.1f} ps")
+
+    # roam walk: clk_d against its own mean before the walk, and de's errors
+    rises = edges(table, "xlane.clk_d", vdd)
+    reference = rises[(rises > first) & (rises < RUN_END)]
+    walking = rises[(rises > RUN_END) & (rises < walk_end())]
+    figures["roam_clk_d_shift_ps"] = 1e12 * clocks.movement(walking, reference, PERIOD)
+    figures["clk_d_spread_ps"] = 1e12 * clocks.movement(reference, reference, PERIOD)
+    sent = victim[shift:shift + received.size]
+    if sent.size < received.size:
+        raise SimulationError("received bits run past the bits sent")
+    during = walk_bits(result["delay"], shift, received.size)
+    if during.sum() < len(walk_codes()) - 2:
+        raise SimulationError(f"only {during.sum()} de bits read during the roam walk")
+    figures["roam_de_errors"] = int(np.count_nonzero(received[during] != sent[during]))
+    figures["roam_de_bits"] = int(during.sum())
+    log(f"roam walk {walk_codes()[0]} to {max(walk_codes())} to {walk_codes()[-1]}: clk_d moves "
+        f"{figures['roam_clk_d_shift_ps']:.2f} ps (spread without roaming "
+        f"{figures['clk_d_spread_ps']:.2f} ps), {figures['roam_de_errors']} de errors "
+        f"in {figures['roam_de_bits']} bits")
     return figures
+
+
+def agreement(model, transistor):
+    """Distance of a model figure from the transistor figure, in percent of the latter."""
+    if not (np.isfinite(model) and np.isfinite(transistor)) or transistor <= 0:
+        raise ValueError(f"cannot compare model {model} with transistor {transistor}")
+    return 100 * abs(model - transistor) / transistor
+
+
+def model_codes(workdir, channel):
+    """Codes the logic found on the model at this corner, and the model's own eye."""
+    import model_bench
+
+    found_in = workdir / "model"
+    _, found, figures = model_bench.train(found_in, channel, log=log)
+    setting = "long" if found["long"] else "short"
+    model_eye = model_bench.model_eye(found_in / f"powerup_{channel}", setting)
+    log(f"model: codes {found}, eye {1e3 * model_eye['height']:.1f} mV x {model_eye['width_ui']:.3f} UI, "
+        f"{figures.get('prbs_errors', float('nan')):.0f} errors in {figures.get('prbs_bits', float('nan')):.0f} bits")
+    return found, model_eye
 
 
 # ---------------------------------------------------------------- main
@@ -493,57 +577,85 @@ def analyse(table, victim, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--channel", choices=("long", "short"), required=True)
+    parser.add_argument("--codes", choices=("bench", "model"), default="bench",
+                        help="codes from this bench's own search, or from the logic on the model")
     args = parser.parse_args(argv)
 
     global LOG
     workdir = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     LOG = open(workdir / "lane_bench.log", "w")
-    (workdir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
     started = clock.time()
-    session = None
+    lane = None
 
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         header = library()
 
-        # Until the logic runs on the model, the codes come from this
-        # script's own characterisation at the corner: the CTLE setting from
-        # the channel, the CDR code at the eye centre of the CTLE output, and
-        # the trims from a search with the CTLE in cal.
-        long_setting = 1 if args.channel == "long" else 0
-        centre = front_end(workdir, header, args.channel, long_setting, vdd)
-
-        lines, victim = lane_lines(workdir, header, args.channel)
-        session = Session(workdir, lines, vdd)
-        calibration = Calibration(session, long_setting, centre)
-        searches = search_many(calibration.decide, SLICERS, 1)
-        trims = {name: search.code for name, search in searches.items()}
-        cdr = calibration.next_code()
+        # With bench codes the CTLE setting follows the channel, the CDR
+        # code sits at the eye centre of the CTLE output, and the trims come
+        # from a search with the CTLE in cal, all at this corner.
+        model_eye = None
+        searches = {}
+        if args.codes == "model":
+            found, model_eye = model_codes(workdir, args.channel)
+            long_setting, trims, cdr = found["long"], found["trim"], found["cdr"]
+            lines, victim = lane_lines(workdir, header, args.channel)
+            lane = Lane(workdir, lines, vdd)
+        else:
+            log("codes: found by this bench at its corner, not by the logic on the model")
+            long_setting = 1 if args.channel == "long" else 0
+            centre = front_end(workdir, header, args.channel, long_setting, vdd)
+            lines, victim = lane_lines(workdir, header, args.channel)
+            lane = Lane(workdir, lines, vdd)
+            calibration = Calibration(lane, long_setting, centre)
+            searches = search_many(calibration.decide, SLICERS, 1)
+            trims = {name: search.code for name, search in searches.items()}
+            cdr = calibration.next_code()
         codes = {"long": long_setting, "cal": 0, "trim": trims, "threshold": THRESHOLD_CODE,
                  "cdr": cdr, "monitor": (cdr + ROAM) % CODES}
         log(f"codes: {codes}")
 
-        session.set_codes(codes)
-        table = session.run("prbs", TX_START + RUN_BITS * UI, run_probes())
-        session.close()
-        session = None
+        lane.set_codes(codes)
+        lane.roam(walk_codes(), cdr, RUN_END)
+        table = lane.run("prbs", run_stop(), run_probes())
+        prbs_cpu = lane.cpu
+        lane.close()
+        lane = None
         figures = analyse(table, victim, vdd)
-    except (SimulationError, TrimError, ValueError, KeyError, OSError) as error:
+        if model_eye is not None:
+            figures["model_eye_height_mv"] = 1e3 * model_eye["height"]
+            figures["model_eye_width_ui"] = model_eye["width_ui"]
+            figures["agree_height_pct"] = agreement(1e3 * model_eye["height"], figures["eye_height_mv"])
+            figures["agree_width_pct"] = agreement(model_eye["width_ui"], figures["eye_width_ui"])
+            log("model scan: the model prints no disagreement map yet, so no scan agreement")
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
         log(f"failed: {error!r}")
         print(f"lane failed: {error!r}", file=sys.stderr)
         return 1
     finally:
-        if session is not None:
-            session.process.kill()
+        if lane is not None:
+            lane.kill()
 
     figures["cdr_code"] = cdr
     figures["mon_code"] = codes["monitor"]
     figures["mon_threshold_code"] = THRESHOLD_CODE
     for name in SLICERS:
         figures[f"trim_{name}"] = trims[name]
-    figures["trim_failures"] = sum(search.failed for search in searches.values())
-    log(f"run time {clock.time() - started:.0f} s")
+    if searches:
+        figures["trim_failures"] = sum(search.failed for search in searches.values())
+
+    # cost: the PRBS transient per simulated bit, and the whole bench
+    simulated = (run_stop() - TX_START) / UI
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    total = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    figures["cpu_s_per_bit"] = prbs_cpu / simulated
+    figures["cpu_s_total"] = total
+    figures["peak_memory_mb"] = children.ru_maxrss / 1024
+    log(f"PRBS run {prbs_cpu:.0f} CPU s for {simulated:.0f} bits, "
+        f"bench {total:.0f} CPU s, {clock.time() - started:.0f} s wall, "
+        f"peak {figures['peak_memory_mb']:.0f} MB")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

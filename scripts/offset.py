@@ -2,13 +2,13 @@
 """Offset bench: trim search with the CTLE in cal, then residual offset at the found trims."""
 
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
+from spice_session import Session, front_end_includes, front_end_instance
 from trim_search import code_bits, search_many
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,8 +38,10 @@ RAMP_START_NS = 4.0
 RAMPS = [(72.0, 28.0), (240.0, 40.0)]     # mV across the line and ns, the second only if needed
 FIT_DELAY_NS = 2.0
 
-Q_LOAD = "8f"     # deserialiser flip-flop input plus wire
-QB_LOAD = "3f"    # wire only
+# A StrongARM regenerates in about 40 ps at ff, and with a 50 ps step its decisions followed
+# the time points rather than the input there (two samples stopped with no threshold).
+STEP_PS = 10
+MAX_STEP_PS = 10
 VDD = None
 START = time.monotonic()
 
@@ -57,12 +59,10 @@ def deck_text(header, netlist):
         "* offset bench",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'spice' / 'slicer.spice'}",
-        f".include {ROOT / 'spice' / 'monitor.spice'}",
+        *front_end_includes(),
         ".option klu",
         "",
         "vdd vdd 0 {vdd}",
-        "xbias vbn vref 0 vdd 0 rx_bias",
         "vlong long 0 {vdd}",
         "vcal cal 0 {vdd}",
     ]
@@ -71,12 +71,7 @@ def deck_text(header, netlist):
     for side in ("p", "n"):
         lines += [f"vsrc{side} src{side} 0 pwl(0 {LINE_LEVEL} 1n {LINE_LEVEL})",
                   f"rs{side} src{side} line{side} 50",
-                  f"cc{side} line{side} pad{side} 100n",
-                  f"xpad{side} pad{side} in{side} vdd 0 rx_pad"]
-    lines += [
-        "xterm inp inn vcm vdd 0 rx_term",
-        "xctle inp inn vcm outp outn long cal vbn vref vdd 0 ctle",
-    ]
+                  f"cc{side} line{side} pad{side} 100n"]
 
     # clocks, 40 ps edges from 50 ohm, each through its own clock buffer
     for name in SLICERS:
@@ -92,68 +87,10 @@ def deck_text(header, netlist):
     for bit in range(6):
         lines.append(f"vh_{bit} h_{bit} 0 dc 0")
 
-    # slicers, loaded by the deserialiser's first flip-flop
-    trims = lambda name: " ".join(f"t_{name}_{bit}" for bit in range(5, -1, -1))
-    for name in SLICERS[:4]:
-        lines.append(f"x{name} outp outn ck_{name} {trims(name)} q_{name} qb_{name} vbn vdd 0 slicer")
-    thr = " ".join(f"h_{bit}" for bit in range(5, -1, -1))
-    lines.append(f"xmon outp outn ck_mon {trims('mon')} {thr} q_mon qb_mon vbn vref vdd 0 monitor")
-    for name in SLICERS:
-        lines.append(f"cq_{name} q_{name} 0 {Q_LOAD}")
-        lines.append(f"cqb_{name} qb_{name} 0 {QB_LOAD}")
-    lines.append(".nodeset " + " ".join(f"v(q_{n})={{vdd}} v(qb_{n})=0" for n in SLICERS))
+    lines.append(front_end_instance())
+    lines.append(".nodeset " + " ".join(f"v(q_{n})={{vdd}}" for n in SLICERS))
     lines += [".end", ""]
     return "\n".join(lines)
-
-
-class Session:
-    """One ngspice process for the whole sample, so every step sees the same mismatch."""
-
-    def __init__(self, deck, workdir, log):
-        self.workdir = workdir
-        self.log = log
-        self.proc = subprocess.Popen(
-            ["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=workdir, stdin=subprocess.PIPE,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.command("set num_threads=1", "set wr_singlescale", "option numdgt=8")
-
-    def command(self, *commands):
-        for c in commands:
-            self.proc.stdin.write(c + "\n")
-        self.proc.stdin.write("echo @@end\n")
-        self.proc.stdin.flush()
-        text = []
-        for line in self.proc.stdout:
-            if line.strip() == "@@end":
-                break
-            text.append(line)
-        else:
-            raise BenchError("ngspice ended early")
-        output = "".join(text)
-        self.log.write(output)
-        lowered = output.lower()
-        if ("error" in lowered and "no error" not in lowered or "aborted" in lowered
-                or "timestep too small" in lowered):
-            raise BenchError("ngspice reported an error:\n" + output[-2000:])
-        return output
-
-    def close(self):
-        self.proc.stdin.write("quit\n")
-        self.proc.stdin.flush()
-        self.proc.wait(timeout=60)
-
-
-def read_wrdata(path, count):
-    """Time and count columns from a single-scale wrdata file."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != count + 1 or len(data) < 10 or not np.all(np.isfinite(data)):
-        raise BenchError(f"unexpected data in {path}: shape {data.shape}")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"time not increasing in {path}")
-    return data[:, 0], data[:, 1:]
 
 
 def edge_times(name, start, stop):
@@ -190,14 +127,14 @@ def set_codes(codes):
             for name, code in codes.items() for bit, value in zip(range(5, -1, -1), code_bits(code))]
 
 
-def search_trims(session, workdir, log):
-    """Trim search in one transient, stopped after each step to set the next codes.
+def search_trims(session, log):
+    """Trim search in one transient, paused after each step to set the next codes.
 
     Restarting from an operating point at every step cost about as much as the step itself,
-    so the transient is paused with stop and resumed after the codes are altered.
+    so the transient is paused and resumed after the codes are altered.
     """
     state = {"change": 0.0, "started": False}
-    out = workdir / "search.dat"
+    probes = [f"v(q_{n})" for n in SLICERS]
 
     def measure(codes):
         session.command(*set_codes(codes))
@@ -206,18 +143,14 @@ def search_trims(session, workdir, log):
         stop = start + (COUNT * PERIOD_NS + READ_NS) * 1e-9
         if stop > SEARCH_LIMIT_NS * 1e-9:
             raise BenchError("trim search ran past its transient")
-        session.command("delete all", f"stop when time > {stop:.6e}")
         if state["started"]:
-            session.command("resume")
+            table = session.resume(pause=stop)
         else:
-            session.command(f"tran 10p {SEARCH_LIMIT_NS}n 0 50p")
+            table = session.tran(STEP_PS * 1e-12, SEARCH_LIMIT_NS * 1e-9, MAX_STEP_PS * 1e-12,
+                                 probes, "search.dat", pause=stop)
             state["started"] = True
-        if out.exists():
-            out.unlink()
-        session.command("wrdata search.dat " + " ".join(f"v(q_{n})" for n in SLICERS))
-        t, q = read_wrdata(out, len(SLICERS))
-        if t[-1] < stop:
-            raise BenchError(f"search transient ended at {t[-1]:.3e} s, before {stop:.3e} s")
+        t = table["time"]
+        q = np.column_stack([table[probe] for probe in probes])
         state["change"] = t[-1]
         columns = [SLICERS.index(n) for n in codes]
         ones = count_ones(t, q[:, columns], list(codes), start, COUNT)
@@ -310,16 +243,15 @@ def residuals(t, signal_in, signal_out, q, names, ramp_ns):
     return result, gain, zero, slope * PERIOD_NS * 1e-9
 
 
-def ramp_run(session, workdir, codes, ramp_mv, ramp_ns):
+def ramp_run(session, codes, ramp_mv, ramp_ns):
     session.command(*set_codes(codes), "alter vcal dc = 0", *ramp_sources(ramp_mv, ramp_ns))
     stop = RAMP_START_NS + ramp_ns + READ_NS + 0.2
-    out = workdir / "ramp.dat"
-    if out.exists():
-        out.unlink()
-    session.command("delete all", f"tran 10p {stop}n 0 50p", "wrdata ramp.dat v(inp,inn) v(outp,outn) "
-                    + " ".join(f"v(q_{n})" for n in SLICERS))
-    t, v = read_wrdata(out, 2 + len(SLICERS))
-    return residuals(t, v[:, 0], v[:, 1], v[:, 2:], SLICERS, ramp_ns)
+    probes = ["v(xfe.inp)", "v(xfe.inn)", "v(outp)", "v(outn)"] + [f"v(q_{n})" for n in SLICERS]
+    table = session.tran(STEP_PS * 1e-12, stop * 1e-9, MAX_STEP_PS * 1e-12, probes, "ramp.dat")
+    line = table["v(xfe.inp)"] - table["v(xfe.inn)"]
+    out = table["v(outp)"] - table["v(outn)"]
+    q = np.column_stack([table[f"v(q_{n})"] for n in SLICERS])
+    return residuals(table["time"], line, out, q, SLICERS, ramp_ns)
 
 
 def main():
@@ -333,21 +265,19 @@ def main():
     deck = workdir / "offset.sp"
     deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
 
-    with open(workdir / "offset.log", "w") as log:
-        session = Session(deck, workdir, log)
-        searches = search_trims(session, workdir, log)
+    with open(workdir / "offset.log", "w") as log, Session(deck, workdir, "offset", log) as session:
+        searches = search_trims(session, log)
         codes = {name: searches[name].code for name in SLICERS}
 
         # residual with cal off and the trims applied; the wide ramp only when one is out of reach
         for ramp_mv, ramp_ns in RAMPS:
             try:
-                offsets, gain, zero, step = ramp_run(session, workdir, codes, ramp_mv, ramp_ns)
+                offsets, gain, zero, step = ramp_run(session, codes, ramp_mv, ramp_ns)
                 break
             except OutOfRamp as error:
                 if (ramp_mv, ramp_ns) == RAMPS[-1]:
                     raise
                 log.write(f"{error}, repeating with a wider ramp\n")
-        session.close()
         log.write(f"ramp {ramp_mv} mV in {ramp_ns} ns, ctle dc gain {gain:.3f}, "
                   f"zero {1000 * zero:.3f} mV, {1000 * step:.3f} mV a decision\n")
         log.write(f"ngspice cpu {os.times().children_user:.1f} s, wall {time.monotonic() - START:.0f} s\n")

@@ -1,6 +1,6 @@
 * pi_cdr: data and edge interpolators of the CDR
 
-.subckt pi_cdr ip in qp qn w[15] w[14] w[13] w[12] w[11] w[10] w[9] w[8] w[7] w[6] w[5] w[4] w[3] w[2] w[1] w[0] si sq clk_d clk_db clk_e clk_eb vbn vdd vss
+.subckt pi_cdr ip in qp qn w[15] w[14] w[13] w[12] w[11] w[10] w[9] w[8] w[7] w[6] w[5] w[4] w[3] w[2] w[1] w[0] si sq clk_d clk_db clk_e clk_eb clk_ds clk_dsb clk_es clk_esb vbn vdd vss
 
 * data mixer
 Xmixd ip in qp qn w[15] w[14] w[13] w[12] w[11] w[10] w[9] w[8] w[7] w[6] w[5] w[4] w[3] w[2] w[1] w[0] si sq mixd_p mixd_n vbn vdd vss pi_mixer
@@ -13,6 +13,16 @@ Xmixe qp qn in ip w[15] w[14] w[13] w[12] w[11] w[10] w[9] w[8] w[7] w[6] w[5] w
 Xconve mixe_p mixe_n conve conveb vbn vdd vss cml2cmos
 Xbufe conve clk_e vdd vss clkbuf
 Xbufeb conveb clk_eb vdd vss clkbuf
+
+* deserialiser branch
+* clk_d to clk_eb each drive one slicer and nothing else, so the edge clock
+* stays a quarter period after the data clock. The deserialiser's unequal
+* flip-flop loads hang on these buffers instead, one on every converter
+* output so the converters see equal loads too.
+Xbufds convd clk_ds vdd vss clkbuf
+Xbufdsb convdb clk_dsb vdd vss clkbuf
+Xbufes conve clk_es vdd vss clkbuf
+Xbufesb conveb clk_esb vdd vss clkbuf
 
 * wire-load estimates, mixer to converter
 Cwd1 mixd_p vss 10f

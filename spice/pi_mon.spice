@@ -6,6 +6,10 @@ Xconv mix_p mix_n conv convb vbn vdd vss cml2cmos
 Xbuf conv clk_m vdd vss clkbuf
 Xbufb convb clk_mb vdd vss clkbuf
 
+* dummies, so the converter is loaded as in pi_cdr and clk_m tracks clk_d
+Xdummy conv dummy vdd vss clkbuf
+Xdummyb convb dummyb vdd vss clkbuf
+
 * wire-load estimates, mixer to converter
 Cw1 mix_p vss 10f
 Cw2 mix_n vss 10f

@@ -281,4 +281,21 @@ def test_deck_moves_each_source_by_its_clock():
     text = deser.deck("header.spice", "netlist.spice", streams, changes, 1.8, "out.dat")
     assert "let pwl_do = base_do + delay_clk_db * mask_do" in text
     assert "let pwl_mon = base_mon + delay_clk_d * mask_mon" in text
-    assert "xdut de do ee eo mon clk_d clk_db clk_e clk_eb d7 d6" in text
+    assert "xdut de do ee eo mon clk_d_deser clk_db_deser clk_e_deser clk_eb_deser d7 d6" in text
+    # every clock drives a slicer's clock pin and its own deserialiser branch from one node
+    for name in ("clk_d", "clk_db", "clk_e", "clk_eb"):
+        assert f"x{name} {name}_in {name} vdd_clk 0 clkbuf" in text
+        assert f"x{name}_branch {name}_in {name}_deser vdd_clk 0 clkbuf" in text
+        assert f"x{name}_slicer {name} vdd_clk 0 slicer_clock" in text
+
+
+def test_branch_delay_known_answer():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    clock = np.where(np.mod(time, 1e-9) < 0.5e-9, 1.8, 0.0)
+    branch = np.where(np.mod(time - 23e-12, 1e-9) < 0.5e-9, 1.8, 0.0)
+    assert deser.branch_delay(time, clock, branch, 1.8) == pytest.approx(23e-12, abs=2e-12)
+    # swapped, the branch would be nearly a period late
+    with pytest.raises(ValueError):
+        deser.branch_delay(time, branch, clock, 1.8)
+    with pytest.raises(ValueError):
+        deser.branch_delay(time, clock, np.zeros_like(time), 1.8)

@@ -110,3 +110,74 @@ def test_ideal_steps_open_the_whole_ui():
     assert result["width_ui"] == pytest.approx(1.0, abs=0.02)
     assert result["height"] == pytest.approx(0.3, abs=1e-3)
     assert result["delay"] + result["centre"] - 3.1e-9 == pytest.approx(UI / 2, abs=5e-12)
+
+
+def levels_by_parity(bits, even_amplitude, odd_amplitude, delay):
+    """Square NRZ whose even-indexed bits swing less or more than the odd ones."""
+    symbols = 2.0 * np.asarray(bits) - 1.0
+    amplitude = np.where(np.arange(len(bits)) % 2 == 0, even_amplitude, odd_amplitude)
+    time = delay + np.arange(len(bits) * 500) * 1e-12
+    return time, np.repeat(symbols * amplitude, 500)
+
+
+def test_sampled_eye_at_the_ui_centre():
+    bits = prbs.prbs(7, 300, seed=9)
+    time, value = nrz(bits, 0.1, 0.0, 400e-12, 0.0, delay=1e-9)
+    instants = 1e-9 + (np.arange(20, 280) + 0.5) * UI
+    result = eye.sampled(time, value, bits, UI, 1e-9, instants)
+    assert result["top"] == pytest.approx(0.1, abs=1e-3)
+    assert result["bottom"] == pytest.approx(-0.1, abs=1e-3)
+    # 195 ps from the edge of a 400 ps ramp: 0.975 of the level
+    assert result["height_margin"] == pytest.approx(0.195, abs=2e-3)
+    assert result["bits"] == 260
+
+
+def test_sampled_eye_follows_the_instants_not_the_fold():
+    bits = prbs.prbs(7, 300, seed=9)
+    time, value = nrz(bits, 0.1, 0.0, 400e-12, 0.0, delay=1e-9)
+    instants = 1e-9 + (np.arange(20, 280) + 0.3) * UI
+    result = eye.sampled(time, value, bits, UI, 1e-9, instants)
+    folded = eye.eye(time, value, bits, UI, 0.9e-9, 1.1e-9, skip=20)
+    # the window reaches 95 ps into the UI, where the ramp stands at 0.475 of the level
+    assert result["height_margin"] == pytest.approx(0.095, abs=2e-3)
+    assert folded["height_margin"] == pytest.approx(0.195, abs=3e-3)
+
+
+@pytest.mark.parametrize("amplitudes, worse", [((0.06, 0.1), "even"), ((0.1, 0.06), "odd")])
+def test_both_clocks_keep_the_worse(amplitudes, worse):
+    bits = prbs.prbs(7, 300, seed=9)
+    time, value = levels_by_parity(bits, *amplitudes, delay=2e-9)
+    centres = 2e-9 + (np.arange(10, 290) + 0.5) * UI
+    result = eye.both_clocks(time, value, bits, UI, 2e-9, centres[::2], centres[1::2])
+    assert result["worse"] == worse
+    assert result["height_margin"] == pytest.approx(0.12, abs=1e-3)
+    assert result["even"]["height"] == pytest.approx(2 * amplitudes[0], abs=1e-3)
+    assert result["odd"]["height"] == pytest.approx(2 * amplitudes[1], abs=1e-3)
+
+
+def test_sampled_eye_of_swapped_labels_is_closed():
+    bits = prbs.prbs(7, 300, seed=9)
+    time, value = nrz(bits, 0.1, 0.0, 100e-12, 0.0, delay=1e-9)
+    instants = 1e-9 + (np.arange(20, 280) + 0.5) * UI
+    assert eye.sampled(time, -value, bits, UI, 1e-9, instants)["height"] < 0
+
+
+@pytest.mark.parametrize("case", ["none", "nan", "outside_waveform", "outside_bits", "even_points"])
+def test_sampled_bad_input_raises(case):
+    bits = prbs.prbs(7, 100, seed=9)
+    time, value = nrz(bits, 0.1, 0.0, 100e-12, 0.0)
+    instants = (np.arange(10, 90) + 0.5) * UI
+    points = 45
+    if case == "none":
+        instants = instants[:0]
+    elif case == "nan":
+        instants = instants.copy()
+        instants[3] = np.nan
+    elif case == "outside_waveform":
+        instants = instants + 60 * UI
+    elif case == "outside_bits":
+        bits = bits[:50]
+    elif case == "even_points":
+        points = 44
+    with pytest.raises(ValueError):
+        eye.sampled(time, value, bits, UI, 0.0, instants, points=points)

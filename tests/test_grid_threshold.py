@@ -88,10 +88,39 @@ def test_supply_voltage(tmp_path, monkeypatch):
         grid.supply_voltage(header)
 
 
-def test_missing_or_short_table_raises(tmp_path):
+class FakeSession:
+    def __init__(self):
+        self.sources = {}
+
+    def set_sources(self, levels):
+        self.sources.update(levels)
+
+
+def test_output_level_between_the_drives_that_were_run():
+    monitor = grid.Monitor(FakeSession(), 1.8, grid.LINE_VCM, read_output=True)
+    monitor.transfer = {10.0: 9.0, 11.0: 9.9, -5.0: -4.5}
+    assert monitor.at_output(10.5) == pytest.approx(9.45)
+    assert monitor.at_output(-5.0) == pytest.approx(-4.5)
     with pytest.raises(grid.GridError):
-        grid.read_wrdata(tmp_path / "absent.dat", 2)
-    short = tmp_path / "short.dat"
-    short.write_text("0 0 0 1\n")
+        monitor.at_output(12.0)
     with pytest.raises(grid.GridError):
-        grid.read_wrdata(short, 2)
+        grid.Monitor(FakeSession(), 1.8, grid.LINE_VCM).at_output(0.0)
+
+
+@pytest.mark.parametrize("code, bits", [(0, [0, 0, 0, 0, 0, 0]), (-32, [1, 0, 0, 0, 0, 0]),
+                                        (31, [0, 1, 1, 1, 1, 1]), (-1, [1, 1, 1, 1, 1, 1])])
+def test_threshold_code_is_twos_complement(code, bits):
+    session = FakeSession()
+    grid.Monitor(session, 1.8, grid.LINE_VCM).set_threshold(code)
+    assert [session.sources[f"vh_{bit}"] for bit in range(5, -1, -1)] == [1.8 * b for b in bits]
+    with pytest.raises(grid.GridError):
+        grid.Monitor(session, 1.8, grid.LINE_VCM).set_threshold(32)
+
+
+def test_front_end_clocks_rise_at_their_phases():
+    lines = [line for line in grid.front_end_deck("h.spice", "n.spice").splitlines() if line.startswith("vclock_")]
+    delays = {line.split()[0][len("vclock_"):]: float(line.split("(")[1].split()[2]) for line in lines}
+    assert sorted(delays) == sorted(grid.FRONT_END_CLOCKS)
+    assert delays["de"] == pytest.approx(0.48e-9)
+    assert delays["do"] == pytest.approx(0.98e-9)
+    assert delays["eo"] == pytest.approx(0.23e-9)

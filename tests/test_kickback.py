@@ -1,7 +1,11 @@
+import os
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import kickback
+from spice_session import failures
 from kickback import (BenchError, contenders, decisions_from_wave, edges, line_gain,
                       monitor_clock, next_level, threshold_bits, worst_shift)
 
@@ -187,16 +191,31 @@ def test_line_gain_inverted_raises():
 
 # deck and environment
 
-def test_deck_wires_five_slicers_on_the_ctle():
+def test_deck_drives_the_front_end_through_the_pads():
     text = kickback.deck_text("/h.spice", "/n.spice")
     assert ".include /h.spice" in text and ".include /n.spice" in text
-    for name in ("de", "do", "ee", "eo"):
-        assert f"x{name} outp outn ck_{name} " in text
-    assert "xmon outp outn ck_mon " in text
-    assert "h_5 h_4 h_3 h_2 h_1 h_0 q_mon" in text
+    assert "front_end.spice" in text
+    assert "rsp srcp padp 50" in text and "rsn srcn padn 50" in text
     assert "vcal cal 0 0" in text
-    assert "xctle rxp rxn vcm outp outn long cal vbn vref vdd 0 ctle" in text
-    assert "rx_term" not in text and "rx_pad" not in text
+    instance = [line for line in text.splitlines() if line.endswith(" front_end")]
+    assert len(instance) == 1
+    nets = instance[0].split()
+    assert nets[1:10] == ["padp", "padn", "long", "cal", "ck_de", "ck_do", "ck_ee", "ck_eo", "ck_mon"]
+    for name in ("de", "do", "ee", "eo", "mon"):
+        assert f"rck_{name} cks_{name} cka_{name} 50" in text
+
+
+@pytest.mark.parametrize("target", ["de", "do", "ee", "eo"])
+def test_other_slicers_sit_firm_while_one_is_searched(target):
+    for name in ("de", "do", "ee", "eo", "mon"):
+        code = [kickback.trim_level(name, bit, target) for bit in range(5, -1, -1)]
+        expected = [0] * 6 if name in (target, "mon") else [0, 1, 1, 1, 1, 1]
+        assert code == expected, name
+
+
+def test_unknown_target_raises():
+    with pytest.raises(BenchError):
+        kickback.trim_level("de", 0, "mon")
 
 
 def test_main_without_environment_raises(monkeypatch):
@@ -231,25 +250,6 @@ def test_neighbourhood_of_an_unknown_roam_raises():
         kickback.neighbourhood(5, (-16, 0, 16))
 
 
-def test_read_wrdata_missing_file_raises(tmp_path):
-    with pytest.raises(BenchError):
-        kickback.read_wrdata(tmp_path / "none.dat", 2)
-
-
-def test_read_wrdata_wrong_columns_raises(tmp_path):
-    path = tmp_path / "short.dat"
-    path.write_text("\n".join(f"{k} 0.1 {k}" for k in range(20)))
-    with pytest.raises(BenchError):
-        kickback.read_wrdata(path, 2)
-
-
-def test_read_wrdata_known_columns(tmp_path):
-    path = tmp_path / "good.dat"
-    path.write_text("\n".join(f"{k} 1.{k} {k} 2.{k}" for k in range(10)))
-    t, v = kickback.read_wrdata(path, 2)
-    assert t[3] == 3 and v[3, 0] == pytest.approx(1.3) and v[3, 1] == pytest.approx(2.3)
-
-
 def test_contenders_drop_a_point_that_can_only_tie():
     points = {0: edges([-6.0, 6.0], [1, 1]), 4: clean(-6.0, 6.0)}
     assert contenders(points, 0.0) == {0}
@@ -258,12 +258,32 @@ def test_contenders_drop_a_point_that_can_only_tie():
 def test_summary_scales_by_the_ctle_gain():
     shifts = {(31, 0): -8.0, (-32, -2): 4.0, (31, 8): 0.5}
     assert kickback.summary(shifts, 0.6, 0.25) == {
-        "data_shift_mv": pytest.approx(2.0), "worst_roam": 0, "worst_thr_code": 31,
+        "shift_mv": pytest.approx(2.0), "roam": 0, "thr_code": 31,
         "idle_threshold_mv": pytest.approx(0.15)}
     swapped = {(31, 0): 4.0, (-32, -2): -8.0}
     result = kickback.summary(swapped, 0.0, 0.5)
-    assert (result["worst_roam"], result["worst_thr_code"]) == (-2, -32)
-    assert result["data_shift_mv"] == pytest.approx(4.0)
+    assert (result["roam"], result["thr_code"]) == (-2, -32)
+    assert result["shift_mv"] == pytest.approx(4.0)
+
+
+def result(shift, roam, code):
+    return {"shift_mv": shift, "roam": roam, "thr_code": code, "idle_threshold_mv": 0.1}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_keep_the_even_slicer_names_and_pick_the_worst_slicer(order):
+    results = dict(list({"de": result(1.2, 4, 31), "do": result(0.4, 0, -32),
+                         "ee": result(2.5, 16, -32), "eo": result(0.9, -16, 31)}.items())[::order])
+    out = kickback.figures(results)
+    assert (out["data_shift_mv"], out["worst_roam"], out["worst_thr_code"]) == (1.2, 4, 31)
+    assert out["shift_ee_mv"] == 2.5 and out["roam_eo"] == -16 and out["thr_code_do"] == -32
+    assert (out["worst_any_shift_mv"], out["worst_any_roam"], out["worst_any_thr_code"]) == (2.5, 16, -32)
+    assert out["worst_any_slicer"] == kickback.SLICERS.index("ee")
+
+
+def test_figures_without_the_even_slicer_raise():
+    with pytest.raises(KeyError):
+        kickback.figures({"do": result(0.4, 0, -32)})
 
 
 def test_contenders_against_a_known_worst():
@@ -272,16 +292,16 @@ def test_contenders_against_a_known_worst():
     assert contenders(points, 0.0, floor=10.0) == set()
 
 
-def test_check_output_passes_a_retried_operating_point():
-    kickback.check_output("Error: 1.1562e+236, 2 out of range for ^\n    in line b.x.brbody\n"
-                          "Note: Source stepping completed\n")
+def test_retried_operating_point_passes():
+    text = ("Error: 1.1562e+236, 2 out of range for ^\n    in line b.x.brbody\n"
+            "Note: Source stepping completed\n")
+    assert failures(text, kickback.TOLERATE) == []
 
 
 @pytest.mark.parametrize("text", ["doAnalyses: TRAN:  Timestep too small", "Error: no circuit loaded",
                                   "tran simulation(s) aborted", "Error on line 3"])
-def test_check_output_failures_raise(text):
-    with pytest.raises(BenchError):
-        kickback.check_output("Circuit: * kickback bench\n" + text + "\n")
+def test_other_failures_still_count(text):
+    assert failures("Circuit: * kickback bench\n" + text + "\n", kickback.TOLERATE)
 
 
 def test_expand_schedule_repeats_each_roam():
@@ -292,6 +312,19 @@ def test_expand_schedule_repeats_each_roam():
     assert picks[-1] == len(cycles) - 1
 
 
+def test_late_slicers_read_the_first_cycle_of_each_point():
+    cycles, picks = kickback.expand_schedule([-16, 16], 0.75)
+    assert [cycles[i] for i in picks] == [-16, 16]
+    assert picks[-1] == len(cycles) - kickback.REPEAT
+    assert cycles[picks[0] + 1] == -16
+
+
+def test_decisions_follow_the_slicer_phase():
+    t, q = square([1, 0, 1, 0], settle_ns=0.3 + 0.75)
+    assert list(decisions_from_wave(t, q, 3, 1.8, 0.75)) == [1, 0, 1]
+    assert list(decisions_from_wave(t, q, 3, 1.8, 0.0)) == [0, 1, 0]
+
+
 def test_failed_simulation_exits_non_zero(tmp_path):
     import os
     import subprocess
@@ -299,7 +332,52 @@ def test_failed_simulation_exits_non_zero(tmp_path):
     env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "missing_header.spice"),
                SIGNOFF_NETLIST=str(tmp_path / "missing_netlist.spice"),
                SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD="1.8")
-    result = subprocess.run([sys.executable, str(kickback.ROOT / "scripts" / "kickback.py")],
+    script = Path(__file__).resolve().parents[1] / "scripts" / "kickback.py"
+    result = subprocess.run([sys.executable, str(script)],
                             env=env, capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# bench steps against a stand-in session
+
+class FakeSession:
+    """Answers a transient with a slicer that decides one above the line level 0."""
+
+    def __init__(self, target):
+        self.target = target
+        self.level = 0.0
+        self.commands = []
+
+    def command(self, *lines):
+        self.commands += lines
+        for line in lines:
+            if line.startswith("alter vsrcp dc ="):
+                self.level = float(line.split("=")[1]) - kickback.LINE_LEVEL
+
+    def tran(self, step, stop, max_step, probes, output):
+        assert probes[0] == f"v(q_{self.target})"
+        t = np.arange(0, stop + 1e-12, 5e-12)
+        bit = 1.8 if self.level > 0 else 0.0
+        q = np.where(t > (kickback.START_NS + 0.2) * 1e-9, bit, 1.8 - bit)
+        return {"time": t, probes[0]: q, "v(outp)": 0.3 * self.level + 0 * t, "v(outn)": 0 * t}
+
+
+@pytest.mark.parametrize("target", ["de", "eo"])
+@pytest.mark.parametrize("level, bit", [(2.0, 1), (-2.0, 0)])
+def test_bench_run_returns_one_decision_a_point(target, level, bit):
+    session = FakeSession(target)
+    bench = kickback.Bench(session, 1.8, open(os.devnull, "w"))
+    bench.target = target
+    bits = bench.run([None, 4, -4], level)
+    assert list(bits) == [bit] * 3
+    assert bench.outputs[-1] == pytest.approx(1e3 * 0.3 * level * 5e-4, rel=1e-6)
+
+
+def test_set_target_makes_the_others_firm():
+    session = FakeSession("do")
+    bench = kickback.Bench(session, 1.8, open(os.devnull, "w"))
+    bench.set_target("do")
+    assert "alter vt_do_4 dc = 0.0" in session.commands
+    assert "alter vt_de_4 dc = 1.8" in session.commands
+    assert "alter vt_de_5 dc = 0.0" in session.commands

@@ -49,3 +49,66 @@ def test_code_words():
     assert set(levels) == set(lane.control_nets())
     with pytest.raises(ValueError):
         lane.threshold_word(32)
+
+
+def test_bench_clock_edges():
+    time = np.arange(0, 2e-9, 0.1e-12)
+    rising = lane.clock_wave(time, 0.0, 1)
+    assert rising.max() == pytest.approx(1.4, abs=1e-3) and rising.min() == pytest.approx(1.0, abs=1e-3)
+    first = time < 0.25e-9
+    ten = time[first][np.argmax(rising[first] > 1.04)]
+    ninety = time[first][np.argmax(rising[first] > 1.36)]
+    assert ninety - ten == pytest.approx(40e-12, abs=1e-12)
+    assert np.interp(1.2, rising[first], time[first]) == pytest.approx(20e-12, abs=0.2e-12)
+    # the complement and the quadrature phase
+    assert lane.clock_wave(time, 0.0, -1) == pytest.approx(2.4 - rising)
+    quadrature = lane.clock_wave(time, 250e-12, 1)
+    assert np.interp(0.27e-9, time, quadrature) == pytest.approx(1.2, abs=1e-3)
+
+
+def test_bench_clock_lines_match_the_wave():
+    lines = [line for line in lane.bench_clocks() if line.startswith("b")]
+    assert [line.split()[0] for line in lines] == ["bckip", "bckin", "bckqp", "bckqn"]
+    assert "1.2 - 0.2" in lines[1] and "(time - 2.7e-10)" in lines[2]
+    assert f"tanh({lane.CLOCK_SHARPNESS:.4f} " in lines[0]
+
+
+def test_transmitter_levels(tmp_path):
+    pattern = np.array([0, 1, 1, 0, 1])
+    path = lane.transmitter(tmp_path / "tx.sp", pattern, "vtxp", "vtxn", "tx")
+    text = path.read_text()
+    assert "rtxp txp_src vtxp 50" in text and "rtxn txn_src vtxn 50" in text
+    legs = text.split("btxn")
+    points = [np.array([[float(x) for x in line[1:].strip(" ,)").split(",")]
+                        for line in leg.splitlines() if line.startswith("+")]) for leg in legs]
+    plus, minus = points
+    # idle at the common mode, then 0.4 V either side open circuit, p and n opposite
+    assert plus[0, 1] == pytest.approx(lane.TX_COMMON)
+    assert plus[:, 1].max() == pytest.approx(lane.TX_COMMON + 0.4)
+    assert plus[:, 1].min() == pytest.approx(lane.TX_COMMON - 0.4)
+    assert plus[:, 1] + minus[:, 1] == pytest.approx(2 * lane.TX_COMMON)
+    first_edge = plus[1:3, 0]
+    assert first_edge == pytest.approx([lane.TX_START - 20e-12, lane.TX_START + 20e-12])
+    assert plus[-1, 0] == 1.0
+
+
+def test_walk_bits_cover_the_walk_on_de_only():
+    count = 500
+    during = lane.walk_bits(0.3e-9, 10, count)
+    starts = 0.3e-9 + (10 + np.flatnonzero(during)) * lane.UI
+    assert starts.min() >= lane.RUN_END and starts.max() + lane.UI <= lane.walk_end()
+    assert np.all(np.flatnonzero(during) % 2 == 0)
+    expected = (lane.walk_end() - lane.RUN_END) / lane.UI / 2
+    assert abs(during.sum() - expected) <= 1
+
+
+@pytest.mark.parametrize("model, transistor, percent", [(90.0, 100.0, 10.0), (110.0, 100.0, 10.0),
+                                                        (0.5, 0.4, 25.0), (0.4, 0.5, 20.0)])
+def test_agreement_is_taken_against_the_transistor(model, transistor, percent):
+    assert lane.agreement(model, transistor) == pytest.approx(percent)
+
+
+@pytest.mark.parametrize("model, transistor", [(10.0, 0.0), (10.0, -5.0), (float("nan"), 1.0)])
+def test_agreement_without_a_transistor_figure_fails(model, transistor):
+    with pytest.raises(ValueError):
+        lane.agreement(model, transistor)

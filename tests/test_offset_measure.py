@@ -1,12 +1,9 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 import offset
 from offset import BenchError, OutOfRamp, threshold
 
-CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(autouse=True)
@@ -97,25 +94,6 @@ def test_unsettled_output_raises():
     q[(t > 1.9e-9) & (t < 2.1e-9)] = 0.9
     with pytest.raises(BenchError):
         offset.count_ones(t, q[:, None], ["de"], 0.0, 3)
-
-
-# wrdata files
-def test_wrdata_known_file():
-    t, v = offset.read_wrdata(CASES / "offset_wrdata_known.txt", 2)
-    assert len(t) == 12 and v.shape == (12, 2)
-    assert v[3, 1] == pytest.approx(1.8)
-
-
-@pytest.mark.parametrize("name", ["offset_wrdata_garbled.txt", "offset_wrdata_truncated.txt",
-                                  "offset_wrdata_backwards.txt", "no_such_file.txt"])
-def test_wrdata_bad_files_raise(name):
-    with pytest.raises(BenchError):
-        offset.read_wrdata(CASES / name, 2)
-
-
-def test_wrdata_wrong_column_count_raises():
-    with pytest.raises(BenchError):
-        offset.read_wrdata(CASES / "offset_wrdata_known.txt", 3)
 
 
 # residual from a synthetic ramp

@@ -4,81 +4,172 @@ import numpy as np
 import pytest
 
 import grid_pi
-from grid_pi import PERIOD, SUMMING, SUPPLIES, analyse, harmonic_db, read_table, rise_time, unwrap
+from grid_pi import PERIOD, SUMMING, SUPPLIES, GridError, analyse, harmonic_db, plan, read_table, rise_time, unwrap
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
-EDGE = 20e-12
+RAMP = 20e-12
+SAMPLE = 2e-12
+SCHEDULE = plan()
 
 
-def clock(time, first_rise, high):
-    """Full-swing clock with 20 ps ramps, rising at first_rise plus whole periods."""
-    points, levels = [time[0]], [0.0]
-    start = first_rise - PERIOD * np.ceil((first_rise - time[0]) / PERIOD + 1)
-    while start < time[-1] + PERIOD:
-        for at, level in ((start - EDGE / 2, 0.0), (start + EDGE / 2, VDD),
-                          (start + high - EDGE / 2, VDD), (start + high + EDGE / 2, 0.0)):
-            if time[0] < at < time[-1]:
-                points.append(at)
-                levels.append(level)
-        start += PERIOD
-    points.append(time[-1])
-    levels.append(levels[-1])
-    order = np.argsort(points)
-    return np.interp(time, np.array(points)[order], np.array(levels)[order])
+def active(changes, time):
+    """Value of a scheduled control at each time."""
+    times = np.array([t for t, _ in changes])
+    values = np.array([v for _, v in changes])
+    return values[np.searchsorted(times, time, side="right") - 1]
 
 
-def synthetic(code, monitor, data, edge_offset=250e-12, high=0.5e-9, third=None):
-    time = np.arange(0.0, grid_pi.STOP, 2e-12)
+def clock(time, rises, high):
+    """Full-swing clock with RAMP edges at the given rising times, high for high(rise)."""
+    points, levels = [0.0], [0.0]
+    for rise in rises:
+        fall = rise + high(rise)
+        points += [rise - RAMP / 2, rise + RAMP / 2, fall - RAMP / 2, fall + RAMP / 2]
+        levels += [0.0, VDD, VDD, 0.0]
+    points.append(time[-1] + PERIOD)
+    levels.append(0.0)
+    return np.interp(time, points, levels)
+
+
+def settling(time, changes, final, tau):
+    """Exponential approach to final(value) after every change, from where it was."""
+    result = np.empty_like(time)
+    level = final(changes[0][1])
+    starts = [t for t, _ in changes] + [np.inf]
+    for (start, value), stop in zip(changes, starts[1:]):
+        inside = (time >= start) & (time < stop)
+        target = final(value)
+        result[inside] = target + (level - target) * np.exp(-(time[inside] - start) / tau)
+        end = min(stop, time[-1])
+        level = target + (level - target) * np.exp(-(end - start) / tau)
+    return result
+
+
+def synthetic(monitor=None, data=None, spacing=lambda code: 250e-12, high=lambda code: PERIOD / 2,
+              third=None, dac_tau=2e-9, ctle_tau=1e-9, drop_last=0.0):
+    """A table as the transient would write it, from delays given for every code."""
+    monitor = monitor or (lambda code: 0.6e-9 + code * PERIOD / 64)
+    data = data or (lambda code: 0.8e-9 + code * PERIOD / 64)
+    stop = SCHEDULE.stop - drop_last
+    time = np.arange(0.0, stop, SAMPLE)
+    periods = np.arange(-1, int(stop / PERIOD) + 1) * PERIOD + grid_pi.BENCH_EDGE
+
+    def rises(delay, name):
+        """Rising edges, each at the delay of the code in force when it comes, unwrapped
+        so that a step across the period moves the edge and neither drops nor adds one."""
+        edges, codes = [], []
+        unwrapped = int(SCHEDULE.controls[name][0][1])
+        for base in periods:
+            guess = base + delay(unwrapped % 64) + PERIOD * (unwrapped // 64)
+            code = int(active(SCHEDULE.controls[name], [guess])[0])
+            unwrapped += (code - unwrapped + 31) % 64 - 31
+            edges.append(base + delay(code) + PERIOD * (unwrapped // 64))
+            codes.append(code)
+        return edges, codes
+
+    table = {"time": time}
+    data_rises, codes = rises(data, "cdr")
+    code_at = dict(zip(data_rises, codes))
+    table["v(clk_d)"] = clock(time, data_rises, lambda rise: high(code_at[rise]))
+    table["v(clk_db)"] = clock(time, [r + PERIOD / 2 for r in data_rises], lambda rise: PERIOD / 2)
+    edge_rises, _ = rises(lambda code: data(code) + spacing(code), "cdr")
+    table["v(clk_e)"] = clock(time, edge_rises, lambda rise: PERIOD / 2)
+    table["v(clk_eb)"] = clock(time, [r + PERIOD / 2 for r in edge_rises], lambda rise: PERIOD / 2)
+    table["v(clk_m)"] = clock(time, rises(monitor, "mon")[0], lambda rise: PERIOD / 2)
+
     omega = 2 * np.pi / PERIOD
-    bench = 0.2 * np.sin(omega * time)
-    table = {"time": time, "v(ckip)": 1.2 + bench, "v(ckin)": 1.2 - bench}
-    table["v(clk_m)"] = clock(time, monitor, 0.5e-9)
-    table["v(clk_d)"] = clock(time, data, high)
-    table["v(clk_e)"] = clock(time, data + edge_offset, 0.5e-9)
     for index, (plus, minus) in enumerate(SUMMING):
         wave = 0.1 * np.sin(omega * time)
         if third is not None and third[0] == index:
             wave += 0.1 * third[1] * np.sin(3 * omega * time)
         table[f"v({plus})"] = 1.4 + wave
         table[f"v({minus})"] = 1.4 - wave
+    table["v(vbn)"] = 0.9 + 50e-6 * np.sin(omega * time)
+    table["v(vbnc)"] = 0.9 + 200e-6 * np.sin(omega * time)
+    table["tail"] = 800e-6 * (1 + 0.01 * np.sin(omega * time))
+
+    threshold = settling(time, SCHEDULE.controls["thr"], lambda code: code * 4.5e-3, dac_tau)
+    table["v(thrp)"] = 1.3 + threshold / 2
+    table["v(thrn)"] = 1.3 - threshold / 2
+    long = settling(time, SCHEDULE.controls["long"], lambda value: 2e-3 * value, ctle_tau)
+    cal = settling(time, SCHEDULE.controls["cal"], lambda value: 3e-3 * value, ctle_tau)
+    table["v(ctlep)"] = 1.3 + (long + cal) / 2
+    table["v(ctlen)"] = 1.3 - (long + cal) / 2
     for number, name in enumerate(SUPPLIES):
         table[f"i(v{name})"] = np.full(time.size, -(number + 1) * 1e-3)
     return table
 
 
-def sweep(monitor_steps, data_steps, **options):
-    monitor, data = 0.6e-9, 0.8e-9
-    tables = []
-    for code in range(64):
-        tables.append(synthetic(code, monitor % PERIOD, data % PERIOD, **options))
-        monitor += monitor_steps[code]
-        data += data_steps[code]
-    return tables
-
-
+@pytest.fixture(scope="module")
 def uniform():
-    return [PERIOD / 64] * 64
+    return analyse(synthetic(), SCHEDULE)
 
 
-def test_uniform_sweep_figures():
-    figures = analyse(sweep(uniform(), uniform()))
-    assert figures[0]["pi_step_min_ps"] == pytest.approx(15.625, abs=0.05)
-    assert figures[0]["pi_step_max_ps"] == pytest.approx(15.625, abs=0.05)
-    assert figures[0]["cdr_edge_offset_ps"] == pytest.approx(250.0, abs=0.05)
-    assert figures[0]["dcd_ps"] == pytest.approx(0.0, abs=0.05)
-    assert figures[0]["inbuf_rise_ps"] == pytest.approx(295.2, abs=1.0)
-    assert figures[0]["inbuf_ma"] == pytest.approx(1.0)
-    assert figures[0]["pi_cdr_ma"] == pytest.approx(2.0)
-    assert figures[0]["pi_mon_ma"] == pytest.approx(3.0)
+def test_schedule_walks_every_code_once():
+    codes = [window.value for window in SCHEDULE.windows if window.kind == "code"]
+    assert codes == list(range(1, 64)) + [0]
+    kinds = {window.kind for window in SCHEDULE.windows}
+    assert {"start", "ripple", "roam", "dac", "ctle_long", "ctle_cal"} <= kinds
+    assert all(window.stop <= SCHEDULE.stop + 1e-15 for window in SCHEDULE.windows)
+    steps = [b - a for (_, a), (_, b) in zip(SCHEDULE.controls["cdr"], SCHEDULE.controls["cdr"][1:])]
+    assert set(np.mod(steps[:64], 64)) == {1}
+
+
+def test_code_bits_follow_the_schedule():
+    sources = dict(grid_pi.control_sources(SCHEDULE))
+    assert len(sources) == 2 * 18 + 6 + 2
+    # wi[0] of the CDR word is high from code 0 to 15 and 49 to 63
+    pairs = sources["cw0"]
+    assert pairs[0] == (0.0, 1)
+    falls = [time for (time, level), (_, before) in zip(pairs[1:], pairs) if level == 0 and before == 1]
+    assert falls and all(np.isfinite(falls))
+    assert grid_pi.threshold_levels(-32) == {"h0": 0, "h1": 0, "h2": 0, "h3": 0, "h4": 0, "h5": 1}
+    with pytest.raises(GridError):
+        grid_pi.threshold_levels(32)
+
+
+def test_uniform_sweep_figures(uniform):
+    figures, _ = uniform
+    assert figures["pi_step_min_ps"] == pytest.approx(15.625, abs=0.05)
+    assert figures["pi_step_max_ps"] == pytest.approx(15.625, abs=0.05)
+    assert figures["cdr_step_max_ps"] == pytest.approx(15.625, abs=0.05)
+    assert figures["edge_spacing_min_ps"] == pytest.approx(250.0, abs=0.05)
+    assert figures["edge_spacing_max_ps"] == pytest.approx(250.0, abs=0.05)
+    assert figures["dcd_ps"] == pytest.approx(0.0, abs=0.05)
+    assert figures["inbuf_rise_ps"] == pytest.approx(295.2, abs=1.0)
+    assert figures["inbuf_ma"] == pytest.approx(1.0)
+    assert figures["pi_cdr_ma"] == pytest.approx(2.0)
+    assert figures["pi_mon_ma"] == pytest.approx(3.0)
+    assert figures["vbn_ripple_uv"] == pytest.approx(100.0, rel=0.01)
+    assert figures["vbnc_ripple_uv"] == pytest.approx(400.0, rel=0.01)
+    assert figures["ctle_tail_ripple_pct"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_settling_times(uniform):
+    figures, _ = uniform
+    # every edge lands at once, so each settles on the first edge after its change,
+    # which comes at most a period and the step later
+    assert 0 < figures["pi_settle_ns"] < 1.02
+    assert 0 < figures["pi_roam_settle_ns"] < 1.52
+    # 0.1 LSB of a 63-LSB step after tau ln(630), a sample before each monitor edge
+    assert figures["thr_settle_ns"] == pytest.approx(2 * np.log(630), abs=1.0)
+    # 1 mV of a 3 mV step after tau ln(3)
+    assert figures["ctle_settle_ns"] == pytest.approx(np.log(3), abs=1.0)
+
+
+def test_slower_dac_settles_later(uniform):
+    figures, _ = analyse(synthetic(dac_tau=4e-9), SCHEDULE)
+    assert figures["thr_settle_ns"] == pytest.approx(4 * np.log(630), abs=1.0)
+    assert figures["thr_settle_ns"] > uniform[0]["thr_settle_ns"] + 8
 
 
 @pytest.mark.parametrize("late", [9, 40])
 def test_one_late_code_is_found_on_its_own_interpolator(late):
-    monitor = uniform()
-    monitor[late - 1] += 10e-12
-    monitor[late] -= 10e-12
-    figures, delays = analyse(sweep(monitor, uniform()))
+    def monitor(code):
+        return 0.6e-9 + code * PERIOD / 64 + (10e-12 if code == late else 0.0)
+
+    figures, delays = analyse(synthetic(monitor=monitor), SCHEDULE)
     assert figures["pi_step_max_ps"] == pytest.approx(25.625, abs=0.05)
     assert figures["pi_step_min_ps"] == pytest.approx(5.625, abs=0.05)
     assert figures["cdr_step_max_ps"] == pytest.approx(15.625, abs=0.05)
@@ -86,25 +177,57 @@ def test_one_late_code_is_found_on_its_own_interpolator(late):
 
 
 def test_wrap_step_counts():
-    data = uniform()
-    data[62] += 8e-12
-    figures = analyse(sweep(uniform(), data))[0]
-    assert figures["cdr_step_max_ps"] == pytest.approx(23.625, abs=0.05)
+    def data(code):
+        return 0.8e-9 + code * PERIOD / 64 + (8e-12 if code == 63 else 0.0)
+
+    figures, _ = analyse(synthetic(data=data), SCHEDULE)
     assert figures["cdr_step_min_ps"] == pytest.approx(7.625, abs=0.05)
+    assert figures["cdr_step_max_ps"] == pytest.approx(23.625, abs=0.05)
 
 
-def test_duty_and_edge_offset():
-    figures = analyse(sweep(uniform(), uniform(), edge_offset=240e-12, high=0.52e-9))[0]
-    assert figures["dcd_ps"] == pytest.approx(20.0, abs=0.1)
-    assert figures["cdr_edge_offset_ps"] == pytest.approx(240.0, abs=0.1)
-    figures = analyse(sweep(uniform(), uniform(), high=0.47e-9))[0]
-    assert figures["dcd_ps"] == pytest.approx(30.0, abs=0.1)
+@pytest.mark.parametrize("first, second", [(240e-12, 262e-12), (262e-12, 240e-12)])
+def test_edge_spacing_extremes_in_either_order(first, second):
+    figures, _ = analyse(synthetic(spacing=lambda code: first if code == 5 else second if code == 50
+                                   else 250e-12), SCHEDULE)
+    assert figures["edge_spacing_min_ps"] == pytest.approx(240.0, abs=0.1)
+    assert figures["edge_spacing_max_ps"] == pytest.approx(262.0, abs=0.1)
+
+
+@pytest.mark.parametrize("long_high, short_high", [(0.52e-9, 0.5e-9), (0.5e-9, 0.47e-9)])
+def test_duty_error_worst_code(long_high, short_high):
+    expected = max(abs(long_high - PERIOD / 2), abs(short_high - PERIOD / 2)) * 1e12
+    figures, _ = analyse(synthetic(high=lambda code: long_high if code == 12 else short_high), SCHEDULE)
+    assert figures["dcd_ps"] == pytest.approx(expected, abs=0.1)
 
 
 @pytest.mark.parametrize("node", [0, 2])
 def test_worst_third_harmonic_on_any_mixer(node):
-    figures = analyse(sweep(uniform(), uniform(), third=(node, 0.1)))[0]
+    figures, _ = analyse(synthetic(third=(node, 0.1)), SCHEDULE)
     assert figures["inbuf_h3_db"] == pytest.approx(20.0, abs=0.05)
+
+
+def test_code_that_still_moves_raises():
+    # a clock that creeps 2 ps a period never settles in its hold
+    def data(code):
+        return 0.8e-9 + code * PERIOD / 64
+
+    table = synthetic(data=data)
+    time = table["time"]
+    window = [w for w in SCHEDULE.windows if w.kind == "code"][20]
+    inside = (time > window.start) & (time < window.stop)
+    table["v(clk_d)"][inside] = np.interp(time[inside] - (time[inside] - window.start) * 0.004,
+                                         time, table["v(clk_d)"])
+    with pytest.raises(GridError):
+        analyse(table, SCHEDULE)
+
+
+def test_short_or_incomplete_table_raises():
+    with pytest.raises(GridError):
+        analyse(synthetic(drop_last=40e-9), SCHEDULE)
+    table = synthetic()
+    del table["v(thrp)"]
+    with pytest.raises(KeyError):
+        analyse(table, SCHEDULE)
 
 
 def test_sine_rise_time_and_harmonic():
@@ -133,31 +256,3 @@ def test_read_table_known():
 def test_read_table_bad_file_raises(name):
     with pytest.raises((ValueError, FileNotFoundError)):
         read_table(CASES / name)
-
-
-def test_wrong_code_count_raises():
-    tables = sweep(uniform(), uniform())
-    with pytest.raises(ValueError):
-        analyse(tables[:63])
-
-
-def test_missing_clock_column_raises():
-    tables = sweep(uniform(), uniform())
-    del tables[5]["v(clk_e)"]
-    with pytest.raises(KeyError):
-        analyse(tables)
-
-
-def test_slow_path_raises():
-    tables = sweep(uniform(), uniform())
-    late = [synthetic(0, 1.6e-9 % PERIOD, 1.7e-9 % PERIOD)] + tables[1:]
-    late[0]["v(clk_m)"] = np.zeros(late[0]["time"].size)
-    with pytest.raises(ValueError):
-        analyse(late)
-
-
-def test_dead_clock_raises():
-    tables = sweep(uniform(), uniform())
-    tables[7]["v(clk_m)"] = np.zeros(tables[7]["time"].size)
-    with pytest.raises(ValueError):
-        analyse(tables)

@@ -1,0 +1,195 @@
+// Register file of the host port, synchronous to clk_word; read data follows the address
+
+module regs (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [4:0]  addr,
+    input  logic [15:0] wdata,
+    input  logic        write,
+    input  logic        read,
+    output logic [15:0] rdata,
+
+    // control
+    output logic        run,
+    output logic        prbs31,
+    output logic        scan_free,
+    output logic        scan_start,
+    output logic        manual,
+    output logic        manual_long,
+    output logic        manual_cal,
+    output logic        manual_cdr_enable,
+    output logic        prbs_clear,
+    output logic [3:0]  proportional_shift,
+    output logic [3:0]  integral_shift,
+    output logic        cdr_code_write,
+    output logic [5:0]  roam,
+    output logic [5:0]  threshold,
+    output logic [4:0][5:0] trims,
+    output logic [5:0]  scan_roam_first,
+    output logic [5:0]  scan_roam_last,
+    output logic [5:0]  scan_threshold_first,
+    output logic [5:0]  scan_threshold_last,
+    output logic [3:0]  scan_roam_step,
+    output logic [3:0]  scan_threshold_step,
+    output logic [15:0] scan_bits,
+    output logic [15:0] settle,
+    output logic [15:0] timeout,
+    output logic [15:0] discard,
+    output logic [15:0] cal_count,
+    output logic        result_read,
+
+    // status
+    input  logic [3:0]  state,
+    input  logic        error,
+    input  logic        traffic,
+    input  logic [4:0]  cal_failed,
+    input  logic        long_chosen,
+    input  logic        scan_ready,
+    input  logic        scan_done,
+    input  logic        prbs_sync,
+    input  logic [3:0]  error_step,
+    input  logic [5:0]  cdr_code,
+    input  logic [15:0] scan_result,
+    input  logic [5:0]  scan_result_roam,
+    input  logic [5:0]  scan_result_threshold,
+    input  logic [15:0] eye_area,
+    input  logic [31:0] prbs_bits,
+    input  logic [31:0] prbs_errors,
+    input  logic [15:0] area_short,
+    input  logic [15:0] area_long,
+    input  logic        trim_load,
+    input  logic [4:0][5:0] trim_values
+);
+
+    localparam logic [4:0] CONTROL = 5'h00;
+    localparam logic [4:0] STATUS = 5'h01;
+    localparam logic [4:0] ERROR_STEP = 5'h02;
+    localparam logic [4:0] CDR_GAIN = 5'h03;
+    localparam logic [4:0] CDR_CODE = 5'h04;
+    localparam logic [4:0] ROAM = 5'h05;
+    localparam logic [4:0] THRESHOLD = 5'h06;
+    localparam logic [4:0] TRIM_DE = 5'h07;
+    localparam logic [4:0] TRIM_MON = 5'h0B;
+    localparam logic [4:0] SCAN_ROAM = 5'h0C;
+    localparam logic [4:0] SCAN_THRESHOLD = 5'h0D;
+    localparam logic [4:0] SCAN_STEP = 5'h0E;
+    localparam logic [4:0] SCAN_BITS = 5'h0F;
+    localparam logic [4:0] SCAN_RESULT = 5'h10;
+    localparam logic [4:0] SCAN_POINT = 5'h11;
+    localparam logic [4:0] EYE_AREA = 5'h12;
+    localparam logic [4:0] PRBS_BITS_LO = 5'h13;
+    localparam logic [4:0] PRBS_BITS_HI = 5'h14;
+    localparam logic [4:0] PRBS_ERRORS_LO = 5'h15;
+    localparam logic [4:0] PRBS_ERRORS_HI = 5'h16;
+    localparam logic [4:0] SETTLE = 5'h17;
+    localparam logic [4:0] TIMEOUT = 5'h18;
+    localparam logic [4:0] DISCARD = 5'h19;
+    localparam logic [4:0] CAL_COUNT = 5'h1A;
+    localparam logic [4:0] AREA_SHORT = 5'h1B;
+    localparam logic [4:0] AREA_LONG = 5'h1C;
+
+    logic [15:0] control;
+    logic [2:0]  trim_index;
+
+    assign trim_index = addr[2:0] - TRIM_DE[2:0];
+
+    assign run = control[0];
+    assign prbs31 = control[1];
+    assign scan_free = control[2];
+    assign manual = control[4];
+    assign manual_long = control[5];
+    assign manual_cal = control[6];
+    assign manual_cdr_enable = control[7];
+
+    assign cdr_code_write = write && addr == CDR_CODE;
+    assign result_read = read && addr == SCAN_RESULT;
+
+    // writes
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            control <= '0;
+            scan_start <= 1'b0;
+            prbs_clear <= 1'b0;
+            proportional_shift <= 4'd4;
+            integral_shift <= 4'd10;
+            roam <= '0;
+            threshold <= '0;
+            trims <= '0;
+            scan_roam_first <= 6'h30;
+            scan_roam_last <= 6'h10;
+            scan_threshold_first <= 6'h24;
+            scan_threshold_last <= 6'h1C;
+            scan_roam_step <= 4'd4;
+            scan_threshold_step <= 4'd8;
+            scan_bits <= 16'd256;
+            settle <= 16'd13;
+            timeout <= 16'd16;
+            // 8 ns output register + 40 ns settling + 8.5 ns deserialiser + 8 ns gearbox
+            // + 8 ns counter register = 72.5 ns, so 10 cycles; 12 leaves about 20 ns spare
+            discard <= 16'd12;
+            cal_count <= 16'd255;
+        end else begin
+            scan_start <= write && addr == CONTROL && wdata[3];
+            prbs_clear <= write && addr == CONTROL && wdata[8];
+
+            if (trim_load)
+                trims <= trim_values;
+
+            if (write) begin
+                case (addr)
+                    CONTROL:        control <= wdata & 16'h00F7;
+                    CDR_GAIN:       {integral_shift, proportional_shift} <= wdata[7:0];
+                    ROAM:           roam <= wdata[5:0];
+                    THRESHOLD:      threshold <= wdata[5:0];
+                    SCAN_ROAM:      {scan_roam_last, scan_roam_first} <= {wdata[13:8], wdata[5:0]};
+                    SCAN_THRESHOLD: {scan_threshold_last, scan_threshold_first} <= {wdata[13:8], wdata[5:0]};
+                    SCAN_STEP:      {scan_threshold_step, scan_roam_step} <= wdata[7:0];
+                    SCAN_BITS:      scan_bits <= wdata;
+                    SETTLE:         settle <= wdata;
+                    TIMEOUT:        timeout <= wdata;
+                    DISCARD:        discard <= wdata;
+                    CAL_COUNT:      cal_count <= wdata;
+                    default:
+                        if (addr >= TRIM_DE && addr <= TRIM_MON)
+                            trims[trim_index] <= wdata[5:0];
+                endcase
+            end
+        end
+    end
+
+    // reads
+    always_comb begin
+        rdata = '0;
+        case (addr)
+            CONTROL:        rdata = control;
+            STATUS:         rdata = {1'b0, prbs_sync, scan_done, scan_ready, long_chosen, cal_failed,
+                                     traffic, error, state};
+            ERROR_STEP:     rdata = {12'd0, error_step};
+            CDR_GAIN:       rdata = {8'd0, integral_shift, proportional_shift};
+            CDR_CODE:       rdata = {10'd0, cdr_code};
+            ROAM:           rdata = {10'd0, roam};
+            THRESHOLD:      rdata = {10'd0, threshold};
+            SCAN_ROAM:      rdata = {2'd0, scan_roam_last, 2'd0, scan_roam_first};
+            SCAN_THRESHOLD: rdata = {2'd0, scan_threshold_last, 2'd0, scan_threshold_first};
+            SCAN_STEP:      rdata = {8'd0, scan_threshold_step, scan_roam_step};
+            SCAN_BITS:      rdata = scan_bits;
+            SCAN_RESULT:    rdata = scan_result;
+            SCAN_POINT:     rdata = {2'd0, scan_result_threshold, 2'd0, scan_result_roam};
+            EYE_AREA:       rdata = eye_area;
+            PRBS_BITS_LO:   rdata = prbs_bits[15:0];
+            PRBS_BITS_HI:   rdata = prbs_bits[31:16];
+            PRBS_ERRORS_LO: rdata = prbs_errors[15:0];
+            PRBS_ERRORS_HI: rdata = prbs_errors[31:16];
+            SETTLE:         rdata = settle;
+            TIMEOUT:        rdata = timeout;
+            DISCARD:        rdata = discard;
+            CAL_COUNT:      rdata = cal_count;
+            AREA_SHORT:     rdata = area_short;
+            AREA_LONG:      rdata = area_long;
+            default:
+                if (addr >= TRIM_DE && addr <= TRIM_MON)
+                    rdata = {10'd0, trims[trim_index]};
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,98 @@
+"""Clock edge measurements of the lane: phase, spacing, movement and the roam walk."""
+
+import numpy as np
+
+from pi_code import CODES, UNITS, decode
+
+
+def _edges(times, name):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size == 0:
+        raise ValueError(f"no {name} edges")
+    if not np.isfinite(times).all():
+        raise ValueError(f"{name} edges hold a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError(f"{name} edges must come in time order")
+    return times
+
+
+def wrap(value, span):
+    return (np.asarray(value) + span / 2) % span - span / 2
+
+
+def phase(times, period):
+    """Mean position of edges within a period, taken on the circle."""
+    times = _edges(times, "clock")
+    angles = np.exp(2j * np.pi * times / period)
+    return float(np.angle(angles.mean()) % (2 * np.pi) * period / (2 * np.pi))
+
+
+def spacing(lead, lag, period):
+    """Time from each lead edge to the first lag edge after it.
+
+    Lead edges with no lag edge within one period after them are dropped.
+    Returns (mean, least, largest).
+    """
+    lead = _edges(lead, "lead")
+    lag = _edges(lag, "lag")
+    following = np.searchsorted(lag, lead, side="right")
+    inside = following < lag.size
+    gaps = lag[following[inside]] - lead[inside]
+    gaps = gaps[gaps < period]
+    if gaps.size == 0:
+        raise ValueError("no lag edge follows a lead edge within one period")
+    return float(gaps.mean()), float(gaps.min()), float(gaps.max())
+
+
+def worst_spacing(spacings, target):
+    """The spacing farthest from the target, of several."""
+    values = [float(value) for value in spacings]
+    if not values or not np.isfinite(values).all():
+        raise ValueError("spacings must be finite and at least one")
+    return max(values, key=lambda value: abs(value - target))
+
+
+def movement(edges, reference, period):
+    """Largest distance of edges from the reference edges' mean phase."""
+    edges = _edges(edges, "moved")
+    centre = phase(reference, period)
+    return float(np.abs(wrap(edges - centre, period)).max())
+
+
+def walk(start, low, high):
+    """Roam codes from start up to high, then down to low, one code a step."""
+    if not low <= start <= high:
+        raise ValueError(f"start {start} lies outside {low}..{high}")
+    return list(range(start, high + 1)) + list(range(high - 1, low - 1, -1))
+
+
+def weight_levels(code):
+    """Levels of one interpolator's control bits: w[15] to w[0], then the two signs."""
+    word = decode(code % CODES)
+    levels = word.bits() + [word.si, word.sq]
+    if len(levels) != UNITS + 2:
+        raise ValueError(f"code {code} gives {len(levels)} control bits")
+    return levels
+
+
+def schedule(codes, first, step, edge, vdd):
+    """PWL points of each interpolator control bit for a list of codes.
+
+    Code j holds from first + j step. Each bit moves by a ramp of `edge`
+    ending at its update time. Returns one list of (time, volts) per bit in
+    weight_levels order.
+    """
+    if not codes:
+        raise ValueError("no codes to schedule")
+    if not 0 < edge < step:
+        raise ValueError("edge must be positive and shorter than the step")
+    levels = [weight_levels(code) for code in codes]
+    points = []
+    for bit in range(len(levels[0])):
+        line = [(0.0, vdd * levels[0][bit])]
+        for j in range(1, len(codes)):
+            if levels[j][bit] != levels[j - 1][bit]:
+                when = first + j * step
+                line += [(when - edge, vdd * levels[j - 1][bit]), (when, vdd * levels[j][bit])]
+        points.append(line)
+    return points

@@ -1,0 +1,126 @@
+import io
+
+import numpy as np
+import pytest
+
+import lane
+import prbs
+
+VDD = 1.8
+STEP = 2e-12
+EYE_DELAY = 3.1e-9
+SHIFT = 20
+
+
+def square(time, first_rise, period, high_for, edge=20e-12):
+    """Clock of given period whose rising edge crosses vdd/2 at first_rise."""
+    phase = (time - first_rise + edge / 2) % period
+    level = np.clip(phase / edge, 0, 1) - np.clip((phase - high_for) / edge, 0, 1)
+    return VDD * level
+
+
+def synthetic(odd_late=180e-12, edge_gap=240e-12, walk_jump=0.0, flips=()):
+    """A lane run with ideal parts around the victim's bits.
+
+    Even bits are sampled at the eye centre and odd ones odd_late after it.
+    clk_e follows clk_d by edge_gap, and clk_d moves by walk_jump during the
+    walk. Received bits listed in flips are wrong.
+    """
+    victim = prbs.prbs(*lane.VICTIM[:1], count=int(np.ceil((lane.run_stop() - lane.TX_START) / lane.UI)),
+                       seed=lane.VICTIM[1])
+    time = np.arange(0, lane.run_stop(), STEP)
+
+    # CTLE output: +-150 mV with 100 ps ramps centred on the bit boundaries
+    symbols = 2.0 * victim - 1.0
+    index = np.clip(np.floor((time - EYE_DELAY) / lane.UI).astype(int), 0, victim.size - 1)
+    into = (time - EYE_DELAY) - index * lane.UI
+    previous = symbols[np.maximum(index - 1, 0)]
+    level = np.where(into < 50e-12, previous + (symbols[index] - previous) * (into + 50e-12) / 100e-12,
+                     symbols[index])
+    ahead = into > lane.UI - 50e-12
+    following = symbols[np.minimum(index + 1, victim.size - 1)]
+    level = np.where(ahead, symbols[index] + (following - symbols[index]) * (into - lane.UI + 50e-12) / 100e-12,
+                     level)
+    diff = 0.15 * level
+
+    # data clocks: clk_d rises at the centre of even bits
+    centre = EYE_DELAY + lane.UI / 2
+    clk_d = square(time, centre, lane.PERIOD, lane.UI)
+    walking = (time > lane.RUN_END + 2e-9) & (time < lane.walk_end() - 2e-9)
+    clk_d = np.where(walking, square(time, centre + walk_jump, lane.PERIOD, lane.UI), clk_d)
+    clk_db = square(time, centre + lane.UI + odd_late, lane.PERIOD, lane.UI)
+    clk_e = square(time, centre + edge_gap, lane.PERIOD, lane.UI)
+    clk_eb = square(time, centre + lane.UI + odd_late + 250e-12, lane.PERIOD, lane.UI)
+    clk250 = square(time, 2.3e-9, 4e-9, 2e-9)
+
+    # words loaded at clk250: received bit i is sent bit i + SHIFT
+    table = {"time": time, f"v({lane.CTLE_P})": 1.3 + diff / 2, f"v({lane.CTLE_N})": 1.3 - diff / 2,
+             "v(clk250)": clk250, "i(vdd_slice)": np.full(time.size, -0.01),
+             "v(xlane.clk_d)": clk_d, "v(xlane.clk_db)": clk_db, "v(xlane.clk_e)": clk_e,
+             "v(xlane.clk_eb)": clk_eb}
+    loads = np.arange(2.3e-9, lane.run_stop(), 4e-9)
+    words = np.searchsorted(loads[loads > lane.SETTLE], time + 1e-9, side="right") - 1
+    received = victim[SHIFT:].copy()
+    received[list(flips)] ^= 1
+    even = received[0::2]
+    monitor = np.concatenate([[0], even[:-1]])
+    for j in range(8):
+        table[f"v(d{j})"] = VDD * received[np.clip(8 * words + j, 0, received.size - 1)].astype(float)
+    for j in range(4):
+        table[f"v(m{j})"] = VDD * monitor[np.clip(4 * words + j, 0, monitor.size - 1)].astype(float)
+    return table, victim
+
+
+@pytest.fixture(autouse=True)
+def quiet_log(monkeypatch):
+    monkeypatch.setattr(lane, "LOG", io.StringIO(), raising=False)
+
+
+def test_clean_run():
+    table, victim = synthetic()
+    figures = lane.analyse(table, victim, VDD)
+    assert figures["errors"] == 0 and figures["bits"] >= 254
+    assert figures["mon_disagreements"] == 0
+    assert figures["eye_height_mv"] == pytest.approx(300, abs=2)
+    # odd bits sampled 180 ps late: the window ends 15 ps before a 100 ps ramp's middle
+    assert figures["eye_height_55ps_even_mv"] == pytest.approx(300, abs=3)
+    assert figures["eye_height_55ps_odd_mv"] == pytest.approx(90, abs=4)
+    assert figures["eye_height_55ps_mv"] == pytest.approx(90, abs=4)
+    assert figures["eye_inner_top_mv"] == pytest.approx(150, abs=2)
+    assert figures["eye_inner_bottom_mv"] == pytest.approx(-150, abs=2)
+    assert figures["edge_spacing_rise_ps"] == pytest.approx(240, abs=1)
+    assert figures["edge_spacing_fall_ps"] == pytest.approx(250, abs=1)
+    assert figures["edge_spacing_ps"] == pytest.approx(240, abs=1)
+    assert figures["roam_clk_d_shift_ps"] == pytest.approx(0, abs=0.5)
+    assert figures["roam_de_errors"] == 0 and figures["roam_de_bits"] >= 39
+    assert figures["energy_pj_per_bit"] == pytest.approx(1e12 * VDD * 0.01 / lane.RATE, rel=1e-3)
+
+
+def test_odd_early_and_even_late_swap_the_worse():
+    table, victim = synthetic(odd_late=0.0)
+    figures = lane.analyse(table, victim, VDD)
+    assert figures["eye_height_55ps_odd_mv"] == pytest.approx(300, abs=3)
+    assert figures["eye_height_55ps_mv"] == pytest.approx(300, abs=3)
+
+
+def test_walk_moves_clk_d_and_errors_land_in_their_window():
+    walk_start = int(np.ceil((lane.RUN_END - lane.TX_START) / lane.UI)) - SHIFT
+    table, victim = synthetic(walk_jump=-6e-12, flips=(40, walk_start + 30))
+    figures = lane.analyse(table, victim, VDD)
+    assert figures["roam_clk_d_shift_ps"] == pytest.approx(6, abs=0.5)
+    assert figures["errors"] == 1
+    assert figures["roam_de_errors"] == 1
+
+
+def test_garbled_word_fails():
+    table, victim = synthetic()
+    table["v(d3)"] = table["v(d3)"] * 0.5
+    with pytest.raises(ValueError):
+        lane.analyse(table, victim, VDD)
+
+
+def test_missing_clock_fails():
+    table, victim = synthetic()
+    del table["v(xlane.clk_db)"]
+    with pytest.raises(lane.SimulationError):
+        lane.analyse(table, victim, VDD)

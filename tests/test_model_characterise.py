@@ -1,0 +1,101 @@
+import numpy as np
+import pytest
+
+import characterise
+from model_measure import MeasureError
+
+
+def test_best_split_finds_the_threshold_between_decisions():
+    levels = np.arange(-20e-3, 20e-3, 2e-3)
+    decisions = (levels > 3.1e-3).astype(int)
+    assert characterise.best_split(levels, decisions) == pytest.approx(3e-3)
+    # a decision that dithers next to the threshold moves it by at most one step
+    decisions[13] = 0
+    assert abs(characterise.best_split(levels, decisions) - 3e-3) <= 2e-3
+
+
+def test_best_split_rejects_a_ramp_the_wrong_way_and_no_crossing():
+    levels = np.arange(-20e-3, 20e-3, 2e-3)
+    with pytest.raises(MeasureError, match="disagree"):
+        characterise.best_split(levels, (levels < 3.1e-3).astype(int))
+    with pytest.raises(MeasureError, match="did not cross"):
+        characterise.best_split(levels, np.ones(levels.size, dtype=int))
+    with pytest.raises(MeasureError):
+        characterise.best_split(levels[::-1], (levels > 0).astype(int))
+
+
+def vernier(true_aperture, cycles=characterise.APERTURE_CYCLES, first=characterise.APERTURE_FIRST,
+            step=characterise.APERTURE_STEP):
+    """Decisions of an ideal sampler at clock edge + aperture on the walking input edges."""
+    clock = 1e-9 + 1e-9 * np.arange(cycles)
+    first_edge = clock[0] - first
+    decisions = []
+    level = 0
+    for k in range(cycles):
+        edge = first_edge + k * (1e-9 - step)
+        new = 1 if k % 2 == 0 else 0
+        decisions.append(new if edge < clock[k] + true_aperture else 1 - new)
+    return np.array(decisions), clock, first_edge
+
+
+def test_aperture_of_an_ideal_sampler():
+    for true in (12e-12, 41e-12):
+        decisions, clock, first_edge = vernier(true)
+        assert characterise.aperture(decisions, clock, first_edge) == pytest.approx(true, abs=2.6e-12)
+
+
+def test_aperture_rejects_inverted_decisions_and_no_crossing():
+    decisions, clock, first_edge = vernier(41e-12)
+    with pytest.raises(MeasureError):
+        characterise.aperture(1 - decisions, clock, first_edge)
+    decisions, clock, first_edge = vernier(500e-12)
+    with pytest.raises(MeasureError, match="never cross"):
+        characterise.aperture(decisions, clock, first_edge)
+    with pytest.raises(MeasureError):
+        characterise.aperture(decisions[:-1], clock, first_edge)
+
+
+def clock_run(delay_of_code):
+    reference = np.arange(0, characterise.PI_SETTLE + 64 * characterise.PI_DWELL + 2e-9, 1e-9)
+    edges = []
+    for t in reference:
+        code = int(max(0, (t - characterise.PI_SETTLE) // characterise.PI_DWELL))
+        edges.append(t + delay_of_code(min(code, 63)))
+    return reference, np.array(sorted(edges))
+
+
+def test_code_delays_follow_codes_and_unwrap():
+    reference, edges = clock_run(lambda code: (0.3e-9 + code * 15.6e-12) % 1e-9)
+    delays = characterise.code_delays(reference, edges, 0.0)
+    assert delays[0] == pytest.approx(0.3e-9, abs=1e-15)
+    assert np.allclose(np.diff(delays), 15.6e-12, atol=1e-15)
+    assert delays[63] == pytest.approx(0.3e-9 + 63 * 15.6e-12, abs=1e-15)
+
+
+def test_code_delays_need_an_edge_in_every_window():
+    reference, edges = clock_run(lambda code: 0.3e-9)
+    window = characterise.PI_SETTLE + 10 * characterise.PI_DWELL + characterise.PI_DWELL / 2
+    edges = edges[(edges < window) | (edges > window + 1e-9)]
+    with pytest.raises(characterise.CharacterisationError, match="code 10"):
+        characterise.code_delays(reference, edges, 0.0)
+
+
+def test_trim_table_scales_dac_outputs_between_measured_codes():
+    outputs = 5.3e-3 * np.arange(-31, 32)
+    points = {-31: -0.25 * 5.3e-3 * 31 - 1e-3, 0: -1e-3, 31: 0.25 * 5.3e-3 * 31 - 1e-3}
+    table = characterise.trim_table(outputs, points)
+    assert table[31] == pytest.approx(0.0)
+    assert np.allclose(table, 0.25 * outputs)
+    with pytest.raises(characterise.CharacterisationError, match="monotonic"):
+        characterise.trim_table(-outputs, points)
+
+
+def test_threshold_table_is_relative_to_code_zero():
+    outputs = 4.6e-3 * np.arange(-32, 32)
+    points = {-32: -1.2 * 4.6e-3 * 32, 0: 0.0, 31: 1.2 * 4.6e-3 * 31}
+    table = characterise.threshold_table(outputs, points)
+    assert table[32] == pytest.approx(0.0)
+    assert table[0] == pytest.approx(-1.2 * 4.6e-3 * 32)
+    assert np.all(np.diff(table) > 0)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.threshold_table(outputs, {-32: 0.1, 0: 0.0, 31: -0.1})

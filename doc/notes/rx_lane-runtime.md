@@ -1,22 +1,67 @@
 # rx_lane: run time of the transistor lane
 
-The lane bench was planned at about one CPU second a simulated bit. On this
-machine the whole lane runs about five times slower, so one corner takes
-longer than the ten minutes that were planned.
+The lane bench was planned at about one CPU second a simulated bit. The
+first lane took about five, so one corner took about 32 minutes: two to
+load the deck, five for the six calibration runs and 24 for 154 ns of PRBS.
 
-Two costs were found. Loading the lane deck takes about two minutes, because
-the kit's continuous models give every transistor its own copy of the binned
-model cards, and ngspice's expansion time grows faster than the device count
-(about 2,500 devices in the lane). The transient then costs about 10 to 13 CPU
-seconds a simulated nanosecond with a 10 ps maximum step. The lane needs
-about eight Newton iterations a time point where each block on its own needs
-three or four, and about half of the devices are the static trim and
-threshold DACs and the deserialiser's flip-flops. Device bypass and looser
-tolerances did not change the time, a 5 ps maximum step doubled it, and a
-40 ps step tripled the iterations a point.
+## Where the time goes
 
-To pay the load once, `scripts/lane.py` keeps the lane in one ngspice process
-for the calibration runs and the PRBS run and sets the codes between runs by
-altering the control sources. The front-end eye that picks the CDR code is a
-separate small deck (pads, termination, bias, CTLE and the comparators' input
-pairs), which takes about 20 s.
+We profiled a 20 ns transient of the lane deck at tt with ngspice's
+`rusage all` (fixed codes, long channel, 10 ps maximum step).
+
+| Part | Default solver | KLU |
+|---|---|---|
+| Subcircuit and parameter expansion | 120 s | 119 s |
+| Transient, of which device evaluation | 248 s, 150 s | 190 s, 144 s |
+| Matrix factor and solve | 78 s | 24 s |
+| Accepted time points | 2,880 | 2,869 |
+| Newton iterations a time point | 4.1 | 3.9 |
+| Peak memory | 2,100 MB | 2,100 MB |
+
+Loading is slow because the kit's continuous models give every transistor
+its own copy of all the binned model cards, and the same copies hold about
+2 GB before the first time point. The transient is dominated by device
+evaluation (about 13 ms an iteration for the lane's 2,100 transistors, of
+which the deserialiser holds 920 and the five trim DACs 490). Two costs were
+ours to remove:
+
+- The sparse solver. With `.options klu` the factor and solve time falls by
+  a factor of three.
+- Breakpoints. Every corner of a PULSE or PWL source is a breakpoint, and
+  ngspice cuts the next step to a tenth of the gap to the following one.
+  The bench clocks and the three transmitters put about 20 corners in every
+  nanosecond, so only 1,581 of the 2,869 points ran at the 10 ps limit.
+  The bench clocks are now clipped sines with the same 40 ps edges (10 to
+  90 %), and the transmitters are B sources with `pwl(time, ...)`, which
+  sets no breakpoint. The same 20 ns then took 2,144 points and 9,014
+  iterations instead of 2,869 and 11,296.
+
+Device bypass and looser tolerances did not change the time, a 5 ps maximum
+step doubled it, and a 40 ps step tripled the iterations a point. The 10 ps
+step stays because the comparators decide within about 40 ps at ff.
+
+## Checks of the faster deck
+
+KLU was compared with the default solver once, on the same 20 ns at tt with
+the same codes. The CTLE output differed by at most 1.7 mV (0.17 mV rms) on
+a 300 mV swing, clk_d and clk_e edges by less than 0.02 ps, and every
+decision after the data arrived was the same. The only two decisions that
+differed were taken before the first bit reached the CTLE, with 0.1 mV at
+its output.
+
+The smooth sources were compared with the trapezoids on the same 20 ns, both
+with KLU. The CTLE output differed by at most 1.3 mV, the clock edges moved
+by 0.75 ps, and every decision was the same.
+
+## Memory
+
+A `tran` with no `save` line keeps every node vector, and the held-open lane
+grew to about 3 GB. The lane now saves only the nets it reads. Its peak is
+then set by the model cards above, about 2.1 GB, which we cannot reduce
+without touching the kit's models.
+
+To pay the load once, `scripts/lane.py` keeps the lane in one ngspice
+session for the calibration runs and the PRBS run and sets the codes between
+runs by altering the control sources. The front-end eye that picks the CDR
+code is a separate small deck (`spice/front_end.spice` with its clocks held
+low).
