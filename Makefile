@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lane lane_short test unit signoff plots clean model-sim rtl-lint logic logic-build
+.PHONY: all netlists lane lane_short test unit signoff crossings plots clean model-sim rtl-lint logic logic-build
 
 all: netlists
 
@@ -79,6 +79,10 @@ signoff: netlists
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: netlists unit signoff
+
+# Short benches at crossed corners, outside CI; results in doc/notes/crossed-corners.md
+crossings: netlists
+	signoff run crossings/saascan_crossings.toml
 
 plots: netlists
 	$(PYTHON) scripts/plots.py

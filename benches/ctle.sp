@@ -59,6 +59,10 @@ cmonb monb vss 3f
 * long setting, monitor in reset
 alter eckm gain = 0
 op
+let trim_cm = (v(xde.auxp) + v(xde.auxn)) / 2
+let threshold_cm = (v(xmon.thrp) + v(xmon.thrn)) / 2
+echo "trim_dac_cm_v = $&trim_cm"
+echo "thr_dac_cm_v = $&threshold_cm"
 let tail = v(xde.xsa.tail)
 let vcm = (v(outp) + v(outn)) / 2
 let supply = -i(vddc) * 1e3

@@ -148,3 +148,25 @@ C {capa.sym} 300 600 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic c
 T {wire-load estimate, 5f} 340 530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 570 0 1 {name=l91 lab=outb}
 C {lab_pin.sym} 300 630 0 1 {name=l92 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M23 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output latch at half the output inverters' size keeps out and outb complementary, so their duty-cycle errors cancel} 40 830 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 900 0 0 {name=l93 lab=out}
+C {lab_pin.sym} 20 870 0 1 {name=l94 lab=vdd}
+C {lab_pin.sym} 20 930 0 1 {name=l95 lab=outb}
+C {lab_pin.sym} 20 900 0 1 {name=l96 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M24 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 900 0 0 {name=l97 lab=out}
+C {lab_pin.sym} 320 870 0 1 {name=l98 lab=outb}
+C {lab_pin.sym} 320 930 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 320 900 0 1 {name=l100 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=M25 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output latch at half the output inverters' size keeps out and outb complementary, so their duty-cycle errors cancel} 640 830 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 900 0 0 {name=l101 lab=outb}
+C {lab_pin.sym} 620 870 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 620 930 0 1 {name=l103 lab=out}
+C {lab_pin.sym} 620 900 0 1 {name=l104 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M26 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 900 0 0 {name=l105 lab=outb}
+C {lab_pin.sym} 920 870 0 1 {name=l106 lab=out}
+C {lab_pin.sym} 920 930 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 920 900 0 1 {name=l108 lab=vss}

@@ -28,7 +28,7 @@ Net                    Level
 =====================  ===========================================================
 pad input              AC-coupled, common mode 1.1 V from ``rx_term``
 CTLE output            common mode 1.30 V +-40 mV, linear range +-300 mV differential
-DAC outputs            common mode follows 1.30 V through a replica
+DAC outputs            common mode held near 1.30 V by each DAC's own servo (see below)
 slicer clocks          full-swing CMOS; a StrongARM evaluates while its clock is high
 bench clocks           1 GHz, four phases, 0.8 Vppd differential, common mode 1.2 V, 50 ohm, 40 ps edges
 control bits           CMOS levels, 0 or vdd
@@ -44,6 +44,20 @@ stays high, and the other way round below the threshold.
 ``sr_latch`` is an SR latch with active-low ``s`` and ``r``, each buffered
 by one inverter. The slicer ties ``s`` to ``outn`` and ``r`` to ``outp``,
 so ``q`` is high when the input was above the threshold.
+
+Neither DAC follows the CTLE's output common mode. ``thr_dac`` servoes
+its loads to 13/12 of ``vref``, and ``trim_dac`` servoes its outputs to
+1.44 times the gate voltage of a replica of the ``vbn`` diode. Both aim at
+1.30 V. On the schematic, ``signoff sim signoff/saascan.toml ctle`` prints
+them at code zero with the CTLE output beside them:
+
+======  ==============  ==============  ================
+Corner  ``trim_dac``    ``thr_dac``     CTLE output
+======  ==============  ==============  ================
+tt      1.299 V         1.298 V         1.317 V
+ss      1.301 V         1.282 V         1.294 V
+ff      1.283 V         1.301 V         1.309 V
+======  ==============  ==============  ================
 
 The auxiliary pairs are wired crosswise, so a positive ``auxp - auxn`` or
 ``thrp - thrn`` raises the threshold, and both DACs drive ``outp`` above
@@ -278,14 +292,16 @@ A zero step in SCAN_STEP counts as one. The scan visits the roam values from
 first to last in steps of the roam step, and at each roam every threshold
 from first to last. A value past the last one ends its row. Between roam
 columns the roam walks one code a cycle, and the scan starts counting at a
-point only after the DISCARD window that follows the last change of roam or
-threshold. In host-paced mode (``scan_free`` clear) each point's count is
-held in SCAN_RESULT with ``scan_ready`` set, and the scan waits until the
-host reads SCAN_RESULT with ``reg_read``. In free-running mode it does not
-wait. Both modes count the eye area, and ``scan_done`` is set at the end of
+point only after the DISCARD window that follows the last change of roam,
+threshold, CTLE setting or trim. A change while a point is being counted
+starts that point again. In host-paced mode (``scan_free`` clear) each
+point's count is held in SCAN_RESULT with ``scan_ready`` set, and the scan
+waits until the host reads SCAN_RESULT with ``reg_read``. In free-running
+mode it does not wait. Both modes count the eye area, and ``scan_done`` is set at the end of
 the grid. The reset values give the coarse grid that the sequencer scans
 (roam -16 to +16 in steps of 4, threshold -28 to +28 in steps of 8, 72
-points of 256 bits).
+points of 256 bits). That scan takes 3,372 clk_word cycles (27 us) in the
+logic bench on the stand-in lane, so TIMEOUT must be at least 4 units.
 
 DISCARD must cover the settling of the slowest code plus the time a decision
 takes to reach the counters. The reset value of 12 cycles (96 ns) holds the
@@ -323,5 +339,6 @@ at the end of its range, and the sequence goes on. The CDR counts as locked
 when, over four windows of 256 cycles in a row, the summed Alexander votes
 of each window stay within ±32 and the window held at least 256 data
 transitions. A steady frequency offset leaves the votes balanced once the
-integral path carries it, so this holds at ±300 ppm, while a line without
-transitions never locks.
+integral path carries it, so the CDR also counts as locked at ±300 ppm (the
+logic bench shows it on the stand-in lane and on the model), while a line
+without transitions never locks.

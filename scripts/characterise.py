@@ -1,7 +1,6 @@
 """Block characterisation at one corner for the model's parameter file."""
 
 import os
-import resource
 import subprocess
 import sys
 import threading
@@ -34,9 +33,9 @@ CTLE_ZEROS = 2
 CTLE_POLES = 4
 CTLE_SWEEP = "dec 20 1e6 2e10"
 CTLE_DC_SPAN = 0.6
+CTLE_FIT_LIMIT_DB = 0.2
 
 SLICERS = model_params.SLICERS
-NOISE_ASSUMED_MV = 1.5
 
 
 class CharacterisationError(RuntimeError):
@@ -44,11 +43,6 @@ class CharacterisationError(RuntimeError):
 
 
 # ---------------------------------------------------------------- running
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def library():
     header = os.environ.get("SIGNOFF_HEADER")
@@ -137,7 +131,10 @@ def check_log(workdir, name, returncode):
     if returncode != 0:
         raise CharacterisationError(f"{name}: ngspice exit {returncode}, see {log}")
     for line in text.splitlines():
-        lower = line.lower()
+        lower = line.strip().lower()
+        # gmin stepping warns of a singular matrix on its way to a good point
+        if lower.startswith("warning"):
+            continue
         if lower.startswith("error") or "aborted" in lower or "timestep too small" in lower \
                 or "singular matrix" in lower:
             raise CharacterisationError(f"{name}: {line.strip()} (see {log})")
@@ -165,7 +162,7 @@ def column(table, name):
     return table[key]
 
 
-def control(lines, probes, output, analysis):
+def control(probes, output, analysis):
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             "option numdgt=9", "save " + " ".join(probes), analysis,
             f"wrdata {output} " + " ".join(probes), "quit", ".endc", ".end"]
@@ -219,7 +216,7 @@ def characterise_channel(workdir, header):
             probes += [f"v({tag}inp)", f"v({tag}inn)"]
     stop = PULSE_START + max(PULSE_LENGTH.values()) + PULSE_STEP
     output = workdir / "channel.dat"
-    lines += control(lines, probes, output, f"tran 1p {stop:g} 0 {PULSE_MAX_STEP:g}")
+    lines += control(probes, output, f"tran 1p {stop:g} 0 {PULSE_MAX_STEP:g}")
     run_deck(workdir, "channel", lines)
     table = read_table(output)
     time = column(table, "time")
@@ -274,6 +271,9 @@ def characterise_ctle(workdir, header):
         frequency, response = read_complex(path)
         fit = model_measure.fit_pole_zero(frequency, response, CTLE_ZEROS, CTLE_POLES,
                                           delay_band=(frequency[0], 2e9))
+        if fit["rms_db"] > CTLE_FIT_LIMIT_DB:
+            raise CharacterisationError(f"the {setting} setting's fit misses the response by "
+                                        f"{fit['rms_db']:.2f} dB rms")
         fits[setting] = fit
         parameters[f"ctle_{setting}_dc_gain"] = fit["dc_gain"]
         parameters[f"ctle_{setting}_zeros_hz"] = fit["zeros_hz"]
@@ -397,7 +397,7 @@ def dac_deck(workdir, header, vdd):
              f"xslicer in in 0 {bus('t')} sq sqb vbn vdd 0 slicer",
              f"xmon in in 0 {bus('t')} {bus('h')} mq mqb vbn vref vdd 0 monitor"]
     stop = DAC_START + len(thresholds) * DAC_DWELL
-    return lines + control(lines, DAC_PROBES, workdir / "dacs.dat", f"tran 10p {stop:g} 0 0.5n")
+    return lines + control(DAC_PROBES, workdir / "dacs.dat", f"tran 10p {stop:g} 0 0.5n")
 
 
 DAC_PROBES = ["v(xslicer.auxp)", "v(xslicer.auxn)", "v(xmon.auxp)", "v(xmon.auxn)",
@@ -520,7 +520,7 @@ def characterise_slicers(workdir, header, vdd):
         sources, first_edge = aperture_sources("a", "ip", "in")
         lines = comparator_deck(f"{kind} sampling aperture", header, vdd, kind, 0, 0, sources)
         stop = first_edge + APERTURE_CYCLES * PERIOD + PERIOD
-        lines += control(lines, ["v(q)", "v(c)"], workdir / f"aperture_{kind}.dat",
+        lines += control(["v(q)", "v(c)"], workdir / f"aperture_{kind}.dat",
                          f"tran 1p {stop:g} 0 {RAMP_MAX_STEP:g}")
         decks.append((f"aperture_{kind}", lines))
     decks.insert(0, ("dacs", dac_deck(workdir, header, vdd)))
@@ -542,7 +542,7 @@ def characterise_slicers(workdir, header, vdd):
         sources = ramp_source("r", "ip", "in", centre, window, RAMP_START)
         lines = comparator_deck(f"{kind} threshold at trim {trim}, threshold code {threshold}",
                                 header, vdd, kind, trim, threshold, sources)
-        lines += control(lines, ["v(q)"], workdir / f"ramp{j}.dat", f"tran 1p {stop:g} 0 {RAMP_MAX_STEP:g}")
+        lines += control(["v(q)"], workdir / f"ramp{j}.dat", f"tran 1p {stop:g} 0 {RAMP_MAX_STEP:g}")
         decks.append((f"ramp{j}", lines))
     run_decks(workdir, decks)
 
@@ -654,18 +654,18 @@ def code_sources(vdd):
     return lines
 
 
-def code_delays(reference, edges, lag):
-    """Delay of the edge in the second half of every code's dwell after its ckip edge, unwrapped."""
+def code_delays(reference, edges):
+    """Delay of the first edge at least half a dwell after each code change from its ckip edge, unwrapped."""
     delays = []
     for code in range(CODES):
         start = PI_SETTLE + code * PI_DWELL + PI_DWELL / 2
-        inside = edges[(edges >= start) & (edges < start + PERIOD)]
-        if inside.size != 1:
-            raise CharacterisationError(f"{inside.size} clock edges in the window of code {code}")
-        earlier = reference[reference <= inside[0]]
+        later = edges[edges >= start]
+        if later.size == 0 or later[0] > start + 1.1 * PERIOD:
+            raise CharacterisationError(f"no clock edge within a period of the window of code {code}")
+        earlier = reference[reference <= later[0]]
         if earlier.size == 0:
             raise CharacterisationError("no ckip edge before a clock edge")
-        delays.append(inside[0] - earlier[-1])
+        delays.append(later[0] - earlier[-1])
     unwrapped = [delays[0]]
     for delay in delays[1:]:
         delay += PERIOD * round((unwrapped[-1] - delay) / PERIOD)
@@ -673,7 +673,7 @@ def code_delays(reference, edges, lag):
     return np.array(unwrapped)
 
 
-def comparator_loads(vdd):
+def comparator_loads():
     """Each slicer clock loaded by its comparator and latch, deciding on a fixed input."""
     lines = [f"vinp inp_src 0 {INPUT_COMMON + 0.025}", f"vinn inn_src 0 {INPUT_COMMON - 0.025}",
              f"rinp inp_src inp {INPUT_OHMS}", f"rinn inn_src inn {INPUT_OHMS}",
@@ -700,11 +700,11 @@ def characterise_clocks(workdir, header, vdd):
              *code_sources(vdd),
              f"xpicdr ip in qp qn {word} si sq clk_d clk_db clk_e clk_eb clk_ds clk_dsb clk_es clk_esb vbnc vdd 0 pi_cdr",
              f"xpimon ip in qp qn {word} si sq clk_m clk_mb vbnc vdd 0 pi_mon",
-             *comparator_loads(vdd)]
+             *comparator_loads()]
     probes = ["v(ckip)", "v(ckin)"] + [f"v({clock})" for _, clock, _, _ in PI_CLOCKS]
     stop = PI_SETTLE + CODES * PI_DWELL + 0.1e-9
     output = workdir / "clocks.dat"
-    lines += control(lines, probes, output, f"tran 1p {stop:g} 0 {PI_MAX_STEP:g}")
+    lines += control(probes, output, f"tran 1p {stop:g} 0 {PI_MAX_STEP:g}")
     run_deck(workdir, "clocks", lines)
     table = read_table(output)
     time = column(table, "time")
@@ -714,7 +714,7 @@ def characterise_clocks(workdir, header, vdd):
     data = None
     for key, clock, comparator, lag in PI_CLOCKS:
         edges = crossings(time, column(table, f"v({clock})"), vdd / 2, "rise")
-        delays = code_delays(reference, edges, lag)
+        delays = code_delays(reference, edges)
         if data is None:
             delays += PERIOD * np.ceil((LATENCY_MIN - delays[0]) / PERIOD)
             data = delays[0]
@@ -749,7 +749,7 @@ def characterise_divider(workdir, header, vdd):
               + " " + " ".join(f"e{j}" for j in range(8)) + " m0 m1 m2 m3 clk250 vdd 0 deser",
               "cclk250 clk250 0 50f"]
     output = workdir / "divider.dat"
-    lines += control(lines, ["v(clk_d)", "v(clk250)"], output, f"tran 1p {DIVIDER_STOP:g} 0 {PI_MAX_STEP:g}")
+    lines += control(["v(clk_d)", "v(clk250)"], output, f"tran 1p {DIVIDER_STOP:g} 0 {PI_MAX_STEP:g}")
     run_deck(workdir, "divider", lines)
     table = read_table(output)
     time = column(table, "time")

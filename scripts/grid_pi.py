@@ -23,7 +23,9 @@ BIT_EDGE = 50e-12
 
 # Schedule, counted in clock periods
 START_PERIODS = 16
-HOLD_PERIODS = 3
+HOLD_PERIODS = 4
+# a sign bit changes at every quadrant's first code, and the clock takes longer to settle there
+QUADRANT_HOLD_PERIODS = 6
 TIMED_PERIODS = 2
 ROAM_JUMP = 32
 ROAM_HOLD_PERIODS = 5
@@ -41,8 +43,11 @@ CTLE_DIFF_TOLERANCE = 1e-3
 CTLE_CM_TOLERANCE = 10e-3
 # sample DAC and CTLE outputs this long before a clock rises
 SAMPLE_LEAD = 25e-12
+FINAL_SAMPLES = 4
 
 LINE_VCM = 1.1
+# a differential level at the line, so the CTLE's gain changes show at its output
+LINE_LEVEL = 0.04
 # trim DAC output common mode
 AUX_LEVEL = 1.3
 QUADRANT_CODES = (0, 16, 32, 48)
@@ -95,17 +100,19 @@ def plan():
     period = START_PERIODS
     for step in range(1, CODES + 1):
         code = step % CODES
+        if step == RIPPLE_CODES + 1:
+            quiet = period
+        hold = QUADRANT_HOLD_PERIODS if code % (CODES // 4) == 0 else HOLD_PERIODS
         change(period, cdr=code, mon=code)
-        windows.append(Window("code", change_time(period), change_time(period + HOLD_PERIODS), code))
-        period += HOLD_PERIODS
-    quiet = START_PERIODS + RIPPLE_CODES * HOLD_PERIODS
+        windows.append(Window("code", change_time(period), change_time(period + hold), code))
+        period += hold
     windows.append(Window("ripple", change_time(START_PERIODS), change_time(quiet), 0))
 
-    # the monitor's largest roam step, out and back
-    for jump in (ROAM_JUMP, -ROAM_JUMP):
+    # the monitor alone, one code out and back, then its largest roam step
+    for kind, jump in (("roam_step", 1), ("roam_step", -1), ("roam", ROAM_JUMP), ("roam", -ROAM_JUMP)):
         code = (state["mon"] + jump) % CODES
         change(period, mon=code)
-        windows.append(Window("roam", change_time(period), change_time(period + ROAM_HOLD_PERIODS), code))
+        windows.append(Window(kind, change_time(period), change_time(period + ROAM_HOLD_PERIODS), code))
         period += ROAM_HOLD_PERIODS
     stop = change_time(period)
 
@@ -201,8 +208,10 @@ def deck(header, netlist, schedule):
         "",
         "* line at its common mode, CTLE and the five slicers it drives",
         f"Vline line 0 {LINE_VCM}",
-        "Rlinep line inp 50",
-        "Rlinen line inn 50",
+        f"Vlinep linep 0 {LINE_VCM + LINE_LEVEL / 2}",
+        f"Vlinen linen 0 {LINE_VCM - LINE_LEVEL / 2}",
+        "Rlinep linep inp 50",
+        "Rlinen linen inn 50",
         "Xctle inp inn line ctlep ctlen long cal vbn vref vdd_load 0 ctle",
         # slicers without their trim DACs, which only cost time here
         f"Vaux aux 0 {AUX_LEVEL}",
@@ -387,6 +396,15 @@ class Clocks:
         first = 0 if late.size == 0 else late[-1] + 1
         return final, float(edges[first] - window.start)
 
+    def disturbance(self, name, window):
+        """Largest move of a clock's edges in a window from the last edge before it."""
+        edges = self.rises[name]
+        before = edges[edges < window.start]
+        inside = self.rising(name, window.start, window.stop)
+        if before.size == 0 or inside.size == 0:
+            raise GridError(f"{name} has no edges around {window.start * 1e9:.2f} ns")
+        return float(np.max(np.abs(offset(phase(inside), phase(before[-1:])[0]))))
+
     def duty_error(self, name, window):
         """Largest high time error against half a period over the timed edges."""
         errors = []
@@ -409,8 +427,12 @@ def samples(table, node_value, clocks, clock, window):
 
 
 def settle_time(edges, values, start, tolerance, what):
-    """Time from start to the first sample after which all stay within tolerance of the last."""
-    away = np.abs(values - values[-1]) > tolerance
+    """Time from start to the first sample after which all stay within tolerance of the
+    mean of the last FINAL_SAMPLES, which smooths the slicers' kickback."""
+    if len(values) < 2 * FINAL_SAMPLES:
+        raise GridError(f"too few samples of {what}")
+    final = np.mean(values[-FINAL_SAMPLES:])
+    away = np.abs(values - final) > tolerance
     if np.any(away[-3:]):
         raise GridError(f"{what} still moves at the end of its window")
     late = np.flatnonzero(away)
@@ -431,10 +453,11 @@ def analyse(table, schedule):
     # code 0 is timed at the end of the start-up window and again after the wrap
     start = by_kind["start"][0]
     walk = [start] + by_kind["code"][:-1]
-    delays = {"clk_m": [], "clk_d": [], "clk_e": []}
+    delays = {"clk_m": [], "clk_d": [], "clk_db": [], "clk_e": []}
     settles = []
     dcd = []
     spacing = []
+    half = []
     for index, window in enumerate(walk + [by_kind["code"][-1]]):
         found = {}
         for name in delays:
@@ -445,6 +468,7 @@ def analyse(table, schedule):
             for name in delays:
                 delays[name].append(found[name])
             spacing.append(float(np.mod(found["clk_e"] - found["clk_d"], PERIOD)))
+            half.append(abs(float(offset(found["clk_db"] - found["clk_d"], PERIOD / 2))))
             dcd.append(clocks.duty_error("clk_d", window))
     closing = by_kind["code"][-1]
     for name in ("clk_m", "clk_d"):
@@ -481,8 +505,11 @@ def analyse(table, schedule):
     vbn = column(table, "v(vbn)")[inside]
     vbnc = column(table, "v(vbnc)")[inside]
 
-    # roam steps
+    # the monitor moving alone, and how far it pushes the CDR's clocks
+    settles += [clocks.settled("clk_m", window)[1] for window in by_kind["roam_step"]]
     roam = [clocks.settled("clk_m", window)[1] for window in by_kind["roam"]]
+    shift = {kind: max(clocks.disturbance(name, window) for window in by_kind[kind]
+                       for name in ("clk_d", "clk_e")) for kind in ("roam_step", "roam")}
 
     # threshold DAC, sampled before the monitor decides
     thr = column(table, "v(thrp)") - column(table, "v(thrn)")
@@ -521,6 +548,7 @@ def analyse(table, schedule):
         "edge_spacing_min_ps": min(spacing) * 1e12,
         "edge_spacing_max_ps": max(spacing) * 1e12,
         "dcd_ps": max(dcd) * 1e12,
+        "half_period_error_ps": max(half) * 1e12,
         "inbuf_ma": currents["vdd_inbuf"] * 1e3,
         "pi_cdr_ma": currents["vdd_cdr"] * 1e3,
         "pi_mon_ma": currents["vdd_mon"] * 1e3,
@@ -529,6 +557,8 @@ def analyse(table, schedule):
         "ctle_tail_ripple_pct": (np.max(tail) - np.min(tail)) / np.mean(tail) * 100,
         "pi_settle_ns": max(settles) * 1e9,
         "pi_roam_settle_ns": max(roam) * 1e9,
+        "roam_step_cdr_shift_ps": shift["roam_step"] * 1e12,
+        "roam_jump_cdr_shift_ps": shift["roam"] * 1e12,
         "thr_settle_ns": max(dac_settle) * 1e9,
         "ctle_settle_ns": max(ctle) * 1e9,
     }

@@ -25,11 +25,12 @@ COARSE_ROAMS = (-16, -8, -4, -2, 0, 2, 8, 16)
 NEIGHBOURS = 3
 ROAM_LIMIT = 16
 
-# differential line levels, of which the slicer sees about a quarter behind the termination
-START_LEVELS_MV = (-3.0, 3.0)
-START_STEP_MV = 6.0
-EXPAND_MV = 16.0
-TOLERANCE_MV = 1.6
+# differential line levels, of which the slicer sees about an eighth behind the termination
+# and the CTLE's DC gain, so the tolerance is about 0.4 mV at the slicer
+START_LEVELS_MV = (-6.0, 6.0)
+START_STEP_MV = 12.0
+EXPAND_MV = 32.0
+TOLERANCE_MV = 3.2
 MAX_STEPS = 40
 # A 40 ps step let the data slicer decide wrongly by over 10 mV at ff; 20 ps and 10 ps agree.
 MAX_STEP_PS = 20

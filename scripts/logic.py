@@ -17,6 +17,7 @@ MODEL_RUNS = [
     ("stuck", STUCK_PARAMS, ["+channel=long"]),
     ("lock", PARAMS, ["+channel=long", "+ppm=300"]),
     ("lock", PARAMS, ["+channel=long", "+ppm=-300"]),
+    ("scan", PARAMS, ["+channel=long"]),
 ]
 EXPECTED_CASES = STANDIN_CASES + len(MODEL_RUNS)
 

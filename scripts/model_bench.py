@@ -156,8 +156,10 @@ def main():
     try:
         params, profile, extra = characterise.characterise_corner(workdir)
         figures.update({f"cpu_{part}_s": seconds for part, seconds in profile.items()})
+        figures["cpu_characterise_s"] = sum(profile.values())
         noise_mv = extra["noise_mv"]
         figures["assumed_noise_mv"] = noise_mv
+        figures["assumed_meta_mv"] = extra["meta_mv"]
         figures["assumed_rj_ps"] = RJ_PS
 
         started = cpu_seconds()
@@ -181,8 +183,14 @@ def main():
         started = cpu_seconds()
         rates = []
         for amplitude in JITTER_AMPLITUDES:
-            result, out = run_model(runner, params, workdir, f"jtol_{amplitude:.2f}", "jtol", channel="long",
-                                    sj_uipp=amplitude, sj_mhz=JITTER_MHZ, noise_mv=noise_mv, rj_ps=RJ_PS)
+            result, out = run_model(runner, params, workdir, f"jtol_{amplitude:.2f}", "jtol", may_fail=True,
+                                    channel="long", sj_uipp=amplitude, sj_mhz=JITTER_MHZ, noise_mv=noise_mv,
+                                    rj_ps=RJ_PS)
+            # a loop that never locks leaves no window to estimate, and fails the amplitude
+            if result.get("locked") != 1:
+                rates.append(1.0)
+                print(f"jitter {amplitude:.2f} UIpp: no lock", file=sys.stderr)
+                break
             rate, decisions = jitter_rate(out, noise_mv)
             rates.append(rate)
             print(f"jitter {amplitude:.2f} UIpp: estimate {rate:.3g} over {decisions} decisions, "
@@ -196,23 +204,25 @@ def main():
         started = cpu_seconds()
         misses = 0
         for channel in ("long", "short"):
-            result, out = run_model(runner, params, workdir, f"powerup_{channel}", "powerup", channel=channel,
-                                    noise_mv=noise_mv, rj_ps=RJ_PS)
+            result, out = run_model(runner, params, workdir, f"powerup_{channel}", "powerup", may_fail=True,
+                                    channel=channel, noise_mv=noise_mv, rj_ps=RJ_PS)
             eyes = {setting: model_eye(out, setting) for setting in ("long", "short")}
-            misses += pick_missed(result.get("ctle_long_chosen"), eyes)
+            # a sequence that ends without traffic has kept no setting, which counts as a miss
+            running = result.get("traffic") == 1 and result.get("sequencer_error") == 0
+            misses += not running or pick_missed(result.get("ctle_long_chosen"), eyes)
             for setting in ("long", "short"):
                 figures[f"{channel}_eye_{setting}_height_mv"] = 1e3 * eyes[setting]["height"]
                 figures[f"{channel}_eye_{setting}_width_ui"] = eyes[setting]["width_ui"]
-                figures[f"{channel}_area_{setting}"] = result[f"area_{setting}"]
-            figures[f"{channel}_ctle_long_chosen"] = result["ctle_long_chosen"]
-            for name in ("traffic", "sequencer_error", "powerup_us", "prbs_errors", "prbs_bits", "cdr_code"):
-                figures[f"{channel}_{name}"] = result[name]
+                if f"area_{setting}" in result:
+                    figures[f"{channel}_area_{setting}"] = result[f"area_{setting}"]
+            for name in ("ctle_long_chosen", "traffic", "sequencer_error", "powerup_us", "prbs_errors",
+                         "prbs_bits", "cdr_code"):
+                if name in result:
+                    figures[f"{channel}_{name}"] = result[name]
             if channel == "long":
                 figures["eye_height_mv"] = 1e3 * eyes["long"]["height"]
                 figures["eye_width_ui"] = eyes["long"]["width_ui"]
                 figures["eye_height_55ps_mv"] = 1e3 * eyes["long"]["height_margin"]
-            if result["traffic"] != 1 or result["sequencer_error"] != 0:
-                raise BenchError(f"power-up on the {channel} channel ended without traffic, see {out}")
         figures["ctle_pick_misses"] = misses
         figures["cpu_powerup_s"] = cpu_seconds() - started
     except (BenchError, characterise.CharacterisationError, model_measure.MeasureError,

@@ -130,6 +130,15 @@ def fit_pole_zero(frequency, response, zeros=2, poles=4, delay_band=None):
     best = None
     middle = 0.5 * (low + high)
     starts = []
+
+    # a start from the curve's shape: zeros where it has risen 3 dB, poles from its peak on
+    peak = int(np.argmax(target))
+    risen = np.nonzero(target[:peak + 1] >= target[0] + math.log(10 ** (3 / 20)))[0]
+    if peak > 0 and risen.size:
+        zero_at = math.log10(frequency[risen[0]])
+        peak_at = math.log10(frequency[peak])
+        starts.append(np.concatenate([np.full(zeros, zero_at),
+                                      peak_at + np.linspace(0.0, 0.75, poles)]))
     for spread in (0.0, 0.3, -0.3, 0.6):
         zero_start = np.linspace(low + 0.5, middle, zeros) + spread
         pole_start = np.linspace(middle + 0.2, high - 0.2, poles) + spread
@@ -146,7 +155,7 @@ def fit_pole_zero(frequency, response, zeros=2, poles=4, delay_band=None):
         if best is None or cost < best[1]:
             best = parameters, cost
     parameters, cost = best
-    corners = 10.0 ** parameters[1:]
+    corners = 10.0 ** np.clip(parameters[1:], 0.0, 14.0)
     zero_list = sorted(float(value) for value in corners[:zeros])
     pole_list = sorted(float(value) for value in corners[zeros:])
 

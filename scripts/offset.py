@@ -280,7 +280,7 @@ def main():
                 log.write(f"{error}, repeating with a wider ramp\n")
         log.write(f"ramp {ramp_mv} mV in {ramp_ns} ns, ctle dc gain {gain:.3f}, "
                   f"zero {1000 * zero:.3f} mV, {1000 * step:.3f} mV a decision\n")
-        log.write(f"ngspice cpu {os.times().children_user:.1f} s, wall {time.monotonic() - START:.0f} s\n")
+        log.write(f"wall {time.monotonic() - START:.0f} s\n")
 
     worst = max(abs(o) for o in offsets.values())
     print(f"residual_mv = {1000 * worst:.3f}")

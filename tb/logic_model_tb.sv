@@ -143,6 +143,44 @@ module logic_model_tb;
         end_case();
     endtask
 
+    task automatic case_scan();
+        logic        reached;
+        int          calibrations;
+        logic [4:0][5:0] first_trims;
+        logic        second_long;
+        logic        second_cal;
+        logic        ready;
+        logic [15:0] value, point;
+        int          counts [5];
+        int          thresholds [5] = '{-30, -15, 0, 15, 30};
+
+        begin_case("model: host-paced scan in traffic, open centre, closed beyond the signal");
+        restart();
+        power_up(400000, reached, calibrations, first_trims, second_long, second_cal);
+        check(reached, $sformatf("stopped in state %0d, error step %0d", dut.state, dut.error_step));
+        write_register(SCAN_ROAM, 16'h0000);
+        write_register(SCAN_THRESHOLD, {2'b0, 6'(30), 2'b0, 6'(-30)});
+        write_register(SCAN_STEP, 16'h00F1);
+        write_register(SCAN_BITS, 16'd512);
+        write_register(CONTROL, RUN | SCAN_START);
+        for (int k = 0; k < 5; k++) begin
+            wait_status(12, 5000, ready);
+            check(ready, $sformatf("no ready at threshold %0d", thresholds[k]));
+            read_register(SCAN_POINT, point);
+            check(signed6(point[13:8]) == thresholds[k] && point[5:0] == '0,
+                  $sformatf("point %0d/%0d", signed6(point[5:0]), signed6(point[13:8])));
+            read_register(SCAN_RESULT, value);
+            counts[k] = int'(value);
+        end
+        $display("  %s: %0d, %0d, %0d, %0d, %0d disagreements in 512 bits at threshold -30 to +30",
+                 case_name, counts[0], counts[1], counts[2], counts[3], counts[4]);
+        check(counts[2] == 0, "disagreements at the eye centre");
+        check(counts[0] > 0 && counts[4] > 0, "no disagreements beyond the signal");
+        check(counts[0] <= 512 && counts[4] <= 512, "more disagreements than bits");
+        check(lane.assertion_failures == 0, $sformatf("%0d model assertions", lane.assertion_failures));
+        end_case();
+    endtask
+
     initial begin
         string name;
         if (!$value$plusargs("case=%s", name))
@@ -152,6 +190,7 @@ module logic_model_tb;
             "sequence_short": case_sequence("short");
             "stuck":          case_stuck();
             "lock":           case_lock();
+            "scan":           case_scan();
             default:          $fatal(1, "logic_model_tb: unknown case %s", name);
         endcase
         $display("cases = %0d", cases);

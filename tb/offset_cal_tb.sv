@@ -2,8 +2,8 @@
 //
 // +decisions=FILE holds one bit a line, slicer-major, then code -31..+31, then
 // MAXIMUM decisions. While the search counts, each slicer gets the next decisions
-// recorded for its current code; outside the count it gets ones, which a count that
-// leaked past the discard window would pick up.
+// recorded for its current code. Outside the count it gets ones, which a count that
+// leaked into the discard window would pick up.
 
 `timescale 1ps / 1ps
 
@@ -38,8 +38,17 @@ module offset_cal_tb;
         return recorded[(slicer * 63 + signed_code(codes[slicer]) + 31) * MAXIMUM + index];
     endfunction
 
+    // cycles from a code change to the first counted decisions
+    logic [4:0][5:0] last_codes;
+    int              since_change = 0;
+
     // decisions of the count, in the slicers' bit order
     always @(negedge clk) begin
+        since_change = codes != last_codes ? 0 : since_change + 1;
+        last_codes = codes;
+        if (dut.state == 2'd2 && position == 0)
+            $display("discarded %0d", since_change);
+
         if (dut.state == 2'd2) begin
             for (int i = 0; i < 8; i++) begin
                 data[2*i] = decision(0, position + i);

@@ -66,7 +66,7 @@ def clock_run(delay_of_code):
 
 def test_code_delays_follow_codes_and_unwrap():
     reference, edges = clock_run(lambda code: (0.3e-9 + code * 15.6e-12) % 1e-9)
-    delays = characterise.code_delays(reference, edges, 0.0)
+    delays = characterise.code_delays(reference, edges)
     assert delays[0] == pytest.approx(0.3e-9, abs=1e-15)
     assert np.allclose(np.diff(delays), 15.6e-12, atol=1e-15)
     assert delays[63] == pytest.approx(0.3e-9 + 63 * 15.6e-12, abs=1e-15)
@@ -75,9 +75,9 @@ def test_code_delays_follow_codes_and_unwrap():
 def test_code_delays_need_an_edge_in_every_window():
     reference, edges = clock_run(lambda code: 0.3e-9)
     window = characterise.PI_SETTLE + 10 * characterise.PI_DWELL + characterise.PI_DWELL / 2
-    edges = edges[(edges < window) | (edges > window + 1e-9)]
+    edges = edges[(edges < window) | (edges > window + 1.2e-9)]
     with pytest.raises(characterise.CharacterisationError, match="code 10"):
-        characterise.code_delays(reference, edges, 0.0)
+        characterise.code_delays(reference, edges)
 
 
 def test_trim_table_scales_dac_outputs_between_measured_codes():

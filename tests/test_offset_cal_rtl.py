@@ -38,13 +38,18 @@ def run_rtl(bench, table, count, folder):
                             capture_output=True, text=True, check=True)
     trials = {s: [] for s in range(5)}
     finals = {}
+    discarded = []
     for line in result.stdout.splitlines():
         words = line.split()
-        if words[:1] == ["trial"]:
+        if words[:1] == ["discarded"]:
+            discarded.append(int(words[1]))
+        elif words[:1] == ["trial"]:
             trials[int(words[1])].append((int(words[2]), int(words[3])))
         elif words[:1] == ["final"]:
             finals[int(words[1])] = (int(words[2]), bool(int(words[3])))
     assert len(finals) == 5, result.stdout
+    # the bench sets DISCARD to 3 cycles
+    assert discarded and min(discarded) >= 3, discarded
     return trials, finals
 
 

@@ -53,6 +53,19 @@ The smooth sources were compared with the trapezoids on the same 20 ns, both
 with KLU. The CTLE output differed by at most 1.3 mV, the clock edges moved
 by 0.75 ps, and every decision was the same.
 
+## The whole lane
+
+`signoff sim signoff/saascan.toml lane --corner tt` with these changes took
+2,058 CPU s (34 minutes) on a machine shared with other runs. The front-end
+eye took 131 s, loading the lane 133 s and the six calibration runs 247 CPU
+s. The PRBS run of 203 ns, which now carries the 41 ns roam walk and the
+words that follow it, took 1,544 CPU s for 404 simulated bits, or 3.8 CPU s
+a bit at 102 time points a nanosecond, close to the floor that the 10 ps
+step sets. The bench prints this as `cpu_s_per_bit`, with `cpu_s_total` and
+`peak_memory_mb` (2,142 MB). The rest of the cost is device evaluation,
+about 4 Newton iterations at every time point, which neither the solver nor
+the sources can reduce.
+
 ## Memory
 
 A `tran` with no `save` line keeps every node vector, and the held-open lane
