@@ -84,7 +84,8 @@ test: netlists unit signoff
 crossings: netlists
 	signoff run crossings/saascan_crossings.toml
 
-plots: netlists
+# Reads the tt runs of the model and lane benches (scripts/plots.py --help)
+plots: netlists model-sim
 	$(PYTHON) scripts/plots.py
 
 clean:

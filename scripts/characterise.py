@@ -782,6 +782,7 @@ def characterise_corner(workdir, log=note):
     """Every block at the corner of the environment; returns the parameter file, CPU seconds a part and the assumptions."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
     corner = os.environ.get("SIGNOFF_CORNER")
     vdd = os.environ.get("SIGNOFF_VDD")
     if not corner or not vdd:

@@ -48,8 +48,6 @@ FINAL_SAMPLES = 4
 LINE_VCM = 1.1
 # a differential level at the line, so the CTLE's gain changes show at its output
 LINE_LEVEL = 0.04
-# trim DAC output common mode
-AUX_LEVEL = 1.3
 QUADRANT_CODES = (0, 16, 32, 48)
 SUMMING = (("xpimon.mix_p", "xpimon.mix_n"), ("xcdr.mixd_p", "xcdr.mixd_n"), ("xcdr.mixe_p", "xcdr.mixe_n"))
 SUPPLIES = ("vdd_inbuf", "vdd_cdr", "vdd_mon")
@@ -205,6 +203,10 @@ def deck(header, netlist, schedule):
         *(f"V{name} {name} 0 {{vdd}}" for name in SUPPLIES),
         "Vdd_load vdd_load 0 {vdd}",
         "Xbias vbn vref 0 vdd_load 0 vbnc rx_bias",
+        # starting guesses only: from an all-zero guess the bandgap's operating point at ff
+        # passes through a singular gmin step at the xhigh-poly resistor
+        ".nodeset v(vbn)=0.9 v(vbnc)=0.9 v(vref)=1.2 v(xbias.nb)=1.2 v(xbias.nb1)=0.9 v(xbias.tail)=0.43",
+        ".nodeset v(xbias.pg)={vdd-0.95} v(xbias.pg2)={vdd-0.95} v(xbias.od)={vdd-0.9}",
         "",
         "* line at its common mode, CTLE and the five slicers it drives",
         f"Vline line 0 {LINE_VCM}",
@@ -213,12 +215,12 @@ def deck(header, netlist, schedule):
         "Rlinep linep inp 50",
         "Rlinen linen inn 50",
         "Xctle inp inn line ctlep ctlen long cal vbn vref vdd_load 0 ctle",
-        # slicers without their trim DACs, which only cost time here
-        f"Vaux aux 0 {AUX_LEVEL}",
-        *(f"X{name} {clock} ctlep ctlen aux aux {name}_p {name}_n vdd_load 0 strongarm\n"
+        # Slicers without their trim DACs, which only cost time here. The trim pairs sit
+        # on ctlep, within 20 mV of the DACs' output level, with no differential.
+        *(f"X{name} {clock} ctlep ctlen ctlep ctlep {name}_p {name}_n vdd_load 0 strongarm\n"
           f"X{name}_latch {name}_n {name}_p {name} {name}b vdd_load 0 sr_latch"
           for name, clock in zip(("de", "do", "ee", "eo"), SLICER_CLOCKS)),
-        f"Xmon clk_m ctlep ctlen aux aux thrp thrn mon_p mon_n vdd_load 0 strongarm_mon",
+        "Xmon clk_m ctlep ctlen ctlep ctlep thrp thrn mon_p mon_n vdd_load 0 strongarm_mon",
         "Xmon_latch mon_n mon_p mon monb vdd_load 0 sr_latch",
         f"Xthr {threshold} thrp thrn vbn vref vdd_load 0 thr_dac",
         *(f"C{name} {name} 0 8f" for name in ("de", "do", "ee", "eo", "mon")),
@@ -406,16 +408,16 @@ class Clocks:
         return float(np.max(np.abs(offset(phase(inside), phase(before[-1:])[0]))))
 
     def duty_error(self, name, window):
-        """Largest high time error against half a period over the timed edges."""
+        """Largest high time error against half a period over the last TIMED_PERIODS
+        high phases that end inside the window, so no code change falls within one."""
         errors = []
-        for rise in self.rising(name, window.stop - TIMED_PERIODS * PERIOD, window.stop):
+        for rise in self.rising(name, window.start, window.stop):
             falls = self.falls[name][self.falls[name] > rise]
-            if falls.size == 0:
-                raise GridError(f"{name} has no falling edge after {rise * 1e9:.3f} ns")
-            errors.append(abs(falls[0] - rise - PERIOD / 2))
-        if not errors:
-            raise GridError(f"{name} has no timed edge before {window.stop * 1e9:.2f} ns")
-        return max(errors)
+            if falls.size and falls[0] < window.stop:
+                errors.append(abs(falls[0] - rise - PERIOD / 2))
+        if len(errors) < TIMED_PERIODS:
+            raise GridError(f"{name} has too few whole high phases before {window.stop * 1e9:.2f} ns")
+        return max(errors[-TIMED_PERIODS:])
 
 
 def samples(table, node_value, clocks, clock, window):

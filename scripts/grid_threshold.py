@@ -41,6 +41,8 @@ LINE_VCM = 1.1
 Q_LOAD = "8f"
 QB_LOAD = "3f"
 SPAN_CODES = (-32, 31)
+# differential line level for the CTLE's DC gain
+GAIN_LEVEL = 0.1
 
 # rising edge of each front-end clock within the period, monitor at roam 0
 FRONT_END_CLOCKS = {"de": 0.5, "do": 0.0, "ee": 0.75, "eo": 0.25, "mon": 0.5}
@@ -124,6 +126,25 @@ def monitor_deck(header, netlist, common_mode):
         ".end",
         "",
     ])
+
+
+def front_end_gain(header, netlist, workdir):
+    """DC gain from the line sources to the CTLE output, with every slicer's clock held low."""
+    deck = front_end_deck(header, netlist).replace(".end\n", "")
+    lines = [deck, ".control"]
+    for name, level in (("up", GAIN_LEVEL), ("down", -GAIN_LEVEL)):
+        lines += [f"alter @vinp[pwl] = [ 0 {LINE_VCM + level / 2} 1 {LINE_VCM + level / 2} ]",
+                  f"alter @vinn[pwl] = [ 0 {LINE_VCM - level / 2} 1 {LINE_VCM - level / 2} ]",
+                  "op", f"let {name} = v(outp) - v(outn)", f"print {name}"]
+    lines += [".endc", ".end", ""]
+    text, _ = run("\n".join(lines), workdir, "grid_gain")
+    found = figures(text)
+    if "up" not in found or "down" not in found:
+        raise GridError("the CTLE gain run printed no output")
+    gain = (found["up"] - found["down"]) / (2 * GAIN_LEVEL)
+    if not 0.05 < gain < 5:
+        raise GridError(f"CTLE gain {gain:.3f} from the line is implausible")
+    return gain
 
 
 def front_end_deck(header, netlist):
@@ -340,15 +361,17 @@ def grid(header, netlist, workdir, supply, log):
 
 def span(header, netlist, workdir, supply, trim, guesses, log):
     """Thresholds of code 0 and both end codes at the CTLE output, every slicer clocked."""
+    gain = front_end_gain(header, netlist, workdir)
+    log.write(f"front end: CTLE output over line level {gain:.4f} in the short setting\n")
     with Session(front_end_deck(header, netlist), workdir, "grid_front_end", log) as session:
-        monitor = Monitor(session, supply, LINE_VCM, read_output=True)
+        monitor = Monitor(session, supply, LINE_VCM, gain=gain, read_output=True)
         monitor.set_trim(trim)
         found = {}
         for code in (0,) + SPAN_CODES:
             monitor.set_threshold(code)
             drive = locate(lambda level: monitor.decide([level])[0], guesses[code], FIRST_WINDOW_MV)
             found[code] = monitor.at_output(drive)
-            log.write(f"front end: code {code} decides at {drive:.3f} mV at the pads, "
+            log.write(f"front end: code {code} decides at {drive / gain:.3f} mV at the line, "
                       f"{found[code]:.3f} mV at the CTLE output\n")
         log.write(f"front end: {session.runs} transients, {monitor.cycles} clock cycles\n")
     return found

@@ -36,9 +36,6 @@ MAX_STEPS = 40
 MAX_STEP_PS = 20
 
 LINE_LEVEL = 1.1
-# A Newton step of rx_bias's operating point can overflow the xhigh-poly body term, which
-# ngspice reports and then retries; the point it settles on is unique, so the message passes.
-TOLERATE = ("out of range for",)
 
 
 class BenchError(RuntimeError):
@@ -438,7 +435,7 @@ def main():
     deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
 
     with open(workdir / "kickback.log", "w") as log, \
-            Session(deck, workdir, "kickback", log, tolerate=TOLERATE) as session:
+            Session(deck, workdir, "kickback", log) as session:
         bench = Bench(session, vdd, log)
         found = {target: measure_target(bench, target) for target in SLICERS}
 

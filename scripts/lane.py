@@ -46,6 +46,9 @@ ROAM_LOW, ROAM_HIGH = -16, 16
 # transmitters: (pattern order, seed)
 VICTIM = (7, 0x5A)
 AGGRESSORS = ((9, 0x0A7), (11, 0x3C5))
+
+# The board's coupling capacitors hold the step from here to the
+# termination's 1.1 V, which costs no Newton iterations.
 TX_COMMON = 0.9
 TX_SWING = 0.8
 TX_EDGE = 40e-12
@@ -76,8 +79,14 @@ CAL_STOP = 4.6e-9
 MAX_STEP = 10e-12
 CTLE_P, CTLE_N = "xlane.ctlep", "xlane.ctlen"
 
-# KLU halves the lane's solve time; a 20 ns run at tt gave the same
-# decisions and clock edges as the default solver.
+# At ff, dynamic gmin stepping can overflow the squared body term of
+# rx_bias's xhigh-poly resistor. ngspice prints this message, drops that
+# method and goes on to the next, so the message alone voids nothing. An
+# operating point that no method finds still fails the run.
+TOLERATE = ("out of range for ^",)
+
+# KLU factors the lane three times faster than the default solver, and a
+# 20 ns run at tt gave the same decisions and clock edges with both.
 OPTIONS = ".options klu"
 
 # Deserialiser word layout. Columns are numbered from the word's top bit
@@ -172,7 +181,7 @@ def bench_clocks():
 
     A clipped sine with the same 10-90 % edge stands in for a trapezoid.
     ngspice cuts its step to a tenth at every source corner, which cost a
-    quarter of the lane's time points; a smooth source has no corners.
+    quarter of the lane's time points. A smooth source has no corners.
     """
     lines = []
     for name, delay, sign in (("ckip", 0, 1), ("ckin", 0, -1), ("ckqp", 250e-12, 1), ("ckqn", 250e-12, -1)):
@@ -264,7 +273,7 @@ def front_end(workdir, header, channel, long_setting, vdd):
               "option numdgt=8", "save " + " ".join(probes), f"tran 1p {stop:g} 0 {MAX_STEP:g}",
               "wrdata front.dat " + " ".join(probes), "quit", ".endc", ".end"]
     start = clock.time()
-    _, table = run_batch(lines, workdir, "front", output="front.dat", columns=probes)
+    _, table = run_batch(lines, workdir, "front", output="front.dat", columns=probes, tolerate=TOLERATE)
     log(f"front end: {clock.time() - start:.0f} s")
     time = column(table, "time")
     if time[-1] < stop * 0.999:
@@ -287,7 +296,7 @@ class Lane:
         self.vdd = vdd
         self.levels = {}
         start = clock.time()
-        self.session = Session(lines, workdir, "lane")
+        self.session = Session(lines, workdir, "lane", tolerate=TOLERATE)
         log(f"lane deck loaded in {clock.time() - start:.0f} s")
 
     def set_codes(self, codes):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: characterise the blocks at the corner, then CDR lock, jitter tolerance and CTLE choice on the model."""
+"""Model bench: block characterisation at the corner, then the CDR and the CTLE choice on the model."""
 
 import fcntl
 import os
@@ -151,7 +151,6 @@ def train(workdir, channel, log=characterise.note):
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/model/bench")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
     figures = {}
     try:
         params, profile, extra = characterise.characterise_corner(workdir)
@@ -232,8 +231,9 @@ def main():
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    (workdir / "figures.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
     return 0
 
 

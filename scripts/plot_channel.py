@@ -34,7 +34,7 @@ def run_deck():
     return read_wrdata(FOLDER / "channel_ac.txt")
 
 
-def main():
+def main(output=OUTPUT):
     frequency, vectors = run_deck()
     gigahertz = frequency / 1e9
 
@@ -51,14 +51,14 @@ def main():
     axis.set_ylim(-70, 0)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("differential response (dB)")
-    axis.set_title("Board channel, Sdd21 and far-end crosstalk")
+    axis.set_title("Board channel model, Sdd21 and FEXT (benches/channel.sp)")
     axis.grid(True, linewidth=0.4)
     axis.legend(loc="lower left", fontsize=8)
     figure.tight_layout()
 
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(OUTPUT)
-    print(f"wrote {OUTPUT.relative_to(ROOT)}")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output)
+    print(f"wrote {output}")
 
 
 if __name__ == "__main__":

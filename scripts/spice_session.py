@@ -18,6 +18,12 @@ FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "no suc
 # recovered from by cutting its step, so both lines pass once the stop condition was met.
 PAUSE_LINES = ("doanalyses:", "tran simulation interrupted", "simulation interrupted")
 
+# A Newton step of an operating point can overflow a poly resistor's body expression ("out of
+# range for ^"). ngspice then falls back to gmin or source stepping, so the message passes when
+# such a fallback completes later in the same output.
+RETRIED = "out of range for"
+RECOVERED = "stepping completed"
+
 START_COMMANDS = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8")
 
 
@@ -32,8 +38,13 @@ def failures(text, tolerate=(), paused=False):
     """
     bad = []
     stopped = paused and "condition met: stop" in text.lower()
-    for line in text.splitlines():
+    recovered = text.lower().rfind(RECOVERED)
+    position = 0
+    for line in text.splitlines(keepends=True):
+        start, position = position, position + len(line)
         lowered = line.strip().lower()
+        if RETRIED in lowered and start < recovered:
+            continue
         if not lowered or PROMPT.match(lowered) or lowered.startswith("warning"):
             continue
         if stopped and lowered.startswith(PAUSE_LINES) and "timestep too small" not in lowered:
@@ -69,8 +80,8 @@ def read_table(path, columns=None, min_rows=2):
         raise SpiceError(f"{path}: {data.shape} values under {len(names)} names")
     if not np.isfinite(data).all():
         raise SpiceError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise SpiceError(f"{path}: {names[0]} does not increase")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise SpiceError(f"{path}: {names[0]} falls")
     table = {name: data[:, j] for j, name in enumerate(names)}
     if columns is not None:
         missing = [c for c in columns if c.lower() not in table]

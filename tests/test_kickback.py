@@ -295,13 +295,13 @@ def test_contenders_against_a_known_worst():
 def test_retried_operating_point_passes():
     text = ("Error: 1.1562e+236, 2 out of range for ^\n    in line b.x.brbody\n"
             "Note: Source stepping completed\n")
-    assert failures(text, kickback.TOLERATE) == []
+    assert failures(text) == []
 
 
 @pytest.mark.parametrize("text", ["doAnalyses: TRAN:  Timestep too small", "Error: no circuit loaded",
                                   "tran simulation(s) aborted", "Error on line 3"])
 def test_other_failures_still_count(text):
-    assert failures("Circuit: * kickback bench\n" + text + "\n", kickback.TOLERATE)
+    assert failures("Circuit: * kickback bench\n" + text + "\n")
 
 
 def test_expand_schedule_repeats_each_roam():

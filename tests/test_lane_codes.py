@@ -112,3 +112,21 @@ def test_agreement_is_taken_against_the_transistor(model, transistor, percent):
 def test_agreement_without_a_transistor_figure_fails(model, transistor):
     with pytest.raises(ValueError):
         lane.agreement(model, transistor)
+
+
+def test_process_usage_of_a_busy_process():
+    import os
+    import time
+
+    cpu_before, _ = lane.process_usage(os.getpid())
+    stop = time.process_time() + 0.3
+    while time.process_time() < stop:
+        pass
+    cpu_after, peak = lane.process_usage(os.getpid())
+    assert 0.2 < cpu_after - cpu_before < 1.0
+    assert 5 < peak < 5000
+
+
+def test_process_usage_of_no_process_fails():
+    with pytest.raises(OSError):
+        lane.process_usage(2 ** 22 + 12345)

@@ -20,11 +20,11 @@ def active(changes, time):
     return values[np.searchsorted(times, time, side="right") - 1]
 
 
-def clock(time, rises, high):
-    """Full-swing clock with RAMP edges at the given rising times, high for high(rise)."""
+def clock(time, rises, falls):
+    """Full-swing clock with RAMP edges at the given rising and falling times."""
     points, levels = [0.0], [0.0]
     for rise in rises:
-        fall = rise + high(rise)
+        fall = min(falls[falls > rise], default=rise + PERIOD / 2)
         points += [rise - RAMP / 2, rise + RAMP / 2, fall - RAMP / 2, fall + RAMP / 2]
         levels += [0.0, VDD, VDD, 0.0]
     points.append(time[-1] + PERIOD)
@@ -68,15 +68,18 @@ def synthetic(monitor=None, data=None, spacing=lambda code: 250e-12, high=lambda
             codes.append(code)
         return edges, codes
 
+    def wave(delay, name, high=lambda code: PERIOD / 2):
+        # a falling edge takes the code in force when it comes, as a rising one does
+        up, _ = rises(delay, name)
+        down, _ = rises(lambda code: delay(code) + high(code), name)
+        return clock(time, up, np.array(down))
+
     table = {"time": time}
-    data_rises, codes = rises(data, "cdr")
-    code_at = dict(zip(data_rises, codes))
-    table["v(clk_d)"] = clock(time, data_rises, lambda rise: high(code_at[rise]))
-    table["v(clk_db)"] = clock(time, [r + PERIOD / 2 for r in data_rises], lambda rise: PERIOD / 2)
-    edge_rises, _ = rises(lambda code: data(code) + spacing(code), "cdr")
-    table["v(clk_e)"] = clock(time, edge_rises, lambda rise: PERIOD / 2)
-    table["v(clk_eb)"] = clock(time, [r + PERIOD / 2 for r in edge_rises], lambda rise: PERIOD / 2)
-    table["v(clk_m)"] = clock(time, rises(monitor, "mon")[0], lambda rise: PERIOD / 2)
+    table["v(clk_d)"] = wave(data, "cdr", high)
+    table["v(clk_db)"] = wave(lambda code: data(code) + PERIOD / 2, "cdr")
+    table["v(clk_e)"] = wave(lambda code: data(code) + spacing(code), "cdr")
+    table["v(clk_eb)"] = wave(lambda code: data(code) + spacing(code) + PERIOD / 2, "cdr")
+    table["v(clk_m)"] = wave(monitor, "mon")
 
     omega = 2 * np.pi / PERIOD
     for index, (plus, minus) in enumerate(SUMMING):

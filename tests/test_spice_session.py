@@ -154,3 +154,11 @@ def test_missing_table_and_column_raise(tmp_path):
     assert read_table(path)["v(a)"] == pytest.approx([1, 2])
     with pytest.raises(SpiceError):
         read_table(path, ["v(b)"])
+
+
+def test_overflow_passes_only_before_a_completed_fallback():
+    overflow = "Error: 5.1e+230, 2 out of range for ^\n    in line b.x.brbody\n"
+    done = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert failures(overflow + done) == []
+    assert failures(overflow) == ["Error: 5.1e+230, 2 out of range for ^"]
+    assert failures(done + overflow) == ["Error: 5.1e+230, 2 out of range for ^"]
