@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -74,7 +76,7 @@ def test_jitter_rate_from_margins(tmp_path):
     rows[:, 4] = 1.0
     np.savetxt(tmp_path / "margins.txt", rows, header="ui stream offset_ps margin_mv slope_mv_per_ps")
     rate, _ = model_bench.jitter_rate(tmp_path, 1.0)
-    assert rate == pytest.approx(0.5 * __import__("math").erfc(7 / 5 ** 0.5 / 2 ** 0.5), rel=1e-6)
+    assert rate == pytest.approx(0.5 * math.erfc(7 / math.sqrt(5) / math.sqrt(2)), rel=1e-6)
 
 
 def test_jitter_rate_garbled_margins(tmp_path):

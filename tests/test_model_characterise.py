@@ -30,7 +30,6 @@ def vernier(true_aperture, cycles=characterise.APERTURE_CYCLES, first=characteri
     clock = 1e-9 + 1e-9 * np.arange(cycles)
     first_edge = clock[0] - first
     decisions = []
-    level = 0
     for k in range(cycles):
         edge = first_edge + k * (1e-9 - step)
         new = 1 if k % 2 == 0 else 0

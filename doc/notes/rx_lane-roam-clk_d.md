@@ -17,12 +17,19 @@ during the walk it moved as follows:
 | -10, first edge after the update | +9.4 ps |
 | -11 to -16, and after the walk | +1.8 to +2.8 ps |
 
-`de` made no error in the 41 bits decided during the walk, so the data path
-kept working, but clk_d is not left alone. Most of the movement follows the
-code and stays after the walk ends, which points at the monitor's mixer
-loading the shared clk_inbuf outputs differently at each weight. The single
-9.4 ps edge follows the update from -9 to -10 by 270 ps. The budget holds
-15 ps for interpolator error, so 9.4 ps spends most of it.
+At ss (CDR code 9) clk_d stayed within 0.71 ps of its mean at roam +8. During
+the walk it moved by -1.6 to +4.4 ps with the code, except for two single
+edges: -17.7 ps after the step from roam +6 to +5 and +19.6 ps after the
+step from -10 to -11.
+
+`de` made no error in the 41 bits decided during the walk at either corner,
+so the data path kept working, but clk_d is not left alone. The slow part
+follows the code and stays after the walk ends, which points at the
+monitor's mixer loading the shared clk_inbuf outputs differently at each
+weight. The single large edges come on the first clk_d edge after the
+monitor's own code steps from 15 to 14 (tt and ss) or from 63 to 62 (ss).
+The step from 31 to 30 at tt moved clk_d by only 1.4 ps. At ss the large
+edges exceed the 15 ps that the budget holds for interpolator error.
 
 ## Status
 
