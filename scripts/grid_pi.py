@@ -568,6 +568,24 @@ def analyse(table, schedule):
     return figures, delays
 
 
+def failure(text):
+    """First line of ngspice output that voids the run, or None.
+
+    A singular matrix met while gmin or source stepping looks for the operating point
+    is passed over once that stepping has completed, because the point it ends on is
+    the solution (at ff the bandgap's resistor body is singular at low supply).
+    """
+    lines = text.splitlines()
+    done = max((k for k, line in enumerate(lines) if "stepping completed" in line.lower()), default=-1)
+    for k, line in enumerate(lines):
+        if k < done and line.strip().lower().startswith("warning: singular matrix"):
+            continue
+        for marker in ("Error", "error:", "doAnalyses", "singular", "Timestep too small"):
+            if marker in line:
+                return line.strip()
+    return None
+
+
 def measure(header, netlist, workdir):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -583,10 +601,9 @@ def measure(header, netlist, workdir):
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise GridError(f"ngspice failed with code {result.returncode}, see {log}")
-    text = log.read_text()
-    for marker in ("Error", "error:", "doAnalyses", "singular", "Timestep too small"):
-        if marker in text:
-            raise GridError(f"ngspice reported '{marker}', see {log}")
+    problem = failure(log.read_text())
+    if problem:
+        raise GridError(f"ngspice reported '{problem}', see {log}")
 
     table = read_table(output)
     if column(table, "time")[-1] < schedule.stop * 0.999:

@@ -259,3 +259,14 @@ def test_read_table_known():
 def test_read_table_bad_file_raises(name):
     with pytest.raises((ValueError, FileNotFoundError)):
         read_table(CASES / name)
+
+
+def test_singular_step_passes_only_when_stepping_completes():
+    stepped = ("Note: Starting source stepping\nWarning: singular matrix:  check node xbias.xr4.t1\n"
+               "Note: Source stepping completed\n")
+    assert grid_pi.failure(stepped) is None
+    assert grid_pi.failure("Note: Starting source stepping\nWarning: singular matrix:  check node x\n"
+                           "Warning: source stepping failed\n") is not None
+    assert grid_pi.failure(stepped + "Warning: singular matrix:  check node y\n") is not None
+    assert grid_pi.failure(stepped + "doAnalyses: TRAN:  Timestep too small\n") is not None
+    assert grid_pi.failure("Error: unknown subckt\n") is not None

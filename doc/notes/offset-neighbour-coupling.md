@@ -29,3 +29,7 @@ The coupling paths still to be separated are kickback onto the CTLE output and t
 `vbn` of the trim DACs. Until it is reduced, the residual depends on the order in which the
 slicers cross on the ramp, and a calibration that trims all five at once lands each one in a
 state the lane does not keep.
+
+## With the 10 ps step
+
+The measurements above were made with a 50 ps maximum step (see offset-time-step) and the first CTLE. With a 10 ps step and the stage-1 shunt of ctle-gain-monitor-span, ss sample 3 ends at `do` 0.1 mV (trim +1) and 1.5 mV worst, and no residual of the tt and ss rows exceeds 3.2 mV. Its trims differ from those above by up to 17 codes, so with the added resistor sample 3 is evidently not the same mismatch draw as above. Whether a slicer's threshold still moves with its neighbours by several mV at ss has not been measured again.

@@ -28,3 +28,7 @@ is now five, and a step costs 4 ns more than with one decision.
 
 The residual measurement counts zeros along the ramp, so it reads the middle of a band rather
 than one edge of it.
+
+## With the 10 ps step
+
+The runs above used a 50 ps maximum step (see offset-time-step). Rerun with a 10 ps step and the halved CTLE gain (ctle-gain-monitor-span), every one of the 114 search steps of the tt and ss rows decided five of five or none of five, so the dither described here does not appear any more in the search. Part of what was read as dither was probably the coarse step. The count stays at five because `offset_cal` is built to match this search decision for decision, and the five decisions cost 4 ns a step.

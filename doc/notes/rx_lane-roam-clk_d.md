@@ -18,7 +18,7 @@ during the walk it moved as follows:
 | -11 to -16, and after the walk | +1.8 to +2.8 ps |
 
 At ss (CDR code 9) clk_d stayed within 0.71 ps of its mean at roam +8. During
-the walk it moved by -1.6 to +4.4 ps with the code, except for two single
+the walk it moved by up to 4.6 ps with the code, except for two single
 edges: -17.7 ps after the step from roam +6 to +5 and +19.6 ps after the
 step from -10 to -11.
 
