@@ -16,4 +16,4 @@ Each half of the converter makes a single-ended signal from a PMOS mirror and on
 Wider or narrower first-inverter pull-ups moved all three corners the same way (2.0 um gave +6.4, -2.3 and +10.1 ps), and more converter tail current or a smaller mirror made ss worse.
 
 ## Fix
-We added a latch of two inverters at `out` and `outb`, half the size of the output inverters (1.2/0.5 um). The two outputs are then held complementary, and since each path's error is the same, the early edge of one output and the late edge of the other meet in the middle. With the latch, `clk_d` at code 0 is high for 0.5 ps too short at tt, 1.9 ps at ss and 2.5 ps at ff (hand runs of the clock path with its real loads, 15 ns, schematic). The grid bench's `dcd_ps` holds the worst of all 64 codes at each corner.
+We added a latch of two inverters at `out` and `outb`, half the size of the output inverters (1.2/0.5 um). The two outputs are then held complementary, and since each path's error is the same, the early edge of one output and the late edge of the other meet in the middle. With the latch, `clk_d` at code 0 is high for 0.5 ps too short at tt, 1.9 ps at ss and 2.5 ps at ff (hand runs of the clock path with its real loads, 15 ns, schematic). Over all 64 codes the grid bench's worst `dcd_ps` is 0.94 ps at tt, 3.49 ps at ss and 2.58 ps at ff (`signoff sim signoff/saascan.toml grid`, schematic), and `clk_db` rises within 0.3 ps of half a period after `clk_d` at every corner.

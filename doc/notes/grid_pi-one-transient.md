@@ -20,4 +20,22 @@ The same transient carries the CTLE (from a line held at 40 mV differential), th
 The step size of ngspice is held to 10 ps because the comparators decide in this transient, and `.options klu` gave the same clock edges as the default solver on a 20 ns check at tt (to 0.01 ps) in 20 % less time.
 
 ## What the first sweeps showed
-Hand runs of this transient at ss (schematic) showed that a one-code step moves the first clock edge after it only partly, because an edge in flight through the 1 ns path from the bench pin has already passed the mixer. The second edge can overshoot by about 2 ps, and the third is within 0.3 ps. At the first code of each quadrant the sign bit and the last unit of the old pair switch together, and the clock took about 4 ns to settle. A 32-code roam jump of the monitor moved `clk_e` by about 30 ps for one period, because the monitor's sign gates load the shared `clk_inbuf` outputs, so the eye scan must move the roam one code per update as planned.
+Hand runs of this transient at ss (schematic) showed that a one-code step moves the first clock edge after it only partly, because an edge in flight through the 1 ns path from the bench pin has already passed the mixer. The second edge can overshoot by about 2 ps, and the third is within 0.3 ps. At the first code of each quadrant the sign bit and the last unit of the old pair switch together, and the clock took about 4 ns to settle. A 32-code roam jump of the monitor moved `clk_e` by about 30 ps for one period, and a one-code step of the monitor alone moved `clk_d` or `clk_e` by up to 2.5 ps at ss. The two interpolators share `clk_inbuf` and `vbnc`, and we have not separated the two paths. The eye scan must therefore move the roam one code per update as planned.
+
+## Results
+From `signoff sim signoff/saascan.toml grid --corner X` (schematic). The first ff run stopped on a singular-matrix warning that ngspice printed while source stepping found the operating point, although the stepping completed. Such a warning now passes only when the stepping completes, and the second ff run gave the figures below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Monitor interpolator steps | 11.06 to 17.90 ps | 11.78 to 21.67 ps | 9.59 to 19.37 ps |
+| CDR interpolator steps | 11.09 to 17.90 ps | 11.72 to 21.62 ps | 9.56 to 19.42 ps |
+| `clk_e` after `clk_d` | 249.2 to 253.9 ps | 250.5 to 254.0 ps | 247.0 to 254.0 ps |
+| Duty-cycle error of `clk_d` | 0.94 ps | 3.49 ps | 2.58 ps |
+| `clk_db` after `clk_d`, against 500 ps | 0.07 ps | 0.29 ps | 0.06 ps |
+| `pi_settle_ns` | 2.85 ns | 3.57 ns | 2.43 ns |
+| `pi_roam_settle_ns` | 2.10 ns | 3.32 ns | 2.43 ns |
+| `roam_step_cdr_shift_ps` | 0.93 ps | 2.50 ps | 0.90 ps |
+| `roam_jump_cdr_shift_ps` | 27.4 ps | 34.8 ps | 26.0 ps |
+| `thr_settle_ns` | 15.3 ns | 19.5 ns | 12.1 ns |
+| `ctle_settle_ns` | 1.31 ns | 1.52 ns | 1.20 ns |
+| CPU time of the whole grid bench | 1420 s | 1336 s | 1503 s |

@@ -22,14 +22,20 @@ the walk it moved by up to 4.6 ps with the code, except for two single
 edges: -17.7 ps after the step from roam +6 to +5 and +19.6 ps after the
 step from -10 to -11.
 
-`de` made no error in the 41 bits decided during the walk at either corner,
+At ff (CDR code 63) clk_d stayed within 0.11 ps of its mean at roam +8 and
+moved steadily with the code from -1.3 to +5.9 ps, until one edge moved by
+-21.5 ps after the last step, from roam -15 to -16.
+
+`de` made no error in the 41 bits decided during the walk at any corner,
 so the data path kept working, but clk_d is not left alone. The slow part
 follows the code and stays after the walk ends, which points at the
 monitor's mixer loading the shared clk_inbuf outputs differently at each
 weight. The single large edges come on the first clk_d edge after the
-monitor's own code steps from 15 to 14 (tt and ss) or from 63 to 62 (ss).
-The step from 31 to 30 at tt moved clk_d by only 1.4 ps. At ss the large
-edges exceed the 15 ps that the budget holds for interpolator error.
+monitor's own code steps from 15 to 14 (tt and ss), from 63 to 62 (ss) or
+from 48 to 47 (ff), all next to a quadrant boundary, although the steps
+from 31 to 30 and from 16 to 15 at tt moved clk_d by less than 1.5 ps. At
+ss and ff the large edges exceed the 15 ps that the budget holds for
+interpolator error.
 
 ## Status
 

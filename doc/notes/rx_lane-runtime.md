@@ -66,6 +66,22 @@ step sets. The bench prints this as `cpu_s_per_bit`, with `cpu_s_total` and
 about 4 Newton iterations at every time point, which neither the solver nor
 the sources can reduce.
 
+The other corners ran alike (signoff sim with `--corner ss` and
+`--corner ff`, and `lane_short` at tt). With `--codes model` the lane skips
+the front end and the calibration runs but pays about 440 CPU s for the
+block characterisation that the model needs.
+
+| Run | PRBS CPU s a bit | Bench CPU s | Peak memory |
+|---|---|---|---|
+| lane, tt | 3.82 | 2,058 | 2,142 MB |
+| lane, ss | 3.50 | 1,869 | 2,152 MB |
+| lane, ff | 3.95 | 2,345 | 2,153 MB |
+| lane_short, tt | 3.76 | 2,052 | 2,136 MB |
+| lane at tt with `--codes model` (direct run) | 3.51 | 1,996 | 2,146 MB |
+
+At ff each calibration run costs about 88 s against 40 s at tt, because its
+operating point needs source stepping (see rx_lane-ff-operating-point).
+
 ## Memory
 
 A `tran` with no `save` line keeps every node vector, and the held-open lane

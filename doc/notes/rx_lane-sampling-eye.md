@@ -30,19 +30,27 @@ same corner.
 
 ## Result
 
-`signoff sim signoff/saascan.toml lane --corner tt` (schematic, long channel,
-codes found by the lane itself):
+Schematic, long channel. The first tt column ran before the CTLE's first
+stage got its differential shunt, which halves its gain so that the eye stays
+inside the monitor's span. The other columns ran with the shunt. The tt run
+with the shunt took its codes from the logic on the model
+(`scripts/lane.py --channel long --codes model`, run directly at tt), the
+others took codes found by the lane itself through
+`signoff sim signoff/saascan.toml lane --corner NAME`.
 
-| Figure | tt |
-|---|---|
-| clk_d and clk_db after the folded eye's centre | 5.4 ps |
-| Opening across +-55 ps, even bits | 301.2 mV |
-| Opening across +-55 ps, odd bits | 292.1 mV |
-| `eye_height_55ps_mv` (worse of the two) | 292.1 mV |
-| Around the folded centre (old figure) | 292.1 mV |
-| Inner edges at clk_d's instant | +157.4 / -156.7 mV |
+| Figure | tt, no shunt | tt, model codes | ss | ff |
+|---|---|---|---|---|
+| clk_d after the folded eye's centre | +5.4 ps | -15.9 ps | -5.5 ps | -5.2 ps |
+| Opening across +-55 ps, even bits | 301.2 mV | 148.3 mV | 193.9 mV | 105.7 mV |
+| Opening across +-55 ps, odd bits | 292.1 mV | 152.0 mV | 193.2 mV | 107.0 mV |
+| `eye_height_55ps_mv` (worse of the two) | 292.1 mV | 148.3 mV | 193.2 mV | 105.7 mV |
+| Around the folded centre (old figure) | 292.1 mV | 148.3 mV | 193.2 mV | 104.3 mV |
+| Inner edges at clk_d's instant (mV) | +157.4 / -156.7 | +79.5 / -77.9 | +104.1 / -102.1 | +56.7 / -52.6 |
 
-At tt the data clocks sit close enough to the centre that the old and the
-new figure agree. With the grid bench's tt span of -165.2 to +160.4 mV, the
-top edge lies only 3 mV inside the threshold's reach, less than the two
-codes (about 10 mV) that the plan asks for.
+With the lane's own codes the data clocks sit within 6 ps of the centre, so
+the old and the new figure agree within 1.5 mV. With the model's CDR code
+clk_d samples 16 ps early, and the two still agree because the eye is flat
+across its middle. A clock further off the centre would separate them. Before
+the shunt the top edge at tt lay only 3 mV inside the grid bench's tt span
+(-165.2 to +160.4 mV), less than the two codes that the plan asks for. With
+the shunt the edges lie well inside at every corner run here.
