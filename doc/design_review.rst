@@ -3,7 +3,11 @@ Design review
 
 The plan was reviewed before design by readers who had no part in it. They
 worked concrete cases through it and reported only faults they could show.
-A second reading added the cases N1 to N3. Each row gives the failing case,
+A second reading added the cases N1 to N3. A review of the first lane as
+built (netlists read, three short simulations) gave L1 to L6, and a reading
+of the plan for the logic, the model, the layout and the flow gave P1 to
+P5. Cases met while building the logic and the model follow as M1 to M8.
+Each row gives the failing case,
 its severity, the fix in the design and the run or test that covers it. A
 row whose covering run is not built yet says so and is listed in
 ``signoff/pending``.
@@ -118,3 +122,180 @@ row whose covering run is not built yet says so and is listed in
        nominal step is 5.1 mV (+158 mV top). The grid is measured after
        trimming at code 0.
      - ``grid`` bench (trim at code 0, thresholds relative to it).
+   * - L1
+     - The four slicer clocks carried unequal loads behind equal buffers
+       (20 flip-flop pins and 15 fF on clk_d, none on clk_e), so at ss the
+       edge clock rose 208 to 221 ps after clk_d instead of 250 ps. The
+       grid bench hung one stale load on every clock and the deserialiser
+       bench used ideal clocks, so nothing saw it.
+     - major
+     - The deserialiser has its own branch of four ``clkbuf`` in
+       ``pi_cdr`` and ``pi_mon`` carries two dummies, so every slicer clock
+       carries one slicer. The grid and deser benches load each clock with
+       the StrongARM's real clock devices.
+     - ``grid`` rows ``clock_edge_spacing_min`` and ``_max`` (235 to 265
+       ps, at every corner), ``deser`` ``branch_delay_ps``, and the lane's
+       ``edge_spacing_ps`` from its own clocks.
+   * - L2
+     - The grid bench started every interpolator code from an operating
+       point and timed the second period while clk_d's period still
+       drifted 4 to 10 ps a cycle at ss, so the step and duty-cycle rows
+       carried start-up error (28.7 ps read at ss).
+     - major
+     - One transient settles once and steps the codes one at a time with
+       the clocks running, timing each code on its last edges. The residual
+       duty-cycle error of about 8 ps at ss was a ``cml2cmos`` fault, fixed
+       by an output latch.
+     - ``grid`` ``dcd_ps`` at every corner (0.94, 3.49 and 2.58 ps at tt,
+       ss and ff on the schematic).
+   * - L3
+     - Comparator decisions ran with a 50 ps step (offset) or 25 ps with
+       ``trtol=1`` (threshold grid). At ff the StrongARM regenerates in
+       about 40 ps, so decisions followed the time steps. This, not the
+       circuit, was the ff offset failure.
+     - major
+     - 10 ps maximum step wherever a comparator decides, in the offset
+       search and ramp and in the threshold grid. The threshold span is
+       read at the real CTLE output through ``spice/front_end.spice``.
+     - ``offset`` and ``grid`` at every corner (``doc/notes/offset-time-step.md``,
+       ``doc/notes/grid-threshold-front-end.md``).
+   * - L4
+     - The ff grid run stopped on the xhigh-poly body's overflow during
+       gmin stepping, because the bench solved the bandgap's operating
+       point 64 times from an all-zero guess.
+     - major
+     - One operating point with node sets, then every code in one
+       transient. The bandgap is unchanged.
+     - ``grid`` at ff.
+   * - L5
+     - The lane's CDR code sat at the centre of a CTLE-output eye found
+       with the slicer clocks held low, and the height at +-55 ps was taken
+       around the folded eye's own centre, not where the clocks sample.
+     - major
+     - The lane takes the CDR code that the logic's bang-bang loop found on
+       the model, and measures the height across +-55 ps around the
+       measured rising edges of clk_d (even bits) and clk_db (odd bits),
+       the worse of the two.
+     - ``lane`` ``eye_height_55ps_mv`` at every corner, ``tests/test_eye.py``
+       and ``tests/test_lane_analyse.py``.
+   * - L6
+     - About 3 to 4 pF of gate hung on ``vbn`` against the 1 pF allowed, so
+       mixer ripple and every CDR code step reached the CTLE tails and the
+       trim DACs.
+     - major
+     - ``rx_bias`` gains ``vbnc``, a mirror branch of its own for the clock
+       path. At ss the CTLE tail ripple falls from 1.10 % to 0.31 % peak to
+       peak (a hand run with the clock path wired back to ``vbn`` against
+       the ``grid`` bench).
+     - ``grid`` ``vbn_ripple_uv``, ``vbnc_ripple_uv`` and
+       ``ctle_tail_ripple_pct`` at every corner.
+   * - P1
+     - The CTLE's eye (311 mV at tt, 397 mV at ss) was taller than the
+       monitor's threshold span (about +-155 mV), so a scan never found the
+       eye's inner edges and the scan-height agreement failed by
+       construction.
+     - major
+     - A 1.6 kohm shunt across the first stage's outputs halves its gain at
+       every corner without moving the servoed common mode. On the
+       schematic the inner edges now sit at about +-79 mV (tt), +-103 mV
+       (ss) and +-56 mV (ff), well inside the span.
+     - ``lane`` prints ``eye_inner_top_mv`` and ``eye_inner_bottom_mv``;
+       the span is the ``grid`` bench's. ``doc/notes/ctle-gain-monitor-span.md``.
+   * - P2
+     - The flow times slow and fast in one session, which mixes a generated
+       clock's latency between them.
+     - major
+     - Slack from OpenSTA on the final database, one corner at a time.
+     - The ``flow`` bench, not built yet (``signoff/pending``).
+   * - P3
+     - Judged by the scanned areas themselves, the count of wrong CTLE
+       picks is zero by construction.
+     - major
+     - A pick is wrong when the kept setting's eye, measured from the
+       model's data-path waveform, is smaller than the other's. Both eyes
+       and both areas are printed.
+     - ``model`` bench ``ctle_pick_misses`` at every corner.
+   * - P4
+     - The lane was to run the monitor at a code the logic never finds and
+       at the kickback bench's worst code, although benches share no
+       results.
+     - major
+     - A fixed off-centre code per corner, written in the lane script with
+       its reason from a recorded kickback sweep.
+     - Open: the lane still runs roam +8 and threshold +5 at every corner
+       (``lane_worst_monitor_code`` in ``signoff/pending``).
+   * - P5
+     - Settling was shown nowhere, and roaming was never shown to leave the
+       data path alone. A roam jump of many codes can glitch ``clk_m``.
+     - major
+     - The grid transient prints the settling of the threshold DAC (19.5
+       ns worst, at ss), of an interpolator after one code (3.6 ns) and
+       after a 32-code roam jump (3.3 ns), and of the CTLE after a ``long``
+       or ``cal`` change (1.5 ns). The logic discards 12 clk_word cycles
+       after every code change and moves the roam one code per update. The
+       lane walks the roam over -16..+16 in traffic: no ``de`` errors, but
+       clk_d moves by up to 21.5 ps at ff right after monitor steps near a
+       quadrant boundary, which is still open (M8).
+     - ``grid`` settling figures, the logic bench's discard case, and the
+       lane's ``roam_de_errors`` and ``roam_clk_d_shift_ps``.
+   * - M1
+     - A lock detector that asks for the CDR code to stay within +-2 codes
+       never locks at 300 ppm, where the code ramps by about 0.15 code a
+       cycle.
+     - major
+     - Lock is judged on the balance of the early and late votes over a
+       window with enough transitions.
+     - Logic bench lock cases at +-300 ppm on the stand-in and on the
+       model.
+   * - M2
+     - A roam step in the same cycle as a CDR step moves the monitor's
+       interpolator by two codes.
+     - major
+     - The roam moves only in cycles where the CDR code does not.
+     - Logic bench monitor-step check.
+   * - M3
+     - With TIMEOUT below the coarse scan's 3,372 clk_word cycles the CTLE
+       choice always times out.
+     - minor
+     - Reset value of 16 units, documented minimum of 4.
+     - Logic bench time-out cases and the sequence case.
+   * - M4
+     - A CTLE or trim change while a scan point counts spoils that point.
+     - minor
+     - The point restarts its discard window.
+     - Logic bench discard case.
+   * - M5
+     - The model's transmitter and ``ckip`` phase differed from the lane's,
+       so a code found on the model could land elsewhere on transistors.
+     - major
+     - The runner takes ``+tx_delay_ps``. The model bench does not pass it
+       yet and starts the first bit on the ``ckip`` crossing, about 20 ps
+       from the lane's offset modulo one UI. With the model's code the tt
+       lane's clk_d rises 16 ps before the folded eye's centre.
+     - ``tests/test_model_runner.py``; ``model_tx_phase`` in
+       ``signoff/pending``.
+   * - M6
+     - The CTLE choice ties when both eyes exceed the threshold span: on a
+       first hand-made parameter set both areas read 56, and the long
+       setting was kept with the smaller eye.
+     - major
+     - The eyes lie inside the span (P1).
+     - ``tests/test_model_runner.py`` (power-up keeps the larger eye).
+   * - M7
+     - The ``pi_cdr`` edge clock steps 38.6 ps and then 1.5 ps across code
+       15 to 16 at tt (33.8 ps at ff) with each code held 2 ns, while the
+       data clock's steps meet the row. No row covers the edge clock's
+       steps.
+     - major
+     - Open.
+     - The clocks part of the ``model`` characterisation prints the edge
+       delays; ``pi_cdr_edge_steps`` in ``signoff/pending``.
+   * - M8
+     - During the roam walk clk_d jumps by 9.4 ps (tt), 19.6 ps (ss) and
+       21.5 ps (ff) right after monitor steps near a quadrant boundary, on
+       top of a drift of 5 to 6 ps that follows the code. ``pi_mon`` loads
+       the same ``clk_inbuf`` outputs as ``pi_cdr``.
+     - major
+     - Open.
+     - ``lane`` ``roam_clk_d_shift_ps``; ``roam_clk_d_shift`` in
+       ``signoff/pending``.

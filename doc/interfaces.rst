@@ -9,11 +9,17 @@ Supplies and bias
 
 Every block has ``vdd`` and ``vss``. The slice runs from 1.71 V to 1.89 V.
 
-``vbn`` is one bias voltage shared by every mirror in the slice. It is the
+``vbn`` biases the CTLE, the DACs and the termination buffer. It is the
 gate of a diode-connected ``nfet_01v8`` with W = 4 um, L = 1 um that carries
 50 uA at the typical corner (the reference unit). A block scales its tail
 from that unit by W at the same L = 1 um, and never loads ``vbn`` with more
 than 1 pF of gate.
+
+``vbnc`` is the same unit on a mirror branch of its own, and biases the
+clock path (``clk_inbuf``, the mixers and ``cml2cmos``). The mixers' code
+steps and the clock ripple then stay off ``vbn``. With the clocks running,
+the ``grid`` bench prints the ripple on both lines and on the CTLE tail
+current. ``rx_bias`` has the ports ``vbn vref pd vdd vss vbnc``.
 
 ``vref`` is the bandgap-derived reference of ``rx_bias``: 1.20 V nominal,
 within 3 % over PVT, for gate loads only.
@@ -199,6 +205,15 @@ clk_db     5 flip-flop clock pins, 6 fF wire     retiming and divider
 clk_eb     1 flip-flop clock pin, 3 fF wire      monitor retiming
 clk_e      none                                  kept for the port order
 =========  ====================================  ===========================
+
+These pins are driven by the deserialiser's own clock branch in
+``pi_cdr`` (``clk_ds``, ``clk_dsb``, ``clk_es``, ``clk_esb``), four
+``clkbuf`` copies behind the same converters as the slicer clocks. The
+four slicer clocks then each carry one slicer, and the edge clock sits
+250 ps after the data clock as built. ``pi_mon`` carries two dummy
+buffers so that its converter sees the same load. The branch runs 10 to
+15 ps behind the slicer clock it shadows (``deser`` bench,
+``branch_delay_ps``), which the retiming windows above absorb.
 
 A flip-flop clock pin is one inverter of W = 0.84 um (p) and 0.42 um (n).
 The ``deser`` bench checks every latency and the pairing above at roam -16,

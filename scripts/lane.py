@@ -572,13 +572,22 @@ def model_codes(workdir, channel):
     """Codes the logic found on the model at this corner, and the model's own eye."""
     import model_bench
 
+    import plot_model
+
     found_in = workdir / "model"
-    _, found, figures = model_bench.train(found_in, channel, log=log)
+    params, found, figures = model_bench.train(found_in, channel, log=log)
     setting = "long" if found["long"] else "short"
     model_eye = model_bench.model_eye(found_in / f"powerup_{channel}", setting)
     log(f"model: codes {found}, eye {1e3 * model_eye['height']:.1f} mV x {model_eye['width_ui']:.3f} UI, "
         f"{figures.get('prbs_errors', float('nan')):.0f} errors in {figures.get('prbs_bits', float('nan')):.0f} bits")
-    return found, model_eye
+
+    # host-paced scan of every roam and threshold code in traffic
+    _, out = model_bench.run_model(model_bench.build_runner(), params, found_in, f"scan_{channel}", "scan",
+                                   channel=channel, noise_mv=model_bench.characterise.ASSUMED_NOISE_MV,
+                                   rj_ps=model_bench.RJ_PS, **model_bench.SCAN_GRID)
+    scan = plot_model.scan_eye(plot_model.read_scan(out / "scan.txt"))
+    log(f"model scan: {scan['height_mv']:.1f} mV x {scan['width_ui']:.3f} UI")
+    return found, model_eye, scan
 
 
 # ---------------------------------------------------------------- main
@@ -607,7 +616,7 @@ def main(argv=None):
         model_eye = None
         searches = {}
         if args.codes == "model":
-            found, model_eye = model_codes(workdir, args.channel)
+            found, model_eye, model_scan = model_codes(workdir, args.channel)
             long_setting, trims, cdr = found["long"], found["trim"], found["cdr"]
             lines, victim = lane_lines(workdir, header, args.channel)
             lane = Lane(workdir, lines, vdd)
@@ -637,7 +646,10 @@ def main(argv=None):
             figures["model_eye_width_ui"] = model_eye["width_ui"]
             figures["agree_height_pct"] = agreement(1e3 * model_eye["height"], figures["eye_height_mv"])
             figures["agree_width_pct"] = agreement(model_eye["width_ui"], figures["eye_width_ui"])
-            log("model scan: the model prints no disagreement map yet, so no scan agreement")
+            figures["model_scan_height_mv"] = model_scan["height_mv"]
+            figures["model_scan_width_ui"] = model_scan["width_ui"]
+            figures["agree_scan_height_pct"] = agreement(model_scan["height_mv"], figures["eye_height_mv"])
+            figures["agree_scan_width_pct"] = agreement(model_scan["width_ui"], figures["eye_width_ui"])
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         log(f"failed: {error!r}")
         print(f"lane failed: {error!r}", file=sys.stderr)

@@ -27,6 +27,10 @@ LOCK_OFFSETS = (300, -300, 600, -600)
 RATE_LIMIT = 1e-12
 SEED = 1
 
+# host-paced scan over every roam and threshold code, as the plots and the lane read it
+SCAN_GRID = {"roam_first": -16, "roam_last": 16, "roam_step": 1,
+             "thr_first": -32, "thr_last": 31, "thr_step": 1, "scan_bits": 512}
+
 # eye waveforms from the model: the first bits carry the channel's start
 EYE_SKIP = 20
 EYE_LATEST = 8e-9

@@ -32,8 +32,6 @@ DPI = 100
 
 # 20,000 UI of traffic after the sequence keep the trace on the training itself
 TRAFFIC_BITS = 20000
-SCAN_GRID = {"roam_first": -16, "roam_last": 16, "roam_step": 1,
-             "thr_first": -32, "thr_last": 31, "thr_step": 1, "scan_bits": 512}
 RATE_LIMIT = 1e-12
 FLOOR = 1e-20
 
@@ -88,7 +86,7 @@ def model_runs(args):
         runs["powerup"] = (figures, out)
     if "scan" in args.plots:
         figures, out = model_bench.run_model(args.runner, params_path, work, "scan_long", "scan",
-                                             **common, **SCAN_GRID)
+                                             **common, **model_bench.SCAN_GRID)
         runs["scan"] = (figures, out)
     return runs
 
