@@ -6,16 +6,16 @@ distinguishing part is a non-destructive eye monitor: a fifth slicer roams in
 phase and threshold around the even data sample, and its disagreements with
 the data decisions build a BER map while traffic runs. One slice serves a
 short (4 dB at 1 GHz) and a long (14 dB) board trace through a two-setting
-CTLE.
+CTLE, and the logic picks the setting from the scanned eye area.
 
 ```
  padp/padn ─ rx_pad ─ rx_term ─ ctle ─┬─ slicer de  (clk_d rise) ─┐
             (200 fF)  (2×50 Ω)  (long, │  slicer do  (clk_d fall)  │
-                                 cal)  ├─ slicer ee  (clk_e rise)  ├─ deser ─ d[7:0] e[7:0] m[3:0], clk250
-                                       ├─ slicer eo  (clk_e fall)  │
-                                       └─ monitor    (clk_m rise) ─┘
- ckip/ckin/ckqp/ckqn ─ clk_inbuf ─┬─ pi_cdr ─ cml2cmos ─ clkbuf ─ clk_d, clk_e
-  (1 GHz quadrature)              └─ pi_mon ─ cml2cmos ─ clkbuf ─ clk_m
+                                 cal)  ├─ slicer ee  (clk_e rise)  ├─ deser ─ d[7:0] e[7:0] m[3:0], clk250 ─ saascan_logic ─ word[15:0], clk_word
+                                       ├─ slicer eo  (clk_e fall)  │                                        (gearbox, cdr_loop, offset_cal,
+                                       └─ monitor    (clk_m rise) ─┘                                         prbs_check, eye_scan, sequencer, regs)
+ ckip/ckin/ckqp/ckqn ─ clk_inbuf ─┬─ pi_cdr ─ cml2cmos ─ clkbuf ─ clk_d, clk_e           ▲
+  (1 GHz quadrature)              └─ pi_mon ─ cml2cmos ─ clkbuf ─ clk_m                  └── codes: trims, threshold, PI weights, long, cal
 ```
 
 The receiver is half-rate and bang-bang. Four StrongARM slicers take even
@@ -23,91 +23,127 @@ and odd data and edge samples, each with an SR latch and a 6-bit offset trim.
 The monitor is the same comparator with a 6-bit threshold DAC of ±150 mV
 and its own interpolator, which roams ±0.5 UI around the data clock. Two
 current-mode interpolators with 64 codes a period make the clocks from 1 GHz
-quadrature inputs, and a transistor deserialiser hands 1:4 words of every
-stream to the logic at 250 MHz.
+quadrature inputs on a bias branch of their own, and a transistor
+deserialiser hands 1:4 words of every stream to the logic at 250 MHz.
+
+The logic (`rtl/`, SystemVerilog) widens the words to 16 bits at 125 MHz
+and trains the lane: after a programmed settle time it calibrates every
+slicer's offset with the CTLE in `cal`, locks the second-order CDR, scans the
+eye in both CTLE settings and keeps the larger area, calibrates again, locks
+again and goes to traffic. Every wait has a time-out that ends in an error
+state naming the step. The register map and the sequencer's states are in
+`doc/interfaces.rst`.
+
+The real-number model (`model/`) holds the channel as pulse responses, the
+CTLE as a pole-zero fit, the slicers with offset, noise and a metastability
+band, and the interpolators as the measured delay of every code. Its
+parameters come from block simulations at the same corner
+(`scripts/characterise.py`), and the unchanged logic runs on it in
+Verilator. The `lane` bench trains the logic on the model at its corner,
+hands the codes it found to the transistor lane, and compares the two eyes.
 
 ## Results
 
-All figures below come from one `signoff run signoff/saascan.toml` on a
-clean clone (report `build/signoff/saascan/report.json`). Every block is a
-transistor schematic with estimated wire loads; nothing is extracted from a
-layout yet, and no figure comes from a model. Corners are tt (1.8 V, 27 °C),
-ss (1.71 V, 105 °C) and ff (1.89 V, −40 °C). A dash is a corner the row is
-not held at, and "stopped" is a run that ended without the figure.
+The figures below come from one `signoff run signoff/saascan.toml` on a
+clean clone of this revision (report `build/signoff/saascan/report.json`).
+Every analog block is a transistor schematic with estimated wire loads,
+nothing is extracted from a layout yet, and the rows marked "model" come
+from the real-number model with parameters characterised at the same
+corner. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V,
+−40 °C). A dash is a corner the row is not held at.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | Channel loss, short trace, 1 GHz | 4.0 to 4.5 dB | 4.28 | – | – | met (board model) |
 | Channel loss, long trace, 1 GHz | 14.0 to 14.5 dB | 14.23 | – | – | met (board model) |
 | FEXT, weaker / stronger aggressor | −35 to −34 dB | −34.66 / −34.30 | – | – | met (board model) |
-| PRBS7 errors, long channel, both aggressors, monitor at roam +8 | 0 | 0 of 272 | 0 of 280 | 0 of 272 | met |
-| PRBS7 errors, short channel | 0 | 0 of 272 | – | – | met |
-| Eye height at the CTLE output, long channel | ≥ 50 mV | 311 | 397 | 213 | met |
-| Eye width at the CTLE output, long channel | ≥ 0.35 UI | 0.82 | 0.77 | 0.86 | met |
-| Eye height held across ±55 ps (project row) | ≥ 43 mV | 293 | 379 | 204 | met |
-| Receive energy, slice supply | ≤ 24 pJ/bit (stretch 16) | 10.98 | – | – | met, stretch met |
-| CTLE peaking, long setting | ≥ 12 dB | 15.9 | 17.2 | 13.1 | met |
-| CTLE peaking, short setting | ≤ 4 dB | 1.4 | 2.3 | 0.6 | met |
+| PRBS7 errors, long channel, both aggressors, monitor at roam +8, codes from the logic on the model | 0 | 0 of 280 | 0 of 272 | 0 of 272 | met |
+| PRBS7 errors, short channel | 0 | 0 of 280 | – | – | met |
+| Eye height at the CTLE output, long channel | ≥ 50 mV | 159.9 | 205.6 | 110.7 | met |
+| Eye width at the CTLE output, long channel | ≥ 0.35 UI | 0.83 | 0.78 | 0.87 | met |
+| Eye height across ±55 ps of both data clocks' sampling instants (project row) | ≥ 43 mV | 148.3 | 193.0 | 105.5 | met |
+| Receive energy, slice supply | ≤ 24 pJ/bit (stretch 16) | 11.65 | – | – | met, stretch met |
+| Agreement, model eye height / width | ≤ 20 % | 1.9 / 0.1 | 2.4 / 0.4 | 0.3 / 0.7 | met (model and schematic) |
+| Agreement, model scan height / width | ≤ 20 % | 4.9 / 5.9 | 4.9 / 4.4 | 2.9 / 17.0 | met (model and schematic) |
+| CDR lock range | ≥ 300 ppm | 600 | 600 | 600 | met (model) |
+| Jitter tolerance at 1 MHz, estimated 1e-12 | ≥ 0.3 UIpp | 0.8 | 0.8 | 0.8 | met (model estimate, 2 ps rms and 1.5 mV rms assumed) |
+| CTLE pick misses, long and short channel | 0 | 0 | 0 | 0 | met (model) |
+| CTLE peaking, long setting | ≥ 12 dB | 16.4 | 17.9 | 13.4 | met |
+| CTLE peaking, short setting | ≤ 4 dB | 1.6 | 2.7 | 0.8 | met |
 | CTLE output common mode (project row) | 1.26 to 1.34 V | 1.317 | 1.294 | 1.309 | met |
-| Residual offset after trim, 10 mismatch samples | ≤ 12 mV | 6.4 | 10.0 | stopped | pending |
-| Monitor threshold, lowest / highest | ≤ −150 / ≥ +150 mV | −165.2 / +160.4 | −160.0 / +155.1 | stopped | pending |
-| Monitor threshold step, largest / smallest | ≤ 6 mV / > 0 | 5.66 / 4.66 | 5.41 / 4.73 | stopped | pending |
-| Monitor interpolator step, smallest / largest | 5 to 30 ps | 10.96 / 18.17 | 10.42 / 23.65 | stopped | pending |
-| CDR interpolator step (project row) | 5 to 30 ps | 10.95 / 18.16 | 10.46 / 23.61 | stopped | pending |
-| Mixer input 10–90 % / third harmonic (project rows) | ≥ 250 ps / ≥ 20 dB | 303 / 32.2 | 298 / 30.2 | stopped | pending |
-| Data clock duty-cycle error (project row) | ≤ 10 ps | 1.5 | 28.7 | stopped | pending |
-| Monitor kickback on the data slicer (project row) | ≤ 3 mV | 1.33 | 1.77 | 2.32 | met |
+| Residual offset after trim, 10 mismatch samples | ≤ 12 mV | 2.65 | 3.12 | 7.77 | met |
+| Monitor threshold, lowest / highest, at the CTLE output | ≤ −150 / ≥ +150 mV | −154.7 / +149.7 | −155.6 / +150.2 | −158.0 / +153.2 | pending (tt high) |
+| Monitor threshold step, largest / smallest | ≤ 6 mV / > 0 | 5.35 / 4.98 | 5.16 / 4.85 | 6.29 / 5.48 | pending (ff largest) |
+| Monitor interpolator step, smallest / largest | 5 to 30 ps | 11.06 / 17.90 | 11.78 / 21.67 | 9.59 / 19.37 | met |
+| CDR interpolator step (project row) | 5 to 30 ps | 11.09 / 17.90 | 11.72 / 21.62 | 9.56 / 19.42 | met |
+| Edge clock after data clock (project rows) | 235 to 265 ps | 249.2 to 253.9 | 250.5 to 254.0 | 247.0 to 254.0 | met |
+| Mixer input 10–90 % / third harmonic (project rows) | ≥ 250 ps / ≥ 20 dB | 303 / 33.2 | 297 / 34.5 | 299 / 29.3 | met |
+| Data clock duty-cycle error (project row) | ≤ 10 ps | 0.94 | 3.49 | 2.58 | met |
+| Monitor kickback on the even data slicer (project row) | ≤ 3 mV | 1.59 | 1.51 | 2.26 | met |
 | Deserialiser pairing and latency errors (project rows) | 0 | 0 of 339 | 0 of 339 | 0 of 339 | met |
-| CDR lock range, jitter tolerance, CTLE choice, model agreement | see `signoff/pending` | | | | model not built |
-| Logic bench, reset test, flow slack and violations | see `signoff/pending` | | | | logic not built |
+| Logic bench failures / unknown outputs after reset | 0 / 0 | 0 of 33 cases / 0 | – | – | met (RTL) |
+| Flow slack, derate and violations | see `signoff/pending` | | | | flow not built |
 
 The lane's eye is the differential CTLE output folded at the UI over the
-compared bits. Its energy is the average power of the slice's own supply
-over the compared bits divided by 2 Gb/s, with the bench sources outside
-it. A run of a few hundred bits proves no low error rate, and ngspice's
-devices are silent in a transient, so the error rows count bits and claim
-no rate.
+compared bits. Its height across ±55 ps is taken around the measured rising
+edges of clk_d (even bits) and clk_db (odd bits), the worse of the two. The
+energy is the average power of the slice's own supply over the compared
+bits divided by 2 Gb/s, with the bench sources outside it. A run of a few
+hundred bits proves no low error rate, and ngspice's devices are silent in a
+transient, so the error rows count bits and claim no rate. The jitter
+tolerance is a Gaussian estimate over every decision's margin on the model,
+with the noise and random jitter it assumes printed beside it.
+
+The grid bench's transient also gives the settling times that the logic's
+discard window covers. At the worst corner they are 19.5 ns for the
+threshold DAC, 3.6 ns for an interpolator after one code, 3.3 ns after a
+32-code roam jump and 1.5 ns for the CTLE after a `long` or `cal` change
+(schematic, ss).
 
 ![Channel loss](doc/plots/channel_loss.png)
 
 ![Eye at the CTLE output, long channel, tt](doc/plots/eye_long_tt.png)
 
-The channel plot comes from `scripts/plot_channel.py` (board model), and
-the eye from `scripts/plot_eye.py` on a `lane` run at tt (schematic).
+![Training on the model, long channel, tt](doc/plots/training_long_tt.png)
 
-## Status of the codes
+![Monitor scan on the model, long channel, tt](doc/plots/scan_map_long_tt.png)
 
-The logic (CDR loop, offset calibration, eye scan and sequencer) and the
-real-number model are not built yet. Until they are, the `lane` bench finds
-its own codes by characterising the blocks at its corner: the CDR code at
-the centre of the CTLE-output eye, the trims from a short offset search with
-the CTLE in `cal`, and the monitor at roam +8 codes with its threshold near
-+25 mV. A lane that takes its codes from the logic on the model replaces
-this.
+![Bathtub on the model, long channel, tt](doc/plots/bathtub_long_tt.png)
+
+Every plot is made by `scripts/plots.py` (`make plots`). The channel plot
+comes from the board model, the eye from a `lane` run at tt (schematic, with
+the codes the logic found on the model), and the training trace, the scan
+map and the bathtub from the model at tt with its parameters from a `model`
+bench run. The training trace shows the CTLE choice with both scanned areas.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | Leaf cells as xschem schematics |
-| `spice/` | Levels above the leaves, hand-written SPICE (`slicer`, `monitor`, `pi_cdr`, `pi_mon`, `deser`, `rx_lane`) |
+| `spice/` | Levels above the leaves, hand-written SPICE (`slicer`, `monitor`, `pi_cdr`, `pi_mon`, `deser`, `rx_lane`), and `front_end`, the include deck of pads, termination, bias, CTLE and five loaded slicers that the benches share |
 | `board/` | The board channel (coupled RLGC ladder and coupling capacitors), used by benches only |
+| `rtl/` | The logic in synthesisable SystemVerilog |
+| `tb/` | The logic's Verilator testbench (around a stand-in lane and around the model) and its Icarus reset test |
+| `model/` | The real-number lane model and its Verilator runner (`model/README.md`) |
 | `benches/` | Plain ngspice decks |
-| `scripts/` | Command benches, measurements and plots |
-| `tests/` | pytest of every measurement the project writes |
+| `scripts/` | Command benches, characterisation, measurements and plots |
+| `tests/` | pytest of every measurement the project writes, test cases and the planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `crossings/` | Short benches at the crossed corners, outside CI (`make crossings`) |
 | `doc/` | Interfaces, the design review table, design notes and plots |
 
 ## Running it
 
-The tools come with the machine: ngspice, xschem, the SKY130 kit under
-`$PDK_ROOT`, Python 3 and `signoff`. `signoff` is the project's sign-off
-tool. It runs the benches at the typical, slow and fast corners and holds
-every figure to the specification. Only its last line, `SIGNOFF PASS`, is a
-sign-off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+The tools come with the machine: ngspice, xschem, Verilator, Icarus
+Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 and `signoff`.
+`signoff` is the project's sign-off tool. It runs the benches at the
+typical, slow and fast corners and holds every figure to the specification.
+Only its last line, `SIGNOFF PASS`, is a sign-off. `SIGNOFF OPEN` means
+that everything that failed is listed in `signoff/pending`.
 
-Set up and run the lane at the typical corner on the long channel:
+Set up and run the lane at the typical corner on the long channel (the
+logic trains on the model first, then the transistor lane runs):
 
     python3 -m pip install -r requirements.txt && make lane
 
@@ -119,6 +155,10 @@ Set up and run exactly what CI runs (netlists, unit tests, then
 One bench at one corner while designing:
 
     signoff sim signoff/saascan.toml ctle --corner tt
+
+Other targets: `make logic` (the logic bench), `make model-sim` (the model
+runner), `make plots` (every plot in `doc/plots/` from the tt runs of the
+`model` and `lane` benches, by `scripts/plots.py`) and `make crossings`.
 
 Figures not yet met, and parts of the specification not built yet, are
 listed with their reason and best figure in `signoff/pending`, which CI
