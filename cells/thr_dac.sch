@@ -179,16 +179,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 960 0 0 {name=CC2 model=cap_mim_m3_1 W=12
 C {lab_pin.sym} 2520 930 0 0 {name=l102 lab=g2}
 C {lab_pin.sym} 2520 990 0 1 {name=l103 lab=top}
 T {Miller compensation, 0.3 pF} 2560 910 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 2940 960 0 0 {name=RLP W=0.35 L=20.87 model=res_high_po spiceprefix=X mult=9}
+C {sky130_fd_pr/res_high_po.sym} 2940 960 0 0 {name=RLP W=0.35 L=21.3 model=res_high_po spiceprefix=X mult=9}
 C {lab_pin.sym} 2940 930 0 0 {name=l104 lab=top}
 C {lab_pin.sym} 2940 990 0 1 {name=l105 lab=outp}
 C {lab_pin.sym} 2920 960 0 0 {name=l106 lab=vss}
-T {nine units in parallel, 2.2 kOhm a side with RCP} 2980 910 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1260 0 0 {name=RLN W=0.35 L=20.87 model=res_high_po spiceprefix=X mult=9}
+T {nine units in parallel, 2.24 kOhm a side with RCP; 2 % above 20.87 um so code +31 clears 150 mV at the CTLE output at tt} 2980 910 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1260 0 0 {name=RLN W=0.35 L=21.3 model=res_high_po spiceprefix=X mult=9}
 C {lab_pin.sym} 0 1230 0 0 {name=l107 lab=top}
 C {lab_pin.sym} 0 1290 0 1 {name=l108 lab=outn}
 C {lab_pin.sym} -20 1260 0 0 {name=l109 lab=vss}
-T {nine units in parallel, 2.2 kOhm a side with RCN} 40 1210 0 0 0.18 0.18 {}
+T {nine units in parallel, 2.24 kOhm a side with RCN, a copy of RLP} 40 1210 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 420 1260 0 0 {name=RCP W=0.35 L=24.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 1230 0 0 {name=l110 lab=outp}
 C {lab_pin.sym} 420 1290 0 1 {name=l111 lab=mid}

@@ -6,7 +6,7 @@ worked concrete cases through it and reported only faults they could show.
 A second reading added the cases N1 to N3. A review of the first lane as
 built (netlists read, three short simulations) gave L1 to L6, and a reading
 of the plan for the logic, the model, the layout and the flow gave P1 to
-P5. Cases met while building the logic and the model follow as M1 to M8.
+P5. Cases met while building the logic and the model follow as M1 to M11.
 Each row gives the failing case,
 its severity, the fix in the design and the run or test that covers it. A
 row whose covering run is not built yet says so and is listed in
@@ -65,7 +65,8 @@ row whose covering run is not built yet says so and is listed in
        (the monitor lags ``de`` by one clk_d cycle) and the pairing carries
        the last even bit across words.
      - ``deser`` bench (``pairing_errors`` at roam -16, 0, +16) and the
-       lane's ``mon_disagreements``.
+       lane's ``mon_ones_on_zero`` (the monitor at threshold +31 never
+       decides one beside a data zero).
    * - R6
      - Sequencer waits overflow a 16-bit time-out, and the board's coupling
        capacitors charge with a time constant near 1 ms.
@@ -220,10 +221,13 @@ row whose covering run is not built yet says so and is listed in
        at the kickback bench's worst code, although benches share no
        results.
      - major
-     - A fixed off-centre code per corner, written in the lane script with
-       its reason from a recorded kickback sweep.
-     - Open: the lane still runs roam +8 and threshold +5 at every corner
-       (``lane_worst_monitor_code`` in ``signoff/pending``).
+     - A fixed code written in the lane script with its reason from the
+       recorded kickback sweep: roam 0 and threshold +31, where the
+       monitor moved ``de`` most at tt, ss and ff. Because the monitor then
+       decides one only on strong ones, the lane prints ``mon_ones`` and
+       ``mon_ones_on_zero`` beside ``mon_disagreements``.
+     - ``kickback`` bench (worst code per slicer at every corner); ``lane``
+       and ``lane_short`` run at that code.
    * - P5
      - Settling was shown nowhere, and roaming was never shown to leave the
        data path alone. A roam jump of many codes can glitch ``clk_m``.
@@ -287,9 +291,16 @@ row whose covering run is not built yet says so and is listed in
        data clock's steps meet the row. No row covers the edge clock's
        steps.
      - major
-     - Open.
-     - The clocks part of the ``model`` characterisation prints the edge
-       delays; ``pi_cdr_edge_steps`` in ``signoff/pending``.
+     - A measurement fault, not the circuit's: a sign changes at every
+       quadrant's first code and the clocks take up to about 3 ns to settle
+       there, longer than the 2 ns dwell. The characterisation's clock deck
+       now holds those codes 4 ns and reads the last edge of each dwell. At
+       tt the edge clock then steps 10.9 to 22.5 ps and the data clock 11.2
+       to 18.9 ps (hand run of the clock deck, schematic).
+     - The clocks part of the ``model`` characterisation prints every
+       clock's steps; the ``grid`` bench's ``clock_edge_spacing`` rows hold
+       the settled edge clock 235 to 265 ps behind clk_d at every code; a
+       pytest case plants a slow first period after each change.
    * - M8
      - During the roam walk clk_d jumps by 9.4 ps (tt), 19.6 ps (ss) and
        21.5 ps (ff) right after monitor steps near a quadrant boundary, on
@@ -299,3 +310,34 @@ row whose covering run is not built yet says so and is listed in
      - Open.
      - ``lane`` ``roam_clk_d_shift_ps``; ``roam_clk_d_shift`` in
        ``signoff/pending``.
+   * - M9
+     - Code +31 of the monitor sat 149.66 mV above code 0 at the CTLE
+       output at tt, against at least 150 mV.
+     - major
+     - ``thr_dac``'s loads 2 % higher (21.3 um units instead of 20.87 um),
+       so the span grows by the same ratio at every corner.
+     - ``grid`` bench rows ``monitor_threshold_low`` and
+       ``monitor_threshold_high`` at every corner.
+   * - M10
+     - The threshold steps were taken on the monitor alone, driven from
+       400 ohm at the CTLE's output level, which read the span 6 % (tt) to
+       18 % (ff) wider than the CTLE output does, with steps growing towards
+       the ends: 6.29 mV at ff against 6 mV. Read through the front end, a
+       step taken between drives run at different codes also mixed in the
+       last decision's kickback residue, which depends on the code
+       (steps of 3.4 to 6.7 mV at ss).
+     - major
+     - The grid bench locates every code through the front end with every
+       slicer clocked, and turns each code's drive into the CTLE output from
+       the runs at that code only.
+     - ``grid`` bench rows ``monitor_threshold_step_max`` and
+       ``monitor_threshold_monotonic``; a pytest case keeps two codes' reads
+       apart.
+   * - M11
+     - Every front-end bench spent about three quarters of its time in the
+       five trim DACs (98 transistors each), and CI took about 102 minutes.
+     - minor
+     - ``trim_dac`` decodes its sign once: one steering pair for all bits,
+       35 transistors, the same code, ports and step. The kickback bench
+       runs its four target slicers side by side.
+     - Every front-end bench; the CI run's time in the README.

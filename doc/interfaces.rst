@@ -80,9 +80,10 @@ threshold.
 code is two's complement: ``b[5:0]`` read as a signed number ``n`` from
 -32 to +31 moves the monitor's threshold by ``n`` steps from code 0, and
 the monitor's trim is found at ``n = 0``. The DAC's own output step is
-4.57 mV. The comparator weights its threshold pair a little more than its
-input pair, so the input-referred step is about 5.2 mV at tt (the ``grid``
-bench measures it at each corner), and the span reaches past +-150 mV.
+4.65 mV at tt (the DAC deck of the model characterisation, schematic).
+Read at the CTLE output, with every slicer clocked, the monitor's step is
+about 4.9 mV at tt (the ``grid`` bench measures every code at each
+corner), and the span reaches past +-150 mV.
 After a code change the DAC settles to 0.1 LSB within 20 ns at ss, so a
 scan waits that long before it counts.
 

@@ -83,6 +83,23 @@ def disagreements(data, monitor, lag):
     return int(np.count_nonzero(monitor[lag:lag + count] != data[:count])), count
 
 
+def monitor_ones(data, monitor, lag):
+    """Monitor ones and those of them beside a data zero, monitor[k] beside data[k - lag].
+
+    With the monitor's threshold above zero it decides one only on a strong one, so a one
+    beside a data zero means the pairing is wrong. Returns (ones, ones_on_zero).
+    """
+    data = _as_bits(data)
+    monitor = _as_bits(monitor)
+    if lag < 0:
+        raise ValueError("lag must not be negative")
+    count = min(monitor.size - lag, data.size)
+    if count <= 0:
+        raise ValueError("monitor and data bits do not overlap at this lag")
+    paired = monitor[lag:lag + count]
+    return int(np.count_nonzero(paired)), int(np.count_nonzero(paired & (data[:count] == 0)))
+
+
 def _as_bits(values, ndim=1):
     values = np.asarray(values)
     if values.ndim != ndim or values.size == 0:

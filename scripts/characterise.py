@@ -70,7 +70,7 @@ def levels(*names):
 
 
 # ngspice runs at once, over every part
-WORKERS = 2
+WORKERS = 4
 SLOTS = threading.Semaphore(WORKERS)
 CPU_BY_DECK = {}
 
@@ -614,6 +614,10 @@ def threshold_table(outputs, points):
 
 PI_SETTLE = 6e-9
 PI_DWELL = 2e-9
+# A sign changes at every quadrant's first code, and the clocks take up to about 3 ns to settle
+# there (the grid bench's pi_settle_ns); with 2 ns the edge clock read a 38.6 ps step into
+# code 16 and 1.5 ps out of it at tt, so those codes dwell longer.
+PI_QUADRANT_DWELL = 4e-9
 PI_MAX_STEP = 20e-12
 # code 0 of the data clock lies this far behind its ckip edge, as in the grid bench
 LATENCY_MIN = 0.5e-9
@@ -636,6 +640,14 @@ def bench_clocks():
     return lines
 
 
+def code_change(code):
+    """Time at which the interpolator code changes to code; code CODES is the end of the run."""
+    if not 0 <= code <= CODES:
+        raise CharacterisationError(f"code {code} outside 0..{CODES}")
+    quadrants = sum(1 for k in range(code) if k % 16 == 0)
+    return PI_SETTLE + code * PI_DWELL + quadrants * (PI_QUADRANT_DWELL - PI_DWELL)
+
+
 def code_sources(vdd):
     """Weights and signs that step through codes 0 to 63, one a dwell after the settling time."""
     words = [decode(code) for code in range(CODES)]
@@ -647,7 +659,7 @@ def code_sources(vdd):
         points = [(0.0, levels[0] * vdd)]
         for k in range(1, CODES):
             if levels[k] != levels[k - 1]:
-                at = PI_SETTLE + k * PI_DWELL
+                at = code_change(k)
                 points += [(at, levels[k - 1] * vdd), (at + 50e-12, levels[k] * vdd)]
         text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
         lines.append(f"v{net} {net} 0 pwl({text})")
@@ -655,17 +667,21 @@ def code_sources(vdd):
 
 
 def code_delays(reference, edges):
-    """Delay of the first edge at least half a dwell after each code change from its ckip edge, unwrapped."""
+    """Delay of the last edge before each code's next change from its ckip edge, unwrapped.
+
+    The edge lies in the last period of the code's dwell, so the clock has had the whole dwell
+    less one period to settle.
+    """
     delays = []
     for code in range(CODES):
-        start = PI_SETTLE + code * PI_DWELL + PI_DWELL / 2
-        later = edges[edges >= start]
-        if later.size == 0 or later[0] > start + 1.1 * PERIOD:
+        end = code_change(code + 1)
+        last = edges[(edges < end) & (edges >= end - 1.1 * PERIOD)]
+        if last.size == 0 or last[-1] < code_change(code) + PI_DWELL / 2:
             raise CharacterisationError(f"no clock edge within a period of the window of code {code}")
-        earlier = reference[reference <= later[0]]
+        earlier = reference[reference <= last[-1]]
         if earlier.size == 0:
             raise CharacterisationError("no ckip edge before a clock edge")
-        delays.append(later[0] - earlier[-1])
+        delays.append(last[-1] - earlier[-1])
     unwrapped = [delays[0]]
     for delay in delays[1:]:
         delay += PERIOD * round((unwrapped[-1] - delay) / PERIOD)
@@ -702,7 +718,7 @@ def characterise_clocks(workdir, header, vdd):
              f"xpimon ip in qp qn {word} si sq clk_m clk_mb vbnc vdd 0 pi_mon",
              *comparator_loads()]
     probes = ["v(ckip)", "v(ckin)"] + [f"v({clock})" for _, clock, _, _ in PI_CLOCKS]
-    stop = PI_SETTLE + CODES * PI_DWELL + 0.1e-9
+    stop = code_change(CODES) + 0.1e-9
     output = workdir / "clocks.dat"
     lines += control(probes, output, f"tran 1p {stop:g} 0 {PI_MAX_STEP:g}")
     run_deck(workdir, "clocks", lines)

@@ -1,4 +1,4 @@
-"""Monitor threshold grid: every thr_dac code relative to code 0, and the span at the CTLE output."""
+"""Monitor threshold grid: every thr_dac code relative to code 0, at the CTLE output."""
 
 import os
 import sys
@@ -178,6 +178,9 @@ class Monitor:
         self.gain = gain
         self.read_output = read_output
         self.cycles = 0
+        self.code = None
+        # CTLE output read at each drive, kept apart for each threshold code: the residue of
+        # the last decision's kickback at the sampling instant depends on the code
         self.transfer = {}
 
     def set_bits(self, prefix, bits):
@@ -192,6 +195,7 @@ class Monitor:
             raise GridError(f"threshold code {code} outside -32..31")
         word = code & 63
         self.set_bits("h", [(word >> bit) & 1 for bit in range(5, -1, -1)])
+        self.code = code
 
     def run(self, levels_mv):
         """One transient with one clock cycle at each level; its decisions."""
@@ -225,7 +229,8 @@ class Monitor:
         if self.read_output:
             difference = (table["v(outp)"] - table["v(outn)"]) * 1000
             for level, rise in zip(levels_mv, rises):
-                self.transfer[level] = float(np.interp(time[rise] - SAMPLE_LEAD, time, difference))
+                self.transfer.setdefault(self.code, {})[level] = float(
+                    np.interp(time[rise] - SAMPLE_LEAD, time, difference))
         return decisions
 
     def decide(self, levels_mv, after=0):
@@ -243,12 +248,14 @@ class Monitor:
             raise GridError(f"preset cycles decided {decisions[0::2]}, expected {after}")
         return decisions[1::2]
 
-    def at_output(self, level_mv):
-        """CTLE output differential seen at a drive level, from the two nearest drives that were run."""
-        if not self.transfer:
-            raise GridError("no CTLE output was read")
-        drives = np.array(sorted(self.transfer))
-        outputs = np.array([self.transfer[d] for d in drives])
+    def at_output(self, level_mv, code):
+        """CTLE output differential seen at a drive level with the threshold at code, from the
+        two nearest drives that were run at that code."""
+        read = self.transfer.get(code)
+        if not read:
+            raise GridError(f"no CTLE output was read at threshold code {code}")
+        drives = np.array(sorted(read))
+        outputs = np.array([read[d] for d in drives])
         if not drives[0] <= level_mv <= drives[-1]:
             raise GridError(f"{level_mv:.3f} mV lies outside the drives that were run")
         return float(np.interp(level_mv, drives, outputs))
@@ -322,7 +329,7 @@ def supply_voltage(header):
 
 
 def grid(header, netlist, workdir, supply, log):
-    """Monitor alone: trim at code 0, then every code, then its decision memory."""
+    """Monitor alone: trim at code 0, its code 0 threshold and its decision memory."""
     common_mode = ctle_level(header, netlist, workdir)
     if not 1.0 < common_mode < 1.6:
         raise GridError(f"ctle output level {common_mode:.3f} V is implausible")
@@ -342,39 +349,42 @@ def grid(header, netlist, workdir, supply, log):
         monitor.set_trim(trim.code)
         log.write(f"monitor trim code {trim.code}\n")
 
-        def measure_code(code, guess, window):
-            monitor.set_threshold(code)
-            return locate(lambda level: monitor.decide([level])[0], guess, window)
-
-        values = walk(measure_code)
-
         # decision memory at code 0: the threshold after a one, and a run held between both
-        monitor.set_threshold(0)
-        after_one = locate(lambda level: monitor.decide([level], after=1)[0], values[0], WINDOW_MV)
-        held = 0.5 * (values[0] + after_one)
+        zero = locate(lambda level: monitor.decide([level])[0], 0.0, FIRST_WINDOW_MV)
+        after_one = locate(lambda level: monitor.decide([level], after=1)[0], zero, WINDOW_MV)
+        held = 0.5 * (zero + after_one)
         pattern = monitor.run([held - PRESET_MV] + [held] * MEMORY_CYCLES)[1:]
-        log.write(f"code 0 threshold {values[0]:.3f} mV after a zero, {after_one:.3f} mV after a one; "
+        log.write(f"code 0 threshold {zero:.3f} mV after a zero, {after_one:.3f} mV after a one; "
                   f"held at {held:.3f} mV it decided {''.join(map(str, pattern))}\n")
         log.write(f"{session.runs} transients, {monitor.cycles} clock cycles\n")
-    return values, trim.code, after_one
+    return zero, trim.code, after_one
 
 
-def span(header, netlist, workdir, supply, trim, guesses, log):
-    """Thresholds of code 0 and both end codes at the CTLE output, every slicer clocked."""
+def front_end_walk(header, netlist, workdir, supply, trim, log):
+    """Every code's threshold at the CTLE output, every slicer clocked.
+
+    The monitor alone, driven through 400 ohm, read its span 6 % (tt) to 18 % (ff) wider than
+    the CTLE output does, and its steps grew towards the ends, so the steps are taken here.
+    Each code is located in drive units (the line level times the CTLE's small-signal gain),
+    then turned into the CTLE output's own differential from the drives that were run.
+    """
     gain = front_end_gain(header, netlist, workdir)
     log.write(f"front end: CTLE output over line level {gain:.4f} in the short setting\n")
     with Session(front_end_deck(header, netlist), workdir, "grid_front_end", log) as session:
         monitor = Monitor(session, supply, LINE_VCM, gain=gain, read_output=True)
         monitor.set_trim(trim)
-        found = {}
-        for code in (0,) + SPAN_CODES:
+
+        def measure_code(code, guess, window):
             monitor.set_threshold(code)
-            drive = locate(lambda level: monitor.decide([level])[0], guesses[code], FIRST_WINDOW_MV)
-            found[code] = monitor.at_output(drive)
-            log.write(f"front end: code {code} decides at {drive / gain:.3f} mV at the line, "
+            return locate(lambda level: monitor.decide([level])[0], guess, window)
+
+        drives = walk(measure_code)
+        found = {code: monitor.at_output(drive, code) for code, drive in drives.items()}
+        for code in (0,) + SPAN_CODES:
+            log.write(f"front end: code {code} decides at {drives[code] / gain:.3f} mV at the line, "
                       f"{found[code]:.3f} mV at the CTLE output\n")
         log.write(f"front end: {session.runs} transients, {monitor.cycles} clock cycles\n")
-    return found
+    return drives, found
 
 
 def measure(header, netlist, workdir):
@@ -383,27 +393,25 @@ def measure(header, netlist, workdir):
     supply = supply_voltage(header)
     try:
         with open(workdir / "grid_threshold.log", "w") as log:
-            values, trim, after_one = grid(header, netlist, workdir, supply, log)
-            ends = span(header, netlist, workdir, supply, trim, values, log)
+            zero_alone, trim, after_one = grid(header, netlist, workdir, supply, log)
+            drives, found = front_end_walk(header, netlist, workdir, supply, trim, log)
     except SpiceError as error:
         raise GridError(str(error)) from error
 
-    zero = values[0]
-    points = [(code, values[code] - zero) for code in CODES]
+    zero = found[0]
+    points = [(code, found[code] - zero) for code in CODES]
     with open(workdir / "grid_threshold.csv", "w") as handle:
-        handle.write("code,threshold_mv,relative_mv\n")
+        handle.write("code,drive_mv,ctle_output_mv,relative_mv\n")
         for code in CODES:
-            handle.write(f"{code},{values[code]:.4f},{values[code] - zero:.4f}\n")
+            handle.write(f"{code},{drives[code]:.4f},{found[code]:.4f},{found[code] - zero:.4f}\n")
     result = summary(points)
     return {
-        "thr_low_mv": ends[SPAN_CODES[0]] - ends[0],
-        "thr_high_mv": ends[SPAN_CODES[1]] - ends[0],
-        "thr_low_alone_mv": result["low"],
-        "thr_high_alone_mv": result["high"],
+        "thr_low_mv": result["low"],
+        "thr_high_mv": result["high"],
         "thr_step_max_mv": result["step_max"],
         "thr_step_min_mv": result["step_min"],
         "thr_code0_mv": zero,
-        "thr_memory_mv": after_one - zero,
+        "thr_memory_mv": after_one - zero_alone,
     }
 
 

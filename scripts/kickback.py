@@ -3,6 +3,7 @@
 
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -424,6 +425,16 @@ def measure_target(bench, target):
     return shifts, spans, idle
 
 
+def run_target(deck, workdir, vdd, target):
+    """One target slicer in its own folder and ngspice session; its shifts and line levels."""
+    folder = workdir / target
+    with open(folder.parent / f"kickback_{target}.log", "w") as log, \
+            Session(deck, folder, "kickback", log) as session:
+        bench = Bench(session, vdd, log)
+        shifts, spans, idle = measure_target(bench, target)
+        return shifts, spans, idle, bench.levels, bench.outputs, bench.runs
+
+
 def main():
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not os.environ.get(key):
@@ -431,20 +442,24 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    deck = workdir / "kickback.sp"
-    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    deck = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
-    with open(workdir / "kickback.log", "w") as log, \
-            Session(deck, workdir, "kickback", log) as session:
-        bench = Bench(session, vdd, log)
-        found = {target: measure_target(bench, target) for target in SLICERS}
+    # The four targets share nothing but the deck, so each runs in its own process and folder,
+    # one ngspice thread each; the bench is otherwise the longest single job of a CI run.
+    with ProcessPoolExecutor(max_workers=len(SLICERS)) as pool:
+        jobs = {target: pool.submit(run_target, deck, workdir, vdd, target) for target in SLICERS}
+        done = {target: job.result() for target, job in jobs.items()}
 
-        gain = line_gain(bench.levels, bench.outputs)
+    found = {target: result[:3] for target, result in done.items()}
+    levels = [level for result in done.values() for level in result[3]]
+    outputs = [output for result in done.values() for output in result[4]]
+    gain = line_gain(levels, outputs)
+    with open(workdir / "kickback.log", "w") as log:
         for target, (shifts, spans, idle) in found.items():
             for key in sorted(spans):
                 low, high = spans[key]
                 log.write(f"{target} code {key[0]} roam {key[1]} shift {gain * low:.3f} to {gain * high:.3f} mV\n")
-        log.write(f"ctle gain {gain:.4f}, {bench.runs} transients\n")
+        log.write(f"ctle gain {gain:.4f}, {sum(result[5] for result in done.values())} transients\n")
 
     results = {target: summary(shifts, idle, gain) for target, (shifts, _, idle) in found.items()}
     for name, value in figures(results).items():

@@ -36,11 +36,15 @@ SLICERS = ("de", "do", "ee", "eo", "mon")
 TRIM_BUS = {"de": "tde", "do": "tdo", "ee": "tee", "eo": "teo", "mon": "tm"}
 SLICER_CLOCK = {"de": "clk_d", "do": "clk_db", "ee": "clk_e", "eo": "clk_eb", "mon": "clk_m"}
 
-# Monitor operating point during the compared bits. Roam +8 and threshold
-# code +5 stay until the kickback sweep's worst code at each corner is
-# recorded, because benches share no results.
-ROAM = 8
-THRESHOLD_CODE = 5
+# Monitor operating point during the compared bits: the code at which the
+# monitor moves a data slicer's threshold most. In the kickback bench's sweep
+# (signoff run of the schematic, every corner) the worst shift on de came at
+# roam 0 and threshold code +31 at tt, ss and ff; the monitor then fires on
+# the same clock edge as de with its threshold pair fully unbalanced. At tt
+# the edge slicer eo was moved slightly more, at roam -16, but eo serves
+# only the CDR. Benches share no results, so the code is written here.
+ROAM = 0
+THRESHOLD_CODE = 31
 ROAM_LOW, ROAM_HIGH = -16, 16
 
 # transmitters: (pattern order, seed)
@@ -481,6 +485,8 @@ def analyse(table, victim, vdd):
     even = data_words[:compared_reads.size, list(EVEN)].reshape(-1)
     monitor = bits.unpack(monitor_words[:compared_reads.size], MONITOR_ORDER)
     figures["mon_disagreements"], figures["mon_bits"] = bits.disagreements(even, monitor, MONITOR_LAG)
+    # at threshold +31 the monitor decides one only on a strong one, never beside a zero
+    figures["mon_ones"], figures["mon_ones_on_zero"] = bits.monitor_ones(even, monitor, MONITOR_LAG)
 
     # folded eye at the CTLE output over the compared bits
     diff = column(table, f"v({CTLE_P})") - column(table, f"v({CTLE_N})")

@@ -45,6 +45,25 @@ def test_monitor_pairs_with_lag():
     assert bits.disagreements(data, flipped, 1) == (1, 7)
 
 
+def test_monitor_ones_beside_zeros():
+    # strong ones: the monitor decides one on data bits 2 and 6 only, one cycle late
+    data = np.array([1, 0, 1, 1, 0, 0, 1, 0])
+    monitor = np.array([0, 0, 0, 1, 0, 0, 0, 1])
+    assert bits.monitor_ones(data, monitor, 1) == (2, 0)
+    # paired without the lag, the last one sits beside a zero
+    assert bits.monitor_ones(data, monitor, 0) == (2, 1)
+    # one wrong one is counted once
+    wrong = monitor.copy()
+    wrong[5] = 1
+    assert bits.monitor_ones(data, wrong, 1) == (3, 1)
+    with pytest.raises(ValueError):
+        bits.monitor_ones(data, monitor, -1)
+    with pytest.raises(ValueError):
+        bits.monitor_ones(data, np.array([0, 2, 1]), 1)
+    with pytest.raises(ValueError):
+        bits.monitor_ones(data, np.array([1]), 1)
+
+
 def test_logic_levels():
     assert bits.logic([0.05, 1.75, 1.3], 1.8).tolist() == [0, 1, 1]
     with pytest.raises(ValueError):

@@ -98,13 +98,19 @@ class FakeSession:
 
 def test_output_level_between_the_drives_that_were_run():
     monitor = grid.Monitor(FakeSession(), 1.8, grid.LINE_VCM, read_output=True)
-    monitor.transfer = {10.0: 9.0, 11.0: 9.9, -5.0: -4.5}
-    assert monitor.at_output(10.5) == pytest.approx(9.45)
-    assert monitor.at_output(-5.0) == pytest.approx(-4.5)
+    # code 3 read 0.6 mV lower at the same drives; code 2's reads must not mix in
+    monitor.transfer = {2: {10.0: 9.0, 11.0: 9.9, -5.0: -4.5}, 3: {10.0: 8.4, 11.0: 9.3}}
+    assert monitor.at_output(10.5, 2) == pytest.approx(9.45)
+    assert monitor.at_output(-5.0, 2) == pytest.approx(-4.5)
+    assert monitor.at_output(10.5, 3) == pytest.approx(8.85)
     with pytest.raises(grid.GridError):
-        monitor.at_output(12.0)
+        monitor.at_output(12.0, 2)
     with pytest.raises(grid.GridError):
-        grid.Monitor(FakeSession(), 1.8, grid.LINE_VCM).at_output(0.0)
+        monitor.at_output(0.0, 3)
+    with pytest.raises(grid.GridError):
+        monitor.at_output(10.5, 4)
+    with pytest.raises(grid.GridError):
+        grid.Monitor(FakeSession(), 1.8, grid.LINE_VCM).at_output(0.0, 0)
 
 
 @pytest.mark.parametrize("code, bits", [(0, [0, 0, 0, 0, 0, 0]), (-32, [1, 0, 0, 0, 0, 0]),

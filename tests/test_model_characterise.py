@@ -54,12 +54,17 @@ def test_aperture_rejects_inverted_decisions_and_no_crossing():
         characterise.aperture(decisions[:-1], clock, first_edge)
 
 
-def clock_run(delay_of_code):
-    reference = np.arange(0, characterise.PI_SETTLE + 64 * characterise.PI_DWELL + 2e-9, 1e-9)
+def clock_run(delay_of_code, settle_error=0.0):
+    """Edges one ckip period apart; each code's delay applies from its change on. The first
+    period after a change carries settle_error on top, and the first two at a quadrant's
+    first code, where a sign changes."""
+    changes = [characterise.code_change(code) for code in range(65)]
+    reference = np.arange(0, changes[-1] + 2e-9, 1e-9)
     edges = []
     for t in reference:
-        code = int(max(0, (t - characterise.PI_SETTLE) // characterise.PI_DWELL))
-        edges.append(t + delay_of_code(min(code, 63)))
+        code = max(0, int(np.searchsorted(changes, t, side="right")) - 1)
+        fresh = code < 64 and t - changes[code] < (1.5e-9 if code % 16 == 0 else 0.5e-9)
+        edges.append(t + delay_of_code(min(code, 63)) + (settle_error if fresh else 0.0))
     return reference, np.array(sorted(edges))
 
 
@@ -71,10 +76,25 @@ def test_code_delays_follow_codes_and_unwrap():
     assert delays[63] == pytest.approx(0.3e-9 + 63 * 15.6e-12, abs=1e-15)
 
 
+def test_code_delays_read_the_settled_edge():
+    # an error in the first period after each change must not reach the delays
+    reference, edges = clock_run(lambda code: (0.3e-9 + code * 15.6e-12) % 1e-9, settle_error=20e-12)
+    delays = characterise.code_delays(reference, edges)
+    assert np.allclose(np.diff(delays), 15.6e-12, atol=1e-15)
+
+
+def test_quadrant_codes_dwell_longer():
+    dwell = [characterise.code_change(k + 1) - characterise.code_change(k) for k in range(64)]
+    assert dwell[16] == pytest.approx(characterise.PI_QUADRANT_DWELL)
+    assert dwell[15] == pytest.approx(characterise.PI_DWELL)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.code_change(65)
+
+
 def test_code_delays_need_an_edge_in_every_window():
     reference, edges = clock_run(lambda code: 0.3e-9)
-    window = characterise.PI_SETTLE + 10 * characterise.PI_DWELL + characterise.PI_DWELL / 2
-    edges = edges[(edges < window) | (edges > window + 1.2e-9)]
+    end = characterise.code_change(11)
+    edges = edges[(edges < end - 1.2e-9) | (edges >= end)]
     with pytest.raises(characterise.CharacterisationError, match="code 10"):
         characterise.code_delays(reference, edges)
 

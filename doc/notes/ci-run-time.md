@@ -1,0 +1,37 @@
+# CI run time
+
+## What failed
+A clean-clone `.ci/run` of the sign-off took about 102 minutes on 8 cores against the hour
+aimed at (spec benches from 10:55 to 12:37, then the planted faults). The benches' own CPU
+figures from that run add up to about 600 CPU minutes:
+
+| Bench | CPU minutes, all corners | Longest single job |
+|---|---|---|
+| offset (10 samples a corner) | 165 | 6 min |
+| lane and lane_short | 140 | 35 min |
+| kickback | 113 | 52 min (ff) |
+| grid | 110 | 31 min |
+| model | 25 | 9 min |
+| deser, logic, ctle, channel | 20 | 5 min |
+
+## Causes
+- The five trim DACs held 490 of the front end's 770 transistors and about three quarters of
+  its simulation time (`trim_dac-shared-sign-pair.md`). Every front-end bench paid for them.
+- The kickback bench searched its four target slicers one after another in one ngspice
+  session, and its rows come last, so for the last 37 minutes of the run only its three jobs
+  were left on 8 cores.
+- The grid's interpolator half and the lanes are long single jobs that no change here shortens.
+
+## Fixes
+- `trim_dac` decodes its sign once (one steering pair for all bits), 35 transistors instead
+  of 98, with the same code, ports and step.
+- The kickback bench runs each target slicer in its own process and folder, one ngspice thread
+  each, so its work spreads over the cores that the other benches free.
+- The model characterisation runs up to four of its decks at once instead of two, which
+  shortens the model bench that the planted circuit fault repeats after every other check.
+
+Hand runs at tt while other benches ran (schematic): an offset sample takes 117 to 204 s
+instead of 300 to 360 s, the kickback bench 7.2 minutes of wall time instead of 31, the grid's
+threshold half 365 CPU s instead of 683 (before its steps moved to the CTLE output), and the
+lane 1,787 CPU s instead of 2,113 (its PRBS run 1,248 s instead of 1,443, peak memory 1,830 MB
+instead of 2,145).
