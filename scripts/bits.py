@@ -68,11 +68,8 @@ def align(received, sent, shifts):
     return best
 
 
-def disagreements(data, monitor, lag):
-    """Monitor bits against their own data bits, monitor[k] beside data[k - lag].
-
-    Returns (disagreements, compared).
-    """
+def _paired(data, monitor, lag):
+    """Monitor bits beside their own data bits, monitor[k] beside data[k - lag]."""
     data = _as_bits(data)
     monitor = _as_bits(monitor)
     if lag < 0:
@@ -80,7 +77,16 @@ def disagreements(data, monitor, lag):
     count = min(monitor.size - lag, data.size)
     if count <= 0:
         raise ValueError("monitor and data bits do not overlap at this lag")
-    return int(np.count_nonzero(monitor[lag:lag + count] != data[:count])), count
+    return data[:count], monitor[lag:lag + count]
+
+
+def disagreements(data, monitor, lag):
+    """Monitor bits against their own data bits, monitor[k] beside data[k - lag].
+
+    Returns (disagreements, compared).
+    """
+    data, monitor = _paired(data, monitor, lag)
+    return int(np.count_nonzero(monitor != data)), data.size
 
 
 def monitor_ones(data, monitor, lag):
@@ -89,15 +95,8 @@ def monitor_ones(data, monitor, lag):
     With the monitor's threshold above zero it decides one only on a strong one, so a one
     beside a data zero means the pairing is wrong. Returns (ones, ones_on_zero).
     """
-    data = _as_bits(data)
-    monitor = _as_bits(monitor)
-    if lag < 0:
-        raise ValueError("lag must not be negative")
-    count = min(monitor.size - lag, data.size)
-    if count <= 0:
-        raise ValueError("monitor and data bits do not overlap at this lag")
-    paired = monitor[lag:lag + count]
-    return int(np.count_nonzero(paired)), int(np.count_nonzero(paired & (data[:count] == 0)))
+    data, monitor = _paired(data, monitor, lag)
+    return int(np.count_nonzero(monitor)), int(np.count_nonzero(monitor & (data == 0)))
 
 
 def _as_bits(values, ndim=1):
