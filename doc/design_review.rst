@@ -65,8 +65,9 @@ row whose covering run is not built yet says so and is listed in
        (the monitor lags ``de`` by one clk_d cycle) and the pairing carries
        the last even bit across words.
      - ``deser`` bench (``pairing_errors`` at roam -16, 0, +16) and the
-       lane's ``mon_ones_on_zero`` (the monitor at threshold +31 never
-       decides one beside a data zero).
+       lane's ``mon_ones_on_zero`` (at threshold +31 the monitor must never
+       decide one beside a data zero; at ff it decides no one at all, so
+       there the ``deser`` bench alone covers the pairing).
    * - R6
      - Sequencer waits overflow a 16-bit time-out, and the board's coupling
        capacitors charge with a time constant near 1 ms.
