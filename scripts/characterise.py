@@ -1,6 +1,10 @@
 """Block characterisation at one corner for the model's parameter file."""
 
+import fcntl
+import hashlib
+import json
 import os
+import shutil
 import subprocess
 import sys
 import threading
@@ -792,6 +796,70 @@ ASSUMED_META_MV = 0.1
 # deck name prefix to the part it belongs to
 PARTS = {"channel": "channel", "ctle": "ctle", "dacs": "slicers", "aperture": "slicers", "ramp": "slicers",
          "clocks": "clocks", "divider": "divider"}
+
+
+def inputs_key(paths, corner, vdd):
+    """Digest of everything a characterisation reads: the files, the corner and the supply.
+
+    Comment lines are left out, because signoff heads each bench's netlist with its name.
+    """
+    digest = hashlib.sha256(f"{corner} {vdd!r}\n".encode())
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise CharacterisationError(f"missing {path}")
+        lines = [line for line in path.read_text(errors="replace").splitlines()
+                 if not line.lstrip().startswith("*")]
+        digest.update(path.name.encode() + b"\0" + "\n".join(lines).encode() + b"\0")
+    return digest.hexdigest()[:16]
+
+
+def shared_folder():
+    """Where the benches of one sign-off run share a characterisation, or None outside one.
+
+    signoff runs each bench in build/signoff/NAME/spec/BENCH/CORNER and empties
+    build/signoff/NAME at the start of every run, so a shared result never outlives its run.
+    """
+    run = os.environ.get("SIGNOFF_DIR")
+    if not run:
+        return None
+    parts = Path(run).resolve().parts
+    if len(parts) < 4 or parts[-3] != "spec":
+        return None
+    return Path(*parts[:-3]) / "characterisation"
+
+
+def characterise_shared(workdir, log=note):
+    """characterise_corner, once for each set of inputs within a sign-off run.
+
+    The model bench and both lanes characterise the same netlist at the same corner. The
+    first to take the lock runs it in the shared folder, and the others wait for it and read
+    its parameter file. The key covers the header, the netlist, the levels above the cells,
+    this script and the corner, so a changed input (a planted fault, another corner) runs
+    its own.
+    """
+    folder = shared_folder()
+    if folder is None:
+        return characterise_corner(workdir, log=log)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    sources = [os.environ.get("SIGNOFF_HEADER") or "", os.environ.get("SIGNOFF_NETLIST") or "",
+               *sorted((ROOT / "spice").glob("*.spice")), Path(__file__), Path(model_params.__file__)]
+    target = folder / inputs_key(sources, corner, vdd)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / f"{target.name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = target / "done.json"
+        if done.exists():
+            record = json.loads(done.read_text())
+            log(f"characterisation shared from {target} (run by {record['by']})")
+            return target / "model_params.txt", record["profile"], record["assumptions"]
+        if target.exists():
+            shutil.rmtree(target)
+        path, profile, assumptions = characterise_corner(target, log=log)
+        done.write_text(json.dumps({"by": os.environ.get("SIGNOFF_DIR"), "profile": profile,
+                                    "assumptions": assumptions}))
+        return path, profile, assumptions
 
 
 def characterise_corner(workdir, log=note):

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Grid bench: monitor threshold codes, then the clock path in one transient."""
+"""Grid bench: monitor threshold codes and the clock path in one transient, side by side."""
 
 import importlib
 import math
 import os
+import resource
 import sys
 import traceback
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 PARTS = (("threshold", "grid_threshold"), ("interpolator", "grid_pi"))
@@ -18,39 +20,49 @@ def environment(name):
     return value
 
 
+def measure_part(module_name, header, netlist, workdir):
+    """One part in its own process: its figures and the CPU time of its simulator runs."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    module = importlib.import_module(module_name)
+    result = module.measure(header, netlist, workdir)
+    if not isinstance(result, dict) or not result:
+        raise RuntimeError(f"{module_name}.measure returned no figures")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return result, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
 def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     workdir = Path(environment("SIGNOFF_DIR"))
     workdir.mkdir(parents=True, exist_ok=True)
 
+    # The two parts share no circuit state, so they run side by side, one ngspice thread each.
     figures = {}
     failed = []
-    with open(workdir / "grid.log", "w") as log:
-        for part, module_name in PARTS:
+    total = 0.0
+    with open(workdir / "grid.log", "w") as log, ProcessPoolExecutor(max_workers=len(PARTS)) as pool:
+        jobs = [(part, pool.submit(measure_part, module_name, header, netlist, workdir / part))
+                for part, module_name in PARTS]
+        for part, job in jobs:
             try:
-                module = importlib.import_module(module_name)
-                result = module.measure(header, netlist, workdir / part)
-                if not isinstance(result, dict) or not result:
-                    raise RuntimeError(f"{module_name}.measure returned no figures")
+                result, seconds = job.result()
                 for name, value in result.items():
                     value = float(value)
                     if not math.isfinite(value):
-                        raise RuntimeError(f"{module_name} gave {name} = {value}")
+                        raise RuntimeError(f"{part} gave {name} = {value}")
                     if name in figures:
                         raise RuntimeError(f"{name} is given by two parts")
                     figures[name] = value
-                # simulator CPU time, summed over the parts so far
-                times = os.times()
-                log.write(f"{part}: {len(result)} figures, {times.children_user + times.children_system:.0f} CPU s\n")
+                total += seconds
+                log.write(f"{part}: {len(result)} figures, {seconds:.0f} CPU s\n")
             except Exception:
                 failed.append(part)
                 log.write(f"{part} failed\n{traceback.format_exc()}\n")
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    times = os.times()
-    print(f"cpu_s = {times.children_user + times.children_system:.0f}")
+    print(f"cpu_s = {total:.0f}")
     if failed:
         sys.stderr.write(f"grid: {', '.join(failed)} failed, see {workdir / 'grid.log'}\n")
         return 1

@@ -141,7 +141,7 @@ def train(workdir, channel, log=characterise.note):
     figures. The lane calls this before its transistor run.
     """
     workdir = Path(workdir)
-    params, profile, extra = characterise.characterise_corner(workdir, log=log)
+    params, profile, extra = characterise.characterise_shared(workdir, log=log)
     runner = build_runner()
     figures, out = run_model(runner, params, workdir, f"powerup_{channel}", "powerup", channel=channel,
                              noise_mv=extra["noise_mv"], rj_ps=RJ_PS)
@@ -157,7 +157,7 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     figures = {}
     try:
-        params, profile, extra = characterise.characterise_corner(workdir)
+        params, profile, extra = characterise.characterise_shared(workdir)
         figures.update({f"cpu_{part}_s": seconds for part, seconds in profile.items()})
         figures["cpu_characterise_s"] = sum(profile.values())
         noise_mv = extra["noise_mv"]

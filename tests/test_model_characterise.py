@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -118,3 +120,71 @@ def test_threshold_table_is_relative_to_code_zero():
     assert np.all(np.diff(table) > 0)
     with pytest.raises(characterise.CharacterisationError):
         characterise.threshold_table(outputs, {-32: 0.1, 0: 0.0, 31: -0.1})
+
+
+def shared_environment(monkeypatch, tmp_path, bench, netlist_text="x1 a b cell\n"):
+    run = tmp_path / "build" / "signoff" / "saascan" / "spec" / bench / "tt"
+    run.mkdir(parents=True)
+    header = run / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n")
+    netlist = run / "cells.spice"
+    netlist.write_text(f"* The cells of bench {bench}\n{netlist_text}")
+    for key, value in (("SIGNOFF_DIR", run), ("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist),
+                       ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(key, str(value))
+    return run
+
+
+def fake_characterisation(calls):
+    def characterise_corner(workdir, log=None):
+        calls.append(Path(workdir))
+        Path(workdir).mkdir(parents=True, exist_ok=True)
+        path = Path(workdir) / "model_params.txt"
+        path.write_text("corner tt\n")
+        return path, {"clocks": 226.0}, {"noise_mv": 1.5, "meta_mv": 0.1}
+    return characterise_corner
+
+
+def test_shared_characterisation_runs_once_for_equal_inputs(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(characterise, "characterise_corner", fake_characterisation(calls))
+    shared_environment(monkeypatch, tmp_path, "model")
+    first = characterise.characterise_shared(tmp_path / "model_work", log=lambda text: None)
+    # the lane's netlist differs only in signoff's comment line
+    shared_environment(monkeypatch, tmp_path, "lane")
+    second = characterise.characterise_shared(tmp_path / "lane_work", log=lambda text: None)
+    assert len(calls) == 1
+    assert first[0] == second[0] and second[0].read_text() == "corner tt\n"
+    assert second[1] == {"clocks": 226.0} and second[2]["noise_mv"] == 1.5
+    assert calls[0].parent == tmp_path / "build" / "signoff" / "saascan" / "characterisation"
+
+
+def test_shared_characterisation_reruns_for_another_netlist(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(characterise, "characterise_corner", fake_characterisation(calls))
+    shared_environment(monkeypatch, tmp_path, "model")
+    characterise.characterise_shared(tmp_path / "a", log=lambda text: None)
+    shared_environment(monkeypatch, tmp_path, "lane", netlist_text="x1 a c cell\n")
+    characterise.characterise_shared(tmp_path / "b", log=lambda text: None)
+    assert len(calls) == 2 and calls[0] != calls[1]
+
+
+def test_shared_characterisation_outside_a_signoff_run_stays_in_its_folder(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(characterise, "characterise_corner", fake_characterisation(calls))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "hand_run"))
+    characterise.characterise_shared(tmp_path / "work", log=lambda text: None)
+    assert calls == [tmp_path / "work"]
+
+
+def test_inputs_key_follows_corner_and_content(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* one bench\nx1 a b cell\n")
+    key = characterise.inputs_key([netlist], "tt", "1.8")
+    netlist.write_text("* another bench\nx1 a b cell\n")
+    assert characterise.inputs_key([netlist], "tt", "1.8") == key
+    assert characterise.inputs_key([netlist], "ss", "1.71") != key
+    netlist.write_text("* another bench\nx1 a b other\n")
+    assert characterise.inputs_key([netlist], "tt", "1.8") != key
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.inputs_key([tmp_path / "missing.spice"], "tt", "1.8")
