@@ -303,12 +303,14 @@ row whose covering run is not built yet says so and is listed in
        the settled edge clock 235 to 265 ps behind clk_d at every code; a
        pytest case plants a slow first period after each change.
    * - M8
-     - During the roam walk clk_d jumps by 9.4 ps (tt), 19.6 ps (ss) and
-       21.5 ps (ff) right after monitor steps near a quadrant boundary, on
-       top of a drift of 5 to 6 ps that follows the code. ``pi_mon`` loads
-       the same ``clk_inbuf`` outputs as ``pi_cdr``.
+     - During the roam walk clk_d jumps right after monitor steps near a
+       quadrant boundary, on top of a drift of 5 to 6 ps that follows the
+       code: walking from roam 0 to +16 and -16 it moves by up to 9.3 ps
+       (tt), 9.5 ps (ss) and 25.5 ps (ff) on the long channel and 19.8 ps on
+       the short channel (sign-off run). ``pi_mon`` loads the same
+       ``clk_inbuf`` outputs as ``pi_cdr``.
      - major
-     - Open.
+     - Open. No de errors in any walk.
      - ``lane`` ``roam_clk_d_shift_ps``; ``roam_clk_d_shift`` in
        ``signoff/pending``.
    * - M9

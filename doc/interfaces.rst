@@ -54,16 +54,20 @@ so ``q`` is high when the input was above the threshold.
 Neither DAC follows the CTLE's output common mode. ``thr_dac`` servoes
 its loads to 13/12 of ``vref``, and ``trim_dac`` servoes its outputs to
 1.44 times the gate voltage of a replica of the ``vbn`` diode. Both aim at
-1.30 V. On the schematic, ``signoff sim signoff/saascan.toml ctle`` prints
-them at code zero with the CTLE output beside them:
+1.30 V. The ``ctle`` bench of the sign-off run prints them at code zero
+with the CTLE output beside them (schematic):
 
 ======  ==============  ==============  ================
 Corner  ``trim_dac``    ``thr_dac``     CTLE output
 ======  ==============  ==============  ================
-tt      1.299 V         1.298 V         1.317 V
-ss      1.301 V         1.282 V         1.294 V
-ff      1.283 V         1.301 V         1.309 V
+tt      1.310 V         1.298 V         1.317 V
+ss      1.326 V         1.281 V         1.294 V
+ff      1.290 V         1.301 V         1.309 V
 ======  ==============  ==============  ================
+
+At code zero every bit of ``trim_dac`` is sunk from the top of its loads, and
+the output common mode moves by up to 18 mV towards full scale at ss
+(``doc/notes/trim_dac-shared-sign-pair.md``).
 
 The auxiliary pairs are wired crosswise, so a positive ``auxp - auxn`` or
 ``thrp - thrn`` raises the threshold, and both DACs drive ``outp`` above

@@ -57,29 +57,29 @@ corner. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V,
 | Channel loss, short trace, 1 GHz | 4.0 to 4.5 dB | 4.28 | – | – | met (board model) |
 | Channel loss, long trace, 1 GHz | 14.0 to 14.5 dB | 14.23 | – | – | met (board model) |
 | FEXT, weaker / stronger aggressor | −35 to −34 dB | −34.66 / −34.30 | – | – | met (board model) |
-| PRBS7 errors, long channel, both aggressors, monitor at roam +8, codes from the logic on the model | 0 | 0 of 280 | 0 of 272 | 0 of 272 | met |
-| PRBS7 errors, short channel | 0 | 0 of 280 | – | – | met |
-| Eye height at the CTLE output, long channel | ≥ 50 mV | 159.9 | 205.6 | 110.7 | met |
+| PRBS7 errors, long channel, both aggressors, monitor at roam 0 and threshold +31 (its worst kickback code), codes from the logic on the model | 0 | 0 of 280 | 0 of 272 | 0 of 272 | met |
+| PRBS7 errors, short channel | 0 | 0 of 272 | – | – | met |
+| Eye height at the CTLE output, long channel | ≥ 50 mV | 159.8 | 205.5 | 111.6 | met |
 | Eye width at the CTLE output, long channel | ≥ 0.35 UI | 0.83 | 0.78 | 0.87 | met |
-| Eye height across ±55 ps of both data clocks' sampling instants (project row) | ≥ 43 mV | 148.3 | 193.0 | 105.5 | met |
+| Eye height across ±55 ps of both data clocks' sampling instants (project row) | ≥ 43 mV | 141.0 | 187.6 | 102.9 | met |
 | Receive energy, slice supply | ≤ 24 pJ/bit (stretch 16) | 11.65 | – | – | met, stretch met |
-| Agreement, model eye height / width | ≤ 20 % | 1.9 / 0.1 | 2.4 / 0.4 | 0.3 / 0.7 | met (model and schematic) |
-| Agreement, model scan height / width | ≤ 20 % | 4.9 / 5.9 | 4.9 / 4.4 | 2.9 / 17.0 | met (model and schematic) |
+| Agreement, model eye height / width | ≤ 20 % | 1.8 / 0.2 | 2.3 / 0.3 | 0.5 / 0.4 | met (model and schematic) |
+| Agreement, model scan height / width | ≤ 20 % | 3.2 / 6.2 | 3.1 / 4.3 | 2.0 / 13.7 | met (model and schematic) |
 | CDR lock range | ≥ 300 ppm | 600 | 600 | 600 | met (model) |
 | Jitter tolerance at 1 MHz, estimated 1e-12 | ≥ 0.3 UIpp | 0.8 | 0.8 | 0.8 | met (model estimate, 2 ps rms and 1.5 mV rms assumed) |
 | CTLE pick misses, long and short channel | 0 | 0 | 0 | 0 | met (model) |
 | CTLE peaking, long setting | ≥ 12 dB | 16.4 | 17.9 | 13.4 | met |
 | CTLE peaking, short setting | ≤ 4 dB | 1.6 | 2.7 | 0.8 | met |
 | CTLE output common mode (project row) | 1.26 to 1.34 V | 1.317 | 1.294 | 1.309 | met |
-| Residual offset after trim, 10 mismatch samples | ≤ 12 mV | 2.65 | 3.12 | 7.77 | met |
-| Monitor threshold, lowest / highest, at the CTLE output | ≤ −150 / ≥ +150 mV | −154.7 / +149.7 | −155.6 / +150.2 | −158.0 / +153.2 | pending (tt high) |
-| Monitor threshold step, largest / smallest | ≤ 6 mV / > 0 | 5.35 / 4.98 | 5.16 / 4.85 | 6.29 / 5.48 | pending (ff largest) |
+| Residual offset after trim, 10 mismatch samples | ≤ 12 mV | 3.01 | 4.52 | 6.11 | met |
+| Monitor threshold, lowest / highest, at the CTLE output | ≤ −150 / ≥ +150 mV | −157.6 / +152.4 | −158.6 / +153.1 | −161.0 / +156.0 | met |
+| Monitor threshold step at the CTLE output, largest / smallest | ≤ 6 mV / > 0 | 5.07 / 4.64 | 5.29 / 4.36 | 5.22 / 4.75 | met |
 | Monitor interpolator step, smallest / largest | 5 to 30 ps | 11.06 / 17.90 | 11.78 / 21.67 | 9.59 / 19.37 | met |
 | CDR interpolator step (project row) | 5 to 30 ps | 11.09 / 17.90 | 11.72 / 21.62 | 9.56 / 19.42 | met |
 | Edge clock after data clock (project rows) | 235 to 265 ps | 249.2 to 253.9 | 250.5 to 254.0 | 247.0 to 254.0 | met |
 | Mixer input 10–90 % / third harmonic (project rows) | ≥ 250 ps / ≥ 20 dB | 303 / 33.2 | 297 / 34.5 | 299 / 29.3 | met |
 | Data clock duty-cycle error (project row) | ≤ 10 ps | 0.94 | 3.49 | 2.58 | met |
-| Monitor kickback on the even data slicer (project row) | ≤ 3 mV | 1.59 | 1.51 | 2.26 | met |
+| Monitor kickback on the even data slicer (project row) | ≤ 3 mV | 1.45 | 1.51 | 2.26 | met |
 | Deserialiser pairing and latency errors (project rows) | 0 | 0 of 339 | 0 of 339 | 0 of 339 | met |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 of 33 cases / 0 | – | – | met (RTL) |
 | Flow slack, derate and violations | see `signoff/pending` | | | | flow not built |
