@@ -27,4 +27,17 @@ Three figures fail, all in the CTLE:
 
 The trim DAC's output common mode also moves further than at the sign-off corners (1.20 V at ff_passives_high, 1.33 V at ss_passives_low), which the offset rows absorb through the trims.
 
-The `grid` and `kickback` benches were not run at these corners, and `offset` was not run at ff_passives_high. Together they take well over an hour of one thread a corner, more than this run had, so their rows stay untested at the crossings. No search ended at full scale in the offset runs that were made.
+## Offset and kickback with the trim DAC's shared sign pair
+
+`offset` (two mismatch samples a corner, `signoff sim crossings/saascan_crossings.toml offset --corner C`) and `kickback` (`signoff sim crossings/saascan_crossings.toml kickback --corner C`) were run again at all four crossings after the trim DAC changed (`trim_dac-shared-sign-pair.md`), on the schematic:
+
+| Corner | Worst residual offset | Trims run out | Kickback, worst shift |
+|---|---|---|---|
+| ss_cold | 1.36 mV | one slicer in one sample | **stopped** |
+| ff_hot_low | 2.64 mV | none | 1.67 mV (de, roam −3, threshold +31) |
+| ss_passives_low | 2.72 mV | none | **stopped** |
+| ff_passives_high | 0.89 mV | none | 2.36 mV on de (roam 0, threshold +31); 2.61 mV on any slicer |
+
+The offset rows hold at every crossing. The kickback bench stops at ss_cold and at ss_passives_low: while it searches the line level at which a target slicer turns over, one of its decisions was still between the rails 0.8 ns after the slicer's clock (`do` at ss_cold read 0.37 and 1.05 V in two cycles, at a line level of 0.0 mV, where the slicer has no offset in this bench). A comparator whose input sits that close to its threshold regenerates for longer, and at slow process with 1.71 V it needs more than 0.8 ns. The bench treats an undecided output as a failed run, so no shift was measured there. Whether the lane's retiming flip-flops then see a level between the rails has not been checked at these corners (`crossings_kickback_unsettled` in `signoff/pending`).
+
+The `grid` bench was started at all four crossings but stopped by hand before it finished: its walk through the front end takes about 15 minutes of one thread a corner alone, and with the other crossings and the sign-off run sharing the cores it would not have finished in time. Its rows stay untested at the crossings (`crossings_grid` in `signoff/pending`).
