@@ -152,6 +152,9 @@ Set up and run exactly what CI runs (netlists, unit tests, then
 
     python3 -m pip install -r requirements.txt && make test
 
+On 8 cores a clean-clone `.ci/run` took 57 minutes
+(`doc/notes/ci-run-time.md`).
+
 One bench at one corner while designing:
 
     signoff sim signoff/saascan.toml ctle --corner tt

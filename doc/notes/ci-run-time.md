@@ -35,3 +35,17 @@ instead of 300 to 360 s, the kickback bench 7.2 minutes of wall time instead of 
 threshold half 365 CPU s instead of 683 (before its steps moved to the CTLE output), and the
 lane 1,787 CPU s instead of 2,113 (its PRBS run 1,248 s instead of 1,443, peak memory 1,830 MB
 instead of 2,145).
+
+The grid bench had also run its two parts one after the other (47 minutes at ff in the first
+run after the changes above), so they now run side by side. Within one sign-off run the model
+bench and both lanes read one characterisation a corner (`characterise_shared`, keyed by the
+netlist, header, levels and scripts), which the model bench usually makes first. The second
+planted circuit fault moved from the deserialiser (about 5 minutes a corner, and its patch
+was never netlisted inside the fault run) to the CTLE's long-setting switch, which the `ctle`
+bench catches in about a minute a corner.
+
+## Result
+A clean-clone `.ci/run` (empty HOME, 8 cores) of the revision with all of these took
+56 min 56 s: 48 minutes for the benches, 7 minutes for the three planted faults, the rest for
+installing, netlisting and pytest, with 392 CPU minutes in all. Its row values equal those of
+the run before it, value for value.

@@ -40,4 +40,25 @@ The trim DAC's output common mode also moves further than at the sign-off corner
 
 The offset rows hold at every crossing. The kickback bench stops at ss_cold and at ss_passives_low: while it searches the line level at which a target slicer turns over, one of its decisions was still between the rails 0.8 ns after the slicer's clock (`do` at ss_cold read 0.37 and 1.05 V in two cycles, at a line level of 0.0 mV, where the slicer has no offset in this bench). A comparator whose input sits that close to its threshold regenerates for longer, and at slow process with 1.71 V it needs more than 0.8 ns. The bench treats an undecided output as a failed run, so no shift was measured there. Whether the lane's retiming flip-flops then see a level between the rails has not been checked at these corners (`crossings_kickback_unsettled` in `signoff/pending`).
 
-The `grid` bench was started at all four crossings but stopped by hand before it finished: its walk through the front end takes about 15 minutes of one thread a corner alone, and with the other crossings and the sign-off run sharing the cores it would not have finished in time. Its rows stay untested at the crossings (`crossings_grid` in `signoff/pending`).
+## Grid
+
+`grid` ran at all four crossings (`signoff sim crossings/saascan_crossings.toml grid --corner C`, schematic) with the threshold steps located through the front end:
+
+| Corner | Threshold, lowest / highest | Threshold step, largest / smallest | Monitor interpolator step |
+|---|---|---|---|
+| ss_cold | −152.8 / +150.2 mV* | 5.01 / 4.42 mV* | **stopped** |
+| ff_hot_low | −204.4 / +196.9 mV | **6.68** / 5.94 mV | 14.0 to 19.4 ps |
+| ss_passives_low | −188.5 / +181.4 mV | **6.15** / 5.30 mV | 14.0 to 20.1 ps |
+| ff_passives_high | −159.9 / +155.4 mV | 5.18 / 4.86 mV | 6.8 to 19.8 ps |
+
+\* At ss_cold the interpolator half stopped: clk_m at code 0 came back 1.19 ps away from where it started after the 64-code sweep, against the bench's 1 ps settling tolerance, so the clock path was still drifting there. The bench then reports no figure at all; the threshold figures of that row are read from the threshold half's own `grid_threshold.csv` of the same run, where every code was located. Code +31 sits only 0.2 mV above the 150 mV floor there.
+
+The largest threshold step misses 6 mV at both corners with low resistors and capacitors at 105 °C. There the span grows to about ±190 to ±200 mV, 25 to 30 % over the sign-off corners, and the step with it. The span follows the threshold pair's weight against the input pair at the CTLE output, which the low passives and the heat move together; this has not been analysed further.
+
+## What failed at the crossings
+- CTLE: long peaking 11.22 dB at ss_passives_low (at least 12 dB); output common mode 1.230 V at ff_hot_low and 1.232 V at ss_passives_low (at least 1.26 V).
+- Monitor threshold step: 6.68 mV at ff_hot_low and 6.15 mV at ss_passives_low (at most 6 mV).
+- The kickback bench stops at ss_cold and ss_passives_low (a slicer undecided 0.8 ns after its clock at its threshold), and the grid bench's interpolator half at ss_cold (clk_m drifts 1.19 ps over the sweep).
+- Offset, the deserialiser and the kickback shift where measured (1.67 and 2.61 mV at the fast crossings) hold.
+
+Each is listed in `signoff/pending` under a `crossings_` key; the locked corners are unchanged.
