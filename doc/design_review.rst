@@ -307,7 +307,7 @@ row whose covering run is not built yet says so and is listed in
        quadrant boundary, on top of a drift of 5 to 6 ps that follows the
        code: walking from roam 0 to +16 and -16 it moves by up to 9.3 ps
        (tt), 9.5 ps (ss) and 25.5 ps (ff) on the long channel and 19.8 ps on
-       the short channel (sign-off run). ``pi_mon`` loads the same
+       the short channel (clean-clone CI run, schematic). ``pi_mon`` loads the same
        ``clk_inbuf`` outputs as ``pi_cdr``.
      - major
      - Open. No de errors in any walk.
@@ -315,7 +315,7 @@ row whose covering run is not built yet says so and is listed in
        ``signoff/pending``.
    * - M9
      - Code +31 of the monitor sat 149.66 mV above code 0 at the CTLE
-       output at tt, against at least 150 mV.
+       output at tt, against at least 150 mV (previous CI run, schematic).
      - major
      - ``thr_dac``'s loads 2 % higher (21.3 um units instead of 20.87 um),
        so the span grows by the same ratio at every corner.
@@ -328,7 +328,8 @@ row whose covering run is not built yet says so and is listed in
        the ends: 6.29 mV at ff against 6 mV. Read through the front end, a
        step taken between drives run at different codes also mixed in the
        last decision's kickback residue, which depends on the code
-       (steps of 3.4 to 6.7 mV at ss).
+       (steps of 3.4 to 6.7 mV at ss, hand run of the grid bench's threshold half,
+       schematic).
      - major
      - The grid bench locates every code through the front end with every
        slicer clocked, and turns each code's drive into the CTLE output from

@@ -86,8 +86,8 @@ code is two's complement: ``b[5:0]`` read as a signed number ``n`` from
 the monitor's trim is found at ``n = 0``. The DAC's own output step is
 4.65 mV at tt (the DAC deck of the model characterisation, schematic).
 Read at the CTLE output, with every slicer clocked, the monitor's step is
-about 4.9 mV at tt (the ``grid`` bench measures every code at each
-corner), and the span reaches past +-150 mV.
+about 4.9 mV at tt (the ``grid`` bench of the clean-clone CI run measures
+every code at each corner, schematic), and the span reaches past +-150 mV.
 After a code change the DAC settles to 0.1 LSB within 20 ns at ss, so a
 scan waits that long before it counts.
 

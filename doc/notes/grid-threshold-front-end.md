@@ -1,5 +1,7 @@
 # grid: threshold decisions at a 10 ps step, and the span at the CTLE output
 
+Since superseded: the step rows are now located code by code at the CTLE output and the monitor-alone walk and its `_alone` figures are gone (`grid-threshold-at-ctle-output.md`). What follows describes the bench as it was.
+
 ## What failed
 The threshold half of the grid bench ran with a 25 ps step limit and `trtol=1`. At ff the StrongARM regenerates in about 40 ps, so its decisions followed the time steps, and codes -28 to -23 scattered by about 1.5 mV (largest step 7.41 mV). The monitor was also driven from ideal sources through 400 ohm with no other slicer beside it, so the span it measured was not the one the CTLE output sees.
 

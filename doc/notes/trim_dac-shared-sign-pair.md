@@ -36,6 +36,8 @@ up to 18 mV at ss, because `top` rises by the loads' drop as more bits are set a
 `MR` see a different drain voltage. The auxiliary pair takes that as a common-mode shift.
 
 The same 17.4 ns transient takes 18.6 s instead of 33.8 s with the machine loaded as in CI
-(9.5 s against 28.4 s on an idle machine), and the deck loads in about a third of the time.
+(9.5 s against 28.4 s on an idle machine), and the deck loads in about a third of the time
+(hand runs of the kickback deck at tt, schematic).
 Mismatch draws now fall on other devices, so every sample's trims differ from the old runs;
-the offset bench at tt gives residuals of 0.53 to 2.67 mV over its ten samples.
+the offset bench at tt gives residuals of 0.53 to 2.67 mV over its ten samples
+(`signoff sim signoff/saascan.toml offset --corner tt`, schematic).
