@@ -27,6 +27,10 @@ vlong long 0 {vdd}
 vcal cal 0 0
 xctle inp inn vcm outp outn long cal vbn vref vddc vss ctle
 
+* route to the five slicers, estimate
+croutep outp vss 60f
+crouten outn vss 60f
+
 * five slicers frozen at one instant of the half-rate cycle
 * At any instant two of the four data and edge slicers evaluate and two are in reset, so de and
 * ee are held evaluating and do and eo in reset, and the monitor is run in both states. With its

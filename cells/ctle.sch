@@ -66,14 +66,6 @@ C {lab_pin.sym} 1240 -520 0 0 {name=l30 lab=cal}
 C {lab_pin.sym} 1280 -490 0 1 {name=l31 lab=vcm}
 C {lab_pin.sym} 1280 -520 0 1 {name=l32 lab=vss}
 T {matches MTP} 1300 -580 0 0 0.2 0.2 {}
-C {capa.sym} 1680 -520 0 0 {name=CWGP m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1680 -550 0 0 {name=l33 lab=gate_p}
-C {lab_pin.sym} 1680 -490 0 0 {name=l34 lab=vss}
-T {wire-load estimate, switch to pair} 1720 -580 0 0 0.2 0.2 {}
-C {capa.sym} 2100 -520 0 0 {name=CWGN m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 -550 0 0 {name=l35 lab=gate_n}
-C {lab_pin.sym} 2100 -490 0 0 {name=l36 lab=vss}
-T {wire-load estimate, switch to pair} 2140 -580 0 0 0.2 0.2 {}
 T {local bias, keeps the tails off vbn} -300 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=MB1 L=1 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -290 0 1 {name=l37 lab=bias_d}
@@ -189,14 +181,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 520 0 0 {name=CB1N model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 1260 490 0 0 {name=l103 lab=src1_n}
 C {lab_pin.sym} 1260 550 0 0 {name=l104 lab=cb1_n}
 T {matches CB1P} 1300 460 0 0 0.2 0.2 {}
-C {capa.sym} 1680 520 0 0 {name=CWMP m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1680 490 0 0 {name=l105 lab=mid_p}
-C {lab_pin.sym} 1680 550 0 0 {name=l106 lab=vss}
-T {wire-load estimate, stage 1 to stage 2} 1720 460 0 0 0.2 0.2 {}
-C {capa.sym} 2100 520 0 0 {name=CWMN m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 490 0 0 {name=l107 lab=mid_n}
-C {lab_pin.sym} 2100 550 0 0 {name=l108 lab=vss}
-T {wire-load estimate, stage 1 to stage 2} 2140 460 0 0 0.2 0.2 {}
 T {stage 2} -300 760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 780 0 0 {name=M2P L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l109 lab=outn}
@@ -282,14 +266,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1300 0 0 {name=CB2N model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1260 1270 0 0 {name=l159 lab=src2_n}
 C {lab_pin.sym} 1260 1330 0 0 {name=l160 lab=cb2_n}
 T {matches CB2P} 1300 1240 0 0 0.2 0.2 {}
-C {capa.sym} 1680 1300 0 0 {name=CWOP m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1680 1270 0 0 {name=l161 lab=outp}
-C {lab_pin.sym} 1680 1330 0 0 {name=l162 lab=vss}
-T {wire-load estimate, route to five slicers} 1720 1240 0 0 0.2 0.2 {}
-C {capa.sym} 2100 1300 0 0 {name=CWON m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 1270 0 0 {name=l163 lab=outn}
-C {lab_pin.sym} 2100 1330 0 0 {name=l164 lab=vss}
-T {wire-load estimate, route to five slicers} 2140 1240 0 0 0.2 0.2 {}
 T {stage 1 replica and servo} -300 1540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1560 0 0 {name=MPR1 L=0.35 W=17.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l165 lab=vdd}

@@ -254,6 +254,7 @@ def characterise_ctle(workdir, header):
              "xterm inp inn vcm vdd 0 rx_term",
              "vlong long 0 {vdd}", "vcal cal 0 0",
              "xctle inp inn vcm outp outn long cal vbn vref vdd 0 ctle", *slicer_load,
+             "croutep outp 0 60f", "crouten outn 0 60f",
              "* DC transfer: a second CTLE driven through a divider around the line's common mode",
              "vdiff dp dn dc 0", "rdp dp dmid 10k", "rdn dn dmid 10k", "vmid dmid 0 1.1",
              "xctle_dc dp dn vcm dcp dcn long 0 vbn vref vdd 0 ctle",

@@ -215,6 +215,8 @@ def deck(header, netlist, schedule):
         "Rlinep linep inp 50",
         "Rlinen linen inn 50",
         "Xctle inp inn line ctlep ctlen long cal vbn vref vdd_load 0 ctle",
+        "Croutep ctlep 0 60f",
+        "Crouten ctlen 0 60f",
         # Slicers without their trim DACs, which only cost time here. The trim pairs sit
         # on ctlep, within 20 mV of the DACs' output level, with no differential.
         *(f"X{name} {clock} ctlep ctlen ctlep ctlep {name}_p {name}_n vdd_load 0 strongarm\n"

@@ -19,6 +19,10 @@ xbias vbn vref vss vdd vss vbnc rx_bias
 * equaliser
 xctle inp inn vcm outp outn long cal vbn vref vdd vss ctle
 
+* route to the five slicers, estimate
+croutep outp vss 60f
+crouten outn vss 60f
+
 * data and edge slicers, and the monitor
 xde outp outn ck_de tde[5] tde[4] tde[3] tde[2] tde[1] tde[0] de deb vbn vdd vss slicer
 xdo outp outn ck_do tdo[5] tdo[4] tdo[3] tdo[2] tdo[1] tdo[0] do dob vbn vdd vss slicer

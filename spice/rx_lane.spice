@@ -24,6 +24,10 @@ xbias vbn vref vss vdd vss vbnc rx_bias
 * equaliser
 xctle inp inn vcm ctlep ctlen long cal vbn vref vdd vss ctle
 
+* route to the five slicers, estimate
+croutep ctlep vss 60f
+crouten ctlen vss 60f
+
 * data and edge slicers
 xde ctlep ctlen clk_d tde[5] tde[4] tde[3] tde[2] tde[1] tde[0] de deb vbn vdd vss slicer
 xdo ctlep ctlen clk_db tdo[5] tdo[4] tdo[3] tdo[2] tdo[1] tdo[0] do dob vbn vdd vss slicer
