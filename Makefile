@@ -1,11 +1,13 @@
 # saascan build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lane lane_short test unit signoff crossings plots clean model-sim rtl-lint logic logic-build
+.PHONY: all netlists lane lane_short test unit signoff crossings plots clean model-sim rtl-lint logic logic-build layout
 
 all: netlists
 
@@ -75,7 +77,19 @@ unit:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists
+# CTLE layout from its Magic script
+build/gds/ctle.gds: layout/ctle.tcl
+	@mkdir -p $(@D) build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/ctle.log 2>&1 || { tail -20 build/layout/ctle.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/ctle.log; echo "magic wrote no $@"; exit 1; }
+
+doc/plots/ctle_layout.png: build/gds/ctle.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+
+layout: build/gds/ctle.gds doc/plots/ctle_layout.png
+
+signoff: netlists build/gds/ctle.gds
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: netlists unit signoff

@@ -4,113 +4,193 @@ K {}
 V {}
 S {}
 E {}
-T {StrongARM comparator with trim pair and threshold pair} 0 -400 0 0 0.3 0.3 {}
-C {ipin.sym} -400 -300 0 0 {name=p1 lab=clk}
-C {ipin.sym} -400 -260 0 0 {name=p2 lab=inp}
-C {ipin.sym} -400 -220 0 0 {name=p3 lab=inn}
-C {ipin.sym} -400 -180 0 0 {name=p4 lab=auxp}
-C {ipin.sym} -400 -140 0 0 {name=p5 lab=auxn}
-C {ipin.sym} -400 -100 0 0 {name=p6 lab=thrp}
-C {ipin.sym} -400 -60 0 0 {name=p7 lab=thrn}
-C {opin.sym} -400 -20 0 0 {name=p8 lab=outp}
-C {opin.sym} -400 20 0 0 {name=p9 lab=outn}
-C {iopin.sym} -400 60 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -400 100 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=0.15 W=2 nf=1 mult=9 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {tail switch, 1.5 x the slicer's because it feeds the input and threshold pairs} 40 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 0 0 0 {name=l1 lab=clk}
-C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=tail}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {input pair, LVT for headroom at 1.26 V; nf = 1 fingers because multi-finger LVT bins fail} 340 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 280 0 0 0 {name=l5 lab=inp}
-C {lab_pin.sym} 320 -30 0 1 {name=l6 lab=x}
-C {lab_pin.sym} 320 30 0 1 {name=l7 lab=tail}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M2 L=0.15 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {input pair, LVT for headroom at 1.26 V; nf = 1 fingers because multi-finger LVT bins fail} 640 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 580 0 0 0 {name=l9 lab=inn}
-C {lab_pin.sym} 620 -30 0 1 {name=l10 lab=y}
-C {lab_pin.sym} 620 30 0 1 {name=l11 lab=tail}
-C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M3 L=0.15 W=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {cross-coupled NMOS, LVT: both outputs first droop to about 0.9 V, where a standard device has too little overdrive to regenerate quickly at ss} 940 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 880 0 0 0 {name=l13 lab=outp}
-C {lab_pin.sym} 920 -30 0 1 {name=l14 lab=outn}
-C {lab_pin.sym} 920 30 0 1 {name=l15 lab=x}
-C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M4 L=0.15 W=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {cross-coupled NMOS, LVT: both outputs first droop to about 0.9 V, where a standard device has too little overdrive to regenerate quickly at ss} 1240 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1180 0 0 0 {name=l17 lab=outn}
-C {lab_pin.sym} 1220 -30 0 1 {name=l18 lab=outp}
-C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=y}
-C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M5 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {cross-coupled PMOS, holds the high side} 40 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 250 0 0 {name=l21 lab=outp}
-C {lab_pin.sym} 20 220 0 1 {name=l22 lab=vdd}
-C {lab_pin.sym} 20 280 0 1 {name=l23 lab=outn}
-C {lab_pin.sym} 20 250 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=M6 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {cross-coupled PMOS, holds the high side} 340 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 280 250 0 0 {name=l25 lab=outn}
-C {lab_pin.sym} 320 220 0 1 {name=l26 lab=vdd}
-C {lab_pin.sym} 320 280 0 1 {name=l27 lab=outp}
-C {lab_pin.sym} 320 250 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {output reset, a grounded output is within 10 mV of vdd 290 ps after the clock falls at ss} 640 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 580 250 0 0 {name=l29 lab=clk}
-C {lab_pin.sym} 620 220 0 1 {name=l30 lab=vdd}
-C {lab_pin.sym} 620 280 0 1 {name=l31 lab=outn}
-C {lab_pin.sym} 620 250 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {output reset, a grounded output is within 10 mV of vdd 290 ps after the clock falls at ss} 940 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 880 250 0 0 {name=l33 lab=clk}
-C {lab_pin.sym} 920 220 0 1 {name=l34 lab=vdd}
-C {lab_pin.sym} 920 280 0 1 {name=l35 lab=outp}
-C {lab_pin.sym} 920 250 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=M9 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {drain reset to vdd, 3 um so x and y are fully precharged by the clock edge at ss} 1240 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1180 250 0 0 {name=l37 lab=clk}
-C {lab_pin.sym} 1220 220 0 1 {name=l38 lab=vdd}
-C {lab_pin.sym} 1220 280 0 1 {name=l39 lab=x}
-C {lab_pin.sym} 1220 250 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M10 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {drain reset to vdd, 3 um so x and y are fully precharged by the clock edge at ss} 40 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 500 0 0 {name=l41 lab=clk}
-C {lab_pin.sym} 20 470 0 1 {name=l42 lab=vdd}
-C {lab_pin.sym} 20 530 0 1 {name=l43 lab=y}
-C {lab_pin.sym} 20 500 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 500 0 0 {name=M11 L=0.15 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {trim pair, a quarter of the input pair; auxp above auxn raises the threshold} 340 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 280 500 0 0 {name=l45 lab=auxn}
-C {lab_pin.sym} 320 470 0 1 {name=l46 lab=x}
-C {lab_pin.sym} 320 530 0 1 {name=l47 lab=tail}
-C {lab_pin.sym} 320 500 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 500 0 0 {name=M12 L=0.15 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {trim pair, a quarter of the input pair; auxp above auxn raises the threshold} 640 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 580 500 0 0 {name=l49 lab=auxp}
-C {lab_pin.sym} 620 470 0 1 {name=l50 lab=y}
-C {lab_pin.sym} 620 530 0 1 {name=l51 lab=tail}
-C {lab_pin.sym} 620 500 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 500 0 0 {name=M13 L=0.15 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {threshold pair, a copy of the input pair so the threshold equals thrp - thrn} 940 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 880 500 0 0 {name=l53 lab=thrn}
-C {lab_pin.sym} 920 470 0 1 {name=l54 lab=x}
-C {lab_pin.sym} 920 530 0 1 {name=l55 lab=tail}
-C {lab_pin.sym} 920 500 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 500 0 0 {name=M14 L=0.15 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {threshold pair, a copy of the input pair so the threshold equals thrp - thrn} 1240 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1180 500 0 0 {name=l57 lab=thrp}
-C {lab_pin.sym} 1220 470 0 1 {name=l58 lab=y}
-C {lab_pin.sym} 1220 530 0 1 {name=l59 lab=tail}
-C {lab_pin.sym} 1220 500 0 1 {name=l60 lab=vss}
-C {capa.sym} 1600 0 0 0 {name=C1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-T {wire-load estimate 1 fF} 1620 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 -30 0 0 {name=l61 lab=outp}
-C {lab_pin.sym} 1600 30 0 0 {name=l62 lab=vss}
-C {capa.sym} 1800 0 0 0 {name=C2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-T {wire-load estimate 1 fF} 1820 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1800 -30 0 0 {name=l63 lab=outn}
-C {lab_pin.sym} 1800 30 0 0 {name=l64 lab=vss}
+T {StrongARM comparator with trim pair and threshold pair} -900 -640 0 0 0.3 0.3 {}
+C {ipin.sym} -900 -10 0 0 {name=p1 lab=clk}
+C {ipin.sym} -900 100 0 0 {name=p2 lab=inp}
+C {ipin.sym} -900 120 0 0 {name=p3 lab=inn}
+C {ipin.sym} -900 140 0 0 {name=p4 lab=auxp}
+C {ipin.sym} -900 80 0 0 {name=p5 lab=auxn}
+C {ipin.sym} -900 160 0 0 {name=p6 lab=thrp}
+C {ipin.sym} -900 60 0 0 {name=p7 lab=thrn}
+C {opin.sym} 1000 -280 0 0 {name=p8 lab=outp}
+C {opin.sym} 1000 -260 0 0 {name=p9 lab=outn}
+C {iopin.sym} -900 -420 0 1 {name=p10 lab=vdd}
+C {iopin.sym} -900 220 0 1 {name=p11 lab=vss}
+N -900 -420 -640 -420 {}
+N -640 -420 -420 -420 {}
+N -420 -420 -200 -420 {}
+N -200 -420 200 -420 {}
+N 200 -420 420 -420 {}
+N 420 -420 640 -420 {}
+N -900 220 0 220 {}
+N 0 220 740 220 {}
+N 740 220 900 220 {}
+C {sky130_fd_pr/nfet_01v8.sym} -20 -10 0 0 {name=M0 L=0.15 W=2 nf=1 mult=9 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail switch, 1.5 x the
+slicer's because it feeds the
+input and threshold pairs} -110 250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -10 0 1 {name=l1 lab=vss}
+N -900 -10 -40 -10 {}
+N 0 20 0 220 {}
+N -640 -40 -420 -40 {}
+N -420 -40 -200 -40 {}
+N -200 -40 0 -40 {}
+N 0 -40 200 -40 {}
+N 200 -40 420 -40 {}
+N 420 -40 640 -40 {}
+C {lab_wire.sym} -100 -40 0 0 {name=l2 lab=tail}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -220 -100 0 0 {name=M1 L=0.15 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input pair, LVT for headroom
+at 1.26 V; nf = 1 fingers
+because multi-finger LVT
+bins fail} -320 250 0 0 0.2 0.2 {}
+C {lab_pin.sym} -200 -100 0 1 {name=l3 lab=vss}
+N -900 100 -260 100 {}
+N -260 100 -260 -100 {}
+N -260 -100 -240 -100 {}
+N -200 -70 -200 -40 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -100 0 1 {name=M2 L=0.15 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input pair, LVT for headroom
+at 1.26 V; nf = 1 fingers
+because multi-finger LVT
+bins fail} 100 250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 -100 0 0 {name=l4 lab=vss}
+N -900 120 260 120 {}
+N 260 120 260 -100 {}
+N 260 -100 240 -100 {}
+N 200 -70 200 -40 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -180 -220 0 1 {name=M3 L=0.15 W=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cross-coupled NMOS, LVT: both
+outputs first droop to about
+0.9 V, where a standard device
+has too little overdrive to
+regenerate quickly at ss} -320 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} -200 -220 0 0 {name=l5 lab=vss}
+N -200 -190 -200 -160 {}
+N -200 -160 -200 -130 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 -220 0 0 {name=M4 L=0.15 W=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cross-coupled NMOS, LVT: both
+outputs first droop to about
+0.9 V, where a standard device
+has too little overdrive to
+regenerate quickly at ss} 100 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 -220 0 1 {name=l6 lab=vss}
+N 200 -190 200 -160 {}
+N 200 -160 200 -130 {}
+C {sky130_fd_pr/pfet_01v8.sym} -180 -340 0 1 {name=M5 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cross-coupled PMOS, holds
+the high side} -260 -540 0 0 0.2 0.2 {}
+C {lab_pin.sym} -200 -340 0 0 {name=l7 lab=vdd}
+N -200 -370 -200 -420 {}
+N -200 -310 -200 -280 {}
+N -200 -280 -200 -250 {}
+N -160 -340 -160 -260 {}
+N -160 -260 -160 -220 {}
+C {sky130_fd_pr/pfet_01v8.sym} 180 -340 0 0 {name=M6 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cross-coupled PMOS, holds
+the high side} 140 -540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 -340 0 1 {name=l8 lab=vdd}
+N 200 -370 200 -420 {}
+N 200 -310 200 -280 {}
+N 200 -280 200 -250 {}
+N 160 -340 160 -260 {}
+N 160 -260 160 -220 {}
+N -200 -280 -120 -280 {}
+N -120 -280 120 -260 {}
+N 120 -260 160 -260 {}
+N 200 -280 120 -280 {}
+N 120 -280 -120 -260 {}
+N -120 -260 -160 -260 {}
+C {sky130_fd_pr/pfet_01v8.sym} -440 -340 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output reset, a grounded
+output is within 10 mV of vdd
+290 ps after the clock falls
+at ss} -480 -540 0 0 0.2 0.2 {}
+C {lab_pin.sym} -420 -340 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} -460 -340 0 0 {name=l10 lab=clk}
+N -420 -370 -420 -420 {}
+N -420 -310 -420 -280 {}
+N -420 -280 -200 -280 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -340 0 1 {name=M8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output reset, a grounded
+output is within 10 mV of vdd
+290 ps after the clock falls
+at ss} 360 -540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -340 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 460 -340 0 1 {name=l12 lab=clk}
+N 420 -370 420 -420 {}
+N 420 -310 420 -280 {}
+N 420 -280 200 -280 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -340 0 1 {name=M10 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drain reset to vdd, 3 um so
+x and y are fully precharged
+by the clock edge at ss} 580 -540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 -340 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 680 -340 0 1 {name=l14 lab=clk}
+N 640 -370 640 -420 {}
+N 640 -310 640 -160 {}
+C {sky130_fd_pr/pfet_01v8.sym} -660 -340 0 0 {name=M9 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drain reset to vdd, 3 um so
+x and y are fully precharged
+by the clock edge at ss} -700 -540 0 0 0.2 0.2 {}
+C {lab_pin.sym} -640 -340 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} -680 -340 0 0 {name=l16 lab=clk}
+N -640 -370 -640 -420 {}
+N -640 -310 -640 -160 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -440 -100 0 0 {name=M11 L=0.15 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {trim pair, a quarter of the
+input pair; auxp above auxn
+raises the threshold} -520 250 0 0 0.2 0.2 {}
+C {lab_pin.sym} -420 -100 0 1 {name=l17 lab=vss}
+N -900 80 -480 80 {}
+N -480 80 -480 -100 {}
+N -480 -100 -460 -100 {}
+N -420 -70 -420 -40 {}
+N -420 -130 -420 -160 {}
+N -200 -160 -420 -160 {}
+N -420 -160 -640 -160 {}
+C {lab_wire.sym} -310 -160 0 0 {name=l18 lab=x}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -100 0 1 {name=M12 L=0.15 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {trim pair, a quarter of the
+input pair; auxp above auxn
+raises the threshold} 310 250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -100 0 0 {name=l19 lab=vss}
+N -900 140 480 140 {}
+N 480 140 480 -100 {}
+N 480 -100 460 -100 {}
+N 420 -70 420 -40 {}
+N 420 -130 420 -160 {}
+N 200 -160 420 -160 {}
+N 420 -160 640 -160 {}
+C {lab_wire.sym} 310 -160 0 0 {name=l20 lab=y}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -660 -100 0 0 {name=M13 L=0.15 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {threshold pair, a copy of the
+input pair so the threshold
+equals thrp - thrn} -740 250 0 0 0.2 0.2 {}
+C {lab_pin.sym} -640 -100 0 1 {name=l21 lab=vss}
+N -900 60 -700 60 {}
+N -700 60 -700 -100 {}
+N -700 -100 -680 -100 {}
+N -640 -70 -640 -40 {}
+N -640 -130 -640 -160 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -100 0 1 {name=M14 L=0.15 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {threshold pair, a copy of the
+input pair so the threshold
+equals thrp - thrn} 520 250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 -100 0 0 {name=l22 lab=vss}
+N -900 160 700 160 {}
+N 700 160 700 -100 {}
+N 700 -100 680 -100 {}
+N 640 -70 640 -40 {}
+N 640 -130 640 -160 {}
+N 420 -280 900 -280 {}
+N 900 -280 1000 -280 {}
+N 900 -280 900 -250 {}
+C {capa.sym} 900 -220 0 0 {name=C1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+T {wire-load estimate 1 fF} 910 -150 0 0 0.2 0.2 {}
+N 900 -190 900 220 {}
+N 160 -260 740 -260 {}
+N 740 -260 1000 -260 {}
+C {capa.sym} 740 -230 0 0 {name=C2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+T {wire-load estimate 1 fF} 750 -150 0 0 0.2 0.2 {}
+N 740 -200 740 220 {}
