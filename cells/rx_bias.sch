@@ -4,253 +4,379 @@ K {}
 V {}
 S {}
 E {}
-C {opin.sym} 2400 -300 0 0 {name=p1 lab=vbn}
-C {opin.sym} 2400 -260 0 0 {name=p2 lab=vref}
-C {ipin.sym} -400 -220 0 0 {name=p3 lab=pd}
-C {iopin.sym} -400 -180 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -400 -140 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=pdb}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pd}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {logic inverter for pd} 50 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=pdb}
-C {lab_pin.sym} 340 0 0 0 {name=l6 lab=pd}
-C {lab_pin.sym} 380 30 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vss}
-T {logic inverter for pd} 410 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=nb1}
-C {lab_pin.sym} 700 0 0 0 {name=l10 lab=nb1}
-C {lab_pin.sym} 740 30 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 740 0 0 1 {name=l12 lab=vss}
-T {core unit, half the vbn unit at 25 uA} 770 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=M4 L=1 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=l13 lab=pg}
-C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=nb1}
-C {lab_pin.sym} 1100 30 0 1 {name=l15 lab=ns}
-C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=vss}
-T {K = 4 against M3} 1130 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=R1 W=1.41 L=22.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1440 -30 0 0 {name=l17 lab=ns}
-C {lab_pin.sym} 1440 30 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 1420 0 0 0 {name=l19 lab=vss}
-T {sets gm of M3 for 25 uA at tt} 1490 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M5 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 30 0 1 {name=l20 lab=nb1}
-C {lab_pin.sym} 1780 0 0 0 {name=l21 lab=pg}
-C {lab_pin.sym} 1820 -30 0 1 {name=l22 lab=vdd}
-C {lab_pin.sym} 1820 0 0 1 {name=l23 lab=vdd}
-T {mirror, L = 2 for output resistance} 1850 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M6 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=l24 lab=pg}
-C {lab_pin.sym} -20 260 0 0 {name=l25 lab=pg}
-C {lab_pin.sym} 20 230 0 1 {name=l26 lab=vdd}
-C {lab_pin.sym} 20 260 0 1 {name=l27 lab=vdd}
-T {mirror diode} 50 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 260 0 0 {name=M7 L=2 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 290 0 1 {name=l28 lab=vbn}
-C {lab_pin.sym} 340 260 0 0 {name=l29 lab=pg}
-C {lab_pin.sym} 380 230 0 1 {name=l30 lab=vdd}
-C {lab_pin.sym} 380 260 0 1 {name=l31 lab=vdd}
-T {twice the core, 50 uA into the vbn unit} 410 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 260 0 0 {name=M8 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 230 0 1 {name=l32 lab=vbn}
-C {lab_pin.sym} 700 260 0 0 {name=l33 lab=vbn}
-C {lab_pin.sym} 740 290 0 1 {name=l34 lab=vss}
-C {lab_pin.sym} 740 260 0 1 {name=l35 lab=vss}
-T {vbn reference unit, 4/1 at 50 uA} 770 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 260 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1080 230 0 0 {name=l36 lab=vbn}
-C {lab_pin.sym} 1080 290 0 1 {name=l37 lab=vss}
-T {vbn decoupling, about 1.3 pF against 1 pF of gates} 1130 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 260 0 0 {name=M9 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 290 0 1 {name=l38 lab=su1}
-C {lab_pin.sym} 1420 260 0 0 {name=l39 lab=pd}
-C {lab_pin.sym} 1460 230 0 1 {name=l40 lab=vdd}
-C {lab_pin.sym} 1460 260 0 1 {name=l41 lab=vdd}
-T {weak pull-up, about 1 uA} 1490 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 260 0 0 {name=M10 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 230 0 1 {name=l42 lab=su1}
-C {lab_pin.sym} 1780 260 0 0 {name=l43 lab=nb1}
-C {lab_pin.sym} 1820 290 0 1 {name=l44 lab=vss}
-C {lab_pin.sym} 1820 260 0 1 {name=l45 lab=vss}
-T {outruns M9 once the core runs} 1850 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M11 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l46 lab=pg}
-C {lab_pin.sym} -20 520 0 0 {name=l47 lab=su1}
-C {lab_pin.sym} 20 550 0 1 {name=l48 lab=nb1}
-C {lab_pin.sym} 20 520 0 1 {name=l49 lab=vss}
-T {kick current into the core} 50 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 520 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 490 0 1 {name=l50 lab=su1}
-C {lab_pin.sym} 340 520 0 0 {name=l51 lab=pd}
-C {lab_pin.sym} 380 550 0 1 {name=l52 lab=vss}
-C {lab_pin.sym} 380 520 0 1 {name=l53 lab=vss}
-T {hold start-up off in power-down} 410 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 520 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 550 0 1 {name=l54 lab=pg}
-C {lab_pin.sym} 700 520 0 0 {name=l55 lab=pdb}
-C {lab_pin.sym} 740 490 0 1 {name=l56 lab=vdd}
-C {lab_pin.sym} 740 520 0 1 {name=l57 lab=vdd}
-T {power-down switch} 770 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 520 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 490 0 1 {name=l58 lab=nb1}
-C {lab_pin.sym} 1060 520 0 0 {name=l59 lab=pd}
-C {lab_pin.sym} 1100 550 0 1 {name=l60 lab=vss}
-C {lab_pin.sym} 1100 520 0 1 {name=l61 lab=vss}
-T {power-down switch} 1130 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 520 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 490 0 1 {name=l62 lab=vbn}
-C {lab_pin.sym} 1420 520 0 0 {name=l63 lab=pd}
-C {lab_pin.sym} 1460 550 0 1 {name=l64 lab=vss}
-C {lab_pin.sym} 1460 520 0 1 {name=l65 lab=vss}
-T {power-down switch, pulls vbn to vss} 1490 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 1800 520 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1820 550 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} 1780 520 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 1820 490 0 1 {name=l68 lab=qe1}
-T {unit emitter} 1850 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 0 780 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
-C {lab_pin.sym} 20 810 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} -20 780 0 0 {name=l70 lab=vss}
-C {lab_pin.sym} 20 750 0 1 {name=l71 lab=qe2}
-T {8 units for VT ln 8 across R2} 50 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 360 780 0 0 {name=R2 W=1.41 L=3.0 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 360 750 0 0 {name=l72 lab=nr}
-C {lab_pin.sym} 360 810 0 1 {name=l73 lab=qe2}
-C {lab_pin.sym} 340 780 0 0 {name=l74 lab=vss}
-T {PTAT current of 12.5 uA} 410 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 720 780 0 0 {name=R3 W=1.41 L=25.5 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 720 750 0 0 {name=l75 lab=vref}
-C {lab_pin.sym} 720 810 0 1 {name=l76 lab=qe1}
-C {lab_pin.sym} 700 780 0 0 {name=l77 lab=vss}
-T {ratio to R2 sets zero TC at 1.20 V} 770 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1080 780 0 0 {name=R4 W=1.41 L=25.5 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1080 750 0 0 {name=l78 lab=nb}
-C {lab_pin.sym} 1080 810 0 1 {name=l79 lab=nr}
-C {lab_pin.sym} 1060 780 0 0 {name=l80 lab=vss}
-T {matched to R3} 1130 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 780 0 0 {name=M16 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1460 810 0 1 {name=l81 lab=vref}
-C {lab_pin.sym} 1420 780 0 0 {name=l82 lab=pg2}
-C {lab_pin.sym} 1460 750 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} 1460 780 0 1 {name=l84 lab=vdd}
-T {PTAT source, LVT for headroom at 1.71 V} 1490 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 780 0 0 {name=M17 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 810 0 1 {name=l85 lab=nb}
-C {lab_pin.sym} 1780 780 0 0 {name=l86 lab=pg2}
-C {lab_pin.sym} 1820 750 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 1820 780 0 1 {name=l88 lab=vdd}
-T {matched to M16} 1850 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1010 0 0 {name=l89 lab=vref}
-C {lab_pin.sym} 0 1070 0 1 {name=l90 lab=vss}
-T {vref filter, gates only downstream} 50 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1040 0 0 {name=M18 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1010 0 1 {name=l91 lab=tail}
-C {lab_pin.sym} 340 1040 0 0 {name=l92 lab=vbn}
-C {lab_pin.sym} 380 1070 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} 380 1040 0 1 {name=l94 lab=vss}
-T {quarter unit, 12.5 uA tail} 410 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1040 0 0 {name=M19 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1010 0 1 {name=l95 lab=od}
-C {lab_pin.sym} 700 1040 0 0 {name=l96 lab=nb}
-C {lab_pin.sym} 740 1070 0 1 {name=l97 lab=tail}
-C {lab_pin.sym} 740 1040 0 1 {name=l98 lab=vss}
-T {long pair for low offset} 770 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1040 0 0 {name=M20 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 1010 0 1 {name=l99 lab=pg2}
-C {lab_pin.sym} 1060 1040 0 0 {name=l100 lab=vref}
-C {lab_pin.sym} 1100 1070 0 1 {name=l101 lab=tail}
-C {lab_pin.sym} 1100 1040 0 1 {name=l102 lab=vss}
-T {matched to M19} 1130 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1040 0 0 {name=M28 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1460 1070 0 1 {name=l103 lab=od}
-C {lab_pin.sym} 1420 1040 0 0 {name=l104 lab=od}
-C {lab_pin.sym} 1460 1010 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 1460 1040 0 1 {name=l106 lab=vdd}
-T {half of M16 at half its current} 1490 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1040 0 0 {name=M29 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 1070 0 1 {name=l107 lab=pg2}
-C {lab_pin.sym} 1780 1040 0 0 {name=l108 lab=od}
-C {lab_pin.sym} 1820 1010 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 1820 1040 0 1 {name=l110 lab=vdd}
-T {matched to M28} 1850 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 0 {name=l111 lab=pg2}
-C {lab_pin.sym} 0 1330 0 1 {name=l112 lab=vdd}
-T {dominant pole of the loop} 50 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1300 0 0 {name=M21 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1330 0 1 {name=l113 lab=su2}
-C {lab_pin.sym} 340 1300 0 0 {name=l114 lab=pd}
-C {lab_pin.sym} 380 1270 0 1 {name=l115 lab=vdd}
-C {lab_pin.sym} 380 1300 0 1 {name=l116 lab=vdd}
-T {weak pull-up, about 1 uA} 410 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1300 0 0 {name=M22 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1270 0 1 {name=l117 lab=su2}
-C {lab_pin.sym} 700 1300 0 0 {name=l118 lab=vref}
-C {lab_pin.sym} 740 1330 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 740 1300 0 1 {name=l120 lab=vss}
-T {outruns M21 well before vref is up} 770 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1300 0 0 {name=M23 L=12 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 1270 0 1 {name=l121 lab=pg2}
-C {lab_pin.sym} 1060 1300 0 0 {name=l122 lab=su2}
-C {lab_pin.sym} 1100 1330 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 1100 1300 0 1 {name=l124 lab=vss}
-T {pulls the PTAT sources on gently to avoid overshoot} 1130 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1300 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 1270 0 1 {name=l125 lab=su2}
-C {lab_pin.sym} 1420 1300 0 0 {name=l126 lab=pd}
-C {lab_pin.sym} 1460 1330 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 1460 1300 0 1 {name=l128 lab=vss}
-T {hold start-up off in power-down} 1490 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1300 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1330 0 1 {name=l129 lab=pg2}
-C {lab_pin.sym} 1780 1300 0 0 {name=l130 lab=pdb}
-C {lab_pin.sym} 1820 1270 0 1 {name=l131 lab=vdd}
-C {lab_pin.sym} 1820 1300 0 1 {name=l132 lab=vdd}
-T {power-down switch} 1850 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l133 lab=vref}
-C {lab_pin.sym} -20 1560 0 0 {name=l134 lab=pd}
-C {lab_pin.sym} 20 1590 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 20 1560 0 1 {name=l136 lab=vss}
-T {power-down switch, vref off} 50 1490 0 0 0.2 0.2 {}
-C {capa.sym} 360 1560 0 0 {name=C3 m=1 value=20f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 360 1530 0 0 {name=l137 lab=vbn}
-C {lab_pin.sym} 360 1590 0 1 {name=l138 lab=vss}
-T {wire-load estimate, vbn routing 20 fF} 410 1490 0 0 0.2 0.2 {}
-C {capa.sym} 720 1560 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 720 1530 0 0 {name=l139 lab=vref}
-C {lab_pin.sym} 720 1590 0 1 {name=l140 lab=vss}
-T {wire-load estimate, vref routing 10 fF} 770 1490 0 0 0.2 0.2 {}
-C {opin.sym} 2400 -220 0 0 {name=p6 lab=vbnc}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1820 0 0 {name=M30 L=2 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {copy of M7, 50 uA into the clock path's own unit} 50 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1790 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} -20 1820 0 0 {name=l142 lab=pg}
-C {lab_pin.sym} 20 1850 0 1 {name=l143 lab=vbnc}
-C {lab_pin.sym} 20 1820 0 1 {name=l144 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1820 0 0 {name=M31 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {vbnc reference unit, same 4/1 as M8} 410 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 380 1790 0 1 {name=l145 lab=vbnc}
-C {lab_pin.sym} 340 1820 0 0 {name=l146 lab=vbnc}
-C {lab_pin.sym} 380 1850 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 380 1820 0 1 {name=l148 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1820 0 0 {name=C6 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-T {vbnc decoupling beside about 4 pF of clock-path gates} 770 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 720 1790 0 0 {name=l149 lab=vbnc}
-C {lab_pin.sym} 720 1850 0 1 {name=l150 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1820 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {power-down switch, pulls vbnc to vss} 1130 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1100 1790 0 1 {name=l151 lab=vbnc}
-C {lab_pin.sym} 1060 1820 0 0 {name=l152 lab=pd}
-C {lab_pin.sym} 1100 1850 0 1 {name=l153 lab=vss}
-C {lab_pin.sym} 1100 1820 0 1 {name=l154 lab=vss}
-C {capa.sym} 1440 1820 0 0 {name=C7 m=1 value=20f footprint=1206 device="wire load estimate"}
-T {wire-load estimate, vbnc routing 20 fF} 1490 1750 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1440 1790 0 0 {name=l155 lab=vbnc}
-C {lab_pin.sym} 1440 1850 0 1 {name=l156 lab=vss}
+C {opin.sym} 5100 -200 0 0 {name=p1 lab=vbn}
+C {opin.sym} 5100 -80 0 0 {name=p2 lab=vref}
+C {ipin.sym} -400 -160 0 0 {name=p3 lab=pd}
+C {iopin.sym} -400 -300 0 1 {name=p4 lab=vdd}
+C {iopin.sym} -400 400 0 1 {name=p5 lab=vss}
+N -400 -300 20 -300 {}
+N 20 -300 520 -300 {}
+N 520 -300 980 -300 {}
+N 980 -300 1220 -300 {}
+N 1220 -300 1420 -300 {}
+N 1420 -300 1620 -300 {}
+N 1620 -300 2420 -300 {}
+N 2420 -300 3200 -300 {}
+N 3200 -300 3400 -300 {}
+N 3400 -300 3600 -300 {}
+N 3600 -300 3720 -300 {}
+N 3720 -300 3900 -300 {}
+N 3900 -300 4580 -300 {}
+N 4580 -300 4900 -300 {}
+N -400 400 20 400 {}
+N 20 400 320 400 {}
+N 320 400 520 400 {}
+N 520 400 880 400 {}
+N 880 400 980 400 {}
+N 980 400 1220 400 {}
+N 1220 400 1620 400 {}
+N 1620 400 1800 400 {}
+N 1800 400 1960 400 {}
+N 1960 400 2120 400 {}
+N 2120 400 2420 400 {}
+N 2420 400 2560 400 {}
+N 2560 400 2720 400 {}
+N 2720 400 2880 400 {}
+N 2880 400 3200 400 {}
+N 3200 400 3500 400 {}
+N 3500 400 3900 400 {}
+N 3900 400 4040 400 {}
+N 4040 400 4200 400 {}
+N 4200 400 4360 400 {}
+N 4360 400 4580 400 {}
+N 4580 400 4740 400 {}
+N 4740 400 4900 400 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -220 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {logic inverter for pd} 40 -285 0 0 0.2 0.2 {}
+N 20 -300 20 -250 {}
+N 20 -220 20 -250 {}
+N 20 -190 20 -160 {}
+N 20 -160 20 -130 {}
+N -400 -160 -40 -160 {}
+N -40 -220 -20 -220 {}
+N -40 -220 -40 -160 {}
+N -40 -160 -40 -100 {}
+N -40 -100 -20 -100 {}
+N 20 -160 120 -160 {}
+C {lab_pin.sym} 120 -160 0 1 {name=l1 lab=pdb}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {logic inverter for pd} 40 -55 0 0 0.2 0.2 {}
+N 20 -100 20 -70 {}
+N 20 -70 20 400 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 1 {name=M3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {core unit, half the vbn unit at 25 uA} 1000 205 0 0 0.2 0.2 {}
+N 980 150 980 180 {}
+N 980 180 980 400 {}
+N 1020 150 1100 150 {}
+N 1100 150 1180 150 {}
+N 980 -190 980 30 {}
+N 980 30 980 60 {}
+N 980 60 980 120 {}
+N 980 60 1100 60 {}
+N 1100 60 1100 150 {}
+C {lab_wire.sym} 1100 60 0 0 {name=l2 lab=nb1}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M4 L=1 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {K = 4 against M3} 1240 200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 150 0 1 {name=l3 lab=vss}
+N 1220 180 1220 230 {}
+C {lab_wire.sym} 1220 230 0 0 {name=l4 lab=ns}
+C {sky130_fd_pr/res_high_po.sym} 1220 260 0 0 {name=R1 W=1.41 L=22.6 model=res_high_po spiceprefix=X mult=1}
+T {sets gm of M3 for 25 uA at tt} 1240 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 260 0 0 {name=l5 lab=vss}
+N 1220 290 1220 400 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -220 0 1 {name=M5 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror, L = 2 for output resistance} 760 -170 0 0 0.2 0.2 {}
+N 980 -300 980 -250 {}
+N 980 -220 980 -250 {}
+N 1020 -220 1100 -220 {}
+N 1100 -220 1180 -220 {}
+N 1100 -220 1100 -150 {}
+N 1100 -150 1220 -150 {}
+C {lab_wire.sym} 1100 -150 0 0 {name=l6 lab=pg}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -220 0 0 {name=M6 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror diode} 1240 -285 0 0 0.2 0.2 {}
+N 1220 -300 1220 -250 {}
+N 1220 -220 1220 -250 {}
+N 1220 -190 1220 -150 {}
+N 1220 -150 1220 -100 {}
+N 1220 -100 1220 120 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -220 0 0 {name=M7 L=2 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {twice the core, 50 uA into the vbn unit} 1640 -285 0 0 0.2 0.2 {}
+N 1420 -100 1560 -100 {}
+N 1560 -100 1560 -220 {}
+N 1560 -220 1580 -220 {}
+N 1620 -300 1620 -250 {}
+N 1620 -220 1620 -250 {}
+N 1620 -190 1620 60 {}
+N 1620 60 1620 120 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=M8 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {vbn reference unit,
+4/1 at 50 uA} 1635 210 0 0 0.2 0.2 {}
+N 1620 60 1540 60 {}
+N 1540 60 1540 150 {}
+N 1540 150 1580 150 {}
+N 1620 150 1620 180 {}
+N 1620 180 1620 400 {}
+C {lab_wire.sym} 1540 60 0 0 {name=l7 lab=vbn}
+N 1620 60 1800 60 {}
+N 1800 60 1960 60 {}
+N 1960 60 2120 60 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 150 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+T {vbn decoupling,
+about 1.3 pF against
+1 pF of gates} 1815 210 0 0 0.2 0.2 {}
+N 1800 60 1800 120 {}
+N 1800 180 1800 400 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -220 0 0 {name=M9 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak pull-up, about 1 uA} 540 -285 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 -220 0 0 {name=l8 lab=pd}
+N 520 -300 520 -250 {}
+N 520 -220 520 -250 {}
+N 520 -190 520 -20 {}
+N 520 -20 520 250 {}
+N 520 250 520 290 {}
+C {lab_wire.sym} 520 -20 0 0 {name=l9 lab=su1}
+C {sky130_fd_pr/nfet_01v8.sym} 540 320 0 1 {name=M10 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {outruns M9 once the core runs} 620 270 0 0 0.2 0.2 {}
+N 520 320 520 350 {}
+N 520 350 520 400 {}
+N 560 320 600 320 {}
+N 600 320 600 60 {}
+N 600 60 880 60 {}
+N 880 60 980 60 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -20 0 0 {name=M11 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {kick current into the core} 990 -85 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1140 -20 0 1 {name=l10 lab=vss}
+N 520 -20 1100 -20 {}
+N 1140 -50 1140 -100 {}
+N 1140 -100 1220 -100 {}
+N 1140 10 1140 30 {}
+N 1140 30 980 30 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 320 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {hold start-up off in power-down} 340 370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 320 0 0 {name=l11 lab=pd}
+N 320 320 320 350 {}
+N 320 350 320 400 {}
+N 320 290 320 250 {}
+N 320 250 520 250 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -220 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {power-down switch} 1440 -285 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1380 -220 0 0 {name=l12 lab=pdb}
+N 1420 -300 1420 -250 {}
+N 1420 -220 1420 -250 {}
+N 1420 -190 1420 -100 {}
+N 1220 -100 1420 -100 {}
+C {sky130_fd_pr/nfet_01v8.sym} 860 250 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {power-down switch} 900 300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 840 250 0 0 {name=l13 lab=pd}
+N 880 220 880 60 {}
+N 880 250 880 280 {}
+N 880 280 880 400 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 150 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {power-down switch,
+pulls vbn to vss} 2135 210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2080 150 0 0 {name=l14 lab=pd}
+N 2120 60 2120 120 {}
+N 2120 150 2120 180 {}
+N 2120 180 2120 400 {}
+C {sky130_fd_pr/pnp_05v5.sym} 3880 300 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+T {unit emitter} 3770 290 0 0 0.2 0.2 {}
+N 3900 330 3900 360 {}
+N 3900 360 3900 400 {}
+N 3860 300 3860 360 {}
+N 3860 360 3900 360 {}
+N 3900 70 3900 270 {}
+C {lab_wire.sym} 3900 270 0 0 {name=l15 lab=qe1}
+C {sky130_fd_pr/pnp_05v5.sym} 3180 300 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
+T {8 units for VT ln 8 across R2} 2985 320 0 0 0.2 0.2 {}
+N 3200 330 3200 360 {}
+N 3200 360 3200 400 {}
+N 3160 300 3160 360 {}
+N 3160 360 3200 360 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 3200 100 0 0 {name=R2 W=1.41 L=3.0 model=res_xhigh_po spiceprefix=X mult=1}
+T {PTAT current of 12.5 uA} 3020 105 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3180 100 0 0 {name=l16 lab=vss}
+N 3200 130 3200 270 {}
+C {lab_wire.sym} 3200 270 0 0 {name=l17 lab=qe2}
+C {sky130_fd_pr/res_xhigh_po.sym} 3900 40 0 0 {name=R3 W=1.41 L=25.5 model=res_xhigh_po spiceprefix=X mult=1}
+T {ratio to R2 sets
+zero TC at 1.20 V} 3740 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3880 40 0 0 {name=l18 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 3200 -60 0 0 {name=R4 W=1.41 L=25.5 model=res_xhigh_po spiceprefix=X mult=1}
+T {matched to R3} 3040 -55 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3180 -60 0 0 {name=l19 lab=vss}
+N 3200 -30 3200 70 {}
+C {lab_wire.sym} 3200 70 0 0 {name=l20 lab=nr}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3880 -220 0 0 {name=M16 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {PTAT source, LVT for headroom at 1.71 V} 3920 -285 0 0 0.2 0.2 {}
+N 3900 -300 3900 -250 {}
+N 3900 -220 3900 -250 {}
+N 3900 -190 3900 -80 {}
+N 3900 -80 3900 10 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3220 -220 0 1 {name=M17 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {matched to M16} 3110 -285 0 0 0.2 0.2 {}
+N 3200 -300 3200 -250 {}
+N 3200 -220 3200 -250 {}
+N 3200 -190 3200 -110 {}
+N 3200 -110 3200 -90 {}
+N 3200 -110 3320 -110 {}
+N 3320 -110 3320 60 {}
+N 3320 60 3360 60 {}
+C {lab_wire.sym} 3320 -110 0 0 {name=l21 lab=nb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4040 50 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {vref filter, gates
+only downstream} 4055 110 0 0 0.2 0.2 {}
+N 4040 -80 4040 20 {}
+N 4040 80 4040 400 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3480 260 0 0 {name=M18 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {quarter unit, 12.5 uA tail} 3520 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3460 260 0 0 {name=l22 lab=vbn}
+N 3500 260 3500 290 {}
+N 3500 290 3500 400 {}
+N 3500 120 3500 230 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3380 60 0 0 {name=M19 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {long pair for low offset} 3240 160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3400 60 0 1 {name=l23 lab=vss}
+N 3400 90 3400 120 {}
+N 3400 120 3500 120 {}
+C {lab_wire.sym} 3400 120 0 0 {name=l24 lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 3620 60 0 1 {name=M20 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {matched to M19} 3660 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3600 60 0 0 {name=l25 lab=vss}
+N 3600 90 3600 120 {}
+N 3500 120 3600 120 {}
+N 3900 -80 3680 -80 {}
+N 3680 -80 3680 60 {}
+N 3680 60 3640 60 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3420 -220 0 1 {name=M28 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {half of M16 at half its current} 3410 -285 0 0 0.2 0.2 {}
+N 3400 -300 3400 -250 {}
+N 3400 -220 3400 -250 {}
+N 3440 -220 3500 -220 {}
+N 3500 -220 3560 -220 {}
+N 3500 -220 3500 -150 {}
+N 3500 -150 3400 -150 {}
+N 3400 -190 3400 -150 {}
+N 3400 -150 3400 30 {}
+C {lab_wire.sym} 3500 -150 0 0 {name=l26 lab=od}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -220 0 0 {name=M29 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {matched to M28} 3620 -285 0 0 0.2 0.2 {}
+N 3600 -300 3600 -250 {}
+N 3600 -220 3600 -250 {}
+N 3600 -190 3600 -130 {}
+N 3600 -130 3600 30 {}
+N 3600 -130 3260 -130 {}
+N 3260 -130 3260 -220 {}
+N 3260 -220 3240 -220 {}
+C {lab_wire.sym} 3260 -130 0 0 {name=l27 lab=pg2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3720 -200 2 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {dominant pole of the loop} 3735 -110 0 0 0.2 0.2 {}
+N 3720 -300 3720 -230 {}
+N 3720 -170 3720 -130 {}
+N 3600 -130 3720 -130 {}
+N 3720 -130 3840 -130 {}
+N 3840 -130 3840 -220 {}
+N 3840 -220 3860 -220 {}
+N 3840 -130 4900 -130 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4560 -220 0 0 {name=M21 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak pull-up, about 1 uA} 4600 -285 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4540 -220 0 0 {name=l28 lab=pd}
+N 4580 -300 4580 -250 {}
+N 4580 -220 4580 -250 {}
+N 4580 -190 4580 120 {}
+N 4580 120 4580 170 {}
+C {lab_wire.sym} 4580 120 0 0 {name=l29 lab=su2}
+C {sky130_fd_pr/nfet_01v8.sym} 4560 200 0 0 {name=M22 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {outruns M21 well
+before vref is up} 4595 245 0 0 0.2 0.2 {}
+N 4580 200 4580 230 {}
+N 4580 230 4580 400 {}
+N 4360 -80 4500 -80 {}
+N 4500 -80 4500 200 {}
+N 4500 200 4540 200 {}
+N 4500 -80 5100 -80 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4880 200 0 0 {name=M23 L=12 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pulls the PTAT sources
+on gently to avoid
+overshoot} 4915 245 0 0 0.2 0.2 {}
+N 4740 120 4840 120 {}
+N 4840 120 4840 200 {}
+N 4840 200 4860 200 {}
+N 4900 200 4900 230 {}
+N 4900 230 4900 400 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4720 200 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {hold start-up off
+in power-down} 4755 245 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4700 200 0 0 {name=l30 lab=pd}
+N 4580 120 4740 120 {}
+N 4740 120 4740 170 {}
+N 4740 200 4740 230 {}
+N 4740 230 4740 400 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4880 -220 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {power-down switch} 4920 -285 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4860 -220 0 0 {name=l31 lab=pdb}
+N 4900 -300 4900 -250 {}
+N 4900 -220 4900 -250 {}
+N 4900 -190 4900 -130 {}
+N 4900 -130 4900 170 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4340 50 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {power-down switch,
+vref off} 4375 95 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4320 50 0 0 {name=l32 lab=pd}
+N 4200 -80 4360 -80 {}
+N 4360 -80 4360 20 {}
+N 4360 50 4360 80 {}
+N 4360 80 4360 400 {}
+C {capa.sym} 1960 150 0 0 {name=C3 m=1 value=20f footprint=1206 device="wire load estimate"}
+T {wire-load estimate,
+vbn routing 20 fF} 1975 210 0 0 0.2 0.2 {}
+N 1960 60 1960 120 {}
+N 1960 180 1960 400 {}
+C {capa.sym} 4200 50 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire load estimate"}
+T {wire-load estimate,
+vref routing 10 fF} 4215 110 0 0 0.2 0.2 {}
+N 4040 -80 4200 -80 {}
+N 4200 -80 4200 20 {}
+N 4200 80 4200 400 {}
+N 3900 -80 4040 -80 {}
+C {lab_wire.sym} 3900 -80 0 0 {name=l33 lab=vref}
+C {opin.sym} 5100 -160 0 0 {name=p6 lab=vbnc}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -220 0 0 {name=M30 L=2 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M7, 50 uA into the clock path's own unit} 2440 -285 0 0 0.2 0.2 {}
+N 1560 -100 2360 -100 {}
+N 2360 -100 2360 -220 {}
+N 2360 -220 2380 -220 {}
+N 2420 -300 2420 -250 {}
+N 2420 -220 2420 -250 {}
+N 2420 -190 2420 60 {}
+N 2420 60 2420 120 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=M31 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {vbnc reference unit,
+same 4/1 as M8} 2435 210 0 0 0.2 0.2 {}
+N 2420 60 2340 60 {}
+N 2340 60 2340 150 {}
+N 2340 150 2380 150 {}
+N 2420 150 2420 180 {}
+N 2420 180 2420 400 {}
+C {lab_wire.sym} 2340 60 0 0 {name=l34 lab=vbnc}
+N 2420 60 2560 60 {}
+N 2560 60 2720 60 {}
+N 2720 60 2880 60 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 150 0 0 {name=C6 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+T {vbnc decoupling beside
+about 4 pF of
+clock-path gates} 2575 210 0 0 0.2 0.2 {}
+N 2560 60 2560 120 {}
+N 2560 180 2560 400 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 150 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {power-down switch,
+pulls vbnc to vss} 2895 210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2840 150 0 0 {name=l35 lab=pd}
+N 2880 60 2880 120 {}
+N 2880 150 2880 180 {}
+N 2880 180 2880 400 {}
+C {capa.sym} 2720 150 0 0 {name=C7 m=1 value=20f footprint=1206 device="wire load estimate"}
+T {wire-load estimate,
+vbnc routing 20 fF} 2735 210 0 0 0.2 0.2 {}
+N 2720 60 2720 120 {}
+N 2720 180 2720 400 {}

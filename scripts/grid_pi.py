@@ -52,7 +52,6 @@ QUADRANT_CODES = (0, 16, 32, 48)
 SUMMING = (("xpimon.mix_p", "xpimon.mix_n"), ("xcdr.mixd_p", "xcdr.mixd_n"), ("xcdr.mixe_p", "xcdr.mixe_n"))
 SUPPLIES = ("vdd_inbuf", "vdd_cdr", "vdd_mon")
 SLICER_CLOCKS = ("clk_d", "clk_db", "clk_e", "clk_eb")
-TAIL = "@m.xctle.xmt2p.msky130_fd_pr__nfet_01v8[id]"
 
 # (flip-flop clock pins, wire) on the deserialiser branch
 DESER_LOADS = {
@@ -254,6 +253,35 @@ def deck(header, netlist, schedule):
     return "\n".join(lines) + "\n"
 
 
+def tail_probes(netlist_text, instance="xctle", net="src2_p"):
+    """Current probes of the CTLE's stage-2 tail devices on one side, schematic or extracted."""
+    lines = []
+    for line in netlist_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside, found, probes = False, False, []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "ctle"
+            found = found or inside
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX" and len(words) > 5:
+            drain, gate, source, _, model = words[1:6]
+            if model.endswith("nfet_01v8") and gate == "bias" and {drain, source} == {net, "vss"}:
+                probes.append(f"@m.{instance}.{words[0].lower()}.m{model}[id]")
+    if not found:
+        raise GridError("no ctle subcircuit in the netlist")
+    if not probes:
+        raise GridError(f"no tail device on {net} in the ctle subcircuit")
+    return probes
+
+
 def probes():
     names = [f"v({clock})" for clock in SLICER_CLOCKS + ("clk_m",)]
     names += [f"v({node})" for pair in SUMMING for node in pair]
@@ -262,14 +290,14 @@ def probes():
     return names
 
 
-def control(workdir, schedule):
+def control(workdir, schedule, tail):
     names = probes()
     output = workdir / "pi_run.dat"
     return "\n".join([
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-        "save " + " ".join(names) + f" {TAIL}",
+        "save " + " ".join(names + tail),
         f"tran {STEP:g} {schedule.stop:.6e} 0 {STEP:g}",
-        f"let tail = {TAIL}",
+        "let tail = " + " + ".join(tail),
         f"wrdata {output} " + " ".join(names) + " tail",
         "quit", ".endc", ".end", ""])
 
@@ -596,7 +624,8 @@ def measure(header, netlist, workdir):
     output.unlink(missing_ok=True)
     schedule = plan()
     path = workdir / "pi_run.sp"
-    path.write_text(deck(header, netlist, schedule) + control(workdir, schedule))
+    tail = tail_probes(Path(netlist).read_text())
+    path.write_text(deck(header, netlist, schedule) + control(workdir, schedule, tail))
 
     log = workdir / "pi_run.log"
     with open(log, "w") as handle:

@@ -270,3 +270,43 @@ def test_singular_step_passes_only_when_stepping_completes():
     assert grid_pi.failure(stepped + "Warning: singular matrix:  check node y\n") is not None
     assert grid_pi.failure(stepped + "doAnalyses: TRAN:  Timestep too small\n") is not None
     assert grid_pi.failure("Error: unknown subckt\n") is not None
+
+
+SCHEMATIC_CTLE = """.subckt ctle inp inn vcm outp outn long cal vbn vref vdd vss
+XMT2P src2_p bias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
++ mult=16 m=16
+XMT2N src2_n bias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=16
+XMB4 bias bias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=2
+.ends
+.subckt other a vss
+XMT2P src2_p bias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 m=1
+.ends
+"""
+
+EXTRACTED_CTLE = """.subckt ctle inp inn vcm outp outn long cal vbn vref vdd vss
+X0 vss bias src2_p vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=4 l=1
+X1 src2_n bias vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=4 l=1
+X2 src2_p bias vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=4 l=1
+X3 src2_p mid_p outn vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=5 l=0.15
+.ends
+"""
+
+
+def test_tail_probes_schematic():
+    assert grid_pi.tail_probes(SCHEMATIC_CTLE) == ["@m.xctle.xmt2p.msky130_fd_pr__nfet_01v8[id]"]
+    assert grid_pi.tail_probes(SCHEMATIC_CTLE, net="src2_n") == ["@m.xctle.xmt2n.msky130_fd_pr__nfet_01v8[id]"]
+
+
+def test_tail_probes_extracted_either_orientation():
+    # one finger drawn with source and drain the other way round
+    assert grid_pi.tail_probes(EXTRACTED_CTLE) == ["@m.xctle.x0.msky130_fd_pr__nfet_01v8[id]",
+                                                   "@m.xctle.x2.msky130_fd_pr__nfet_01v8[id]"]
+
+
+def test_tail_probes_missing():
+    with pytest.raises(GridError):
+        grid_pi.tail_probes(".subckt other a vss\n.ends\n")
+    with pytest.raises(GridError):
+        grid_pi.tail_probes(SCHEMATIC_CTLE.replace("bias vss vss", "vbn vss vss"))
+    with pytest.raises(GridError):
+        grid_pi.tail_probes("")
