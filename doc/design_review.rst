@@ -6,7 +6,8 @@ worked concrete cases through it and reported only faults they could show.
 A second reading added the cases N1 to N3. A review of the first lane as
 built (netlists read, three short simulations) gave L1 to L6, and a reading
 of the plan for the logic, the model, the layout and the flow gave P1 to
-P5. Cases met while building the logic and the model follow as M1 to M11.
+P5. Cases met while building the logic and the model follow as M1 to M11,
+and those met while drawing the CTLE and the schematics as D1 to D5.
 Each row gives the failing case,
 its severity, the fix in the design and the run or test that covers it. A
 row whose covering run is not built yet says so and is listed in
@@ -345,3 +346,53 @@ row whose covering run is not built yet says so and is listed in
        35 transistors, the same code, ports and step. The kickback bench
        runs its four target slicers side by side.
      - Every front-end bench; the CI run's time in the README.
+   * - D1
+     - The first drawn CTLE, extracted with capacitance only, read 4.0035 dB
+       of short-setting peaking at ss against at most 4 dB (2.78 dB on the
+       schematic). 90 to 130 fF of wiring on each source node lowered the
+       short setting's zero.
+     - major
+     - Both stages mirrored about one axis, each stage's source tracks on
+       the channel edge beside it and apart from each other, the stage-1
+       loads outside the tails. The extraction now reads 2.37, 3.46 and
+       1.38 dB at tt, ss and ff (``doc/notes/ctle-layout-short-peaking.md``).
+     - ``signoff run signoff/ctle.toml``, peaking rows at tt, ss and ff, and
+       every bench of ``signoff/saascan.toml``, which simulate the same
+       extraction.
+   * - D2
+     - The kit's MIM cell covers its whole top plate with metal4, which
+       Magic extracts as up to 44 fF across ``CB2P``, in parallel with the
+       degeneration capacitor.
+     - minor
+     - The top contact covers a fifth of the plate (20 fF across ``CB2P``).
+     - ``pex`` and the peaking rows of ``signoff/ctle.toml``.
+   * - D3
+     - Single via1 cuts on the one-micron switch drivers lacked metal1
+       enclosure, and the MIM top-plate risers sat 1.0 um from their own
+       bottom plate (Magic's full rules and the KLayout deck).
+     - minor
+     - Metal1 extended past each column via, risers 1.8 um from the plate
+       (``doc/notes/ctle-layout-via-enclosure.md``,
+       ``doc/notes/ctle-layout-mim-spacing.md``).
+     - ``drc`` of ``signoff/ctle.toml``.
+   * - D4
+     - Once the CTLE is extracted, its devices are named X0 to X240, so
+       the grid bench's probe of the stage-2 tail (``xmt2p``) no longer
+       exists, and a schematic fault in ``cells/ctle.sch`` no longer
+       reaches any simulation.
+     - minor
+     - The grid bench finds the tail devices by their connections in
+       either netlist. The planted CTLE fault is drawn in the layout (the
+       long-setting switch gate on vss), and the second circuit fault moves
+       to a block that stays a schematic (the bandgap's emitter ratio).
+     - ``tests/test_pi_grid.py``; the ``faults`` checks of both
+       configurations.
+   * - D5
+     - Redrawing the leaf schematics with wires can swap a device's source
+       and drain, which netgen's comparison accepts because the MOS is
+       symmetric.
+     - minor
+     - Each redraw was compared once both by netgen (circuits match
+       uniquely) and by the sorted device lines of the two netlists, which
+       were identical for every cell.
+     - The one-time comparison at the redraw; not in CI.

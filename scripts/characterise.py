@@ -32,9 +32,10 @@ PULSE_STEP = 5e-12
 PULSE_LENGTH = {"long": 10e-9, "short": 6e-9}
 PULSE_MAX_STEP = 10e-12
 
-# CTLE fit: two source-degenerated stages give two zeros and four poles
+# CTLE fit: two source-degenerated stages give two zeros and four poles, and the drawn
+# block's wiring adds a fifth pole near 20 GHz that four poles can't follow
 CTLE_ZEROS = 2
-CTLE_POLES = 4
+CTLE_POLES = 5
 CTLE_SWEEP = "dec 20 1e6 2e10"
 CTLE_DC_SPAN = 0.6
 CTLE_FIT_LIMIT_DB = 0.2
