@@ -7,7 +7,7 @@ A second reading added the cases N1 to N3. A review of the first lane as
 built (netlists read, three short simulations) gave L1 to L6, and a reading
 of the plan for the logic, the model, the layout and the flow gave P1 to
 P5. Cases met while building the logic and the model follow as M1 to M11,
-and those met while drawing the CTLE and the schematics as D1 to D5.
+and those met while drawing the CTLE and the schematics as D1 to D6.
 Each row gives the failing case,
 its severity, the fix in the design and the run or test that covers it. A
 row whose covering run is not built yet says so and is listed in
@@ -354,8 +354,9 @@ row whose covering run is not built yet says so and is listed in
      - major
      - Both stages mirrored about one axis, each stage's source tracks on
        the channel edge beside it and apart from each other, the stage-1
-       loads outside the tails. The extraction now reads 2.37, 3.46 and
-       1.38 dB at tt, ss and ff (``doc/notes/ctle-layout-short-peaking.md``).
+       loads outside the tails. After the symmetry change of D6 the
+       extraction reads 2.10, 3.10 and 1.18 dB at tt, ss and ff
+       (``doc/notes/ctle-layout-short-peaking.md``).
      - ``signoff run signoff/ctle.toml``, peaking rows at tt, ss and ff, and
        every bench of ``signoff/saascan.toml``, which simulate the same
        extraction.
@@ -396,3 +397,17 @@ row whose covering run is not built yet says so and is listed in
        uniquely) and by the sorted device lines of the two netlists, which
        were identical for every cell.
      - The one-time comparison at the redraw; not in CI.
+   * - D6
+     - The drawn halves were mirrored in devices but not in wiring: P and N
+       nets of a pair differed by 10 to 22 % in extracted capacitance
+       (``outp`` 37.2 against ``outn`` 45.4 fF), and the tail gate line
+       ``bias`` coupled 13.9 fF to ``mid_p`` against 0.6 fF to ``mid_n``.
+     - major
+     - Cells placed in mirror pairs and the channel mirrored about the axis,
+       each pair crossing over at the axis with tracks of equal length.
+       Nine of ten pairs now agree within 2 %, ``sh1`` within 7.7 %, and
+       ``bias`` couples under 0.5 fF to either ``mid`` net
+       (``doc/notes/ctle-layout-symmetry.md``).
+     - ``signoff run signoff/ctle.toml`` (peaking rows); the pair table in
+       the note comes from ``signoff extract``, a hand run, and is not
+       checked in CI.

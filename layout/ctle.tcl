@@ -20,12 +20,17 @@ proc cut {layer x y w h} {
     rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
 }
 
-# Channel tracks, bottom to top, as net or {net width}
+# Channel tracks, bottom to top, as net or {net width}, in the order met left of the axis.
+# Right of the axis every _p track trades places with its _n mate, so the two halves of the
+# channel are mirror images and both nets of a pair see the same wiring. Each stage's pairs
+# nest about a centre slot, which puts every source track between its own gate and its own
+# degeneration node. Those move with the source and load it far less than ground would.
 set tracks {
-    {vss 2.0} src1_p cb1_p sh1_p gate_p inp vcm vbn vref srcr1 srcr2 ota1_s ota2_s sense1 sense2
-    div1_a div1_b div2_a div2_b inn gate_n sh1_n cb1_n src1_n mid_p bias cal cal_b long long_b
-    bias_d {top1 1.2} ctl1 ctl2 rep1 rep2 ota1_d ota2_d mid_n {src2_n 2.0} cb2_n sh2_n {outn 2.0}
-    {top2 2.0} topr1 topr1_a topr2 topr2_a {outp 2.0} sh2_p cb2_p {src2_p 2.0} {vdd 2.0}
+    {vss 2.0} gate_n src1_n cb1_n sh1_n inn sh1_p cb1_p src1_p gate_p vcm
+    vbn vref srcr1 srcr2 ota1_s ota2_s sense1 sense2 div1_a div1_b bias div2_a div2_b
+    cal cal_b long long_b bias_d ctl1 ctl2 rep1 rep2 ota1_d ota2_d {top1 1.2}
+    {outn 2.0} mid_p {src2_p 2.0} cb2_p sh2_n {top2 2.0} sh2_p cb2_n {src2_n 2.0} mid_n {outp 2.0}
+    topr1 topr1_a topr2 topr2_a {vdd 2.0}
 }
 set pitch 1.0
 set y 1.0
@@ -33,11 +38,40 @@ foreach entry $tracks {
     set net [lindex $entry 0]
     set width [expr {[llength $entry] > 1 ? [lindex $entry 1] : 0.4}]
     set y [expr {$y + $width / 2.0}]
-    set track_y($net) $y
+    set slot_y($net) $y
     set track_w($net) $width
     set y [expr {$y + $width / 2.0 + $pitch - 0.4}]
 }
 set channel_top [expr {$y + 1.0}]
+
+# Pairs cross over at the axis, each in its own column clear of the capacitors' risers
+array set column {gate 4.5 src1 -1.5 cb1 1.5 sh1 -4.5 mid -6 cb2 -3 src2 0 sh2 3 out 6}
+
+proc mate {net} {
+    switch -regexp -- $net {
+        {_p$} - {^(in|out)p$} { return [string replace $net end end n] }
+        {_n$} - {^(in|out)n$} { return [string replace $net end end p] }
+    }
+    return $net
+}
+
+# A net listed on one side only takes its mate's slot
+proc slot {net} {
+    global slot_y
+    if {[info exists slot_y($net)]} { return $slot_y($net) }
+    return $slot_y([mate $net])
+}
+
+proc track_y {net x} {
+    if {$x < 0} { return [slot $net] }
+    return [slot [mate $net]]
+}
+
+proc track_w {net} {
+    global track_w
+    if {[info exists track_w($net)]} { return $track_w($net) }
+    return $track_w([mate $net])
+}
 
 # Nets that carry a stage's tail or load current get wider risers and several cuts in each via.
 # The kit allows 0.48 mA a via2 or via3 cut, and stage 2 takes 1.6 mA a side.
@@ -55,8 +89,7 @@ proc lane {row x dir} {
 
 # Riser from a point on a strap (metal2) or plate (metal3) to the net's track
 proc riser {row net x y {from m2}} {
-    global track_y wide_nets taps
-    global track_w
+    global wide_nets taps
     set wide [expr {[lsearch $wide_nets $net] >= 0}]
     set width [expr {$wide ? 0.6 : 0.42}]
     if {$from eq "m2"} {
@@ -65,18 +98,34 @@ proc riser {row net x y {from m2}} {
         cut m3 $x $y $pad [expr {$wide ? 1.3 : 0.48}]
         cut via2 $x $y [expr {$pad - 0.2}] [expr {$wide ? 1.1 : 0.28}]
     }
-    set yt $track_y($net)
+    set yt [track_y $net $x]
+    set tw [track_w $net]
     rect m3 [expr {$x - $width / 2.0}] [expr {min($y, $yt) - 0.24}] [expr {$x + $width / 2.0}] [expr {max($y, $yt) + 0.24}]
-    cut m3 $x $yt $width [expr {max(0.48, $track_w($net) - 0.3)}]
-    cut via3 $x $yt [expr {$width - 0.1}] [expr {max(0.32, $track_w($net) - 0.4)}]
+    cut m3 $x $yt $width [expr {max(0.48, $tw - 0.3)}]
+    cut via3 $x $yt [expr {$width - 0.1}] [expr {max(0.32, $tw - 0.4)}]
     lappend taps($net) $x
 }
 
 # Place a PCell beside the row's cursor on one side of the axis, its edge 3 um from the channel.
-# The centre side puts the cell on the axis itself.
+# The centre side puts the cell on the axis itself. A cell on the left starts no nearer the
+# axis than the right side has reached, and a cell on the right no nearer than its partner on
+# the left, so that the two halves of each stage land at mirror positions.
 foreach row {bottom top} { foreach side {left right} { set cursor($row,$side) 0.0 } }
+
+proc partner {name} {
+    if {[regsub {_b$} $name _a name] || [regsub {N$} $name P name]} { return $name }
+    return [string map {MH MC RD RS} $name]
+}
+
 proc place {row side name gencell args} {
-    global cursor channel_top
+    global cursor channel_top placed_at
+    if {$side eq "left"} {
+        set cursor($row,left) [expr {min($cursor($row,left), -$cursor($row,right))}]
+        set placed_at($name) $cursor($row,left)
+    }
+    if {$side eq "right" && [info exists placed_at([partner $name])]} {
+        set cursor($row,right) [expr {max($cursor($row,right), -$placed_at([partner $name]))}]
+    }
     box values 0 -1000 0 -1000
     magic::gencell sky130::$gencell $name {*}$args
     lassign [box values] x1 y1 x2 y2
@@ -267,6 +316,10 @@ foreach {side half} {left P right N} {
     mos top $side MT2$half nfet_01v8 4 1 16 src2_$h bias vss 1
     mim top $side CB2$half 21.24 src2_$h cb2_$h
 }
+# Keep the load supply cells 10 um clear of stage 2, because their top2 risers otherwise
+# couple to the left half alone
+set cursor(top,left) [expr {$cursor(top,left) - 10.0}]
+set cursor(top,right) [expr {$cursor(top,right) + 10.0}]
 res top left RT2 res_high_po_1p41 1.41 12.67 8 top2 vdd
 mos top left MP2 pfet_01v8_lvt 17.5 0.35 16 top2 ctl2 vdd 1
 res top left RT1 res_high_po_1p41 1.41 12.67 4 top1 vdd
@@ -293,14 +346,80 @@ foreach stage {1 2} {
 }
 
 # Tracks, each labelled with its net so that the extraction keeps the name
+proc track {net y x1 x2} {
+    set h [expr {[track_w $net] / 2.0}]
+    rect m4 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc via3 {net x y} {
+    set tw [track_w $net]
+    cut m3 $x $y 0.42 [expr {max(0.48, $tw - 0.3)}]
+    cut via3 $x $y 0.32 [expr {max(0.32, $tw - 0.4)}]
+}
+
+proc via2 {x y} {
+    cut m2 $x $y 0.52 0.48
+    cut m3 $x $y 0.52 0.48
+    cut via2 $x $y 0.32 0.28
+}
+
+# Crossover at the pair's column. The net that climbs goes straight up on metal3, and its mate
+# steps down on metal3 a micron to either side and passes under on metal2 at the centre slot.
+proc crossover {net y_left y_right} {
+    global column
+    set x $column([regsub {_?[pn]$} $net ""])
+    set ym [expr {($y_left + $y_right) / 2.0}]
+    if {$y_left < $y_right} {
+        rect m3 [expr {$x - 0.21}] [expr {$y_left - 0.24}] [expr {$x + 0.21}] [expr {$y_right + 0.24}]
+        via3 $net $x $y_left
+        via3 $net $x $y_right
+        return [list [expr {$x + 0.25}] [expr {$x - 0.25}]]
+    }
+    foreach {xv y} [list [expr {$x - 1.0}] $y_left [expr {$x + 1.0}] $y_right] {
+        rect m3 [expr {$xv - 0.21}] [expr {min($y, $ym) - 0.24}] [expr {$xv + 0.21}] [expr {max($y, $ym) + 0.24}]
+        via3 $net $xv $y
+        via2 $xv $ym
+    }
+    rect m2 [expr {$x - 1.0}] [expr {$ym - 0.15}] [expr {$x + 1.0}] [expr {$ym + 0.15}]
+    return [list [expr {$x - 0.75}] [expr {$x + 0.75}]]
+}
+
+# A pair's two tracks span the same lengths, so a net whose own taps stop short of its mate's
+# mirror image runs on as a stub. Other tracks that reach the stages are drawn symmetric over
+# the stages' width, so that the risers of both halves cross the same tracks.
+set reach 0
+foreach net [array names taps] {
+    if {[mate $net] eq $net} continue
+    foreach x $taps($net) { set reach [expr {max($reach, abs($x))}] }
+}
 set ports {inp inn vcm outp outn long cal vbn vref vdd vss}
 foreach net [array names taps] {
-    set xs [lsort -real $taps($net)]
-    set y $track_y($net)
-    set h [expr {$track_w($net) / 2.0}]
-    set left [expr {[lindex $xs 0] - 0.4}]
-    rect m4 $left [expr {$y - $h}] [expr {[lindex $xs end] + 0.4}] [expr {$y + $h}]
-    box values [q $left] [q [expr {$y - $h}]] [q [expr {$left + 0.4}]] [q [expr {$y + $h}]]
+    set mirror {}
+    if {[mate $net] ne $net && [info exists taps([mate $net])]} {
+        set mirror [lmap x $taps([mate $net]) {expr {-$x}}]
+    }
+    set xs [lsort -real [concat $taps($net) $mirror]]
+    if {$mirror eq "" && [lindex $xs 0] < $reach} {
+        lappend xs [expr {-max([lindex $xs 0], -$reach)}] [expr {-min([lindex $xs end], $reach)}]
+        set xs [lsort -real $xs]
+    }
+    set left [expr {[lsearch -real -bisect $xs 0] + 1}]
+    set right [expr {[llength $xs] - $left}]
+    set y_left [track_y $net -1]
+    set y_right [track_y $net 1]
+    set start [expr {[lindex $xs 0] - 0.4}]
+    set end [expr {[lindex $xs end] + 0.4}]
+    if {$y_left == $y_right || $left == 0 || $right == 0} {
+        set y [expr {$left ? $y_left : $y_right}]
+        track $net $y $start $end
+    } else {
+        lassign [crossover $net $y_left $y_right] left_end right_start
+        track $net $y_left $start $left_end
+        track $net $y_right $right_start $end
+        set y $y_left
+    }
+    set h [expr {[track_w $net] / 2.0}]
+    box values [q $start] [q [expr {$y - $h}]] [q [expr {$start + 0.4}]] [q [expr {$y + $h}]]
     label $net c metal4
     if {[lsearch $ports $net] >= 0} { port make }
 }

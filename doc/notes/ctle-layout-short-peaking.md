@@ -29,3 +29,7 @@ The `ctle` bench from `signoff sim signoff/saascan.toml ctle --corner X` (schema
 | ff | 13.42 dB | 14.21 dB | 0.84 dB | 1.38 dB |
 
 The short setting still reads 0.5 to 0.7 dB above the schematic, which leaves 0.54 dB to the row at ss. The output common mode moves by at most 3 mV (1.316, 1.294 and 1.306 V extracted at tt, ss and ff) and the supply current by under 1 %.
+
+## Later change
+
+The channel was later mirrored about the axis to make the two halves equal (`doc/notes/ctle-layout-symmetry.md`). That changed the track order described above and brought the short setting to 2.10, 3.10 and 1.18 dB at tt, ss and ff (extracted, `signoff run signoff/ctle.toml`).
