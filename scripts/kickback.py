@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from spice_session import Session, front_end_includes, front_end_instance
+from spice_session import BIAS_PROBES, OPERATING_POINT, Session, check_rails, front_end_includes, front_end_instance
 
 # clock phases as in the lane, monitor roam in interpolator codes
 SLICERS = ["de", "do", "ee", "eo"]
@@ -108,6 +108,7 @@ def deck_text(header, netlist):
 
     lines.append(front_end_instance())
     lines.append(".nodeset " + " ".join(f"v(q_{n})={{vdd}}" for n in SLICERS + ["mon"]))
+    lines.append(OPERATING_POINT)
     lines += [".end", ""]
     return "\n".join(lines)
 
@@ -303,7 +304,8 @@ class Bench:
             f"alter @vck_mon[pwl] = [ {monitor_clock(full, self.vdd).replace('p', 'e-12')} ]")
         probe = f"v(q_{self.target})"
         table = self.session.tran(10e-12, stop * 1e-9, MAX_STEP_PS * 1e-12,
-                                  [probe, "v(outp)", "v(outn)"], "kick.dat")
+                                  [probe, "v(outp)", "v(outn)", *BIAS_PROBES], "kick.dat")
+        check_rails(table, BIAS_PROBES, self.vdd)
         self.runs += 1
         t = table["time"]
         settle = (START_NS - 0.05) * 1e-9

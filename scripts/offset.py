@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from spice_session import Session, front_end_includes, front_end_instance
+from spice_session import BIAS_PROBES, OPERATING_POINT, Session, check_rails, front_end_includes, front_end_instance
 from trim_search import code_bits, search_many
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -89,6 +89,7 @@ def deck_text(header, netlist):
 
     lines.append(front_end_instance())
     lines.append(".nodeset " + " ".join(f"v(q_{n})={{vdd}}" for n in SLICERS))
+    lines.append(OPERATING_POINT)
     lines += [".end", ""]
     return "\n".join(lines)
 
@@ -134,7 +135,7 @@ def search_trims(session, log):
     so the transient is paused and resumed after the codes are altered.
     """
     state = {"change": 0.0, "started": False}
-    probes = [f"v(q_{n})" for n in SLICERS]
+    probes = [f"v(q_{n})" for n in SLICERS] + list(BIAS_PROBES)
 
     def measure(codes):
         session.command(*set_codes(codes))
@@ -148,6 +149,7 @@ def search_trims(session, log):
         else:
             table = session.tran(STEP_PS * 1e-12, SEARCH_LIMIT_NS * 1e-9, MAX_STEP_PS * 1e-12,
                                  probes, "search.dat", pause=stop)
+            check_rails(table, BIAS_PROBES, VDD)
             state["started"] = True
         t = table["time"]
         q = np.column_stack([table[probe] for probe in probes])
@@ -247,7 +249,8 @@ def ramp_run(session, codes, ramp_mv, ramp_ns):
     session.command(*set_codes(codes), "alter vcal dc = 0", *ramp_sources(ramp_mv, ramp_ns))
     stop = RAMP_START_NS + ramp_ns + READ_NS + 0.2
     probes = ["v(xfe.inp)", "v(xfe.inn)", "v(outp)", "v(outn)"] + [f"v(q_{n})" for n in SLICERS]
-    table = session.tran(STEP_PS * 1e-12, stop * 1e-9, MAX_STEP_PS * 1e-12, probes, "ramp.dat")
+    table = session.tran(STEP_PS * 1e-12, stop * 1e-9, MAX_STEP_PS * 1e-12, probes + list(BIAS_PROBES), "ramp.dat")
+    check_rails(table, BIAS_PROBES, VDD)
     line = table["v(xfe.inp)"] - table["v(xfe.inn)"]
     out = table["v(outp)"] - table["v(outn)"]
     q = np.column_stack([table[f"v(q_{n})"] for n in SLICERS])

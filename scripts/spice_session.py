@@ -294,6 +294,24 @@ ROOT = Path(__file__).resolve().parents[1]
 FRONT_END_LEVELS = tuple(ROOT / "spice" / name for name in ("slicer.spice", "monitor.spice", "front_end.spice"))
 SLICERS = ("de", "do", "ee", "eo", "mon")
 
+# From ngspice's own first guess, the operating point at ff and -40 C with some mismatch draws
+# ends in gmin stepping that "completes" on a point no circuit can hold (xfe.xbias.nb at
+# -1100 V). Seeding the bandgap with nodesets moved that point around without curing it, so
+# front-end decks skip gmin stepping for source stepping, which raises the sources as a power-up
+# does, and every run checks the bias nets against the rails.
+OPERATING_POINT = ".option gminsteps=0"
+BIAS_PROBES = ("v(xfe.xbias.nb)", "v(xfe.xbias.nr)", "v(vref)")
+
+
+def check_rails(table, names, vdd, margin=0.2):
+    """Raises when a listed node starts outside the rails, the mark of a broken operating point."""
+    for name in names:
+        if name not in table or len(table[name]) == 0:
+            raise SpiceError(f"no {name} in the run's table")
+        value = float(table[name][0])
+        if not -margin <= value <= vdd + margin:
+            raise SpiceError(f"operating point off the rails: {name} = {value:.4g} V")
+
 
 def front_end_includes():
     """Include lines for the front end's levels above the cells."""

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import kickback
-from spice_session import failures
+from spice_session import SpiceError, failures
 from kickback import (BenchError, contenders, decisions_from_wave, edges, line_gain,
                       monitor_clock, next_level, threshold_bits, worst_shift)
 
@@ -344,9 +344,10 @@ def test_failed_simulation_exits_non_zero(tmp_path):
 class FakeSession:
     """Answers a transient with a slicer that decides one above the line level 0."""
 
-    def __init__(self, target):
+    def __init__(self, target, bias=1.2):
         self.target = target
         self.level = 0.0
+        self.bias = bias
         self.commands = []
 
     def command(self, *lines):
@@ -360,7 +361,9 @@ class FakeSession:
         t = np.arange(0, stop + 1e-12, 5e-12)
         bit = 1.8 if self.level > 0 else 0.0
         q = np.where(t > (kickback.START_NS + 0.2) * 1e-9, bit, 1.8 - bit)
-        return {"time": t, probes[0]: q, "v(outp)": 0.3 * self.level + 0 * t, "v(outn)": 0 * t}
+        table = {"time": t, probes[0]: q, "v(outp)": 0.3 * self.level + 0 * t, "v(outn)": 0 * t}
+        table.update({name: self.bias + 0 * t for name in probes[3:]})
+        return table
 
 
 @pytest.mark.parametrize("target", ["de", "eo"])
@@ -372,6 +375,14 @@ def test_bench_run_returns_one_decision_a_point(target, level, bit):
     bits = bench.run([None, 4, -4], level)
     assert list(bits) == [bit] * 3
     assert bench.outputs[-1] == pytest.approx(1e3 * 0.3 * level * 5e-4, rel=1e-6)
+
+
+def test_bench_run_refuses_a_broken_operating_point():
+    session = FakeSession("de", bias=-1100.0)
+    bench = kickback.Bench(session, 1.8, open(os.devnull, "w"))
+    bench.target = "de"
+    with pytest.raises(SpiceError):
+        bench.run([None, 4, -4], 2.0)
 
 
 def test_set_target_makes_the_others_firm():

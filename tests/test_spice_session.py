@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import numpy as np
 import pytest
 
-from spice_session import Session, SpiceError, failures, figures, read_table, run
+from spice_session import Session, SpiceError, check_rails, failures, figures, read_table, run
 
 CASES = Path(__file__).resolve().parent / "cases"
 TAU = 1e-9
@@ -162,3 +162,25 @@ def test_overflow_passes_only_before_a_completed_fallback():
     assert failures(overflow + done) == []
     assert failures(overflow) == ["Error: 5.1e+230, 2 out of range for ^"]
     assert failures(done + overflow) == ["Error: 5.1e+230, 2 out of range for ^"]
+
+
+def test_check_rails_passes_a_sound_point():
+    table = {"v(xfe.xbias.nb)": np.array([1.26, 1.25]), "v(vref)": np.array([1.26, 1.26])}
+    check_rails(table, ("v(xfe.xbias.nb)", "v(vref)"), 1.89)
+
+
+def test_check_rails_catches_a_broken_point():
+    # the operating point gmin stepping left at ff, sample 5, first run on the drawn CTLE
+    table = {"v(xfe.xbias.nb)": np.array([-1100.82]), "v(vref)": np.array([1.778])}
+    with pytest.raises(SpiceError):
+        check_rails(table, ("v(xfe.xbias.nb)", "v(vref)"), 1.89)
+    above = {"v(xfe.xbias.nb)": np.array([1.26]), "v(vref)": np.array([12.6])}
+    with pytest.raises(SpiceError):
+        check_rails(above, ("v(xfe.xbias.nb)", "v(vref)"), 1.89)
+
+
+def test_check_rails_missing_node():
+    with pytest.raises(SpiceError):
+        check_rails({"v(vref)": np.array([1.2])}, ("v(xfe.xbias.nb)", "v(vref)"), 1.89)
+    with pytest.raises(SpiceError):
+        check_rails({"v(vref)": np.array([])}, ("v(vref)",), 1.89)
