@@ -7,7 +7,7 @@ A second reading added the cases N1 to N3. A review of the first lane as
 built (netlists read, three short simulations) gave L1 to L6, and a reading
 of the plan for the logic, the model, the layout and the flow gave P1 to
 P5. Cases met while building the logic and the model follow as M1 to M11,
-and those met while drawing the CTLE and the schematics as D1 to D6.
+and those met while drawing the CTLE and the schematics as D1 to D8.
 Each row gives the failing case,
 its severity, the fix in the design and the run or test that covers it. A
 row whose covering run is not built yet says so and is listed in
@@ -411,3 +411,25 @@ row whose covering run is not built yet says so and is listed in
      - ``signoff run signoff/ctle.toml`` (peaking rows); the pair table in
        the note comes from ``signoff extract``, a hand run, and is not
        checked in CI.
+   * - D7
+     - On the extracted CTLE the monitor's span at the CTLE output shrank by
+       about 3 %, so code +31 read 148.5 mV at tt and ss against at least
+       150 mV (first sign-off run on the drawn CTLE, in the working tree).
+     - major
+     - ``thr_dac``'s load units 22.1 um long instead of 21.3 um, about 4 %
+       more span and step.
+     - ``grid`` bench rows ``monitor_threshold_high`` and
+       ``monitor_threshold_step_max`` at every corner.
+   * - D8
+     - With the extracted CTLE every later mismatch draw changes. At ff
+       sample 5 the trim search started from an operating point that gmin
+       stepping called complete with the bandgap's ``nb`` at -1100 V, so
+       the trims were found at a CTLE common mode of 1.62 V
+       (``offset_residual`` 21.0 mV against 12 mV).
+     - major
+     - Front-end decks of the offset and kickback benches go to source
+       stepping instead of gmin stepping, and the offset bench fails when
+       a bias net starts outside the rails. The same sample then reads
+       1.29 mV (``doc/notes/offset-ff-sample5.md``).
+     - ``offset`` bench at every corner and sample;
+       ``tests/test_spice_session.py``.

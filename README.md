@@ -46,10 +46,11 @@ hands the codes it found to the transistor lane, and compares the two eyes.
 
 The figures below come from one `signoff run signoff/saascan.toml` on a
 clean clone of this revision (report `build/signoff/saascan/report.json`).
-Every analog block is a transistor schematic with estimated wire loads,
-nothing is extracted from a layout yet, and the rows marked "model" come
-from the real-number model with parameters characterised at the same
-corner. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V,
+Every bench simulates the CTLE as the capacitance-only extraction of its
+drawn layout. The other analog blocks are transistor schematics with
+estimated wire loads, and the rows marked "model" come from the
+real-number model with parameters characterised at the same corner, on
+that same extraction. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V,
 −40 °C). A dash is a corner the row is not held at.
 
 | Row | Limit | tt | ss | ff | Status |
@@ -116,11 +117,45 @@ the codes the logic found on the model), and the training trace, the scan
 map and the bathtub from the model at tt with its parameters from a `model`
 bench run. The training trace shows the CTLE choice with both scanned areas.
 
+## CTLE layout
+
+The CTLE is the one block drawn so far. `layout/ctle.tcl` places the kit's
+devices with Magic's device generators and wires them with explicit paint
+and contacts: stage 1 in the lower row and stage 2 in the upper row, both
+mirrored about one vertical axis, with the input pairs split ABBA and the
+degeneration network and its switches on the axis. Every device has its
+own guard ring. All nets run on metal4 tracks in one channel between the
+rows, and the channel is mirrored about the axis too, so the P and N net
+of each pair see the same wiring (`doc/notes/ctle-layout-symmetry.md`).
+`make layout` writes `build/gds/ctle.gds` and the picture below.
+
+![CTLE layout](doc/plots/ctle_layout.png)
+
+`signoff/ctle.toml` holds the block alone: DRC in the kit's KLayout deck
+and Magic's full rules, LVS against `cells/ctle.sch`, the
+capacitance-only extraction, and the peaking rows at every corner with the
+five slicers as load. Its run passes every check: no DRC error in either
+deck, LVS matches 77 devices and 11 ports, and the block covers
+169,306 um² with 2,135 fF of extracted wiring. The planted layout fault
+below is caught by LVS.
+
+| Figure (five slicers as load) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Peaking, long setting, schematic / extracted | ≥ 12 dB | 16.4 / 16.6 | 17.9 / 17.5 | 13.4 / 14.1 |
+| Peaking, short setting, schematic / extracted | ≤ 4 dB | 1.7 / 2.1 | 2.8 / 3.1 | 0.8 / 1.2 |
+| Output common mode, extracted | 1.26 to 1.34 V | 1.316 | 1.294 | 1.306 |
+
+The schematic figures come from `signoff sim signoff/saascan.toml ctle`
+run before the CTLE had its `layout` key, the extracted ones from
+`signoff run signoff/ctle.toml`. Each peaking figure is the worse of the
+two monitor clock states.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | Leaf cells as xschem schematics |
+| `layout/` | The CTLE's layout as a Magic Tcl script |
 | `spice/` | Levels above the leaves, hand-written SPICE (`slicer`, `monitor`, `pi_cdr`, `pi_mon`, `deser`, `rx_lane`), and `front_end`, the include deck of pads, termination, bias, CTLE and five loaded slicers that the benches share |
 | `board/` | The board channel (coupled RLGC ladder and coupling capacitors), used by benches only |
 | `rtl/` | The logic in synthesisable SystemVerilog |
@@ -135,8 +170,9 @@ bench run. The training trace shows the CTLE choice with both scanned areas.
 
 ## Running it
 
-The tools come with the machine: ngspice, xschem, Verilator, Icarus
-Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 and `signoff`.
+The tools come with the machine: ngspice, xschem, Magic, Netgen, KLayout
+(and its Python module, for the layout picture), Verilator, Icarus Verilog,
+the SKY130 kit under `$PDK_ROOT`, Python 3 and `signoff`.
 `signoff` is the project's sign-off tool. It runs the benches at the
 typical, slow and fast corners and holds every figure to the specification.
 Only its last line, `SIGNOFF PASS`, is a sign-off. `SIGNOFF OPEN` means
@@ -147,8 +183,9 @@ logic trains on the model first, then the transistor lane runs):
 
     python3 -m pip install -r requirements.txt && make lane
 
-Set up and run exactly what CI runs (netlists, unit tests, then
-`signoff run` on every configuration in `signoff/`):
+Set up and run exactly what CI runs (netlists, the CTLE's GDS, unit tests,
+then `signoff run` on every configuration in `signoff/`, `ctle.toml` and
+`saascan.toml`):
 
     python3 -m pip install -r requirements.txt && make test
 
@@ -159,9 +196,20 @@ One bench at one corner while designing:
 
     signoff sim signoff/saascan.toml ctle --corner tt
 
-Other targets: `make logic` (the logic bench), `make model-sim` (the model
-runner), `make plots` (every plot in `doc/plots/` from the tt runs of the
-`model` and `lane` benches, by `scripts/plots.py`) and `make crossings`.
+Other targets: `make layout` (the CTLE's GDS and its picture), `make logic`
+(the logic bench), `make model-sim` (the model runner), `make plots` (every
+plot in `doc/plots/` from the tt runs of the `model` and `lane` benches, by
+`scripts/plots.py`) and `make crossings`.
+
+Each sign-off run also plants four faults, one at a time, in a copy of the
+project and checks that a row or a check catches each one:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Gearbox pairs the monitor bit with the wrong data bit | `tests/faults/logic_gearbox_pairing.patch` | the logic bench |
+| Edge mixer turned a quadrant the wrong way | `tests/faults/circuit_model_edge_rotation.patch` | the model's CDR lock range |
+| Bandgap emitter ratio 4 instead of 8 | `tests/faults/circuit_bandgap_emitter_ratio.patch` | the CTLE output common mode |
+| CTLE long-setting switch gate drawn to vss | `tests/faults/layout_ctle_long_switch.patch` | LVS of the drawn CTLE |
 
 Figures not yet met, and parts of the specification not built yet, are
 listed with their reason and best figure in `signoff/pending`, which CI
