@@ -212,7 +212,14 @@ def main():
             eyes = {setting: model_eye(out, setting) for setting in ("long", "short")}
             # a sequence that ends without traffic has kept no setting, which counts as a miss
             running = result.get("traffic") == 1 and result.get("sequencer_error") == 0
-            misses += not running or pick_missed(result.get("ctle_long_chosen"), eyes)
+            missed = not running or pick_missed(result.get("ctle_long_chosen"), eyes)
+            misses += missed
+            kept = {1: "long", 0: "short"}.get(result.get("ctle_long_chosen"), "none")
+            print(f"{channel} channel: kept {kept} (a tie keeps long), scanned area long "
+                  f"{result.get('area_long', 'none')} short {result.get('area_short', 'none')}; "
+                  + ", ".join(f"{setting} eye {1e3 * eyes[setting]['height']:.1f} mV x "
+                              f"{eyes[setting]['width_ui']:.3f} UI" for setting in ("long", "short"))
+                  + ("; picked wrong" if missed else "; picked right"), file=sys.stderr)
             for setting in ("long", "short"):
                 figures[f"{channel}_eye_{setting}_height_mv"] = 1e3 * eyes[setting]["height"]
                 figures[f"{channel}_eye_{setting}_width_ui"] = eyes[setting]["width_ui"]
