@@ -55,14 +55,15 @@ Neither DAC follows the CTLE's output common mode. ``thr_dac`` servoes
 its loads to 13/12 of ``vref``, and ``trim_dac`` servoes its outputs to
 1.44 times the gate voltage of a replica of the ``vbn`` diode. Both aim at
 1.30 V. The ``ctle`` bench of the sign-off run prints them at code zero
-with the CTLE output beside them (schematic):
+with the CTLE output beside them (DACs schematic, CTLE extracted, from the
+clean-clone CI run):
 
 ======  ==============  ==============  ================
 Corner  ``trim_dac``    ``thr_dac``     CTLE output
 ======  ==============  ==============  ================
-tt      1.310 V         1.298 V         1.317 V
+tt      1.310 V         1.298 V         1.316 V
 ss      1.326 V         1.281 V         1.294 V
-ff      1.290 V         1.301 V         1.309 V
+ff      1.290 V         1.301 V         1.306 V
 ======  ==============  ==============  ================
 
 At code zero every bit of ``trim_dac`` is sunk from the top of its loads, and
@@ -83,13 +84,15 @@ threshold.
 ``thr_dac`` has the ports ``b[5:0] outp outn vbn vref vdd vss``. Its
 code is two's complement: ``b[5:0]`` read as a signed number ``n`` from
 -32 to +31 moves the monitor's threshold by ``n`` steps from code 0, and
-the monitor's trim is found at ``n = 0``. The DAC's own output step is
-4.65 mV at tt (the DAC deck of the model characterisation, schematic).
-Read at the CTLE output, with every slicer clocked, the monitor's step is
-about 4.9 mV at tt (the ``grid`` bench of the clean-clone CI run measures
-every code at each corner, schematic), and the span reaches past +-150 mV.
-After a code change the DAC settles to 0.1 LSB within 20 ns at ss, so a
-scan waits that long before it counts.
+the monitor's trim is found at ``n = 0``. The DAC's own output step was
+4.65 mV at tt with 21.3 um load units (the DAC deck of the model
+characterisation, schematic). The units are now 22.1 um long, about 4 %
+more step, so that the span still clears 150 mV at the drawn CTLE's output.
+Read at that output, with every slicer clocked, the monitor's step is 4.73
+to 5.09 mV at tt, and the span is -157.8 to +153.4 mV (the ``grid`` bench of
+the clean-clone CI run, which measures every code at each corner, with the
+CTLE extracted and the rest schematic). After a code change the DAC settles
+to 0.1 LSB within 20.5 ns at ss, so a scan waits that long before it counts.
 
 Interpolator codes
 ------------------

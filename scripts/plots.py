@@ -103,7 +103,7 @@ def plot_eye(args):
     corner = args.lane_corner or args.lane_run.name
     if corner not in CORNERS:
         raise PlotInputError(f"no corner in the lane run's folder name {args.lane_run.name}: give --lane-corner")
-    title = f"CTLE output, long channel, schematic, lane bench at {corner}"
+    title = f"CTLE output, long channel, CTLE extracted, lane bench at {corner}"
     plot_eye.main([str(args.lane_run), "--output", str(args.output / f"eye_long_{corner}.png"),
                    "--title", title])
     print(f"wrote {shown(args.output / f'eye_long_{corner}.png')} from {shown(args.lane_run)}")

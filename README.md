@@ -60,27 +60,27 @@ that same extraction. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and f
 | FEXT, weaker / stronger aggressor | −35 to −34 dB | −34.66 / −34.30 | – | – | met (board model) |
 | PRBS7 errors, long channel, both aggressors, monitor at roam 0 and threshold +31 (its worst kickback code), codes from the logic on the model | 0 | 0 of 280 | 0 of 272 | 0 of 272 | met |
 | PRBS7 errors, short channel | 0 | 0 of 272 | – | – | met |
-| Eye height at the CTLE output, long channel | ≥ 50 mV | 159.8 | 205.5 | 111.6 | met |
-| Eye width at the CTLE output, long channel | ≥ 0.35 UI | 0.83 | 0.78 | 0.87 | met |
-| Eye height across ±55 ps of both data clocks' sampling instants (project row) | ≥ 43 mV | 141.0 | 187.6 | 102.9 | met |
-| Receive energy, slice supply | ≤ 24 pJ/bit (stretch 16) | 11.65 | – | – | met, stretch met |
-| Agreement, model eye height / width | ≤ 20 % | 1.8 / 0.2 | 2.3 / 0.3 | 0.5 / 0.4 | met (model and schematic) |
-| Agreement, model scan height / width | ≤ 20 % | 3.2 / 6.2 | 3.1 / 4.3 | 2.0 / 13.7 | met (model and schematic) |
+| Eye height at the CTLE output, long channel | ≥ 50 mV | 163.7 | 202.8 | 124.8 | met |
+| Eye width at the CTLE output, long channel | ≥ 0.35 UI | 0.80 | 0.75 | 0.86 | met |
+| Eye height across ±55 ps of both data clocks' sampling instants (project row) | ≥ 43 mV | 151.7 | 189.1 | 117.2 | met |
+| Receive energy, slice supply | ≤ 24 pJ/bit (stretch 16) | 11.67 | – | – | met, stretch met |
+| Agreement, model eye height / width | ≤ 20 % | 1.2 / 0.0 | 0.2 / 0.2 | 1.9 / 0.3 | met (model and transistors) |
+| Agreement, model scan height / width | ≤ 20 % | 2.5 / 6.3 | 1.1 / 8.5 | 0.0 / 9.1 | met (model and transistors) |
 | CDR lock range | ≥ 300 ppm | 600 | 600 | 600 | met (model) |
 | Jitter tolerance at 1 MHz, estimated 1e-12 | ≥ 0.3 UIpp | 0.8 | 0.8 | 0.8 | met (model estimate, 2 ps rms and 1.5 mV rms assumed) |
 | CTLE pick misses, long and short channel | 0 | 0 | 0 | 0 | met (model) |
-| CTLE peaking, long setting | ≥ 12 dB | 16.4 | 17.9 | 13.4 | met |
-| CTLE peaking, short setting | ≤ 4 dB | 1.6 | 2.7 | 0.8 | met |
-| CTLE output common mode (project row) | 1.26 to 1.34 V | 1.317 | 1.294 | 1.309 | met |
-| Residual offset after trim, 10 mismatch samples | ≤ 12 mV | 3.01 | 4.52 | 6.11 | met |
-| Monitor threshold, lowest / highest, at the CTLE output | ≤ −150 / ≥ +150 mV | −157.6 / +152.4 | −158.6 / +153.1 | −161.0 / +156.0 | met |
-| Monitor threshold step at the CTLE output, largest / smallest | ≤ 6 mV / > 0 | 5.07 / 4.64 | 5.29 / 4.36 | 5.22 / 4.75 | met |
+| CTLE peaking, long setting | ≥ 12 dB | 16.6 | 17.5 | 14.1 | met |
+| CTLE peaking, short setting | ≤ 4 dB | 2.1 | 3.1 | 1.2 | met |
+| CTLE output common mode (project row) | 1.26 to 1.34 V | 1.316 | 1.294 | 1.306 | met |
+| Residual offset after trim, 10 mismatch samples | ≤ 12 mV | 3.24 | 2.13 | 2.97 | met |
+| Monitor threshold, lowest / highest, at the CTLE output | ≤ −150 / ≥ +150 mV | −157.8 / +153.4 | −158.1 / +153.5 | −167.2 / +162.2 | met |
+| Monitor threshold step at the CTLE output, largest / smallest | ≤ 6 mV / > 0 | 5.09 / 4.73 | 5.09 / 4.61 | 5.39 / 5.07 | met |
 | Monitor interpolator step, smallest / largest | 5 to 30 ps | 11.06 / 17.90 | 11.78 / 21.67 | 9.59 / 19.37 | met |
-| CDR interpolator step (project row) | 5 to 30 ps | 11.09 / 17.90 | 11.72 / 21.62 | 9.56 / 19.42 | met |
+| CDR interpolator step (project row) | 5 to 30 ps | 11.09 / 17.90 | 11.72 / 21.61 | 9.56 / 19.42 | met |
 | Edge clock after data clock (project rows) | 235 to 265 ps | 249.2 to 253.9 | 250.5 to 254.0 | 247.0 to 254.0 | met |
 | Mixer input 10–90 % / third harmonic (project rows) | ≥ 250 ps / ≥ 20 dB | 303 / 33.2 | 297 / 34.5 | 299 / 29.3 | met |
-| Data clock duty-cycle error (project row) | ≤ 10 ps | 0.94 | 3.49 | 2.58 | met |
-| Monitor kickback on the even data slicer (project row) | ≤ 3 mV | 1.45 | 1.51 | 2.26 | met |
+| Data clock duty-cycle error (project row) | ≤ 10 ps | 0.94 | 3.49 | 2.57 | met |
+| Monitor kickback on the even data slicer (project row) | ≤ 3 mV | 1.46 | 1.09 | 1.96 | met |
 | Deserialiser pairing and latency errors (project rows) | 0 | 0 of 339 | 0 of 339 | 0 of 339 | met |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 of 33 cases / 0 | – | – | met (RTL) |
 | Flow slack, derate and violations | see `signoff/pending` | | | | flow not built |
@@ -96,10 +96,11 @@ tolerance is a Gaussian estimate over every decision's margin on the model,
 with the noise and random jitter it assumes printed beside it.
 
 The grid bench's transient also gives the settling times that the logic's
-discard window covers. At the worst corner they are 19.5 ns for the
-threshold DAC, 3.6 ns for an interpolator after one code, 3.3 ns after a
-32-code roam jump and 1.5 ns for the CTLE after a `long` or `cal` change
-(schematic, ss).
+discard window covers. At ss they are 20.5 ns for the threshold DAC,
+3.6 ns for an interpolator after one code and 3.3 ns after a 32-code roam
+jump. The drawn CTLE settles within 7.2 ns after a `long` or `cal` change,
+at ff. All of these are well inside the 40 ns of settling that the discard
+window allows.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
@@ -112,10 +113,11 @@ threshold DAC, 3.6 ns for an interpolator after one code, 3.3 ns after a
 ![Bathtub on the model, long channel, tt](doc/plots/bathtub_long_tt.png)
 
 Every plot is made by `scripts/plots.py` (`make plots`). The channel plot
-comes from the board model, the eye from a `lane` run at tt (schematic, with
-the codes the logic found on the model), and the training trace, the scan
-map and the bathtub from the model at tt with its parameters from a `model`
-bench run. The training trace shows the CTLE choice with both scanned areas.
+comes from the board model, the eye from the `lane` run at tt of the
+sign-off run above (CTLE extracted, the rest schematic, with the codes the
+logic found on the model), and the training trace, the scan map and the
+bathtub from the model at tt with its parameters from that run's `model`
+bench. The training trace shows the CTLE choice with both scanned areas.
 
 ## CTLE layout
 
@@ -189,7 +191,7 @@ then `signoff run` on every configuration in `signoff/`, `ctle.toml` and
 
     python3 -m pip install -r requirements.txt && make test
 
-On 8 cores a clean-clone `.ci/run` took 57 minutes
+On 8 cores a clean-clone `.ci/run` took 62 minutes
 (`doc/notes/ci-run-time.md`).
 
 One bench at one corner while designing:

@@ -49,3 +49,12 @@ A clean-clone `.ci/run` (empty HOME, 8 cores) of the revision with all of these 
 56 min 56 s: 48 minutes for the benches, 7 minutes for the three planted faults, the rest for
 installing, netlisting and pytest, with 392 CPU minutes in all. Its row values equal those of
 the run before it, value for value.
+
+## With the drawn CTLE
+Every bench now simulates the CTLE's extraction (241 devices and 398 capacitors where the
+schematic had 77 devices), `signoff/ctle.toml` runs its DRC, LVS, extraction, peaking rows and
+layout fault first, and the second circuit fault is the bandgap's, caught by the `ctle` bench.
+A clean-clone `.ci/run` (empty HOME, 8 cores) took 62 min 3 s: about 1 minute for
+`signoff/ctle.toml`, 53 minutes for the benches of `signoff/saascan.toml` and 7 minutes for its
+three planted faults, with 437 CPU minutes in all. The lanes cost the most, 3.10 to 3.47 CPU s a
+bit against 2.83 to 3.18 on the schematic CTLE. CI still takes twice the 30 minutes aimed at.
