@@ -297,8 +297,8 @@ SLICERS = ("de", "do", "ee", "eo", "mon")
 # From ngspice's own first guess, the operating point at ff and -40 C with some mismatch draws
 # ends in gmin stepping that "completes" on a point no circuit can hold (xfe.xbias.nb at
 # -1100 V). Seeding the bandgap with nodesets moved that point around without curing it, so
-# front-end decks skip gmin stepping for source stepping, which raises the sources as a power-up
-# does, and every run checks the bias nets against the rails.
+# the offset and kickback decks skip gmin stepping for source stepping, which raises the
+# sources as a power-up does, and check the bias nets against the rails in every run.
 OPERATING_POINT = ".option gminsteps=0"
 BIAS_PROBES = ("v(xfe.xbias.nb)", "v(xfe.xbias.nr)", "v(vref)")
 
