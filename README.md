@@ -128,7 +128,8 @@ mirrored about one vertical axis, with the input pairs split ABBA and the
 degeneration network and its switches on the axis. Every device has its
 own guard ring. All nets run on metal4 tracks in one channel between the
 rows, and the channel is mirrored about the axis too, so the P and N net
-of each pair see the same wiring (`doc/notes/ctle-layout-symmetry.md`).
+of each pair carry the same wiring capacitance within 2 % (the `sh1` pair
+within 8 %, `doc/notes/ctle-layout-symmetry.md`).
 `make layout` writes `build/gds/ctle.gds` and the picture below.
 
 ![CTLE layout](doc/plots/ctle_layout.png)
