@@ -7,7 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lane lane_short test unit signoff crossings plots clean model-sim rtl-lint logic logic-build layout
+.PHONY: all netlists lane lane_short test unit signoff crossings plots plots-signoff datasheet clean model-sim rtl-lint logic \
+  logic-build layout
 
 all: netlists
 
@@ -101,6 +102,14 @@ crossings: netlists
 # Reads the tt runs of the model and lane benches (scripts/plots.py --help)
 plots: netlists model-sim
 	$(PYTHON) scripts/plots.py
+
+# The eye at every corner and the model plots, from the whole sign-off run in build/signoff/saascan
+plots-signoff: netlists model-sim
+	$(PYTHON) scripts/plots.py --signoff build/signoff/saascan
+
+# doc/datasheet.md and the README's results table, from the whole sign-off run in build/signoff
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff
 
 clean:
 	rm -rf build

@@ -54,12 +54,22 @@ def save(figure, path):
 
 # ---------------------------------------------------------------- inputs
 
+def lane_runs(args):
+    """(corner, folder) of every lane run whose eye is drawn."""
+    if args.signoff:
+        return [(corner, args.signoff / "spec" / "lane" / corner) for corner in CORNERS]
+    return [(args.lane_corner or args.lane_run.name, args.lane_run)]
+
+
 def check_inputs(args):
     """Every input of the chosen plots, before anything is drawn."""
     missing = []
-    if "eye" in args.plots and not (args.lane_run / "prbs.dat").is_file():
-        missing.append(f"lane waveform {shown(args.lane_run / 'prbs.dat')} "
-                       "(run: signoff sim signoff/saascan.toml lane --corner tt)")
+    if "eye" in args.plots:
+        for corner, folder in lane_runs(args):
+            if not (folder / "prbs.dat").is_file():
+                made_by = ("signoff run signoff/saascan.toml" if args.signoff
+                           else f"signoff sim signoff/saascan.toml lane --corner {corner}")
+                missing.append(f"lane waveform {shown(folder / 'prbs.dat')} (run: {made_by})")
     if set(args.plots) & {"training", "scan", "bathtub"}:
         if not (args.model_run / "model_params.txt").is_file():
             missing.append(f"model parameters {shown(args.model_run / 'model_params.txt')} "
@@ -100,13 +110,12 @@ def plot_channel(args):
 
 def plot_eye(args):
     import plot_eye
-    corner = args.lane_corner or args.lane_run.name
-    if corner not in CORNERS:
-        raise PlotInputError(f"no corner in the lane run's folder name {args.lane_run.name}: give --lane-corner")
-    title = f"CTLE output, long channel, CTLE extracted, lane bench at {corner}"
-    plot_eye.main([str(args.lane_run), "--output", str(args.output / f"eye_long_{corner}.png"),
-                   "--title", title])
-    print(f"wrote {shown(args.output / f'eye_long_{corner}.png')} from {shown(args.lane_run)}")
+    for corner, folder in lane_runs(args):
+        if corner not in CORNERS:
+            raise PlotInputError(f"no corner in the lane run's folder name {folder.name}: give --lane-corner")
+        title = f"CTLE output, long channel, CTLE extracted, lane bench at {corner}"
+        plot_eye.main([str(folder), "--output", str(args.output / f"eye_long_{corner}.png"), "--title", title])
+        print(f"wrote {shown(args.output / f'eye_long_{corner}.png')} from {shown(folder)}")
 
 
 # ---------------------------------------------------------------- model plots
@@ -251,6 +260,9 @@ def main(argv=None):
                         help="folder of a model bench run (holds model_params.txt)")
     parser.add_argument("--lane-run", type=Path, default=LANE_RUN, help="folder of a lane run (holds prbs.dat)")
     parser.add_argument("--lane-corner", choices=CORNERS, help="corner of the lane run (default its folder name)")
+    parser.add_argument("--signoff", type=Path,
+                        help="folder of a sign-off run (build/signoff/saascan): the eye at every corner from its "
+                             "lane runs, the model plots from its model run at tt")
     parser.add_argument("--runner", type=Path, default=model_bench.RUNNER)
     parser.add_argument("--work", type=Path, default=WORK, help="folder for the model's runs")
     parser.add_argument("--output", type=Path, default=OUTPUT)
@@ -259,8 +271,11 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown plot {', '.join(unknown)}")
     args.plots = args.plots or list(PLOTS)
-    for name in ("model_run", "lane_run", "runner", "work", "output"):
-        setattr(args, name, getattr(args, name).resolve())
+    if args.signoff:
+        args.model_run = args.signoff / "spec" / "model" / "tt"
+    for name in ("model_run", "lane_run", "runner", "work", "output", "signoff"):
+        if getattr(args, name) is not None:
+            setattr(args, name, getattr(args, name).resolve())
 
     try:
         check_inputs(args)

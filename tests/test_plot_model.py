@@ -192,6 +192,17 @@ def test_plots_fail_on_a_missing_lane_run(tmp_path, capsys):
     assert not output.exists()
 
 
+def test_plots_name_every_missing_corner_of_a_signoff_run(tmp_path, capsys):
+    run = tmp_path / "saascan"
+    (run / "spec" / "lane" / "tt").mkdir(parents=True)
+    (run / "spec" / "lane" / "tt" / "prbs.dat").write_text("")
+    output = tmp_path / "plots"
+    assert plots.main(["eye", "--signoff", str(run), "--output", str(output)]) == 1
+    error = capsys.readouterr().err
+    assert "lane/ss/prbs.dat" in error and "lane/ff/prbs.dat" in error and "lane/tt/" not in error
+    assert not output.exists()
+
+
 def test_plots_refuse_an_unknown_plot():
     with pytest.raises(SystemExit):
         plots.main(["eyes"])

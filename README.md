@@ -53,6 +53,15 @@ real-number model with parameters characterised at the same corner, on
 that same extraction. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V,
 −40 °C). A dash is a corner the row is not held at.
 
+`make datasheet` (`scripts/datasheet.py`) writes this table and the
+datasheet, `doc/datasheet.md`, from the sign-off runs in `build/signoff`
+and names the run it quotes. It refuses a partial or failed run, a run of
+other files, and any figure or corner that the run lacks. The datasheet
+adds the pins, the register map, the power-up sequence, every row's worst
+corner and margin, the energy by block, the settling times, the noise and
+jitter that the CDR estimate assumes, and the pending items.
+
+<!-- results table: begin -->
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | Channel loss, short trace, 1 GHz | 4.0 to 4.5 dB | 4.28 | – | – | met (board model) |
@@ -84,6 +93,7 @@ that same extraction. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and f
 | Deserialiser pairing and latency errors (project rows) | 0 | 0 of 339 | 0 of 339 | 0 of 339 | met |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 of 33 cases / 0 | – | – | met (RTL) |
 | Flow slack, derate and violations | see `signoff/pending` | | | | flow not built |
+<!-- results table: end -->
 
 The lane's eye is the differential CTLE output folded at the UI over the
 compared bits. Its height across ±55 ps is taken around the measured rising
@@ -198,6 +208,10 @@ On 8 cores a clean-clone `.ci/run` took 62 minutes
 One bench at one corner while designing:
 
     signoff sim signoff/saascan.toml ctle --corner tt
+
+After a whole sign-off run, `make plots-signoff datasheet` draws the eye at
+every corner from that run's lane benches and then writes the datasheet and
+the table above.
 
 Other targets: `make layout` (the CTLE's GDS and its picture), `make logic`
 (the logic bench), `make model-sim` (the model runner), `make plots` (every
