@@ -30,10 +30,10 @@ SOURCES = {
     "channel model": "board model",
     "model": "model",
     "model estimate": "model estimate",
-    "model and transistors": "model against transistors",
-    "transistors": "transistors",
-    "transistors, mismatch": "transistors, mismatch",
-    "schematic": "transistors",
+    "model and transistors": "model against schematic",
+    "transistors": "schematic",
+    "transistors, mismatch": "schematic, mismatch",
+    "schematic": "schematic",
     "RTL": "RTL",
     "routed logic": "routed logic",
 }
@@ -182,8 +182,8 @@ def source_of(about, kind, drawn):
     if not found or found.group(1) not in SOURCES:
         raise DatasheetError(f"row about '{about}' does not end in one of ({'), ('.join(SOURCES)})")
     source = SOURCES[found.group(1)]
-    if source.startswith("transistors") or source.endswith("transistors"):
-        source += f", {' and '.join(drawn)} extracted" if drawn else ", schematic"
+    if "schematic" in source and drawn:
+        source += ", " + " and ".join(f"`{name}`" for name in drawn) + " extracted"
     return source
 
 
@@ -607,9 +607,18 @@ def settling_table(run, budget):
     return "\n".join(lines)
 
 
+def row_named(run, name):
+    for row in run.rows:
+        if row.name == name:
+            return row
+    raise DatasheetError(f"signoff/{run.name}.toml has no row {name}")
+
+
 def energy_table(run):
-    rows = {row.name: row for row in run.rows}
-    total = rows["receive_energy"].values["tt"][0]
+    total = row_named(run, "receive_energy").values.get("tt")
+    if not total:
+        raise DatasheetError("the lane's receive energy at tt was not measured")
+    total = total[0]
     lines = ["| Block | pJ/bit at tt | Share |", "|---|---|---|"]
     parts = 0.0
     for figure, label in ENERGY:
@@ -622,10 +631,9 @@ def energy_table(run):
 
 
 def noise_section(run):
-    rows = {row.name: row for row in run.rows}
     lines = ["| Figure | tt | ss | ff |", "|---|---|---|---|"]
     for name in ("cdr_lock_range", "cdr_jitter_tolerance", "cdr_assumed_noise", "cdr_assumed_random_jitter"):
-        row = rows[name]
+        row = row_named(run, name)
         about = re.sub(r"\s*\([^()]*\)\s*$", "", row.about)
         lines.append(f"| {about} ({row.unit}) | " + " | ".join(corner_cell(row, corner) for corner in CORNERS) + " |")
     if has_bench(run, "slicer_noise"):
@@ -667,8 +675,7 @@ def pending_table(pending):
 
 
 def plots_section(root, run):
-    drawn = [cell["name"] for cell in run.config.get("cell", []) if cell.get("layout")]
-    lane = "lane bench, " + (f"{' and '.join(drawn)} extracted, the rest schematic" if drawn else "schematic")
+    lane = "lane bench, " + row_named(run, "eye_height").source
     wanted = list(PLOTS) + ([ROUTED_PLOT] if has_bench(run, "flow") else [])
     lines = []
     for name, label in wanted:

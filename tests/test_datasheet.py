@@ -41,7 +41,7 @@ def test_known_corners_and_worst():
     table = datasheet.spec_table(known())
     peaking = cells(table, "CTLE peaking at 1 GHz over DC, long setting")
     assert peaking[1:8] == ["≥ 12 dB", "16.62", "17.48", "14.1", "14.1 at ff", "+2.098 dB",
-                            "transistors, ctle extracted"]
+                            "schematic, `ctle` extracted"]
     offset = cells(table, "Worst residual offset after trim")
     assert offset[2:7] == ["3.24", "2.13", "2.97", "3.24 at tt", "+8.76 mV"]
     common = cells(table, "CTLE output common mode, long setting")
@@ -199,8 +199,8 @@ def test_table_of_another_configuration_fails(tmp_path):
 def test_unknown_source_fails():
     with pytest.raises(DatasheetError, match="does not end in one of"):
         datasheet.source_of("Eye height (simulation)", "models", ["ctle"])
-    assert datasheet.source_of("Eye height (transistors)", "models", ["ctle"]) == "transistors, ctle extracted"
-    assert datasheet.source_of("Eye height (transistors)", "models", []) == "transistors, schematic"
+    assert datasheet.source_of("Eye height (transistors)", "models", ["ctle"]) == "schematic, `ctle` extracted"
+    assert datasheet.source_of("Eye height (transistors)", "models", []) == "schematic"
     assert datasheet.source_of("Peaking, extracted layout", "analog", ["ctle"]) == "extracted layout"
 
 
@@ -217,9 +217,9 @@ def test_every_row_of_the_project_names_its_source():
     for name in ("saascan", "ctle"):
         config = datasheet.read_config(f"signoff/{name}.toml", ROOT)
         sources[name] = {row.name: row.source for row in datasheet.config_rows(name, config)}
-    assert sources["saascan"]["eye_height"] == "transistors, ctle extracted"
-    assert sources["saascan"]["ctle_peaking_long"] == "transistors, ctle extracted"
-    assert sources["saascan"]["deser_pairing"] == "transistors, schematic"
+    assert sources["saascan"]["eye_height"] == "schematic, `ctle` extracted"
+    assert sources["saascan"]["ctle_peaking_long"] == "schematic, `ctle` extracted"
+    assert sources["saascan"]["deser_pairing"] == "schematic"
     assert sources["saascan"]["cdr_lock_range"] == "model"
     assert sources["saascan"]["channel_loss_long"] == "board model"
     assert sources["ctle"]["ctle_peaking_short"] == "extracted layout"

@@ -74,14 +74,16 @@ the parameters of each corner, the sequence reaches TRAFFIC after:
 
 ## Specification
 
-Every figure below comes from {{runs}}. The model rows come from the
-real-number model with its parameters characterised at the same corner by
-the `model` bench. "Transistors" means the transistor netlists, with the
-drawn blocks named as extracted and every other block as a schematic with
-estimated wire loads. Each corner's cell gives the worst value at that
-corner (over both monitor clock states, or over the mismatch samples), and
-the margin is the distance inside the limit at the worst corner, negative
-outside it. A dash is a corner the row is not held at.
+Every figure below comes from {{runs}}. The column "Figure from" says
+what was simulated. A model row comes from the real-number model with its
+parameters characterised at the same corner by the `model` bench. A
+schematic row comes from the transistor netlists with estimated wire
+loads, except for the blocks it names as extracted, which are simulated
+from the capacitance extraction of their drawn layout. Each corner's cell
+gives the worst value at that corner (over both monitor clock states, or
+over the mismatch samples), and the margin is the distance inside the
+limit at the worst corner, negative outside it. A dash is a corner the row
+is not held at.
 
 {{spec_main}}
 
