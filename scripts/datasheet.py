@@ -636,6 +636,8 @@ def noise_section(run):
         row = row_named(run, name)
         about = re.sub(r"\s*\([^()]*\)\s*$", "", row.about)
         lines.append(f"| {about} ({row.unit}) | " + " | ".join(corner_cell(row, corner) for corner in CORNERS) + " |")
+    meta = [number(printed_figure(run, "model", "assumed_meta_mv", corner)) for corner in CORNERS]
+    lines.append("| Metastability half-width that the estimate assumes (mV) | " + " | ".join(meta) + " |")
     if has_bench(run, "slicer_noise"):
         for figure, label, unit in NOISE:
             lines.append(f"| {label}, measured by the `slicer_noise` bench ({unit}) | "

@@ -316,7 +316,7 @@ def whole_run(tmp_path):
         (runs / name / "report.json").write_text(json.dumps(report))
     for corner in datasheet.CORNERS:
         for bench, lines in (("grid", [f"{figure} = 7.5" for figure, _ in datasheet.SETTLING]),
-                             ("model", ["long_powerup_us = 70.25", "short_powerup_us = 68.5"])):
+                             ("model", ["long_powerup_us = 70.25", "short_powerup_us = 68.5", "assumed_meta_mv = 0.1"])):
             (runs / "saascan" / "spec" / bench / corner).mkdir(parents=True)
             (runs / "saascan" / "spec" / bench / corner / "command.log").write_text("\n".join(lines) + "\n")
     (runs / "saascan" / "spec" / "lane" / "tt").mkdir(parents=True)
@@ -337,6 +337,8 @@ def test_whole_run_fills_the_datasheet_and_the_readme(tmp_path):
     assert cells(sheet, "Deserialiser")[1:] == ["5.75", "25 %"]
     assert cells(sheet, "long")[1:] == ["70.25 µs"] * 3
     assert "The flow is not built yet" in sheet
+    assert cells(sheet, "Metastability half-width that the estimate assumes (mV)")[1:] == ["0.1"] * 3
+    assert "No bench measures the slicer's noise yet" in sheet
     readme = (root / "README.md").read_text()
     table = readme.split(datasheet.README_BEGIN)[1].split(datasheet.README_END)[0]
     assert cells(table, "Eye height at the CTLE output, long channel")[1:5] == ["≥ 50 mV", "51", "51", "51"]
@@ -357,3 +359,30 @@ def test_whole_run_without_a_block_energy_fails(tmp_path, capsys):
     log.write_text(log.read_text().replace("energy_clock_pj_per_bit = 5.75\n", ""))
     assert datasheet.main([str(runs), "--root", str(root), "--output", str(tmp_path / "datasheet.md")]) == 1
     assert "printed no energy_clock_pj_per_bit" in capsys.readouterr().err
+
+
+def add_noise_bench(root, runs, corners):
+    with open(root / "signoff" / "saascan.toml", "a") as config:
+        config.write('\n[[bench]]\nname = "slicer_noise"\ncommand = "python3 scripts/slicer_noise.py"\n')
+    for corner in corners:
+        folder = runs / "saascan" / "spec" / "slicer_noise" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("noise_rms_mv = 1.25\nmetastable_halfwidth_mv = 0.35\n")
+
+
+def test_whole_run_shows_the_measured_slicer_noise(tmp_path):
+    root, runs = whole_run(tmp_path)
+    add_noise_bench(root, runs, datasheet.CORNERS)
+    output = tmp_path / "datasheet.md"
+    assert datasheet.main([str(runs), "--root", str(root), "--output", str(output)]) == 0
+    sheet = output.read_text()
+    assert cells(sheet, "Input-referred slicer noise, rms, measured by the `slicer_noise` bench (mV)")[1:] == \
+        ["1.25"] * 3
+    assert cells(sheet, "Metastability half-width, measured by the `slicer_noise` bench (mV)")[1:] == ["0.35"] * 3
+
+
+def test_whole_run_with_a_noise_bench_missing_a_corner_fails(tmp_path, capsys):
+    root, runs = whole_run(tmp_path)
+    add_noise_bench(root, runs, ["tt", "ss"])
+    assert datasheet.main([str(runs), "--root", str(root), "--output", str(tmp_path / "datasheet.md")]) == 1
+    assert "slicer_noise/ff" in capsys.readouterr().err
