@@ -215,16 +215,16 @@ def read_values(path):
             table = csv.reader(stream)
             if next(table, None) != ["row", "where", "value", "unit", "netlist"]:
                 raise DatasheetError(f"garbled {shown(path)}: header is not row,where,value,unit,netlist")
-            for number, line in enumerate(table, start=2):
+            for index, line in enumerate(table, start=2):
                 if len(line) != 5:
-                    raise DatasheetError(f"garbled {shown(path)} line {number}: {len(line)} fields")
+                    raise DatasheetError(f"garbled {shown(path)} line {index}: {len(line)} fields")
                 corner = line[1].split(" ")[0]
                 try:
                     value = float(line[2])
                 except ValueError:
-                    raise DatasheetError(f"garbled {shown(path)} line {number}: value '{line[2]}'") from None
+                    raise DatasheetError(f"garbled {shown(path)} line {index}: value '{line[2]}'") from None
                 if corner not in CORNERS or not math.isfinite(value):
-                    raise DatasheetError(f"garbled {shown(path)} line {number}: '{line[1]}', {line[2]}")
+                    raise DatasheetError(f"garbled {shown(path)} line {index}: '{line[1]}', {line[2]}")
                 values.setdefault(line[0], {}).setdefault(corner, []).append(value)
     except FileNotFoundError:
         raise DatasheetError(f"no {shown(path)}: the run left no values") from None
@@ -240,10 +240,10 @@ def read_table(path):
     if not lines or lines[0] != "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |":
         raise DatasheetError(f"garbled {shown(path)}: unexpected header")
     rows = []
-    for number, line in enumerate(lines[2:], start=3):
+    for index, line in enumerate(lines[2:], start=3):
         cells = [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line)[1:-1]]
         if len(cells) != 8:
-            raise DatasheetError(f"garbled {shown(path)} line {number}")
+            raise DatasheetError(f"garbled {shown(path)} line {index}")
         rows.append((cells[0], cells[7]))
     return rows
 
@@ -661,7 +661,6 @@ def flow_section(run, pending):
         lines.append(f"| {about} | {limit_text(row)} | {corner_cell(row, 'tt')} | {status_text(row)} |")
     text = "\n".join(lines)
     if has_bench(run, "flow"):
-        plot = ROOT / "doc" / "plots" / ROUTED_PLOT[0]
         text += f"\n\n![{ROUTED_PLOT[1]}](plots/{ROUTED_PLOT[0]})"
     else:
         flow = [reason for _, key, reason in pending if key == "flow"]
