@@ -570,6 +570,22 @@ def pins_table(root, pins_text):
     return pins_text
 
 
+def layout_summary(run):
+    """Area, wiring and the drawn checks of a block's own run."""
+    try:
+        area = run.report["figures"]["ctle.area_um2"]
+        wiring = run.report["figures"]["ctle.wiring_fF"]
+        checks = {name: run.report["checks"][name] for name in ("drc", "lvs", "pex")}
+    except KeyError as error:
+        raise DatasheetError(f"report of {run.name} has no {error}") from None
+    failed = [name for name, check in checks.items() if check.get("status") != "pass"]
+    if failed:
+        raise DatasheetError(f"the {run.name} run did not pass {', '.join(failed)}")
+    lvs = "; ".join(item["text"] for item in checks["lvs"]["items"])
+    return (f"The drawn CTLE covers {number(area)} µm² and carries {number(wiring)} fF of extracted wiring. "
+            f"Its run finds no DRC error and LVS reports: {lvs}.")
+
+
 def power_up(parts):
     resets = parts["resets"]
     unit_us = CYCLES_PER_UNIT * WORD_CYCLE_NS * 1e-3
@@ -736,6 +752,7 @@ def build(runs, root, command):
         "runs": quoted,
         "spec_main": spec_table(run),
         "spec_ctle": spec_table(read["ctle"]),
+        "ctle_layout": layout_summary(read["ctle"]),
         "energy": energy_table(run),
         "cdr": noise_section(run),
         "settling": settling_table(run, interfaces["settling_budget_ns"]),

@@ -312,7 +312,11 @@ def whole_run(tmp_path):
         (folder / "values.csv").write_text("\n".join(values) + "\n")
         (folder / "table.md").write_text("\n".join(table) + "\n")
         report = {"version": "test", "verdict": "OPEN", "not_run": [], "inputs": {},
-                  "checks": {"spec": {"items": items, "notes": notes}}}
+                  "figures": {"ctle.area_um2": 169305.659, "ctle.wiring_fF": 2135.17},
+                  "checks": {"spec": {"items": items, "notes": notes},
+                             "drc": {"status": "pass", "items": [{"name": "ctle", "text": "no violation"}]},
+                             "lvs": {"status": "pass", "items": [{"name": "ctle", "text": "77 devices match"}]},
+                             "pex": {"status": "pass", "items": []}}}
         (runs / name / "report.json").write_text(json.dumps(report))
     for corner in datasheet.CORNERS:
         for bench, lines in (("grid", [f"{figure} = 7.5" for figure, _ in datasheet.SETTLING]),
@@ -337,6 +341,7 @@ def test_whole_run_fills_the_datasheet_and_the_readme(tmp_path):
     assert cells(sheet, "Deserialiser")[1:] == ["5.75", "25 %"]
     assert cells(sheet, "long")[1:] == ["70.25 µs"] * 3
     assert "The flow is not built yet" in sheet
+    assert "covers 169,306 µm² and carries 2135 fF" in sheet and "LVS reports: 77 devices match." in sheet
     assert cells(sheet, "Metastability half-width that the estimate assumes (mV)")[1:] == ["0.1"] * 3
     assert "No bench measures the slicer's noise yet" in sheet
     readme = (root / "README.md").read_text()

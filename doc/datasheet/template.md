@@ -91,6 +91,8 @@ The CTLE alone, as drawn, with the five slicers as its load:
 
 {{spec_ctle}}
 
+{{ctle_layout}}
+
 ## Energy by block
 
 The receive energy is the average power of the slice's supply over the
