@@ -113,7 +113,7 @@ def plot_eye(args):
     for corner, folder in lane_runs(args):
         if corner not in CORNERS:
             raise PlotInputError(f"no corner in the lane run's folder name {folder.name}: give --lane-corner")
-        title = f"CTLE output, long channel, CTLE extracted, lane bench at {corner}"
+        title = f"CTLE output, long channel, lane at {corner}, CTLE extracted"
         plot_eye.main([str(folder), "--output", str(args.output / f"eye_long_{corner}.png"), "--title", title])
         print(f"wrote {shown(args.output / f'eye_long_{corner}.png')} from {shown(folder)}")
 
