@@ -692,7 +692,7 @@ def pending_table(pending):
 
 
 def plots_section(root, run):
-    lane = "lane bench, " + row_named(run, "eye_height").source
+    lane = "lane bench, " + row_named(run, "eye_height").source.replace("`", "")
     wanted = list(PLOTS) + ([ROUTED_PLOT] if has_bench(run, "flow") else [])
     lines = []
     for name, label in wanted:
