@@ -788,10 +788,10 @@ def characterise_divider(workdir, header, vdd):
 
 # ---------------------------------------------------------------- one corner
 
-# No transient here carries device noise, so the slicer's input-referred noise
-# is the vertical budget's 1.5 mV rms, stated as an assumption wherever it is
-# used. The metastability band is likewise assumed at 0.1 mV: the ramps step
-# 1 mV a decision and cannot resolve it.
+# No transient here carries device noise, and the ramps step 1 mV a decision, so
+# the slicer's input-referred noise is taken as the vertical budget's 1.5 mV rms
+# and its metastability band as 0.1 mV, both stated as assumptions wherever they
+# are used. The slicer_noise bench measures both and holds them under these bounds.
 ASSUMED_NOISE_MV = 1.5
 ASSUMED_META_MV = 0.1
 
