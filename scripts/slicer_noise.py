@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from spice_session import Session, SpiceError, read_table, run
+from spice_session import (SLICERS, Session, SpiceError, figures, front_end_includes, front_end_instance, read_table,
+                           run)
 from trim_search import code_bits
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -56,7 +57,7 @@ SEED = 1
 PRECONDITION = 10e-3
 SEARCH_SPAN = 5e-3
 SEARCH_STEPS = 18
-PROBES = (1e-3, 3e-4, 1e-4, 3e-5, 1e-5, 3e-6, 1e-6)
+SMALL_STEPS = (1e-3, 3e-4, 1e-4, 3e-5, 1e-5, 3e-6, 1e-6)
 
 # S-curve: a coarse pass, then a fine one centred on it, each split over two runs
 COARSE_SPAN = 3e-3
@@ -69,6 +70,11 @@ RUNS = 2
 
 NOISE_SWEEP = "dec 20 1e7 5e10"
 NOISE_BAND = (1e9, 20e9)
+
+# CTLE output noise: the line from 50 ohm a side through the board's coupling capacitors, the
+# whole front end in the long setting, every slicer in reset
+LINE_LEVEL = 1.1
+CTLE_SWEEP = "dec 20 1e6 2e10"
 START = time.monotonic()
 
 
@@ -291,6 +297,43 @@ def noise_deck(header, netlist, vdd, drain, output):
     return lines
 
 
+def ctle_noise_deck(header, netlist):
+    """.noise of the CTLE's differential output over the sweep, with its operating point echoed."""
+    lines = ["* CTLE output noise", f".include {header}", f".include {netlist}", *front_end_includes(),
+             "vdd vdd 0 {vdd}", "vlong long 0 {vdd}", "vcal cal 0 0",
+             f"vcm cm 0 {LINE_LEVEL}", "vin ind 0 dc 0 ac 1", "ep srcp cm ind 0 0.5", "en srcn cm ind 0 -0.5"]
+    for leg in ("p", "n"):
+        lines += [f"rs{leg} src{leg} line{leg} 50", f"cc{leg} line{leg} pad{leg} 100n"]
+    lines += [f"vck_{name} ck_{name} 0 0" for name in SLICERS]
+    lines += [f"vt_{name}_{bit} t_{name}_{bit} 0 0" for name in SLICERS for bit in range(6)]
+    lines += [f"vh_{bit} h_{bit} 0 0" for bit in range(6)]
+    lines += [front_end_instance(),
+              ".control", "op", "let common = (v(outp) + v(outn)) / 2", "let reference = v(vref)",
+              "echo \"ctle_common_v = $&common\"", "echo \"vref_v = $&reference\"",
+              f"noise v(outp, outn) vin {CTLE_SWEEP}", "setplot noise2",
+              "let total = onoise_total", "echo \"ctle_noise_v = $&total\"", "quit", ".endc", ".end"]
+    return lines
+
+
+def ctle_noise(workdir, header, netlist, vdd):
+    """rms noise at the CTLE's differential output over the sweep, in volts."""
+    text, _ = run(ctle_noise_deck(header, netlist), workdir, "ctle_noise")
+    return ctle_noise_figure(figures(text), vdd)
+
+
+def ctle_noise_figure(values, vdd):
+    """The CTLE noise run's rms output noise from its printed figures, checked against its operating point."""
+    for name in ("ctle_common_v", "vref_v", "ctle_noise_v"):
+        if name not in values:
+            raise BenchError(f"the CTLE noise run printed no {name}")
+    if not (0.5 < values["vref_v"] < vdd and 0.5 < values["ctle_common_v"] < vdd):
+        raise BenchError(f"CTLE noise run off its operating point (vref {values['vref_v']:.3f} V, "
+                         f"output {values['ctle_common_v']:.3f} V)")
+    if not values["ctle_noise_v"] > 0:
+        raise BenchError("CTLE output noise not positive")
+    return values["ctle_noise_v"]
+
+
 def pwl(name, plus, minus, points):
     text = " ".join(f"{t:.6e} {v:.9e}" for t, v in points)
     return f"{name} {plus} {minus} pwl({text})"
@@ -333,7 +376,7 @@ def bench_deck(header, netlist, line=None, noise=None):
     return lines
 
 
-PROBES_SAVED = ["v(ck)", "v(ckb)", "v(q)", "v(qr)", "v(xdut.outp)", "v(xdut.outn)",
+SAVED_NETS = ["v(ck)", "v(ckb)", "v(q)", "v(qr)", "v(xdut.outp)", "v(xdut.outn)",
                 "v(xdut.xsa.x)", "v(xdut.xsa.y)"]
 
 
@@ -366,7 +409,7 @@ class Probe:
 
     def advance(self, pause):
         if self.table is None:
-            self.table = self.session.tran(STEP, STOP, STEP, PROBES_SAVED, "probe.dat", pause=pause)
+            self.table = self.session.tran(STEP, STOP, STEP, SAVED_NETS, "probe.dat", pause=pause)
         else:
             self.table = self.session.resume(pause=pause)
 
@@ -426,7 +469,7 @@ def metastability(probe, vdd, log):
 
     trials = []
     levels = []
-    for amplitude in PROBES:
+    for amplitude in SMALL_STEPS:
         for before, centre, side in ((-PRECONDITION, rising, 1), (-PRECONDITION, rising, -1),
                                      (PRECONDITION, falling, -1), (PRECONDITION, falling, 1)):
             levels += [before, centre + side * amplitude]
@@ -582,7 +625,7 @@ def main():
             rising, falling, results = metastability(probe, vdd, log)
             table = probe.table
         note(f"noise-free pass: {probe.cycle} cycles")
-        first = next(r for r in results if r["amplitude"] == max(PROBES) and r["direction"] == 1)
+        first = next(r for r in results if r["amplitude"] == max(SMALL_STEPS) and r["direction"] == 1)
         drain, parted = drain_level(table, vdd, first["cycle"])
 
         halfwidth = metastable_halfwidth([r["amplitude"] for r in results], [r["complete"] for r in results])
@@ -593,8 +636,10 @@ def main():
         deadline = min(r["deadline"] for r in results)
         slowest = max(r["delay"] for r in timed)
 
-        # device noise at that bias
+        # device noise at that bias, and the CTLE's output noise
         density, low, high, transconductance = input_noise(workdir, header, netlist, vdd, drain)
+        ctle_rms = ctle_noise(workdir, header, netlist, vdd)
+        log.write(f"CTLE output noise {1e3 * ctle_rms:.4f} mV rms over {CTLE_SWEEP}\n")
         sigma_leg = leg_sigma(density)
         log.write(f"input pair transconductance {1e3 * transconductance:.3f} mS; "
                   f"input stage drains at {drain:.3f} V ({1e12 * parted:.1f} ps after the clock); "
@@ -631,13 +676,15 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"noise_rms_mv = {1e3 * sigma:.4f}")
     print(f"metastable_halfwidth_mv = {1e3 * halfwidth:.6f}")
+    print(f"ctle_output_noise_mv = {1e3 * ctle_rms:.4f}")
+    print(f"combined_noise_rms_mv = {1e3 * math.hypot(sigma, ctle_rms):.4f}")
     print(f"scurve_decisions = {levels.size}")
     print(f"scurve_centre_mv = {1e3 * scurve_centre:.4f}")
     print(f"input_noise_density_nv = {1e9 * math.sqrt(density):.4f}")
     print(f"input_stage_drain_v = {drain:.4f}")
     print(f"threshold_from_below_uv = {1e6 * rising:.3f}")
     print(f"threshold_from_above_uv = {1e6 * falling:.3f}")
-    print(f"retiming_deadline_ps = {1e12 * deadline:.1f}")
+    print(f"retiming_edge_ps = {1e12 * deadline:.1f}")
     print(f"slowest_decision_ps = {1e12 * slowest:.1f}")
     print(f"regeneration_tau_ps = {1e12 * tau:.2f}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")

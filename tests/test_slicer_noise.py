@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from slicer_noise import (BenchError, coarse_estimate, count_decisions, crossing, decision_at, fit_scurve, input_stage,
+from slicer_noise import (BenchError, coarse_estimate, count_decisions, ctle_noise_figure, crossing, decision_at, fit_scurve, input_stage,
                           leg_sigma, line_points, metastable_halfwidth, noise_points, read_scurve,
                           regeneration_tau, SAMPLE, WINDOW, edge)
 
@@ -202,3 +202,29 @@ def test_coarse_estimate_fits_a_curve_with_width():
     levels, ones, totals = read_scurve(CASES / "slicer_scurve_known.txt")
     _, sigma = coarse_estimate(levels, ones, totals)
     assert sigma == pytest.approx(0.8, rel=0.03)
+
+
+# CTLE noise run
+
+def test_ctle_noise_figure():
+    values = {"ctle_common_v": 1.31, "vref_v": 1.2, "ctle_noise_v": 7.5e-4}
+    assert ctle_noise_figure(values, 1.8) == 7.5e-4
+
+
+@pytest.mark.parametrize("change", [
+    {"ctle_noise_v": None},
+    {"vref_v": None},
+    {"vref_v": -1100.0},
+    {"ctle_common_v": 1.85},
+    {"ctle_noise_v": 0.0},
+    {"ctle_noise_v": float("nan")},
+])
+def test_ctle_noise_figure_rejects_a_bad_run(change):
+    values = {"ctle_common_v": 1.31, "vref_v": 1.2, "ctle_noise_v": 7.5e-4}
+    for key, value in change.items():
+        if value is None:
+            del values[key]
+        else:
+            values[key] = value
+    with pytest.raises(BenchError):
+        ctle_noise_figure(values, 1.8)

@@ -50,6 +50,14 @@ The `.noise` run leaves out:
 - flicker noise below 1 GHz, which in the lane is a slow wander of the threshold that the
   offset calibration partly takes out.
 
+The CTLE's own output noise is taken from a second `.noise` run of the whole front end (the
+pads, termination, bias, the extracted CTLE in its long setting and the five slicers in reset),
+driven from 50 ohm a side through the board's coupling capacitors. Its differential output
+noise from 1 MHz to 20 GHz, most of it between 1 and 10 GHz where the CTLE peaks, is added to
+the slicer's rms in quadrature. The model's 1.5 mV is the only noise in the model, so it must
+cover both. Adding them in quadrature leaves the comparator's window out of the CTLE's share,
+which makes the sum a little high.
+
 The injected noise rolls off above a few GHz because of the 10 ps spacing (its density is
 6 % low at 10 GHz and 24 % low at 20 GHz). The noise bandwidth that the comparator's window
 gives is about 14 GHz (sigma squared over the density at tt), so the figure is somewhat low on
@@ -71,18 +79,20 @@ flip-flop took. The half-width is the smallest step at and above which the flip-
 every decision right. A step that keeps the decision in the latch counts too, since `q` may
 glitch while the comparator resolves.
 
-A decision that takes `q` high slows by 25 to 35 ps for each factor of e less input, as a
+A decision that takes `q` high slows by 21 to 35 ps for each factor of e less input, as a
 regenerative latch should. One that takes `q` low hardly slows near the threshold from above
 (226 to 292 ps at ss between 1 mV and 1 uV), and it was still taken on time at every step.
 
 ## Results
 
-`signoff sim signoff/saascan.toml slicer_noise --corner X`, schematic:
+`signoff sim signoff/saascan.toml slicer_noise --corner X`, the slicer schematic and the CTLE
+extracted (capacitance only):
 
-| Corner | Noise rms | Density | Half-width | Slowest decision taken | Retiming edge | CPU |
-|---|---|---|---|---|---|---|
-| tt | 0.531 mV | 4.53 nV/√Hz | ≤ 1 uV (every step taken) | 358 ps | 488 ps | 124 s |
-| ss | 0.621 mV | 5.80 nV/√Hz | 3 uV (the 1 uV step from below missed) | 471 ps | 486 ps | 125 s |
-| ff | 0.528 mV | 3.80 nV/√Hz | ≤ 1 uV (every step taken) | 292 ps | 490 ps | 121 s |
+| Corner | Slicer noise rms | Input density | CTLE output noise | Both | Half-width | Slowest decision taken | Retiming edge | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.531 mV | 4.53 nV/√Hz | 0.746 mV | 0.916 mV | ≤ 1 uV (every step taken) | 358 ps | 488 ps | 143 s |
+| ss | 0.621 mV | 5.80 nV/√Hz | 0.879 mV | 1.076 mV | 3 uV (the 1 uV step from below missed) | 471 ps | 486 ps | 140 s |
+| ff | 0.528 mV | 3.80 nV/√Hz | 0.597 mV | 0.797 mV | ≤ 1 uV (every step taken) | 292 ps | 490 ps | 131 s |
 
-Both figures stay under what the model assumes, so the model keeps 1.5 mV and 0.1 mV as bounds.
+Every figure stays under what the model assumes, so the model keeps 1.5 mV and 0.1 mV as
+bounds. A run takes about 100 s of wall time on two threads.
