@@ -33,8 +33,8 @@ QB_WIRE_F = 3e-15
 RETIME_CLOCK_WIRE_F = 6e-15
 
 # clock of the slicer (clk_d) and of its retiming flip-flop (clk_d inverted), each from 50 ohm
-# through its own clkbuf. The edges sit 5 ps off the 10 ps grid of the noise samples because
-# coinciding breakpoints stopped the transient ("timestep too small").
+# through its own clkbuf. Every edge sits off the grid of the noise samples because coinciding
+# breakpoints stopped the transient ("timestep too small").
 PERIOD = 1e-9
 CLOCK_DELAY = 0.205e-9
 EDGE = 40e-12
@@ -48,9 +48,10 @@ RETIMED_AFTER = 0.9e-9
 STEP = 10e-12
 STOP = 400e-9
 
-# seeded noise: samples 10 ps apart, linear between them, only around each sampling instant
-SAMPLE = 10e-12
-WINDOW = (-0.105e-9, 0.295e-9)
+# Seeded noise: samples linear between them, only around each sampling instant. With 10 ps
+# between samples the injected density fell 24 % by 20 GHz and the rms read about 15 % low.
+SAMPLE = 5e-12
+WINDOW = (-0.1025e-9, 0.2975e-9)
 SEED = 1
 
 # threshold search and metastability probes (noise-free)

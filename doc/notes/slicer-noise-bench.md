@@ -31,7 +31,7 @@ differential drain current, referred to the input by the transconductance at 10 
 density is averaged over 1 to 20 GHz.
 
 That density is applied as two seeded sources in series with the slicer's inputs, each with
-half of it: independent Gaussian samples 10 ps apart with straight lines between them, only in
+half of it: independent Gaussian samples 5 ps apart with straight lines between them, only in
 a 400 ps window around each clock edge. The decisions of a transient at fixed input levels
 then give the S-curve, and the rms is the sigma of a probit fit (maximum likelihood). A coarse
 pass (±3 mV in 13 levels, three times each) places a fine pass (±3 sigma in 13 levels, 16
@@ -58,10 +58,10 @@ the slicer's rms in quadrature. The model's 1.5 mV is the only noise in the mode
 cover both. Adding them in quadrature leaves the comparator's window out of the CTLE's share,
 which makes the sum a little high.
 
-The injected noise rolls off above a few GHz because of the 10 ps spacing (its density is
-6 % low at 10 GHz and 24 % low at 20 GHz). The noise bandwidth that the comparator's window
-gives is about 14 GHz (sigma squared over the density at tt), so the figure is somewhat low on
-this count as well.
+Straight lines between samples 5 ps apart leave the injected density 2 % low at 10 GHz and
+6 % low at 20 GHz. The noise bandwidth that the comparator's window gives is 14 to 17 GHz
+(sigma squared over the density at ss and tt), so the figure is a few per cent low on this count
+(see slicer-noise-sample-spacing).
 
 ## Metastability
 
@@ -90,9 +90,9 @@ extracted (capacitance only):
 
 | Corner | Slicer noise rms | Input density | CTLE output noise | Both | Half-width | Slowest decision taken | Retiming edge | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.531 mV | 4.53 nV/√Hz | 0.746 mV | 0.916 mV | ≤ 1 uV (every step taken) | 358 ps | 488 ps | 143 s |
-| ss | 0.621 mV | 5.80 nV/√Hz | 0.879 mV | 1.076 mV | 3 uV (the 1 uV step from below missed) | 471 ps | 486 ps | 140 s |
-| ff | 0.528 mV | 3.80 nV/√Hz | 0.597 mV | 0.797 mV | ≤ 1 uV (every step taken) | 292 ps | 490 ps | 131 s |
+| tt | 0.588 mV | 4.53 nV/√Hz | 0.746 mV | 0.949 mV | ≤ 1 uV (every step taken) | 358 ps | 488 ps | 190 s |
+| ss | 0.685 mV | 5.80 nV/√Hz | 0.879 mV | 1.115 mV | 3 uV (the 1 uV step from below missed) | 471 ps | 486 ps | 161 s |
+| ff | 0.504 mV | 3.80 nV/√Hz | 0.597 mV | 0.781 mV | ≤ 1 uV (every step taken) | 292 ps | 490 ps | 170 s |
 
 Every figure stays under what the model assumes, so the model keeps 1.5 mV and 0.1 mV as
-bounds. A run takes about 100 s of wall time on two threads.
+bounds. A run takes about 110 to 135 s of wall time on two threads.

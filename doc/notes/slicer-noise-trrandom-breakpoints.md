@@ -15,8 +15,9 @@ source did not move its breakpoints off the grid.
 
 ## Fix
 
-Every clock and input edge of the bench sits 5 ps off the 10 ps grid of the noise samples.
-The noise is now a seeded piecewise-linear source instead, with samples only in a 400 ps window
-around each clock edge and zero elsewhere. That also makes the noise continuous between samples
-and costs less: 0.36 CPU s a simulated ns at tt, against 0.70 s for `trrandom` running through
-every cycle and 0.23 s without noise.
+Every clock and input edge of the bench sits off the grid of the noise samples. The noise is now
+a seeded piecewise-linear source instead, with samples only in a 400 ps window around each clock
+edge and zero elsewhere. That also makes the noise continuous between samples and costs less:
+with samples 10 ps apart a run took 0.36 CPU s a simulated ns at tt, against 0.70 s for
+`trrandom` running through every cycle and 0.23 s without noise. The samples are now 5 ps
+apart (see slicer-noise-sample-spacing).
