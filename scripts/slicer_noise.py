@@ -49,7 +49,7 @@ STEP = 10e-12
 STOP = 400e-9
 
 # Seeded noise: samples linear between them, only around each sampling instant. With 10 ps
-# between samples the injected density fell 24 % by 20 GHz and the rms read about 15 % low.
+# between samples the injected density fell 23 % by 20 GHz and the rms read about 15 % low.
 SAMPLE = 5e-12
 WINDOW = (-0.1025e-9, 0.2975e-9)
 SEED = 1

@@ -9,8 +9,8 @@ committed, read 0.477 mV with samples 10 ps apart and 0.562 mV with samples 5 ps
 ## Cause
 
 Straight lines between independent samples T apart have a density that falls as sinc⁴(fT):
-with T = 10 ps it is 6 % low at 10 GHz and 24 % low at 20 GHz. The comparator's window passes
-noise to about 16 GHz, so part of the input stage's noise never reached it.
+with T = 10 ps it is 6 % low at 10 GHz and 23 % low at 20 GHz. The comparator's window passes
+noise to 14 to 17 GHz, so part of the input stage's noise never reached it.
 
 ## Fix
 
