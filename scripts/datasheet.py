@@ -78,6 +78,9 @@ README_ROWS = [
      None),
     ("Data clock duty-cycle error (project row)", ["clock_duty_error"], None),
     ("Monitor kickback on the even data slicer (project row)", ["kickback_data_shift"], None),
+    ("Slicer noise rms, alone / with the CTLE's output noise (project rows)",
+     ["slicer_noise_rms", "slicer_noise_with_ctle"], None),
+    ("Slicer metastability half-width at the retiming edge (project row)", ["slicer_metastable_halfwidth"], None),
     ("Deserialiser pairing / latency errors (project rows)", ["deser_pairing", "deser_latency"], "deser_bits"),
     ("Logic bench failures / unknown outputs after reset", ["logic_bench_failures", "logic_reset_unknowns"], None),
     ("Flow setup / hold slack, slow corner", ["flow_setup_slack_slow", "flow_hold_slack_slow"], None),
@@ -103,6 +106,7 @@ ENERGY = [
 ]
 
 NOISE = [("noise_rms_mv", "Input-referred slicer noise, rms", "mV"),
+         ("combined_noise_rms_mv", "Slicer and CTLE output noise together, rms", "mV"),
          ("metastable_halfwidth_mv", "Metastability half-width", "mV")]
 
 PLOTS = [

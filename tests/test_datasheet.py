@@ -282,7 +282,7 @@ def inside(row):
     return 1.5
 
 
-def whole_run(tmp_path):
+def whole_run(tmp_path, noise_corners=datasheet.CORNERS):
     root = tmp_path / "root"
     for path in ("signoff/saascan.toml", "signoff/saascan.limits.toml", "signoff/ctle.toml",
                  "signoff/ctle.limits.toml", "signoff/pending", "doc/interfaces.rst", "doc/datasheet/template.md",
@@ -326,6 +326,11 @@ def whole_run(tmp_path):
     (runs / "saascan" / "spec" / "lane" / "tt").mkdir(parents=True)
     (runs / "saascan" / "spec" / "lane" / "tt" / "command.log").write_text(
         "\n".join(f"{figure} = 5.75" for figure, _ in datasheet.ENERGY) + "\n")
+    for corner in noise_corners:
+        folder = runs / "saascan" / "spec" / "slicer_noise" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(
+            "noise_rms_mv = 1.25\ncombined_noise_rms_mv = 1.375\nmetastable_halfwidth_mv = 0.035\n")
     return root, runs
 
 
@@ -343,7 +348,6 @@ def test_whole_run_fills_the_datasheet_and_the_readme(tmp_path):
     assert "The flow is not built yet" in sheet
     assert "covers 169,306 µm² and carries 2135 fF" in sheet and "LVS reports: 77 devices match." in sheet
     assert cells(sheet, "Metastability half-width that the estimate assumes (mV)")[1:] == ["0.1"] * 3
-    assert "No bench measures the slicer's noise yet" in sheet
     readme = (root / "README.md").read_text()
     table = readme.split(datasheet.README_BEGIN)[1].split(datasheet.README_END)[0]
     assert cells(table, "Eye height at the CTLE output, long channel")[1:5] == ["≥ 50 mV", "51", "51", "51"]
@@ -366,28 +370,19 @@ def test_whole_run_without_a_block_energy_fails(tmp_path, capsys):
     assert "printed no energy_clock_pj_per_bit" in capsys.readouterr().err
 
 
-def add_noise_bench(root, runs, corners):
-    with open(root / "signoff" / "saascan.toml", "a") as config:
-        config.write('\n[[bench]]\nname = "slicer_noise"\ncommand = "python3 scripts/slicer_noise.py"\n')
-    for corner in corners:
-        folder = runs / "saascan" / "spec" / "slicer_noise" / corner
-        folder.mkdir(parents=True)
-        (folder / "command.log").write_text("noise_rms_mv = 1.25\nmetastable_halfwidth_mv = 0.35\n")
-
-
 def test_whole_run_shows_the_measured_slicer_noise(tmp_path):
     root, runs = whole_run(tmp_path)
-    add_noise_bench(root, runs, datasheet.CORNERS)
     output = tmp_path / "datasheet.md"
     assert datasheet.main([str(runs), "--root", str(root), "--output", str(output)]) == 0
     sheet = output.read_text()
     assert cells(sheet, "Input-referred slicer noise, rms, measured by the `slicer_noise` bench (mV)")[1:] == \
         ["1.25"] * 3
-    assert cells(sheet, "Metastability half-width, measured by the `slicer_noise` bench (mV)")[1:] == ["0.35"] * 3
+    assert cells(sheet, "Slicer and CTLE output noise together, rms, measured by the `slicer_noise` bench (mV)")[1:] \
+        == ["1.375"] * 3
+    assert cells(sheet, "Metastability half-width, measured by the `slicer_noise` bench (mV)")[1:] == ["0.035"] * 3
 
 
 def test_whole_run_with_a_noise_bench_missing_a_corner_fails(tmp_path, capsys):
-    root, runs = whole_run(tmp_path)
-    add_noise_bench(root, runs, ["tt", "ss"])
+    root, runs = whole_run(tmp_path, noise_corners=["tt", "ss"])
     assert datasheet.main([str(runs), "--root", str(root), "--output", str(tmp_path / "datasheet.md")]) == 1
     assert "slicer_noise/ff" in capsys.readouterr().err
