@@ -28,26 +28,32 @@ module cdr_loop #(
     localparam int WIDTH = FRACTION + 8;
     localparam logic signed [WIDTH-1:0] ONE_CODE = WIDTH'(1) <<< FRACTION;
 
-    // votes
+    // votes, counted as a tree: a sum run bit by bit is a 16-adder chain
     logic              last_bit;
     logic signed [5:0] votes;
     logic [4:0]        transitions;
+    logic [15:0]       earlier;
+    logic [15:0]       changed;
+    logic [15:0]       early;
 
-    always_comb begin
-        logic earlier;
-        votes = '0;
-        transitions = '0;
-        for (int k = 0; k < 16; k++) begin
-            earlier = (k == 0) ? last_bit : data[k-1];
-            if (earlier != data[k]) begin
-                transitions = transitions + 5'd1;
-                if (edges[k] == earlier)
-                    votes = votes + 6'sd1;
-                else
-                    votes = votes - 6'sd1;
-            end
-        end
-    end
+    function automatic logic [4:0] count_ones(input logic [15:0] bits);
+        logic [7:0][1:0] pairs;
+        logic [3:0][2:0] quads;
+        logic [1:0][3:0] halves;
+        for (int i = 0; i < 8; i++)
+            pairs[i] = {1'b0, bits[2*i]} + {1'b0, bits[2*i+1]};
+        for (int i = 0; i < 4; i++)
+            quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
+        for (int i = 0; i < 2; i++)
+            halves[i] = {1'b0, quads[2*i]} + {1'b0, quads[2*i+1]};
+        return {1'b0, halves[0]} + {1'b0, halves[1]};
+    endfunction
+
+    assign earlier = {data[14:0], last_bit};
+    assign changed = earlier ^ data;
+    assign early = changed & ~(edges ^ earlier);
+    assign transitions = count_ones(changed);
+    assign votes = signed'({count_ones(early), 1'b0} - {1'b0, transitions});
 
     // loop filter
     logic signed [WIDTH-1:0] scaled;
