@@ -7,7 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lane lane_short test unit signoff crossings plots clean model-sim rtl-lint logic logic-build layout
+.PHONY: all netlists lane lane_short test unit signoff crossings plots clean model-sim rtl-lint logic logic-build layout \
+  flow flow-plot
 
 all: netlists
 
@@ -65,6 +66,20 @@ logic-build: rtl-lint build/logic/logic_tb build/logic/logic_model_tb build/logi
 
 logic:
 	$(PYTHON) scripts/logic.py
+
+# Logic through the kit's OpenROAD flow into build/flow, then slack at each corner
+flow:
+	$(PYTHON) scripts/flow.py
+
+FLOW_GDS := build/flow/results/sky130hd/saascan_logic/base/6_final.gds
+
+$(FLOW_GDS):
+	$(PYTHON) scripts/flow.py
+
+doc/plots/logic_routed.png: $(FLOW_GDS) scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py --width 640 $< $@
+
+flow-plot: doc/plots/logic_routed.png
 
 lane: netlists
 	signoff sim signoff/saascan.toml lane --corner tt

@@ -1,4 +1,4 @@
-"""Draw a GDS top cell to a PNG with the KLayout module (make layout)."""
+"""Draw a GDS top cell to a PNG with the KLayout module; generates doc/plots/ctle_layout.png (make layout) and doc/plots/logic_routed.png (make flow-plot)."""
 
 import argparse
 import sys
