@@ -162,6 +162,7 @@ two monitor clock states.
 | `spice/` | Levels above the leaves, hand-written SPICE (`slicer`, `monitor`, `pi_cdr`, `pi_mon`, `deser`, `rx_lane`), and `front_end`, the include deck of pads, termination, bias, CTLE and five loaded slicers that the benches share |
 | `board/` | The board channel (coupled RLGC ladder and coupling capacitors), used by benches only |
 | `rtl/` | The logic in synthesisable SystemVerilog |
+| `flow/` | The logic's OpenROAD flow configuration, its SDC and the small Tcl steps it adds |
 | `tb/` | The logic's Verilator testbench (around a stand-in lane and around the model) and its Icarus reset test |
 | `model/` | The real-number lane model and its Verilator runner (`model/README.md`) |
 | `benches/` | Plain ngspice decks |
@@ -203,6 +204,24 @@ Other targets: `make layout` (the CTLE's GDS and its picture), `make logic`
 (the logic bench), `make model-sim` (the model runner), `make plots` (every
 plot in `doc/plots/` from the tt runs of the `model` and `lane` benches, by
 `scripts/plots.py`) and `make crossings`.
+
+The logic also goes through the kit's stock OpenROAD flow on sky130hd
+(`flow/config.mk` and `flow/constraint.sdc`). The `flow` bench
+(`scripts/flow.py`, or `make flow` by hand) reads the unchanged `rtl/*.sv`
+through Yosys's slang front end, runs the flow in `build/flow`, and then
+times the routed block in two OpenROAD sessions with one corner loaded in
+each (ss at 100 °C and 1.60 V, then ff at −40 °C and 1.95 V), on the
+flow's own extracted parasitics (`6_final.spef`) and with a 5 % derate.
+Nothing under `build/flow` is kept. `make flow-plot` draws the routed
+block to `doc/plots/logic_routed.png` with `scripts/plot_layout.py`.
+In `signoff sim signoff/saascan.toml flow` (routed layout, extracted
+parasitics) the block routed with no DRC or antenna violations, 8,772
+cells (6,868 without taps, 901 of them registers) in a 379 × 379 µm core.
+Hold held at both corners (+0.376 ns slow, +0.102 ns fast), but setup
+missed by 12.91 ns at the slow corner and by 0.89 ns at the fast one.
+The misses are listed in `signoff/pending` and in
+`doc/notes/flow-slow-setup.md`. That run took 26 minutes of wall time
+and 59 minutes of CPU time on 4 cores.
 
 Each sign-off run also plants four faults, one at a time, in a copy of the
 project and checks that a row or a check catches each one:
