@@ -289,7 +289,7 @@ def whole_run(tmp_path, noise_corners=datasheet.CORNERS):
                  "doc/datasheet/pins.md", "README.md", "spice/rx_lane.spice", "rtl/saascan_logic.sv"):
         (root / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / path, root / path)
-    for name, _ in datasheet.PLOTS:
+    for name, _ in datasheet.PLOTS + [datasheet.ROUTED_PLOT]:
         (root / "doc" / "plots").mkdir(parents=True, exist_ok=True)
         (root / "doc" / "plots" / name).write_bytes(b"")
     runs = tmp_path / "runs"
@@ -345,7 +345,7 @@ def test_whole_run_fills_the_datasheet_and_the_readme(tmp_path):
         ["7.5 ns", "7.5 ns", "7.5 ns", "7.5 ns at tt", "+32.5 ns"]
     assert cells(sheet, "Deserialiser")[1:] == ["5.75", "25 %"]
     assert cells(sheet, "long")[1:] == ["70.25 µs"] * 3
-    assert "The flow is not built yet" in sheet
+    assert "![Routed logic](plots/logic_routed.png)" in sheet
     assert "covers 169,306 µm² and carries 2135 fF" in sheet and "LVS reports: 77 devices match." in sheet
     assert cells(sheet, "Metastability half-width that the estimate assumes (mV)")[1:] == ["0.1"] * 3
     readme = (root / "README.md").read_text()
