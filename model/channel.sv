@@ -183,7 +183,8 @@ class Channel;
     longint centre, best;
     real strongest, candidate;
 
-    centre = longint'($floor((t_ps - cursor_ps[setting]) / ui_ps[0] + 0.5));
+    // the search spans one bit either side, so the transmitter's start must come off first
+    centre = longint'($floor((t_ps - cursor_ps[setting] - sources[0].start_ps) / ui_ps[0] + 0.5));
     best = centre;
     strongest = pulse_at(setting, 0, t_ps - launch_ps(0, centre));
     for (longint j = centre - 1; j <= centre + 1; j += 2) begin

@@ -16,6 +16,7 @@ import numpy as np
 import model_measure
 import model_params
 import prbs
+from clocks import bench_clocks, ckip_rises, phase
 from crossings import crossings
 from pi_code import CODES, UNITS, decode
 
@@ -635,17 +636,6 @@ PI_CLOCKS = (("pi_cdr_data_rise_ps", "clk_d", "slicer", 0.0),
              ("pi_mon_rise_ps", "clk_m", "mon", 0.0))
 
 
-def bench_clocks():
-    """1 GHz quadrature from 50 ohm, 0.8 Vppd open circuit around 1.2 V, 40 ps edges."""
-    lines = []
-    for name, delay, high_first in (("ckip", 0, False), ("ckin", 0, True),
-                                    ("ckqp", 250e-12, False), ("ckqn", 250e-12, True)):
-        low, high = (1.4, 1.0) if high_first else (1.0, 1.4)
-        lines.append(f"v{name} {name}_src 0 pulse({low} {high} {delay:g} 40p 40p 460p 1n)")
-        lines.append(f"r{name} {name}_src {name} 50")
-    return lines
-
-
 def code_change(code):
     """Time at which the interpolator code changes to code; code CODES is the end of the run."""
     if not 0 <= code <= CODES:
@@ -709,7 +699,7 @@ def comparator_loads():
 
 
 def characterise_clocks(workdir, header, vdd):
-    """Interpolator delay of every code to each slicer's clock pin, ckip rising to half supply.
+    """Interpolator delay of every code to each slicer's clock pin, ckip source rising to half supply.
 
     The deserialiser hangs on buffers of its own behind the converters, so it
     is left out here; its clock pins are measured in the divider deck.
@@ -731,7 +721,10 @@ def characterise_clocks(workdir, header, vdd):
     table = read_table(output)
     time = column(table, "time")
 
-    reference = crossings(time, column(table, "v(ckip)") - column(table, "v(ckin)"), 0.0, "rise")
+    # Delays run from the ckip source's rising crossing, the lane's time origin for its transmitters
+    reference = ckip_rises(stop)
+    loaded = crossings(time, column(table, "v(ckip)") - column(table, "v(ckin)"), 0.0, "rise")
+    note(f"ckip pins cross {1e12 * (phase(loaded, PERIOD) - reference[0]):.2f} ps after the source")
     parameters = {}
     data = None
     for key, clock, comparator, lag in PI_CLOCKS:
@@ -846,7 +839,8 @@ def characterise_shared(workdir, log=note):
     corner = os.environ.get("SIGNOFF_CORNER")
     vdd = os.environ.get("SIGNOFF_VDD")
     sources = [os.environ.get("SIGNOFF_HEADER") or "", os.environ.get("SIGNOFF_NETLIST") or "",
-               *sorted((ROOT / "spice").glob("*.spice")), Path(__file__), Path(model_params.__file__)]
+               *sorted((ROOT / "spice").glob("*.spice")), Path(__file__), Path(model_params.__file__),
+               ROOT / "scripts" / "clocks.py"]
     target = folder / inputs_key(sources, corner, vdd)
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / f"{target.name}.lock", "w") as lock:
@@ -865,7 +859,10 @@ def characterise_shared(workdir, log=note):
 
 
 def characterise_corner(workdir, log=note):
-    """Every block at the corner of the environment; returns the parameter file, CPU seconds a part and the assumptions."""
+    """Every block at the corner of the environment.
+
+    Returns the parameter file, CPU seconds a part, and the assumptions with the comparators' apertures.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
@@ -911,4 +908,5 @@ def characterise_corner(workdir, log=note):
                               comment=f"characterised at {corner}, {vdd:g} V (schematic); "
                                       f"slicer noise and metastability band assumed")
     model_params.read(path)
-    return path, profile, {"noise_mv": ASSUMED_NOISE_MV, "meta_mv": ASSUMED_META_MV}
+    return path, profile, {"noise_mv": ASSUMED_NOISE_MV, "meta_mv": ASSUMED_META_MV,
+                           "aperture_ps": {kind: 1e12 * value for kind, value in apertures.items()}}

@@ -4,6 +4,15 @@ import numpy as np
 
 from pi_code import CODES, UNITS, decode
 
+PERIOD = 1e-9
+
+# tanh argument whose 10-90 % edge is CLOCK_EDGE at 1 GHz
+CLOCK_EDGE = 40e-12
+CLOCK_SHARPNESS = 2 * np.arctanh(0.8) / (2 * np.pi / PERIOD * CLOCK_EDGE)
+
+# (net, delay, sign) of the bench's quadrature clocks
+QUADRATURE = (("ckip", 0, 1), ("ckin", 0, -1), ("ckqp", 250e-12, 1), ("ckqn", 250e-12, -1))
+
 
 def _edges(times, name):
     times = np.asarray(times, dtype=float)
@@ -57,6 +66,33 @@ def movement(edges, reference, period):
     edges = _edges(edges, "moved")
     centre = phase(reference, period)
     return float(np.abs(wrap(edges - centre, period)).max())
+
+
+def clock_wave(time, delay, sign):
+    """Open-circuit level of one bench clock, as its B source computes it."""
+    return 1.2 + sign * 0.2 * np.tanh(CLOCK_SHARPNESS * np.sin(2 * np.pi / PERIOD * (time - delay - CLOCK_EDGE / 2)))
+
+
+def bench_clocks():
+    """1 GHz quadrature from 50 ohm, 0.8 Vppd open circuit around 1.2 V, 40 ps edges.
+
+    A clipped sine with the same 10-90 % edge stands in for a trapezoid.
+    ngspice cuts its step to a tenth at every source corner, which cost a
+    quarter of the lane's time points. A smooth source has no corners. The
+    lane and the interpolator characterisation share these sources, so the
+    model's time origin is the same edge in both.
+    """
+    lines = []
+    for name, delay, sign in QUADRATURE:
+        lines.append(f"b{name} {name}_src 0 v = 1.2 {'+' if sign > 0 else '-'} 0.2 * tanh({CLOCK_SHARPNESS:.4f} "
+                     f"* sin({2 * np.pi / PERIOD:.9g} * (time - {delay + CLOCK_EDGE / 2:g})))")
+        lines.append(f"r{name} {name}_src {name} 50")
+    return lines
+
+
+def ckip_rises(stop):
+    """Rising crossings of the ckip source (open circuit, differential) up to stop."""
+    return np.arange(CLOCK_EDGE / 2, stop, PERIOD)
 
 
 def walk(start, low, high):

@@ -14,7 +14,7 @@ import bits
 import clocks
 import eye
 import prbs
-from clocks import phase, wrap
+from clocks import bench_clocks, ckip_rises, phase, wrap
 from crossings import crossings, first_after
 from pi_code import CODES, UNITS
 from spice_session import Session, SpiceError, front_end_includes, front_end_instance
@@ -58,10 +58,6 @@ TX_SWING = 0.8
 TX_EDGE = 40e-12
 TX_START = 1e-9
 
-# tanh argument whose 10-90 % edge is CLOCK_EDGE at 1 GHz
-CLOCK_EDGE = 40e-12
-CLOCK_SHARPNESS = 2 * np.arctanh(0.8) / (2 * np.pi / PERIOD * CLOCK_EDGE)
-
 # The first word compared must hold only bits that left the transmitter:
 # data reaches the CTLE output about 4 ns after TX_START and a decision
 # takes up to 5.5 ns to reach a loaded word.
@@ -82,6 +78,12 @@ PHASE_SETTLE = 3.5e-9
 CAL_STOP = 4.6e-9
 MAX_STEP = 10e-12
 CTLE_P, CTLE_N = "xlane.ctlep", "xlane.ctlen"
+
+# rx_lane's supply ammeters, one a block group
+SUPPLY = "i(vdd_slice)"
+BLOCK_SUPPLIES = {"front": "i(v.xlane.vfront)", "slicers": "i(v.xlane.vslicers)",
+                  "clock": "i(v.xlane.vclock)", "deser": "i(v.xlane.vdeser)"}
+BLOCK_SUM_TOLERANCE = 0.005
 
 # At ff, dynamic gmin stepping can overflow the squared body term of
 # rx_bias's xhigh-poly resistor. ngspice prints this message, drops that
@@ -175,26 +177,6 @@ def lane_instance():
     return "xlane " + " ".join(nets) + " rx_lane"
 
 
-def clock_wave(time, delay, sign):
-    """Open-circuit level of one bench clock, as its B source computes it."""
-    return 1.2 + sign * 0.2 * np.tanh(CLOCK_SHARPNESS * np.sin(2 * np.pi / PERIOD * (time - delay - CLOCK_EDGE / 2)))
-
-
-def bench_clocks():
-    """1 GHz quadrature from 50 ohm, 0.8 Vppd open circuit around 1.2 V, 40 ps edges.
-
-    A clipped sine with the same 10-90 % edge stands in for a trapezoid.
-    ngspice cuts its step to a tenth at every source corner, which cost a
-    quarter of the lane's time points. A smooth source has no corners.
-    """
-    lines = []
-    for name, delay, sign in (("ckip", 0, 1), ("ckin", 0, -1), ("ckqp", 250e-12, 1), ("ckqn", 250e-12, -1)):
-        lines.append(f"b{name} {name}_src 0 v = 1.2 {'+' if sign > 0 else '-'} 0.2 * tanh({CLOCK_SHARPNESS:.4f} "
-                     f"* sin({2 * np.pi / PERIOD:.9g} * (time - {delay + CLOCK_EDGE / 2:g})))")
-        lines.append(f"r{name} {name}_src {name} 50")
-    return lines
-
-
 def transmitter(path, pattern, plus, minus, name):
     """One transmitter's two lines from 50 ohm, as PWL functions without breakpoints."""
     half = TX_SWING / 2
@@ -207,6 +189,18 @@ def transmitter(path, pattern, plus, minus, name):
             out.write(f"b{name}{leg} {name}{leg}_src 0 v = pwl(time,\n")
             out.write(",\n".join(f"+ {point}" for point in points) + ")\n")
     return path
+
+
+def transmitter_phase():
+    """Start of the transmitters' first bit after the ckip source's last rising crossing, in ps.
+
+    The model's time origin is that crossing (its interpolator delays are
+    measured from it), so the model's transmitters start this much later.
+    """
+    rises = ckip_rises(TX_START)
+    if rises.size == 0:
+        raise SimulationError("no ckip crossing before the first bit")
+    return 1e12 * (TX_START - rises[-1])
 
 
 def transmitters(workdir, count):
@@ -452,7 +446,7 @@ def lane_lines(workdir, header, channel):
 
 
 def run_probes():
-    probes = [f"v({CTLE_P})", f"v({CTLE_N})", "v(clk250)", "i(vdd_slice)"]
+    probes = [f"v({CTLE_P})", f"v({CTLE_N})", "v(clk250)", SUPPLY, *BLOCK_SUPPLIES.values()]
     probes += [f"v(xlane.{net})" for net in ("clk_d", "clk_db", "clk_e", "clk_eb")]
     probes += [f"v(d{j})" for j in reversed(range(8))] + [f"v(m{j})" for j in reversed(range(4))]
     return probes
@@ -462,6 +456,32 @@ def read_words(table, reads, vdd):
     data = np.stack([bits.logic(sample(table, f"d{j}", reads), vdd) for j in reversed(range(8))], axis=1)
     monitor = np.stack([bits.logic(sample(table, f"m{j}", reads), vdd) for j in reversed(range(4))], axis=1)
     return data, monitor
+
+
+def energy(table, window, vdd):
+    """Energy a bit of the slice supply and of each block group's ammeter over the window.
+
+    The slice source delivers current out of its positive node, so its
+    branch current is negative; an ammeter's is positive into its block.
+    """
+    time = column(table, "time")[window]
+    if time.size < 2 or time[-1] <= time[0]:
+        raise SimulationError("no time span to take the energy over")
+    span = time[-1] - time[0]
+
+    def per_bit(current):
+        return 1e12 * vdd * np.trapezoid(current[window], time) / span / RATE
+
+    figures = {"energy_pj_per_bit": per_bit(-column(table, SUPPLY))}
+    for name, probe in BLOCK_SUPPLIES.items():
+        figures[f"energy_{name}_pj_per_bit"] = per_bit(column(table, probe))
+    parts = sum(figures[f"energy_{name}_pj_per_bit"] for name in BLOCK_SUPPLIES)
+    total = figures["energy_pj_per_bit"]
+    log("energy " + ", ".join(f"{name} {figures[f'energy_{name}_pj_per_bit']:.3f}" for name in BLOCK_SUPPLIES)
+        + f", sum {parts:.3f} of {total:.3f} pJ/bit")
+    if not total > 0 or abs(parts - total) > BLOCK_SUM_TOLERANCE * total:
+        raise SimulationError(f"the blocks' energies sum to {parts:.4g} pJ/bit, not the supply's {total:.4g}")
+    return figures
 
 
 def analyse(table, victim, vdd):
@@ -511,6 +531,7 @@ def analyse(table, victim, vdd):
     figures["eye_inner_top_mv"] = 1e3 * sampled["even"]["top"]
     figures["eye_inner_bottom_mv"] = 1e3 * sampled["even"]["bottom"]
     centre = result["delay"] + result["centre"]
+    figures["eye_centre_ps"] = 1e12 * (centre - TX_START)
     for net, name in (("clk_d", "even"), ("clk_db", "odd")):
         offset = wrap(phase(instants[net], UI) - centre, UI)
         figures[f"sample_offset_{name}_ps"] = 1e12 * offset
@@ -527,11 +548,9 @@ def analyse(table, victim, vdd):
     figures["ctle_vcm_v"] = np.trapezoid(common[window], time[window]) / span
     figures["ctle_vdiff_mean_mv"] = 1e3 * np.trapezoid(diff[window], time[window]) / span
 
-    # supply power over the words compared
+    # supply energy over the words compared, in total and by block
     window = (time >= compared_reads[0] - 4 * PERIOD) & (time <= compared_reads[-1])
-    span = time[window][-1] - time[window][0]
-    power = -vdd * np.trapezoid(column(table, "i(vdd_slice)")[window], time[window]) / span
-    figures["energy_pj_per_bit"] = 1e12 * power / RATE
+    figures.update(energy(table, window, vdd))
 
     # edge clocks a quarter period after the data clocks, as built
     steady = {}
@@ -567,6 +586,23 @@ def analyse(table, victim, vdd):
     return figures
 
 
+def sampling_against_model(figures, model_eye, model):
+    """The lane's sampling instants and eye centre beside the model's.
+
+    The slicers decide an aperture after their clock's mid-rail crossing, so
+    the decision offsets are the sample offsets moved that much later. Both
+    eye centres count from the start of bit 0's UI at the transmitter.
+    """
+    ui_ps = 1e12 * UI
+    result = {f"model_{name}": value for name, value in model.items()}
+    result["model_eye_centre_ps"] = 1e12 * (model_eye["delay"] + model_eye["centre"])
+    result["model_eye_centre_error_ps"] = float(wrap(result["model_eye_centre_ps"] - figures["eye_centre_ps"], ui_ps))
+    for name in ("even", "odd"):
+        result[f"decision_offset_{name}_ps"] = float(wrap(figures[f"sample_offset_{name}_ps"] + model["aperture_ps"],
+                                                          ui_ps))
+    return result
+
+
 def agreement(model, transistor):
     """Distance of a model figure from the transistor figure, in percent of the latter."""
     if not (np.isfinite(model) and np.isfinite(transistor)) or transistor <= 0:
@@ -577,11 +613,12 @@ def agreement(model, transistor):
 def model_codes(workdir, channel):
     """Codes the logic found on the model at this corner, and the model's own eye."""
     import model_bench
-
+    import model_params
     import plot_model
 
     found_in = workdir / "model"
-    params, found, figures = model_bench.train(found_in, channel, log=log)
+    log(f"model: transmitters start {model_bench.TX_DELAY_PS:.1f} ps after a ckip crossing, as in this bench")
+    params, found, figures, extra = model_bench.train(found_in, channel, log=log)
     setting = "long" if found["long"] else "short"
     model_eye = model_bench.model_eye(found_in / f"powerup_{channel}", setting)
     log(f"model: codes {found}, eye {1e3 * model_eye['height']:.1f} mV x {model_eye['width_ui']:.3f} UI, "
@@ -593,7 +630,18 @@ def model_codes(workdir, channel):
                                    rj_ps=model_bench.RJ_PS, **model_bench.SCAN_GRID)
     scan = plot_model.scan_eye(plot_model.read_scan(out / "scan.txt"))
     log(f"model scan: {scan['height_mv']:.1f} mV x {scan['width_ui']:.3f} UI")
-    return found, model_eye, scan
+    if "phase_offset_ui" not in figures:
+        raise SimulationError("the model's power-up printed no phase_offset_ui")
+
+    # where the model's own decisions fall on its folded eye, decision instant against centre
+    samples = plot_model.sampling_phases(model_params.read(params), found["cdr"], model_eye, model_bench.TX_DELAY_PS)
+    model = {"phase_offset_ui": figures["phase_offset_ui"],
+             "sample_offset_even_ps": 1e12 * UI * samples["even"],
+             "sample_offset_odd_ps": 1e12 * UI * samples["odd"],
+             "aperture_ps": extra["aperture_ps"]["slicer"]}
+    log(f"model: even decisions {model['sample_offset_even_ps']:.1f} ps and odd ones "
+        f"{model['sample_offset_odd_ps']:.1f} ps from its folded eye's centre")
+    return found, model_eye, scan, model
 
 
 # ---------------------------------------------------------------- main
@@ -622,7 +670,7 @@ def main(argv=None):
         model_eye = None
         searches = {}
         if args.codes == "model":
-            found, model_eye, model_scan = model_codes(workdir, args.channel)
+            found, model_eye, model_scan, model_sampling = model_codes(workdir, args.channel)
             long_setting, trims, cdr = found["long"], found["trim"], found["cdr"]
             lines, victim = lane_lines(workdir, header, args.channel)
             lane = Lane(workdir, lines, vdd)
@@ -648,6 +696,7 @@ def main(argv=None):
         lane = None
         figures = analyse(table, victim, vdd)
         if model_eye is not None:
+            figures.update(sampling_against_model(figures, model_eye, model_sampling))
             figures["model_eye_height_mv"] = 1e3 * model_eye["height"]
             figures["model_eye_width_ui"] = model_eye["width_ui"]
             figures["agree_height_pct"] = agreement(1e3 * model_eye["height"], figures["eye_height_mv"])

@@ -12,6 +12,7 @@ import numpy as np
 
 import characterise
 import eye
+import lane
 import model_measure
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,6 +31,10 @@ SEED = 1
 # host-paced scan over every roam and threshold code, as the plots and the lane read it
 SCAN_GRID = {"roam_first": -16, "roam_last": 16, "roam_step": 1,
              "thr_first": -32, "thr_last": 31, "thr_step": 1, "scan_bits": 512}
+
+# Every run starts its transmitters where the lane's stand against the ckip source, so a
+# CDR code found on the model lands at the same phase on transistors
+TX_DELAY_PS = round(lane.transmitter_phase(), 3)
 
 # eye waveforms from the model: the first bits carry the channel's start
 EYE_SKIP = 20
@@ -84,6 +89,7 @@ def run_model(runner, params, workdir, name, scenario, may_fail=False, **plusarg
     """
     out = workdir / name
     out.mkdir(parents=True, exist_ok=True)
+    plusargs.setdefault("tx_delay_ps", TX_DELAY_PS)
     command = [str(runner), f"+params={params}", f"+scenario={scenario}", f"+out={out}", f"+seed={SEED}"]
     command += [f"+{key}={value}" for key, value in plusargs.items()]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -137,8 +143,9 @@ def jitter_rate(out, noise_mv):
 def train(workdir, channel, log=characterise.note):
     """Characterise the blocks at the corner and run the logic's power-up on the model.
 
-    Returns the parameter file, the codes the logic found and the run's
-    figures. The lane calls this before its transistor run.
+    Returns the parameter file, the codes the logic found, the run's figures
+    and the characterisation's assumptions and apertures. The lane calls this
+    before its transistor run.
     """
     workdir = Path(workdir)
     params, profile, extra = characterise.characterise_shared(workdir, log=log)
@@ -149,7 +156,7 @@ def train(workdir, channel, log=characterise.note):
         raise BenchError(f"power-up on the {channel} channel ended without traffic, see {out}")
     codes = {"long": int(figures["ctle_long_chosen"]), "cdr": int(figures["cdr_code"]),
              "trim": {name: int(figures[f"trim_{name}"]) for name in characterise.SLICERS}}
-    return params, codes, figures
+    return params, codes, figures, extra
 
 
 def main():

@@ -127,12 +127,12 @@ def scan_eye(scan):
             "roam": extent["phase"], "threshold_mv": extent["threshold"]}
 
 
-def sampling_phases(params, code, eye_result):
+def sampling_phases(params, code, eye_result, tx_delay_ps):
     """Where the even and odd data samples fall on the folded eye, in UI from its centre.
 
-    Runs with +tx_delay_ps=0 start the victim's first bit on the ckip
-    crossing that the interpolator delays count from, so a code's delay
-    modulo one UI is its place on the fold.
+    The interpolator delays count from a ckip crossing and the victim's first
+    bit starts `tx_delay_ps` after it, so a code's delay less that start,
+    modulo one UI, is its place on the fold.
     """
     ui = UI_PS * 1e-12
     if not 0 <= code < len(params["pi_cdr_data_rise_ps"]):
@@ -140,7 +140,7 @@ def sampling_phases(params, code, eye_result):
     phases = {}
     for name, key in (("even", "pi_cdr_data_rise_ps"), ("odd", "pi_cdr_data_fall_ps")):
         instant = params[key][code] * 1e-12
-        folded = (instant - eye_result["delay"]) % ui
+        folded = (instant - tx_delay_ps * 1e-12 - eye_result["delay"]) % ui
         phases[name] = ((folded - eye_result["centre"] + ui / 2) % ui - ui / 2) / ui
     return phases
 

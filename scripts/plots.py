@@ -218,7 +218,7 @@ def plot_bathtub(args, runs):
                                noise_mv * 1e-3, model_bench.RJ_PS * 1e-12)
     phase = (np.arange(rates.size) * step - result["centre"]) / ui
     width = plot_model.bathtub_width(phase, rates, RATE_LIMIT)
-    samples = plot_model.sampling_phases(params, int(figures["cdr_code"]), result)
+    samples = plot_model.sampling_phases(params, int(figures["cdr_code"]), result, model_bench.TX_DELAY_PS)
 
     figure, axis = plt.subplots(figsize=SIZE)
     axis.semilogy(phase, np.maximum(rates, FLOOR), color="tab:blue", linewidth=1.2)

@@ -10,6 +10,8 @@ VDD = 1.8
 STEP = 2e-12
 EYE_DELAY = 3.1e-9
 SHIFT = 20
+# block currents, amperes, summing to the slice's 10 mA
+BLOCKS = (0.004, 0.003, 0.002, 0.001)
 
 
 def square(time, first_rise, period, high_for, edge=20e-12):
@@ -56,6 +58,7 @@ def synthetic(odd_late=180e-12, edge_gap=240e-12, walk_jump=0.0, flips=()):
     # words loaded at clk250: received bit i is sent bit i + SHIFT
     table = {"time": time, f"v({lane.CTLE_P})": 1.3 + diff / 2, f"v({lane.CTLE_N})": 1.3 - diff / 2,
              "v(clk250)": clk250, "i(vdd_slice)": np.full(time.size, -0.01),
+             **{probe: np.full(time.size, current) for probe, current in zip(lane.BLOCK_SUPPLIES.values(), BLOCKS)},
              "v(xlane.clk_d)": clk_d, "v(xlane.clk_db)": clk_db, "v(xlane.clk_e)": clk_e,
              "v(xlane.clk_eb)": clk_eb}
     loads = np.arange(2.3e-9, lane.run_stop(), 4e-9)
@@ -94,6 +97,11 @@ def test_clean_run():
     assert figures["roam_clk_d_shift_ps"] == pytest.approx(0, abs=0.5)
     assert figures["roam_de_errors"] == 0 and figures["roam_de_bits"] >= 39
     assert figures["energy_pj_per_bit"] == pytest.approx(1e12 * VDD * 0.01 / lane.RATE, rel=1e-3)
+    assert figures["energy_front_pj_per_bit"] == pytest.approx(1e12 * VDD * BLOCKS[0] / lane.RATE, rel=1e-3)
+    assert figures["energy_deser_pj_per_bit"] == pytest.approx(1e12 * VDD * BLOCKS[3] / lane.RATE, rel=1e-3)
+    # bit 0 reaches the CTLE output 2.1 ns after it leaves, and its centre half a UI later
+    assert figures["eye_centre_ps"] == pytest.approx(1e12 * (EYE_DELAY - lane.TX_START + lane.UI / 2), abs=3)
+    assert figures["sample_offset_even_ps"] == pytest.approx(0, abs=3)
 
 
 def test_odd_early_and_even_late_swap_the_worse():
@@ -124,3 +132,18 @@ def test_missing_clock_fails():
     del table["v(xlane.clk_db)"]
     with pytest.raises(lane.SimulationError):
         lane.analyse(table, victim, VDD)
+
+
+def test_sampling_against_the_model():
+    figures = {"eye_centre_ps": 3310.0, "sample_offset_even_ps": -12.0, "sample_offset_odd_ps": 245.0}
+    model = {"aperture_ps": 16.0, "sample_offset_even_ps": -2.5, "sample_offset_odd_ps": 1.0, "phase_offset_ui": -0.03}
+    result = lane.sampling_against_model(figures, {"delay": 3.05e-9, "centre": 0.25e-9}, model)
+    assert result["model_eye_centre_ps"] == pytest.approx(3300.0)
+    # the model's eye centre is 10 ps before the transistors'
+    assert result["model_eye_centre_error_ps"] == pytest.approx(-10.0)
+    assert result["decision_offset_even_ps"] == pytest.approx(4.0)
+    # 261 ps after the centre is 239 ps before the next one
+    assert result["decision_offset_odd_ps"] == pytest.approx(-239.0)
+    assert result["model_aperture_ps"] == 16.0 and result["model_sample_offset_even_ps"] == -2.5
+    with pytest.raises(KeyError):
+        lane.sampling_against_model({"eye_centre_ps": 3310.0}, {"delay": 3.05e-9, "centre": 0.25e-9}, model)

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import clocks
 import lane
 
 
@@ -53,7 +54,7 @@ def test_code_words():
 
 def test_bench_clock_edges():
     time = np.arange(0, 2e-9, 0.1e-12)
-    rising = lane.clock_wave(time, 0.0, 1)
+    rising = clocks.clock_wave(time, 0.0, 1)
     assert rising.max() == pytest.approx(1.4, abs=1e-3) and rising.min() == pytest.approx(1.0, abs=1e-3)
     first = time < 0.25e-9
     ten = time[first][np.argmax(rising[first] > 1.04)]
@@ -61,16 +62,16 @@ def test_bench_clock_edges():
     assert ninety - ten == pytest.approx(40e-12, abs=1e-12)
     assert np.interp(1.2, rising[first], time[first]) == pytest.approx(20e-12, abs=0.2e-12)
     # the complement and the quadrature phase
-    assert lane.clock_wave(time, 0.0, -1) == pytest.approx(2.4 - rising)
-    quadrature = lane.clock_wave(time, 250e-12, 1)
+    assert clocks.clock_wave(time, 0.0, -1) == pytest.approx(2.4 - rising)
+    quadrature = clocks.clock_wave(time, 250e-12, 1)
     assert np.interp(0.27e-9, time, quadrature) == pytest.approx(1.2, abs=1e-3)
 
 
 def test_bench_clock_lines_match_the_wave():
-    lines = [line for line in lane.bench_clocks() if line.startswith("b")]
+    lines = [line for line in clocks.bench_clocks() if line.startswith("b")]
     assert [line.split()[0] for line in lines] == ["bckip", "bckin", "bckqp", "bckqn"]
     assert "1.2 - 0.2" in lines[1] and "(time - 2.7e-10)" in lines[2]
-    assert f"tanh({lane.CLOCK_SHARPNESS:.4f} " in lines[0]
+    assert f"tanh({clocks.CLOCK_SHARPNESS:.4f} " in lines[0]
 
 
 def test_transmitter_levels(tmp_path):

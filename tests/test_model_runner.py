@@ -265,6 +265,24 @@ def test_transmitter_delay_moves_the_bits_later(runner, tmp_path):
     assert late.mean() - early.mean() == pytest.approx(-100, abs=0.5)
 
 
+def test_transmitter_delay_beyond_a_bit_keeps_the_decided_bit(runner, tmp_path):
+    # the lane's transmitters start 980 ps after the ckip crossing, almost two bits
+    _, early = held_offsets(runner, tmp_path / "early")
+    result = run(runner, tmp_path / "late", SIMPLE, "jtol", "+cdr=0", "+bits=20000", "+tx_delay_ps=980")
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = figures(result)
+    # a bit searched for around the wrong cursor disagrees half the time; the few
+    # errors left come from the decisions before the first bit arrives, as without the delay
+    assert found["model_decisions"] > 10000
+    assert found["model_decision_errors"] < 1e-3 * found["model_decisions"]
+    margins = np.loadtxt(tmp_path / "late" / "margins.txt", ndmin=2)
+    late = margins[margins[:, 1] == 0][:, 2]
+    # 980 ps later is 20 ps earlier on the fold
+    assert np.ptp(late) < 1
+    assert late.mean() - early.mean() == pytest.approx(20, abs=0.5)
+    assert abs(found["phase_offset_ui"] - (early.mean() + 20) / UI) < 0.01
+
+
 def test_wrapped_interpolator_table_reads_as_unwrapped(runner, tmp_path):
     # delays of codes 40 and up written one period lower; at 1000 ppm the CDR
     # turns through the wrap every 1,000 UI, and a wrong step there slips bits

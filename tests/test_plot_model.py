@@ -101,14 +101,25 @@ def test_scan_that_does_not_close_fails(tmp_path):
 def test_sampling_phases_known():
     params = {"pi_cdr_data_rise_ps": [400.0, 650.0], "pi_cdr_data_fall_ps": [1050.0, 150.0]}
     folded = {"delay": 100e-12, "centre": 250e-12}
-    phases = plot_model.sampling_phases(params, 0, folded)
+    phases = plot_model.sampling_phases(params, 0, folded, 0.0)
     assert phases["even"] == pytest.approx(0.1)
     assert phases["odd"] == pytest.approx(0.4)
-    phases = plot_model.sampling_phases(params, 1, folded)
+    phases = plot_model.sampling_phases(params, 1, folded, 0.0)
     assert phases["even"] == pytest.approx(-0.4)
     assert phases["odd"] == pytest.approx(-0.4)
     with pytest.raises(PlotInputError, match="outside"):
-        plot_model.sampling_phases(params, 2, folded)
+        plot_model.sampling_phases(params, 2, folded, 0.0)
+
+
+def test_sampling_phases_follow_the_transmitter_start():
+    # bits that start 980 ps after the ckip crossing arrive 20 ps earlier on the fold
+    params = {"pi_cdr_data_rise_ps": [400.0, 650.0], "pi_cdr_data_fall_ps": [1050.0, 150.0]}
+    folded = {"delay": 100e-12, "centre": 250e-12}
+    phases = plot_model.sampling_phases(params, 0, folded, 980.0)
+    assert phases["even"] == pytest.approx(0.14)
+    assert phases["odd"] == pytest.approx(0.44)
+    assert plot_model.sampling_phases(params, 0, folded, -20.0)["even"] == pytest.approx(0.14)
+    assert plot_model.sampling_phases(params, 0, folded, 20.0)["even"] == pytest.approx(0.06)
 
 
 # bathtub

@@ -20,15 +20,19 @@ transmitter's bit times, and random jitter moves every sampling instant.
 | Transmitters | PRBS with bit times `j·UI/(1 + ppm·1e-6)` plus sinusoidal jitter |
 | Channel and CTLE | Superposition of the combined pulse responses, then compression. In `cal` every slicer sees `ctle_cal_offset_mv` |
 | Slicers | Offset plus the trim code's shift (monitor also the threshold DAC), seeded Gaussian noise, random decision inside the metastability band |
-| Interpolators | Measured delay of each code from the ckip edge to the slicer's decision instant. The phase is unwrapped, so a code that wraps from 63 to 0 moves the clock by one step only |
+| Interpolators | Measured delay of each code from the ckip source's rising crossing to the slicer's decision instant. The phase is unwrapped, so a code that wraps from 63 to 0 moves the clock by one step only |
 | Deserialiser | Word layout and pairing of `doc/interfaces.rst`, monitor `monitor_lag_cycles` behind its even bit |
 
-Time 0 is a ckip rising crossing, and clk_d cycle `n` decides at `n·1000 ps`
-plus the interpolator's delay of its code. The transmitters start
-`+tx_delay_ps` later. A CDR code found on the model lands at the same place
-on transistors only when this offset is the one of the transistor bench,
-modulo one UI (in the `lane` bench the first bit starts at 1 ns and ckip
-crosses at about 20 ps).
+Time 0 is a rising crossing of the ckip source, and clk_d cycle `n` decides
+at `n·1000 ps` plus the interpolator's delay of its code. The transmitters
+start `+tx_delay_ps` later. A CDR code found on the model lands at the same
+place on transistors only when this offset is the one of the transistor
+bench, modulo one UI. The characterisation drives its interpolators with the
+`lane` bench's own clock sources (`scripts/clocks.py`) and counts every delay
+from the source's crossing, and `scripts/model_bench.py` passes the lane's
+offset to every run it makes. In the `lane` bench the first bit starts at
+1 ns and the ckip source crosses at 20 ps, so the model's transmitters start
+980 ps after its time 0.
 
 The logic's codes are read at every clk250 rising edge and used for the four
 clk_d cycles of the word that the logic takes at the next edge, so a code set
@@ -65,7 +69,7 @@ A run takes plusargs:
 | `+sj_uipp=X` | 0 | sinusoidal jitter, UI peak to peak, from the start (`jtol`: from the lock) |
 | `+sj_mhz=F` | 1 | sinusoidal jitter frequency |
 | `+rj_ps=R` | 0 | random jitter on every sampling instant, ps rms |
-| `+tx_delay_ps=T` | 0 | start of the transmitters' first bit after a ckip rising crossing |
+| `+tx_delay_ps=T` | 0 | start of the transmitters' first bit after a ckip rising crossing (the model bench passes the lane's) |
 | `+noise_mv=N` | `slicer_noise_mv` | input-referred slicer noise, mV rms |
 | `+seed=N` | 1 | seed of noise, jitter and metastability |
 | `+bits=N` | per scenario | UI of the scenario's measured part |
