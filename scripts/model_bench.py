@@ -14,6 +14,7 @@ import characterise
 import eye
 import lane
 import model_measure
+import plot_model
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNNER = ROOT / "build" / "model" / "saascan_model"
@@ -140,6 +141,28 @@ def jitter_rate(out, noise_mv):
                                     noise_mv * 1e-3, RJ_PS * 1e-12), margins.shape[0]
 
 
+# trace samples in traffic that the CDR code is averaged over, at least
+TRAFFIC_SAMPLES = 16
+
+
+def traffic_code(trace, codes=64):
+    """The CDR code the loop holds in traffic, as the rounded mean of its traced codes there.
+
+    A bang-bang loop dithers by a code or two, so its last code alone can sit
+    up to two steps from where the loop holds the sample. The mean is taken on
+    the circle of codes, so a loop dithering across code 0 averages right.
+    """
+    traffic = trace["state"] == plot_model.STATES.index("TRAFFIC")
+    if np.count_nonzero(traffic) < TRAFFIC_SAMPLES:
+        raise BenchError(f"only {np.count_nonzero(traffic)} trace samples in traffic, "
+                         f"{TRAFFIC_SAMPLES} needed for the CDR code")
+    angles = np.exp(2j * np.pi * trace["cdr_code"][traffic] / codes)
+    mean = angles.mean()
+    if abs(mean) < 0.5:
+        raise BenchError("the CDR code wanders over more than a quarter turn in traffic")
+    return int(round(np.angle(mean) / (2 * np.pi) * codes)) % codes
+
+
 def train(workdir, channel, log=characterise.note):
     """Characterise the blocks at the corner and run the logic's power-up on the model.
 
@@ -154,7 +177,9 @@ def train(workdir, channel, log=characterise.note):
                              noise_mv=extra["noise_mv"], rj_ps=RJ_PS)
     if figures.get("traffic") != 1 or figures.get("sequencer_error") != 0:
         raise BenchError(f"power-up on the {channel} channel ended without traffic, see {out}")
-    codes = {"long": int(figures["ctle_long_chosen"]), "cdr": int(figures["cdr_code"]),
+    cdr = traffic_code(plot_model.read_trace(out / "trace.txt"))
+    log(f"model: CDR code {cdr} held on average in traffic, {figures['cdr_code']:.0f} at the end")
+    codes = {"long": int(figures["ctle_long_chosen"]), "cdr": cdr,
              "trim": {name: int(figures[f"trim_{name}"]) for name in characterise.SLICERS}}
     return params, codes, figures, extra
 

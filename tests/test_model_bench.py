@@ -83,3 +83,33 @@ def test_jitter_rate_garbled_margins(tmp_path):
     (tmp_path / "margins.txt").write_text("# ui stream offset_ps margin_mv slope_mv_per_ps\n1 0 3.5 7.0\n")
     with pytest.raises(model_bench.BenchError):
         model_bench.jitter_rate(tmp_path, 1.0)
+
+
+def trace(codes, states):
+    return {"cdr_code": np.asarray(codes), "state": np.asarray(states)}
+
+
+TRAFFIC = 10
+
+
+def test_traffic_code_is_the_mean_in_traffic_only():
+    # the lock before traffic sat far off and must not count
+    codes = [20] * 30 + [54, 55] * 20 + [55] * 10
+    states = [9] * 30 + [TRAFFIC] * 50
+    assert model_bench.traffic_code(trace(codes, states)) == 55
+    codes = [20] * 30 + [54, 55] * 20 + [54] * 10
+    assert model_bench.traffic_code(trace(codes, states)) == 54
+
+
+def test_traffic_code_averages_across_the_wrap():
+    codes = [63, 0, 1, 62, 0] * 4
+    assert model_bench.traffic_code(trace(codes, [TRAFFIC] * 20)) == 0
+    codes = [62, 63, 63, 0] * 4
+    assert model_bench.traffic_code(trace(codes, [TRAFFIC] * 16)) == 63
+
+
+def test_traffic_code_needs_traffic_and_a_steady_loop():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.traffic_code(trace([5] * 40, [9] * 30 + [TRAFFIC] * 10))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.traffic_code(trace([0, 16, 32, 48] * 8, [TRAFFIC] * 32))

@@ -41,6 +41,8 @@ parameters come from block simulations at the same corner
 (`scripts/characterise.py`), and the unchanged logic runs on it in
 Verilator. The `lane` bench trains the logic on the model at its corner,
 hands the codes it found to the transistor lane, and compares the two eyes.
+The CDR code handed over is the loop's mean code in traffic, because the
+bang-bang loop dithers by a code or two around it.
 
 ## Results
 
@@ -89,7 +91,13 @@ The lane's eye is the differential CTLE output folded at the UI over the
 compared bits. Its height across ±55 ps is taken around the measured rising
 edges of clk_d (even bits) and clk_db (odd bits), the worse of the two. The
 energy is the average power of the slice's own supply over the compared
-bits divided by 2 Gb/s, with the bench sources outside it. A run of a few
+bits divided by 2 Gb/s, with the bench sources outside it. Zero-volt
+ammeters inside `rx_lane` split it into four block groups over the same
+bits: the front end (pads, termination, bias and CTLE), the four slicers
+and the monitor with their DACs, the clock path (both input buffers and
+both interpolators with their converters and buffers) and the
+deserialiser. The lane fails when the four parts miss the total by more
+than 0.5 %. A run of a few
 hundred bits proves no low error rate, and ngspice's devices are silent in a
 transient, so the error rows count bits and claim no rate. The jitter
 tolerance is a Gaussian estimate over every decision's margin on the model,
