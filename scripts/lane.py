@@ -92,8 +92,11 @@ BLOCK_SUM_TOLERANCE = 0.005
 TOLERATE = ("out of range for ^",)
 
 # KLU factors the lane three times faster than the default solver, and a
-# 20 ns run at tt gave the same decisions and clock edges with both.
-OPTIONS = ".options klu"
+# 20 ns run at tt gave the same decisions and clock edges with both. KLU has
+# no absolute pivot tolerance, so with its default relative one the lane's
+# operating point failed at ff and its first step at ss once the supply
+# ammeters were in; a relative tolerance of 1e-2 solves both.
+OPTIONS = ".options klu pivrel=1e-2"
 
 # Deserialiser word layout. Columns are numbered from the word's top bit
 # (d[7] is column 0). d[0] holds the oldest bit and even and odd alternate,

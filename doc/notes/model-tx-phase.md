@@ -1,0 +1,87 @@
+# Model: transmitter phase against the lane's clocks
+
+## What failed
+
+The lane trains the logic on the model and holds the codes it found on the
+transistor lane. With the model's CDR code, clk_d rose 5.4 ps (tt),
+−9.0 ps (ss) and 18.4 ps (ff) from the folded eye's centre on the long
+channel and −15.4 ps on the short channel at tt (`sample_offset_even_ps`,
+clean-clone sign-off run). A code found on the model should land where the
+model put it.
+
+## Cause
+
+The model counts time from a ckip rising crossing, and its interpolator
+tables give each code's decision instant from that crossing. The model
+bench started the transmitters on that crossing (`+tx_delay_ps` 0). In the
+lane the first bit leaves at 1 ns and the ckip source crosses at 20 ps, so
+there the bits start 980 ps after a crossing, 20 ps earlier modulo one UI
+than on the model. The characterisation also drove the interpolators from a
+trapezoid clock and timed them from the loaded ckip pins, while the lane
+drives a clipped sine (`doc/notes/rx_lane-runtime.md`).
+
+## Fix
+
+Both benches now take their clock sources from `scripts/clocks.py`, and the
+characterisation counts every interpolator delay from the source's
+crossing (the pins cross 1.6 ps later at tt). `lane.transmitter_phase()`
+computes the lane's start from its own constants, and
+`scripts/model_bench.py` passes it to every model run. The model's decided
+bit then had to learn the transmitter's start
+(`doc/notes/model-decided-bit-start.md`).
+
+With the same tt parameter file, the loop's mean code in traffic moves
+from 55.7 to 54.5 on the long channel and from 5.7 to 4.5 on the short
+one, 1.2 codes or about 20 ps, as it should. The lock range (600 ppm), the
+jitter tolerance (0.8 UIpp) and the CTLE picks on the model are the same
+with either start.
+
+## What remains
+
+The lane now also prints where the slicers decide, and the model's view of
+the same code. At tt (schematic, CTLE extracted, `signoff sim
+signoff/saascan.toml lane lane_short --corner tt`):
+
+| Figure (ps) | Long, code 54 | Short, code 4 | Short, code 5 |
+|---|---|---|---|
+| clk_d after the folded eye's centre (`sample_offset_even_ps`) | −27.7 | −32.7 | −15.4 |
+| Slicer aperture, decision after the clock's mid-rail crossing (`model_aperture_ps`) | 16.1 | 16.1 | 16.1 |
+| Decision instant after the eye's centre (`decision_offset_even_ps`) | −11.6 | −16.6 | +0.7 |
+| The model's decision after its own eye's centre (`model_sample_offset_even_ps`) | −2.6 | −8.0 | +9.0 |
+| Model eye centre less the transistor eye centre (`model_eye_centre_error_ps`) | −7.5 | −7.1 | −6.9 |
+| Rest: the lane's interpolator against its characterisation | −1.5 | −1.5 | −1.5 |
+
+The short channel ran twice: code 5 is the loop's code at the end of
+traffic, code 4 its mean in traffic, which the lane now takes.
+
+Three parts remain, and none of them is the transmitter's phase.
+
+1. The slicer decides 16.1 ps after its clock crosses mid-rail. The model
+   places the decision instant, not the clock edge, on the eye, so with a
+   perfect model clk_d rises an aperture early. `sample_offset_even_ps`
+   measures the edge, and before this fix the 20 ps phase error happened to
+   cancel most of the aperture (long tt: +5.4 ps edge, +21.5 ps decision).
+2. The model's CTLE output leads the transistors' by 7 ps on both channels,
+   with the eye heights within 0.2 %. The CTLE fit is not the cause: its
+   phase follows the measured AC response within 1 ps of delay from 0.3 to
+   3 GHz (long and short setting), and its filter holds the input linear
+   between samples, so it adds no half-sample delay. The folded eyes of the
+   model and the lane give the same centres over bits 20 or 32 onwards.
+3. One static code stands for a loop that dithers by one or two codes of
+   16 to 17 ps, so the decision lands up to half a step from the loop's
+   centre. The mean code in traffic sits 0 ps (short) and +5 ps (long)
+   from the model's eye centre, and rounding puts it at −8.0 and −2.6 ps.
+
+## Attempts
+
+1. Transmitter phase computed from the lane's constants, with shared clock
+   sources: moves the model's code by the expected 20 ps. Long tt edge
+   offset +5.4 to −27.7 ps, decision offset +21.5 to −11.6 ps.
+2. The CDR code handed to the lane is the loop's mean in traffic instead of
+   its last code: removes the dither's chance, leaves the half-step
+   rounding. Short tt decision offset +0.7 ps (last code 5) against
+   −16.6 ps (mean code 4), the same loop.
+3. The 7 ps lead of the model's CTLE output was traced as far as the
+   checks above. The characterisation's CTLE deck holds the five slicers
+   with their clocks low, while the lane clocks them, which is the next
+   thing to measure.
