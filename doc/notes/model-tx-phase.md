@@ -39,38 +39,42 @@ with either start.
 ## What remains
 
 The lane now also prints where the slicers decide, and the model's view of
-the same code. At tt (schematic, CTLE extracted, `signoff sim
-signoff/saascan.toml lane lane_short --corner tt`):
+the same code. Long channel from `signoff sim signoff/saascan.toml lane
+--corner tt,ss,ff`, short channel from `signoff sim signoff/saascan.toml
+lane_short --corner tt` (schematic, CTLE extracted):
 
-| Figure (ps) | Long, code 54 | Short, code 4 | Short, code 5 |
-|---|---|---|---|
-| clk_d after the folded eye's centre (`sample_offset_even_ps`) | −27.7 | −32.7 | −15.4 |
-| Slicer aperture, decision after the clock's mid-rail crossing (`model_aperture_ps`) | 16.1 | 16.1 | 16.1 |
-| Decision instant after the eye's centre (`decision_offset_even_ps`) | −11.6 | −16.6 | +0.7 |
-| The model's decision after its own eye's centre (`model_sample_offset_even_ps`) | −2.6 | −8.0 | +9.0 |
-| Model eye centre less the transistor eye centre (`model_eye_centre_error_ps`) | −7.5 | −7.1 | −6.9 |
-| Rest: the lane's interpolator against its characterisation | −1.5 | −1.5 | −1.5 |
+| Figure (ps) | Long tt, code 54 | Long ss, code 43 | Long ff, code 1 | Short tt, code 4 |
+|---|---|---|---|---|
+| clk_d after the folded eye's centre (`sample_offset_even_ps`) | −27.7 | −35.2 | −12.8 | −32.7 |
+| Slicer aperture, decision after the clock's mid-rail crossing (`model_aperture_ps`) | 16.1 | 21.2 | 11.1 | 16.1 |
+| Decision instant after the eye's centre (`decision_offset_even_ps`) | −11.6 | −14.0 | −1.7 | −16.6 |
+| The model's decision after its own eye's centre (`model_sample_offset_even_ps`) | −2.6 | −1.9 | +6.9 | −8.0 |
+| Model eye centre less the transistor eye centre (`model_eye_centre_error_ps`) | −7.5 | −11.1 | −6.6 | −7.1 |
+| Rest: the lane's interpolator against its characterisation | −1.5 | −1.0 | −2.0 | −1.5 |
 
-The short channel ran twice: code 5 is the loop's code at the end of
-traffic, code 4 its mean in traffic, which the lane now takes.
+Before the fix the decision instants sat +21.5, +12.2 and +29.5 ps after
+the centre on the long channel (the pending row's edge offsets plus these
+apertures). A first short-channel run at tt took the loop's last code, 5,
+and read −15.4 ps for the edge and +0.7 ps for the decision.
 
 Three parts remain, and none of them is the transmitter's phase.
 
-1. The slicer decides 16.1 ps after its clock crosses mid-rail. The model
+1. The slicer decides 11.1 to 21.2 ps (tt 16.1 ps) after its clock crosses
+   mid-rail. The model
    places the decision instant, not the clock edge, on the eye, so with a
    perfect model clk_d rises an aperture early. `sample_offset_even_ps`
    measures the edge, and before this fix the 20 ps phase error happened to
    cancel most of the aperture (long tt: +5.4 ps edge, +21.5 ps decision).
-2. The model's CTLE output leads the transistors' by 7 ps on both channels,
-   with the eye heights within 0.2 %. The CTLE fit is not the cause: its
+2. The model's CTLE output leads the transistors' by 6.6 to 11.1 ps on both
+   channels, with the eye heights within 2 %. The CTLE fit is not the cause: its
    phase follows the measured AC response within 1 ps of delay from 0.3 to
    3 GHz (long and short setting), and its filter holds the input linear
    between samples, so it adds no half-sample delay. The folded eyes of the
    model and the lane give the same centres over bits 20 or 32 onwards.
 3. One static code stands for a loop that dithers by one or two codes of
    16 to 17 ps, so the decision lands up to half a step from the loop's
-   centre. The mean code in traffic sits 0 ps (short) and +5 ps (long)
-   from the model's eye centre, and rounding puts it at −8.0 and −2.6 ps.
+   centre. At tt the mean code in traffic sits +0.5 ps (short) and +5.5 ps
+   (long) from the model's eye centre, and rounding puts it at −8.0 and −2.6 ps.
 
 ## Attempts
 
@@ -81,7 +85,7 @@ Three parts remain, and none of them is the transmitter's phase.
    its last code: removes the dither's chance, leaves the half-step
    rounding. Short tt decision offset +0.7 ps (last code 5) against
    −16.6 ps (mean code 4), the same loop.
-3. The 7 ps lead of the model's CTLE output was traced as far as the
+3. The 6.6 to 11.1 ps lead of the model's CTLE output was traced as far as the
    checks above. The characterisation's CTLE deck holds the five slicers
    with their clocks low, while the lane clocks them, which is the next
    thing to measure.
