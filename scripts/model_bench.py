@@ -12,7 +12,9 @@ import numpy as np
 
 import characterise
 import eye
+import lane
 import model_measure
+import plot_model
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNNER = ROOT / "build" / "model" / "saascan_model"
@@ -30,6 +32,10 @@ SEED = 1
 # host-paced scan over every roam and threshold code, as the plots and the lane read it
 SCAN_GRID = {"roam_first": -16, "roam_last": 16, "roam_step": 1,
              "thr_first": -32, "thr_last": 31, "thr_step": 1, "scan_bits": 512}
+
+# Every run starts its transmitters where the lane's stand against the ckip source, so a
+# CDR code found on the model lands at the same phase on transistors
+TX_DELAY_PS = round(lane.transmitter_phase(), 3)
 
 # eye waveforms from the model: the first bits carry the channel's start
 EYE_SKIP = 20
@@ -84,6 +90,7 @@ def run_model(runner, params, workdir, name, scenario, may_fail=False, **plusarg
     """
     out = workdir / name
     out.mkdir(parents=True, exist_ok=True)
+    plusargs.setdefault("tx_delay_ps", TX_DELAY_PS)
     command = [str(runner), f"+params={params}", f"+scenario={scenario}", f"+out={out}", f"+seed={SEED}"]
     command += [f"+{key}={value}" for key, value in plusargs.items()]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -134,11 +141,34 @@ def jitter_rate(out, noise_mv):
                                     noise_mv * 1e-3, RJ_PS * 1e-12), margins.shape[0]
 
 
+# trace samples in traffic that the CDR code is averaged over, at least
+TRAFFIC_SAMPLES = 16
+
+
+def traffic_code(trace, codes=64):
+    """The CDR code the loop holds in traffic, as the rounded mean of its traced codes there.
+
+    A bang-bang loop dithers by a code or two, so its last code alone can sit
+    up to two steps from where the loop holds the sample. The mean is taken on
+    the circle of codes, so a loop dithering across code 0 averages right.
+    """
+    traffic = trace["state"] == plot_model.STATES.index("TRAFFIC")
+    if np.count_nonzero(traffic) < TRAFFIC_SAMPLES:
+        raise BenchError(f"only {np.count_nonzero(traffic)} trace samples in traffic, "
+                         f"{TRAFFIC_SAMPLES} needed for the CDR code")
+    angles = np.exp(2j * np.pi * trace["cdr_code"][traffic] / codes)
+    mean = angles.mean()
+    if abs(mean) < 0.5:
+        raise BenchError("the CDR code wanders over more than a quarter turn in traffic")
+    return int(round(np.angle(mean) / (2 * np.pi) * codes)) % codes
+
+
 def train(workdir, channel, log=characterise.note):
     """Characterise the blocks at the corner and run the logic's power-up on the model.
 
-    Returns the parameter file, the codes the logic found and the run's
-    figures. The lane calls this before its transistor run.
+    Returns the parameter file, the codes the logic found, the run's figures
+    and the characterisation's assumptions and apertures. The lane calls this
+    before its transistor run.
     """
     workdir = Path(workdir)
     params, profile, extra = characterise.characterise_shared(workdir, log=log)
@@ -147,9 +177,11 @@ def train(workdir, channel, log=characterise.note):
                              noise_mv=extra["noise_mv"], rj_ps=RJ_PS)
     if figures.get("traffic") != 1 or figures.get("sequencer_error") != 0:
         raise BenchError(f"power-up on the {channel} channel ended without traffic, see {out}")
-    codes = {"long": int(figures["ctle_long_chosen"]), "cdr": int(figures["cdr_code"]),
+    cdr = traffic_code(plot_model.read_trace(out / "trace.txt"))
+    log(f"model: CDR code {cdr} held on average in traffic, {figures['cdr_code']:.0f} at the end")
+    codes = {"long": int(figures["ctle_long_chosen"]), "cdr": cdr,
              "trim": {name: int(figures[f"trim_{name}"]) for name in characterise.SLICERS}}
-    return params, codes, figures
+    return params, codes, figures, extra
 
 
 def main():
