@@ -41,9 +41,9 @@ C {sky130_fd_pr/res_high_po.sym} -200 400 3 0 {name=RH1P W=1.41 L=5.52 model=res
 C {sky130_fd_pr/nfet_01v8.sym} 0 420 3 0 {name=MH1 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 200 400 1 1 {name=RH1N W=1.41 L=5.52 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 240 3 0 {name=CS1 model=cap_mim_m3_1 W=5.54 L=5.54 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 580 3 0 {name=CB1P model=cap_mim_m3_1 W=14.77 L=14.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 580 3 0 {name=CB1P model=cap_mim_m3_1 W=16.84 L=16.84 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 3 0 {name=MC1 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 580 1 0 {name=CB1N model=cap_mim_m3_1 W=14.77 L=14.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 580 1 0 {name=CB1N model=cap_mim_m3_1 W=16.84 L=16.84 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -290 0 0 {name=M2P L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 -290 0 1 {name=M2N L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 980 700 0 0 {name=MT2P L=1 W=4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -57,9 +57,9 @@ C {sky130_fd_pr/res_high_po.sym} 1200 400 3 0 {name=RH2P W=2.85 L=4.36 model=res
 C {sky130_fd_pr/nfet_01v8.sym} 1400 420 3 0 {name=MH2 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1600 400 1 1 {name=RH2N W=2.85 L=4.36 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 240 3 0 {name=CS2 model=cap_mim_m3_1 W=8.27 L=8.27 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 580 3 0 {name=CB2P model=cap_mim_m3_1 W=21.24 L=21.24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 580 3 0 {name=CB2P model=cap_mim_m3_1 W=24.21 L=24.21 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 600 3 0 {name=MC2 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 580 1 0 {name=CB2N model=cap_mim_m3_1 W=21.24 L=21.24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 580 1 0 {name=CB2N model=cap_mim_m3_1 W=24.21 L=24.21 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 1230 0 0 {name=MPR1 L=0.35 W=17.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1200 1210 0 1 {name=RTR1A W=1.41 L=12.67 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1200 1310 0 1 {name=RTR1B W=1.41 L=12.67 model=res_high_po spiceprefix=X mult=1}
@@ -178,7 +178,9 @@ T {matches RH1P} 250 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 580 1 0 {name=l24 lab=vss}
 C {lab_pin.sym} 0 620 3 0 {name=l25 lab=long}
 T {added in long, twice
-the needed value as it is split} -380 510 0 0 0.2 0.2 {}
+the needed value as it is split,
+sized for 12 dB at ss with
+low resistors and capacitors} -380 510 0 0 0.2 0.2 {}
 T {on in long, Ron
 pole far above 1 GHz} 60 610 0 0 0.2 0.2 {}
 T {matches CB1P} 250 520 0 0 0.2 0.2 {}
@@ -263,7 +265,8 @@ T {matches RH2P} 1650 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 580 1 0 {name=l46 lab=vss}
 C {lab_pin.sym} 1400 620 3 0 {name=l47 lab=long}
 T {added in long, twice
-the needed value as it is split} 1020 510 0 0 0.2 0.2 {}
+the needed value as it is split,
+sized as CB1P} 1020 510 0 0 0.2 0.2 {}
 T {on in long, Ron
 pole far above 1 GHz} 1460 610 0 0 0.2 0.2 {}
 T {matches CB2P} 1650 520 0 0 0.2 0.2 {}

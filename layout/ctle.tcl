@@ -281,7 +281,7 @@ foreach {side half} {left P right N} {
     set h [string tolower $half]
     res bottom $side RH1$half res_high_po_1p41 1.41 5.52 1 sh1_$h src1_$h
     mos bottom $side MT1$half nfet_01v8 4 1 8 src1_$h bias vss 1
-    mim bottom $side CB1$half 14.77 src1_$h cb1_$h
+    mim bottom $side CB1$half 16.84 src1_$h cb1_$h
     res bottom $side R1$half res_high_po_1p41 1.41 12.67 4 mid_$h top1
     mos bottom $side MI$half nfet_03v3_nvt 6 0.5 8 gate_$h cal_b in$h
     mos bottom $side MT$half nfet_03v3_nvt 6 0.5 1 gate_$h cal vcm
@@ -314,7 +314,7 @@ foreach {side half} {left P right N} {
     res top $side R2$half res_high_po_1p41 1.41 12.67 8 out$h top2
     res top $side RH2$half res_high_po_2p85 2.85 4.36 1 sh2_$h src2_$h
     mos top $side MT2$half nfet_01v8 4 1 16 src2_$h bias vss 1
-    mim top $side CB2$half 21.24 src2_$h cb2_$h
+    mim top $side CB2$half 24.21 src2_$h cb2_$h
 }
 # Keep the load supply cells 10 um clear of stage 2, because their top2 risers otherwise
 # couple to the left half alone
