@@ -19,6 +19,9 @@ START_NS = 0.3
 WARMUP = 0
 REPEAT = 2
 EDGE_PS = 40
+# The threshold is read 0.8 ns after the clock, by when a slicer has resolved inputs of a few
+# microvolts. The lane retimes de and do 0.5 ns after their clock, where at ss and -40 C inputs
+# under about 0.3 mV are still resolving; that is a timing window of the lane, not a shift.
 SAMPLE_NS = 0.8
 
 THRESHOLD_CODES = (-32, 31)
@@ -33,6 +36,9 @@ START_STEP_MV = 12.0
 EXPAND_MV = 32.0
 TOLERANCE_MV = 3.2
 MAX_STEPS = 40
+# A slicer tried within microvolts of its threshold is still regenerating when it is read. Such
+# a level decides nothing, so the search tries this far either side of it instead.
+NUDGE_MV = TOLERANCE_MV / 4
 # A 40 ps step let the data slicer decide wrongly by over 10 mV at ff; 20 ps and 10 ps agree.
 MAX_STEP_PS = 20
 
@@ -142,15 +148,19 @@ def expand_schedule(schedule, phase_ns=0.0):
     return cycles, np.array(picks, int)
 
 
+UNDECIDED = -1
+
+
 def decisions_from_wave(t, q, cycles, vdd, phase_ns=0.0):
-    """Decision of one slicer in every cycle, read SAMPLE_NS after its clock edge."""
+    """Decision of one slicer in every cycle, read SAMPLE_NS after its clock edge, and
+    UNDECIDED where the output is still between 20 and 80 % of the supply there."""
     times = (START_NS + np.arange(cycles) * PERIOD_NS + phase_ns + SAMPLE_NS) * 1e-9
     if len(t) < 2 or times[-1] > t[-1]:
         raise BenchError("waveform ends before the last decision")
     level = np.interp(times, t, q)
-    if np.any((level > 0.2 * vdd) & (level < 0.8 * vdd)):
-        raise BenchError(f"slicer not settled at a sampling point: {level}")
-    return (level > vdd / 2).astype(int)
+    bits = (level > vdd / 2).astype(int)
+    bits[(level > 0.2 * vdd) & (level < 0.8 * vdd)] = UNDECIDED
+    return bits
 
 
 def edges(levels, bits):
@@ -280,6 +290,7 @@ class Bench:
         self.levels = []
         self.outputs = []
         self.runs = 0
+        self.undecided = []
 
     def set_target(self, target):
         self.session.command(*[f"alter vt_{name}_{bit} dc = {trim_level(name, bit, target) * self.vdd}"
@@ -316,11 +327,13 @@ class Bench:
                        f"bits {[int(b) for b in bits]}\n")
         self.log.flush()
         return bits
+
     def search(self, roams, levels, idle=None, floor=0.0):
         """Bisect the line level for the idle point alone (no idle given) or for every roam.
 
         Each transient holds one line level and decides every scheduled point in turn. A roam
-        leaves the schedule once it can no longer be the worst, so its brackets stay wide.
+        leaves the schedule once it can no longer be the worst, so its brackets stay wide. A
+        point left undecided at a level is tried NUDGE_MV either side of it, where it must decide.
         """
         if (idle is None) == bool(roams):
             raise BenchError("search either the idle point alone or roams against a known idle")
@@ -328,6 +341,7 @@ class Bench:
         seen = {key: ([], []) for key in keys}
         active = keys
         queue = list(levels)
+        nudged = set()
         for _ in range(MAX_STEPS):
             if not queue:
                 points = {key: edges(*seen[key]) for key in keys}
@@ -339,9 +353,20 @@ class Bench:
                 queue.append(level)
             level = queue.pop(0)
             bits = self.run(active, level)
+            undecided = [key for key, bit in zip(active, bits) if bit == UNDECIDED]
+            for key in undecided:
+                if (key, level) in nudged:
+                    raise BenchError(f"{self.target} at roam {key} undecided at {level:.4f} mV, "
+                                     f"{NUDGE_MV} mV from a level it could not decide either")
+            if undecided:
+                self.undecided.append((level, undecided))
+                sides = [level - NUDGE_MV, level + NUDGE_MV]
+                nudged.update((key, side) for key in undecided for side in sides)
+                queue[:0] = sides
             for key, bit in zip(active, bits):
-                seen[key][0].append(level)
-                seen[key][1].append(bit)
+                if bit != UNDECIDED:
+                    seen[key][0].append(level)
+                    seen[key][1].append(bit)
         raise BenchError(f"search did not converge in {MAX_STEPS} steps")
 
 
@@ -434,7 +459,7 @@ def run_target(deck, workdir, vdd, target):
             Session(deck, folder, "kickback", log) as session:
         bench = Bench(session, vdd, log)
         shifts, spans, idle = measure_target(bench, target)
-        return shifts, spans, idle, bench.levels, bench.outputs, bench.runs
+        return shifts, spans, idle, bench.levels, bench.outputs, bench.runs, bench.undecided
 
 
 def main():
@@ -461,10 +486,17 @@ def main():
             for key in sorted(spans):
                 low, high = spans[key]
                 log.write(f"{target} code {key[0]} roam {key[1]} shift {gain * low:.3f} to {gain * high:.3f} mV\n")
+        undecided = 0
+        for target, result in done.items():
+            for level, keys in result[6]:
+                log.write(f"{target} undecided at {level:.4f} mV line level, roams {keys}\n")
+                undecided += len(keys)
         log.write(f"ctle gain {gain:.4f}, {sum(result[5] for result in done.values())} transients\n")
 
     results = {target: summary(shifts, idle, gain) for target, (shifts, _, idle) in found.items()}
-    for name, value in figures(results).items():
+    printed = figures(results)
+    printed["undecided_decisions"] = undecided
+    for name, value in printed.items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
 
 

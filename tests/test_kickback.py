@@ -75,17 +75,17 @@ def test_decisions_read_each_cycle():
     assert list(decisions_from_wave(t, q, 5, 1.8)) == [1, 0, 0, 1, 1]
 
 
-def test_decisions_unsettled_level_raises():
+def test_decisions_mid_rail_level_is_undecided():
     t, q = square([1, 0, 1])
-    q[:] = 0.9
-    with pytest.raises(BenchError):
-        decisions_from_wave(t, q, 3, 1.8)
+    q[t > (kickback.START_NS + 1.2) * 1e-9] = 0.9
+    assert list(decisions_from_wave(t, q, 3, 1.8)) == [1, kickback.UNDECIDED, kickback.UNDECIDED]
 
 
-def test_decisions_short_wave_raises():
-    t, q = square([1, 0])
-    with pytest.raises(BenchError):
-        decisions_from_wave(t, q, 4, 1.8)
+def test_decisions_are_read_after_a_slow_regeneration():
+    t, q = square([1, 0, 1], settle_ns=kickback.SAMPLE_NS - 0.05)
+    assert list(decisions_from_wave(t, q, 3, 1.8)) == [1, 0, 1]
+    t, q = square([1, 0, 1], settle_ns=kickback.SAMPLE_NS + 0.05)
+    assert list(decisions_from_wave(t, q, 3, 1.8)) == [0, 1, 0]
 
 
 # edges and the search
@@ -392,3 +392,35 @@ def test_set_target_makes_the_others_firm():
     assert "alter vt_do_4 dc = 0.0" in session.commands
     assert "alter vt_de_4 dc = 1.8" in session.commands
     assert "alter vt_de_5 dc = 0.0" in session.commands
+
+
+class MetastableSession(FakeSession):
+    """A slicer whose output is still mid-rail at retiming within band mV of the line level 0."""
+
+    def __init__(self, target, band):
+        super().__init__(target)
+        self.band = band
+
+    def tran(self, step, stop, max_step, probes, output):
+        table = super().tran(step, stop, max_step, probes, output)
+        if abs(self.level) * 2e3 <= self.band:
+            table[probes[0]] = np.where(table["time"] > (kickback.START_NS + 0.2) * 1e-9, 0.9,
+                                        table[probes[0]])
+        return table
+
+
+def test_search_steps_off_an_undecided_level():
+    bench = kickback.Bench(MetastableSession("de", band=0.01), 1.8, open(os.devnull, "w"))
+    bench.target = "de"
+    points = bench.search([], (-6.0, 6.0))
+    (below, lowest_one), (highest_zero, above) = points[None]
+    assert (below, lowest_one) == pytest.approx((-kickback.NUDGE_MV, kickback.NUDGE_MV))
+    assert (highest_zero, above) == pytest.approx((-kickback.NUDGE_MV, kickback.NUDGE_MV))
+    assert bench.undecided == [(0.0, [None])]
+
+
+def test_search_refuses_a_slicer_undecided_beside_its_threshold():
+    bench = kickback.Bench(MetastableSession("de", band=2 * kickback.NUDGE_MV), 1.8, open(os.devnull, "w"))
+    bench.target = "de"
+    with pytest.raises(BenchError):
+        bench.search([], (-6.0, 6.0))
