@@ -22,7 +22,11 @@ CHANGE_PHASE = 0.3e-9
 BIT_EDGE = 50e-12
 
 # Schedule, counted in clock periods
-START_PERIODS = 16
+# Once the clocks run, the clock path's bias vbnc settles to a new average with a time constant
+# of about 13 periods at ss and -40 C, and every sign-bit change kicks it again. Code 0 is held
+# long at the start and after the wrap, because the sweep compares the two.
+START_PERIODS = 64
+CLOSING_HOLD_PERIODS = 24
 HOLD_PERIODS = 4
 # a sign bit changes at every quadrant's first code, and the clock takes longer to settle there
 QUADRANT_HOLD_PERIODS = 6
@@ -99,7 +103,12 @@ def plan():
         code = step % CODES
         if step == RIPPLE_CODES + 1:
             quiet = period
-        hold = QUADRANT_HOLD_PERIODS if code % (CODES // 4) == 0 else HOLD_PERIODS
+        if step == CODES:
+            hold = CLOSING_HOLD_PERIODS
+        elif code % (CODES // 4) == 0:
+            hold = QUADRANT_HOLD_PERIODS
+        else:
+            hold = HOLD_PERIODS
         change(period, cdr=code, mon=code)
         windows.append(Window("code", change_time(period), change_time(period + hold), code))
         period += hold

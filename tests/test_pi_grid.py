@@ -224,6 +224,38 @@ def test_code_that_still_moves_raises():
         analyse(table, SCHEDULE)
 
 
+CLOCK_NETS = ("v(clk_d)", "v(clk_db)", "v(clk_e)", "v(clk_eb)", "v(clk_m)")
+
+
+def shifted(table, shift, nets=CLOCK_NETS):
+    """The clocks delayed by shift(time)."""
+    time = table["time"]
+    for net in nets:
+        table[net] = np.interp(time - shift(time), time, table[net])
+    return table
+
+
+@pytest.mark.parametrize("moved_ps, fails", [(0.5, False), (1.5, True)])
+def test_code_zero_moved_over_the_sweep(moved_ps, fails):
+    closing = [w for w in SCHEDULE.windows if w.kind == "code"][-1]
+    table = shifted(synthetic(), lambda time: np.where(time >= closing.start, moved_ps * 1e-12, 0.0),
+                    ("v(clk_m)",))
+    if fails:
+        with pytest.raises(GridError, match="over the sweep"):
+            analyse(table, SCHEDULE)
+    else:
+        analyse(table, SCHEDULE)
+
+
+def test_start_outlasts_a_slow_bias_mode():
+    # 4 ps away at the first edge and settling with 13 ns, as the clock path's bias does at ss
+    # and -40 C; after 16 periods it would still be 1.2 ps away when code 0 is first timed
+    table = shifted(synthetic(), lambda time: 4e-12 * np.exp(-time / 13e-9))
+    figures, delays = analyse(table, SCHEDULE)
+    assert delays["data_ps"][0] == pytest.approx(800.0, abs=0.05)
+    assert figures["cdr_step_min_ps"] == pytest.approx(15.625, abs=0.1)
+
+
 def test_short_or_incomplete_table_raises():
     with pytest.raises(GridError):
         analyse(synthetic(drop_last=40e-9), SCHEDULE)
