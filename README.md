@@ -139,19 +139,24 @@ and Magic's full rules, LVS against `cells/ctle.sch`, the
 capacitance-only extraction, and the peaking rows at every corner with the
 five slicers as load. Its run passes every check: no DRC error in either
 deck, LVS matches 77 devices and 11 ports, and the block covers
-169,306 um² with 2,135 fF of extracted wiring. The planted layout fault
+172,444 um² with 2,156 fF of extracted wiring. The planted layout fault
 below is caught by LVS.
 
 | Figure (five slicers as load) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Peaking, long setting, schematic / extracted | ≥ 12 dB | 16.4 / 16.6 | 17.9 / 17.5 | 13.4 / 14.1 |
-| Peaking, short setting, schematic / extracted | ≤ 4 dB | 1.7 / 2.1 | 2.8 / 3.1 | 0.8 / 1.2 |
+| Peaking, long setting, schematic / extracted | ≥ 12 dB | 18.3 / 18.2 | 19.3 / 18.7 | 15.5 / 16.0 |
+| Peaking, short setting, schematic / extracted | ≤ 4 dB | 1.7 / 2.1 | 2.8 / 3.2 | 0.8 / 1.2 |
 | Output common mode, extracted | 1.26 to 1.34 V | 1.316 | 1.294 | 1.306 |
 
-The schematic figures come from `signoff sim signoff/saascan.toml ctle`
-run before the CTLE had its `layout` key, the extracted ones from
-`signoff run signoff/ctle.toml`. Each peaking figure is the worse of the
-two monitor clock states.
+The long setting's capacitors grew by 30 % after the clean-clone run, so
+that the long setting holds 12 dB with low resistors and capacitors at
+ss (`doc/notes/ctle-peaking-low-passives.md`). The figures above are
+from that change: the schematic ones from
+`signoff sim signoff/ctle.toml ctle --schematic`, the extracted ones and
+the block's area from `signoff run signoff/ctle.toml`. Each peaking
+figure is the worse of the two monitor clock states. The CTLE peaking
+rows of the results table still come from the clean-clone run before the
+change.
 
 ## Layout of the repository
 
