@@ -6,6 +6,8 @@ The interpolator half of the grid bench solved a fresh operating point for every
 ## Fix
 The bench now solves one operating point and runs one transient of about 300 ns with the clocks running. After 16 periods at code 0 it steps both interpolators one code at a time round the circle and back to code 0, as the CDR would. Each code is held 4 periods (6 at the first code of a quadrant, where a sign bit changes) and timed on its last two rising edges. A code whose last two edges differ by more than 1 ps stops the bench, and so does code 0 if it has moved by more than 1 ps between the start and the end of the sweep. The monitor then steps one code out and back on its own, and jumps 32 codes out and back.
 
+The start has since grown to 64 periods and code 0 after the wrap is held 24 (`grid_pi-bias-settling-cold.md`).
+
 The same transient carries the CTLE (from a line held at 40 mV differential), the monitor's comparator and threshold DAC, and the four data and edge comparators as clock loads. In the second half of the sweep the threshold DAC steps to +31, -32 and 0, and the CTLE changes `long` and `cal`. The bench prints from it:
 
 | Figure | Meaning |
