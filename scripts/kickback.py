@@ -20,8 +20,8 @@ WARMUP = 0
 REPEAT = 2
 EDGE_PS = 40
 # The threshold is read 0.8 ns after the clock, by when a slicer has resolved inputs of a few
-# microvolts. The lane retimes de and do 0.5 ns after their clock, where at ss and -40 C inputs
-# under about 0.3 mV are still resolving; that is a timing window of the lane, not a shift.
+# microvolts. The lane retimes de and do 0.5 ns after their clock, where at ss and -40 C rising
+# decisions under about 1 mV are still resolving; that is a timing window of the lane, not a shift.
 SAMPLE_NS = 0.8
 
 THRESHOLD_CODES = (-32, 31)
