@@ -15,3 +15,5 @@ The start now lasts 64 periods and code 0 after the wrap is held 24 periods (`ST
 `signoff sim crossings/saascan_crossings.toml grid --corner ss_cold` with the change (CTLE extracted, the rest schematic) completes and prints every figure. Code 0 comes back 0.86 ps (`clk_m`) and 0.88 ps (`clk_d`) from the start. The start creeps 0.002 ps a period at its end, but code 0 after the wrap still falls by 0.025 ps a period at the end of its 24 periods, so the check passes with little margin. The bench took 1,984 CPU s (threshold half 1,046 s, interpolator half 938 s).
 
 The quadrant codes 16, 32 and 48 are still timed after 6 periods and carry the same tail. The steps into them read 15.2 ps against 13.5 ps for the wrap step into code 0, and the steps out of them 23.3 to 23.6 ps against 24.9 ps out of code 0. At ss_cold the steps beside a quadrant boundary are therefore off by about 1.6 ps. Every step is still inside its 5 to 30 ps window.
+
+At the sign-off ss corner the longer bench still meets every grid row (`signoff sim signoff/saascan.toml grid --corner ss`, CTLE extracted with the larger long-setting capacitors): monitor interpolator steps 11.78 to 21.78 ps, CDR steps 11.72 to 21.71 ps, duty-cycle error 3.48 ps, largest threshold step 5.28 mV, span −158.1 / +153.4 mV, in 1,363 CPU s. tt and ff were not run again.
