@@ -8,6 +8,8 @@ built (netlists read, three short simulations) gave L1 to L6, and a reading
 of the plan for the logic, the model, the layout and the flow gave P1 to
 P5. Cases met while building the logic and the model follow as M1 to M11,
 and those met while drawing the CTLE and the schematics as D1 to D8.
+Cases met while taking the logic through the flow and closing the
+pending rows follow as S1 to S12.
 Each row gives the failing case,
 its severity, the fix in the design and the run or test that covers it. A
 row whose covering run is not built yet says so and is listed in
@@ -433,3 +435,109 @@ row whose covering run is not built yet says so and is listed in
        1.29 mV (``doc/notes/offset-ff-sample5.md``).
      - ``offset`` bench at every corner and sample;
        ``tests/test_spice_session.py``.
+   * - S1
+     - In the routed flow at the slow corner (ss, 100 C, 1.60 V Liberty,
+       5 % derate) the worst setup slack is -12.91 ns on the 8 ns clk_word
+       period, with 621 endpoints missing in prbs_check, eye_scan,
+       cdr_loop, offset_cal, the sequencer and the register readback.
+     - critical
+     - The CDR's vote sum is a tree instead of a 16-adder chain (proved
+       equal by a SAT miter) and the kit's full-adder map is off. The
+       remaining paths need a pipeline register each, not built yet
+       (``doc/notes/flow-slow-setup.md``).
+     - ``flow`` bench row ``flow_setup_slack_slow``, pending.
+   * - S2
+     - At the fast corner the register readback reaches ``reg_rdata``
+       0.89 ns late against its 3.2 ns output budget.
+     - major
+     - None yet; the readback mux needs a register. The budget is not
+       relaxed.
+     - ``flow`` bench row ``flow_setup_slack_fast``, pending.
+   * - S3
+     - The clk_word tree starts after the divider and its root buffer,
+       about 1 ns after clk250, so the gearbox's pair register missed hold
+       by 0.35 ns at the fast corner.
+     - major
+     - The pair register loads only on the clk250 edge where clk_word
+       falls, so the SDC moves its hold launch by one clk250 period
+       (``doc/notes/flow-gearbox-hold.md``).
+     - ``flow`` bench rows ``flow_hold_slack_slow`` and
+       ``flow_hold_slack_fast``.
+   * - S4
+     - A clock buffer as clk_word's root made the tree builder skip the
+       net (CTS-0105), so 837 registers hung on one buffer and hold missed
+       by 12 ns.
+     - major
+     - A plain ``buf_4`` root after the divider, with the generated clock
+       on its output (``doc/notes/flow-word-clock-root.md``).
+     - ``flow`` bench hold rows.
+   * - S5
+     - With the lane's transmitter start passed to the model (980 ps), the
+       model counted 304,337 errors in 603,784 decisions at tt, because its
+       decided bit ignored the transmitter's start.
+     - major
+     - ``Channel::decided_bit`` counts from the transmitter's start
+       (``doc/notes/model-decided-bit-start.md``).
+     - ``tests/test_model_runner.py``.
+   * - S6
+     - The model bench started its transmitters on the ckip crossing, 20 ps
+       from the lane's start modulo one UI, so the model's code landed off
+       the transistor eye's centre.
+     - major
+     - Both benches share one clock source and the lane's start is computed
+       and passed to every model run. About 2 to 17 ps remain, from the
+       slicer aperture, the model CTLE's lead and the static code
+       (``doc/notes/model-tx-phase.md``).
+     - ``lane`` figures ``decision_offset_even_ps``; ``model_tx_phase``
+       pending.
+   * - S7
+     - With supply ammeters for the energy split, the lane's operating
+       point failed at ff (code 1) and its first step at ss (code 43).
+     - major
+     - KLU with a relative pivot tolerance of 1e-2, no element added
+       (``doc/notes/rx_lane-supply-ammeters.md``).
+     - ``lane`` at ss and ff; ``tests/test_lane_energy.py`` for the
+       split.
+   * - S8
+     - Long-setting peaking read 11.61 dB on the drawn CTLE at ss with
+       low resistors and capacitors, against 12 dB.
+     - major
+     - The long-only capacitors are 30 % larger; 13.16 dB there
+       (``doc/notes/ctle-peaking-low-passives.md``).
+     - ``signoff run signoff/ctle.toml``; ``ctle`` on the crossings
+       (outside CI).
+   * - S9
+     - At ss and -40 C the grid bench stopped because code 0 came back
+       1.19 ps from its start after the sweep while the clock path's bias
+       was still settling.
+     - minor
+     - Code 0 is held 64 periods at the start and 24 after the wrap; the
+       1 ps tolerance is kept (``doc/notes/grid_pi-bias-settling-cold.md``).
+     - ``grid`` on the crossings (outside CI); the residual drift is
+       ``crossings_grid_quadrant_settling``, pending.
+   * - S10
+     - The kickback bench stopped at ss_cold and ss_passives_low when its
+       search landed exactly on a slicer's threshold, where the decision
+       was undecided 0.8 ns after the clock.
+     - minor
+     - An undecided point is counted and retried 0.8 mV either side; the
+       search still fails if it cannot decide there
+       (``doc/notes/kickback-undecided-at-threshold.md``).
+     - ``kickback`` at every corner; ``tests/test_kickback.py``.
+   * - S11
+     - At ss_cold a rising data decision under about 1 mV reaches its
+       retiming flip-flop at or after the 0.5 ns edge, against the model's
+       0.1 mV metastability band.
+     - major
+     - None yet; measure the band at the cold corner in the
+       characterisation, or retime later.
+     - Hand probe in ``doc/notes/kickback-undecided-at-threshold.md``;
+       ``crossings_slicer_retime_cold``, pending.
+   * - S12
+     - The model's slicer noise (1.5 mV rms) and metastability band
+       (0.1 mV) were assumed and never simulated.
+     - minor
+     - The ``slicer_noise`` bench sizes seeded noise from ``.noise`` of the
+       input stage and the CTLE, reads the rms from an S-curve and the band
+       from the retiming flip-flop (``doc/notes/slicer-noise-bench.md``).
+     - ``slicer_noise`` rows at every corner; ``tests/test_slicer_noise.py``.
