@@ -61,6 +61,22 @@ def lane_runs(args):
     return [(args.lane_corner or args.lane_run.name, args.lane_run)]
 
 
+def signoff_model_run(signoff):
+    """Folder of the tt model parameters in a whole sign-off run.
+
+    Within one run the model bench and the lanes share one characterisation a
+    corner, so the parameters lie in the run's characterisation folders.
+    """
+    found = []
+    for path in sorted((signoff / "characterisation").glob("*/model_params.txt")):
+        if model_params.read(path)["corner"] == "tt":
+            found.append(path.parent)
+    if len(found) != 1:
+        raise PlotInputError(f"{len(found)} characterisations at tt in {shown(signoff / 'characterisation')}, "
+                             "expected one")
+    return found[0]
+
+
 def check_inputs(args):
     """Every input of the chosen plots, before anything is drawn."""
     missing = []
@@ -262,7 +278,7 @@ def main(argv=None):
     parser.add_argument("--lane-corner", choices=CORNERS, help="corner of the lane run (default its folder name)")
     parser.add_argument("--signoff", type=Path,
                         help="folder of a sign-off run (build/signoff/saascan): the eye at every corner from its "
-                             "lane runs, the model plots from its model run at tt")
+                             "lane runs, the model plots from its characterisation at tt")
     parser.add_argument("--runner", type=Path, default=model_bench.RUNNER)
     parser.add_argument("--work", type=Path, default=WORK, help="folder for the model's runs")
     parser.add_argument("--output", type=Path, default=OUTPUT)
@@ -271,13 +287,13 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown plot {', '.join(unknown)}")
     args.plots = args.plots or list(PLOTS)
-    if args.signoff:
-        args.model_run = args.signoff / "spec" / "model" / "tt"
     for name in ("model_run", "lane_run", "runner", "work", "output", "signoff"):
         if getattr(args, name) is not None:
             setattr(args, name, getattr(args, name).resolve())
 
     try:
+        if args.signoff and set(args.plots) & {"training", "scan", "bathtub"}:
+            args.model_run = signoff_model_run(args.signoff)
         check_inputs(args)
         if "channel" in args.plots:
             plot_channel(args)

@@ -217,3 +217,28 @@ def test_plots_name_every_missing_corner_of_a_signoff_run(tmp_path, capsys):
 def test_plots_refuse_an_unknown_plot():
     with pytest.raises(SystemExit):
         plots.main(["eyes"])
+
+
+def characterisation(run, name, corner):
+    folder = run / "characterisation" / name
+    folder.mkdir(parents=True)
+    text = (CASES / "model_params_simple.txt").read_text().replace("corner simple", f"corner {corner}")
+    (folder / "model_params.txt").write_text(text)
+    return folder
+
+
+def test_signoff_run_takes_the_tt_characterisation(tmp_path):
+    run = tmp_path / "saascan"
+    characterisation(run, "a1", "ss")
+    typical = characterisation(run, "b2", "tt")
+    characterisation(run, "c3", "ff")
+    assert plots.signoff_model_run(run) == typical
+
+
+@pytest.mark.parametrize("corners", [["ss", "ff"], ["tt", "tt"]])
+def test_signoff_run_without_one_tt_characterisation_fails(tmp_path, corners):
+    run = tmp_path / "saascan"
+    for number, corner in enumerate(corners):
+        characterisation(run, f"run{number}", corner)
+    with pytest.raises(PlotInputError, match="characterisations at tt"):
+        plots.signoff_model_run(run)

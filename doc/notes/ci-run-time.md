@@ -58,3 +58,11 @@ A clean-clone `.ci/run` (empty HOME, 8 cores) took 62 min 3 s: about 1 minute fo
 `signoff/ctle.toml`, 53 minutes for the benches of `signoff/saascan.toml` and 7 minutes for its
 three planted faults, with 437 CPU minutes in all. The lanes cost the most, 3.10 to 3.47 CPU s a
 bit against 2.83 to 3.18 on the schematic CTLE. CI still takes twice the 30 minutes aimed at.
+
+## With the flow and the slicer noise bench
+The `flow` bench (the logic through the stock OpenROAD flow on 4 cores, then one timing session
+a corner) and the `slicer_noise` bench joined the sign-off. A clean-clone `.ci/run` of e9d771a
+(empty HOME, 8 cores) took 64 min 1 s and exited 0. The flow ran 31 minutes of wall time and
+55 minutes of CPU time beside the other benches, so the run grew by only 2 minutes over the one
+before it: the lanes got cheaper in the same change (2.25 to 2.76 CPU s a bit) and the flow
+overlapped them. CI still takes twice the 30 minutes aimed at.
