@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists lane lane_short test unit signoff crossings plots plots-signoff datasheet clean model-sim rtl-lint logic \
-  logic-build layout flow flow-plot
+  logic-build layout flow flow-plot flow-synth
 
 all: netlists
 
@@ -80,6 +80,19 @@ doc/plots/logic_routed.png: $(FLOW_GDS) scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py --width 640 $< $@
 
 flow-plot: doc/plots/logic_routed.png
+
+# Synthesis alone and each block's setup slack at the slow corner, for design work
+# (SHOW="block ..." prints their worst paths); the flow bench gives the routed figures
+FLOW_SYNTH := build/flow-synth/results/sky130hd/saascan_logic/base/1_2_yosys.v
+
+$(FLOW_SYNTH): $(RTL) flow/config.mk flow/constraint.sdc
+	@mkdir -p build/flow-synth
+	cd build/flow-synth && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/build/flow-synth NUM_CORES=1 clean_synth synth > synth.log
+
+flow-synth: $(FLOW_SYNTH)
+	SYNTH_NETLIST=$< SAASCAN_SDC=$(CURDIR)/flow/constraint.sdc \
+	  openroad -no_init -no_splash -exit flow/synth_slack.tcl | grep -v '^\[\(INFO\|WARNING\)'
 
 lane: netlists
 	signoff sim signoff/saascan.toml lane --corner tt
