@@ -254,14 +254,43 @@ The roam walks one code per cycle towards its target, and only in a cycle
 where the CDR code does not move, so the monitor code never steps by more
 than one.
 
+Register port
+~~~~~~~~~~~~~
+
+The register port is synchronous to ``clk_word``. The logic takes
+``reg_addr``, ``reg_wdata``, ``reg_write`` and ``reg_read`` into registers at
+every rising edge and acts on them one cycle later, and ``reg_rdata`` leaves
+from a register as well. No gate sits between a port pin and a flip-flop,
+because the host keeps 3.2 ns of the 8 ns cycle on each side of the port
+(``register_share`` in ``flow/constraint.sdc``). ``reg_read`` is a one-cycle
+strobe that goes with a read; only a read of SCAN_RESULT uses it.
+
+A write takes effect at the second rising edge after the host drives it, and
+the data of a read appears after the second edge and holds for one cycle.
+The example below writes V to a register at address A and reads it back in
+the next cycle.
+
+====  ======================================  =====================================  ===============
+Edge  Host drives before the edge             Logic at the edge                      ``reg_rdata``
+                                                                                     after the edge
+====  ======================================  =====================================  ===============
+1     ``reg_addr`` A, ``reg_wdata`` V,        takes the write                        earlier data
+      ``reg_write`` high
+2     ``reg_addr`` A, ``reg_read`` high       writes V into A, takes the read        earlier data
+3     the next access, or nothing             loads A into the read data register    V
+====  ======================================  =====================================  ===============
+
+Since writes and reads pass the same input register, a read in the cycle
+after a write sees the new value, and a read of SCAN_RESULT returns the
+count that the read itself releases. A host may start an access every cycle,
+and the read data then follows its address two cycles behind. The inputs may
+change up to 3.2 ns after a rising edge of ``clk_word``, and ``reg_rdata`` is
+valid 3.2 ns before the next one.
+
 Register map
 ~~~~~~~~~~~~
 
-The register port is synchronous to ``clk_word``. A write takes effect at
-the clock edge where ``reg_write`` is high, and ``reg_rdata`` follows
-``reg_addr`` without a clock. ``reg_read`` is a one-cycle strobe that goes
-with a read; only a read of SCAN_RESULT uses it. Fields not listed read as
-zero, and writes to read-only registers are ignored.
+Fields not listed read as zero, and writes to read-only registers are ignored.
 
 =========  ==============  ======  ======  =====================================================
 Address    Name            Access  Reset   Fields
@@ -316,8 +345,9 @@ first to last in steps of the roam step, and at each roam every threshold
 from first to last. A value past the last one ends its row. Between roam
 columns the roam walks one code a cycle, and the scan starts counting at a
 point only after the DISCARD window that follows the last change of roam,
-threshold, CTLE setting or trim. A change while a point is being counted
-starts that point again. In host-paced mode (``scan_free`` clear) each
+threshold, CTLE setting or trim. A CTLE or trim change reaches the scan a
+cycle after the output register takes it, so its window ends one cycle later.
+A change while a point is being counted starts that point again. In host-paced mode (``scan_free`` clear) each
 point's count is held in SCAN_RESULT with ``scan_ready`` set, and the scan
 waits until the host reads SCAN_RESULT with ``reg_read``. In free-running
 mode it does not wait. Both modes count the eye area, and ``scan_done`` is set at the end of
@@ -338,7 +368,9 @@ Sequencer
 Setting ``run`` (with ``manual`` clear) starts the power-up sequence from
 IDLE. Every wait ends in ERROR after TIMEOUT × 1,024 clk_word cycles, and
 ERROR_STEP then holds the state that timed out. Clearing ``run`` returns to
-IDLE from any state.
+IDLE from any state. A state takes its count of units from SETTLE or TIMEOUT
+in its first cycle, so a later write applies from the next state on. A wait
+of N units lasts 1,024 × N + 2 cycles from that first cycle.
 
 =====  ============  ==================================================================
 State  Name          Action

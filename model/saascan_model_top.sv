@@ -77,14 +77,15 @@ module saascan_model_top;
     reg_write = 0;
   endtask
 
+  // The read data leaves its register two clk_word edges after the address is taken
   task automatic read_register(logic [4:0] address, output logic [15:0] value);
     @(negedge clk_word);
     reg_addr = address;
     reg_read = 1;
-    #1;
-    value = reg_rdata;
     @(negedge clk_word);
     reg_read = 0;
+    @(negedge clk_word);
+    value = reg_rdata;
   endtask
 
   task automatic read_counter(logic [4:0] low_address, output longint value);

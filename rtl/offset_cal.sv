@@ -7,6 +7,10 @@
 // MSB first, keeping a bit while the density has not crossed to the other side. A
 // slicer still one-sided at full scale ends with its fail bit set.
 //
+// Every word's ones are counted into a register and added a cycle later, into a
+// balance that starts at -count - 1 and gains two for each one. Its sign and an
+// all-ones test then say which side of one half the density fell, with no compare.
+//
 // Slicers: 0 de, 1 do, 2 ee, 3 eo, 4 mon.
 
 module offset_cal (
@@ -25,16 +29,28 @@ module offset_cal (
     output logic        done
 );
 
-    localparam logic [1:0] IDLE = 2'd0;
-    localparam logic [1:0] SETTLE = 2'd1;
-    localparam logic [1:0] COUNT = 2'd2;
-    localparam logic [1:0] RECORD = 2'd3;
+    localparam logic [2:0] IDLE = 3'd0;
+    localparam logic [2:0] SETTLE = 3'd1;
+    localparam logic [2:0] COUNT = 3'd2;
+    localparam logic [2:0] RECORD = 3'd3;
+    localparam logic [2:0] TOTAL = 3'd4;
 
-    logic [1:0]  state;
+    logic [2:0]  state;
     logic [15:0] wait_count;
-    logic [15:0] remaining;
+    logic        settled;
     logic [15:0] count;
-    logic [15:0] ones [5];
+
+    // words still to count, and the decisions taken from the next: all eight, or the tail
+    logic [12:0] words_left;
+    logic [2:0]  tail;
+    logic        whole;
+    logic        last;
+    logic [7:0]  take_mask;
+
+    // ones of every slicer, kept as 2 * ones - count - 1
+    logic [4:0][3:0] counted;
+    logic        adding;
+    logic [16:0] balance [5];
 
     // search state of each slicer
     logic [4:0] has_sign;
@@ -75,34 +91,47 @@ module offset_cal (
             count_ones = count_ones + {3'd0, bits[i]};
     endfunction
 
-    // decisions taken this cycle
-    logic [3:0] take;
-    logic [7:0] take_mask;
-
-    assign take = (remaining >= 16'd8) ? 4'd8 : remaining[3:0];
-    assign take_mask = 8'((9'd1 << take) - 9'd1);
+    function automatic logic [7:0] mask_of(input logic more, input logic [2:0] bits);
+        mask_of = more ? 8'hFF : 8'((8'd1 << bits) - 8'd1);
+    endfunction
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
             wait_count <= '0;
-            remaining <= '0;
+            settled <= 1'b0;
+            words_left <= '0;
+            tail <= '0;
+            whole <= 1'b0;
+            last <= 1'b0;
+            take_mask <= '0;
+            counted <= '0;
+            adding <= 1'b0;
             done <= 1'b0;
             has_sign <= '0;
             negative <= '0;
             finished <= '0;
             failed <= '0;
             for (int s = 0; s < 5; s++) begin
-                ones[s] <= '0;
+                balance[s] <= '0;
                 magnitude[s] <= '0;
                 bit_index[s] <= '0;
             end
         end else begin
             done <= 1'b0;
 
+            // ones of each word, added a cycle later
+            adding <= state == COUNT && valid;
+            for (int s = 0; s < 5; s++) begin
+                counted[s] <= count_ones(decisions[s] & take_mask);
+                if (adding)
+                    balance[s] <= balance[s] + {12'd0, counted[s], 1'b0};
+            end
+
             if (start) begin
                 state <= SETTLE;
                 wait_count <= discard;
+                settled <= discard == '0;
                 has_sign <= '0;
                 negative <= '0;
                 finished <= '0;
@@ -114,33 +143,44 @@ module offset_cal (
             end else begin
                 case (state)
                     SETTLE: begin
-                        if (wait_count != '0) begin
+                        if (!settled) begin
                             wait_count <= wait_count - 16'd1;
+                            settled <= wait_count == 16'd1;
                         end else begin
                             state <= COUNT;
-                            remaining <= count;
+                            words_left <= count[15:3];
+                            tail <= count[2:0];
+                            whole <= count[15:3] != '0;
+                            take_mask <= mask_of(count[15:3] != '0, count[2:0]);
+                            last <= count[15:3] == '0 || count == 16'd8;
                             for (int s = 0; s < 5; s++)
-                                ones[s] <= '0;
+                                balance[s] <= {1'b1, ~count};
                         end
                     end
 
                     COUNT: begin
                         if (valid) begin
-                            for (int s = 0; s < 5; s++)
-                                ones[s] <= ones[s] + 16'(count_ones(decisions[s] & take_mask));
-                            remaining <= remaining - 16'(take);
-                            if (remaining <= 16'd8)
-                                state <= RECORD;
+                            if (whole) begin
+                                words_left <= words_left - 13'd1;
+                                whole <= words_left != 13'd1;
+                                take_mask <= mask_of(words_left != 13'd1, tail);
+                                last <= words_left == 13'd1 || (words_left == 13'd2 && tail == '0);
+                            end
+                            if (last)
+                                state <= TOTAL;
                         end
                     end
+
+                    // the last word's ones land in the balance
+                    TOTAL: state <= RECORD;
 
                     RECORD: begin
                         for (int s = 0; s < 5; s++) begin
                             logic above;
                             logic below;
                             logic [4:0] kept;
-                            above = {ones[s], 1'b0} > {1'b0, count};
-                            below = {ones[s], 1'b0} < {1'b0, count};
+                            above = !balance[s][16];
+                            below = balance[s][16] && !(&balance[s]);
                             kept = magnitude[s] | (5'd1 << bit_index[s]);
                             // sign from the untrimmed density, or done at an even split
                             if (!has_sign[s]) begin
@@ -160,6 +200,7 @@ module offset_cal (
                         end
                         state <= SETTLE;
                         wait_count <= discard;
+                        settled <= discard == '0;
                     end
 
                     default: ;

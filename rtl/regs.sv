@@ -1,4 +1,10 @@
-// Register file of the host port, synchronous to clk_word; read data follows the address
+// Register file of the host port, synchronous to clk_word
+//
+// The port's address, data and strobes are registered as they arrive, and every
+// write, strobe and read acts on those registers a cycle later. The read data is
+// registered too, so reg_rdata shows the register addressed two cycles before. We
+// keep every gate off the pins because the host takes 40 % of the cycle on each
+// side (register_share in the SDC), which leaves no room for a decoder or a mux.
 
 module regs (
     input  logic        clk,
@@ -22,6 +28,7 @@ module regs (
     output logic [3:0]  proportional_shift,
     output logic [3:0]  integral_shift,
     output logic        cdr_code_write,
+    output logic [5:0]  cdr_code_value,
     output logic [5:0]  roam,
     output logic [5:0]  threshold,
     output logic [4:0][5:0] trims,
@@ -91,7 +98,27 @@ module regs (
     logic [15:0] control;
     logic [2:0]  trim_index;
 
-    assign trim_index = addr[2:0] - TRIM_DE[2:0];
+    // port, registered as it arrives
+    logic [4:0]  address;
+    logic [15:0] value;
+    logic        writing;
+    logic        reading;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            address <= '0;
+            value <= '0;
+            writing <= 1'b0;
+            reading <= 1'b0;
+        end else begin
+            address <= addr;
+            value <= wdata;
+            writing <= write;
+            reading <= read;
+        end
+    end
+
+    assign trim_index = address[2:0] - TRIM_DE[2:0];
 
     assign run = control[0];
     assign prbs31 = control[1];
@@ -101,8 +128,9 @@ module regs (
     assign manual_cal = control[6];
     assign manual_cdr_enable = control[7];
 
-    assign cdr_code_write = write && addr == CDR_CODE;
-    assign result_read = read && addr == SCAN_RESULT;
+    assign cdr_code_write = writing && address == CDR_CODE;
+    assign cdr_code_value = value[5:0];
+    assign result_read = reading && address == SCAN_RESULT;
 
     // writes
     always_ff @(posedge clk or negedge rst_n) begin
@@ -129,67 +157,76 @@ module regs (
             discard <= 16'd12;
             cal_count <= 16'd255;
         end else begin
-            scan_start <= write && addr == CONTROL && wdata[3];
-            prbs_clear <= write && addr == CONTROL && wdata[8];
+            scan_start <= writing && address == CONTROL && value[3];
+            prbs_clear <= writing && address == CONTROL && value[8];
 
             if (trim_load)
                 trims <= trim_values;
 
-            if (write) begin
-                case (addr)
-                    CONTROL:        control <= wdata & 16'h00F7;
-                    CDR_GAIN:       {integral_shift, proportional_shift} <= wdata[7:0];
-                    ROAM:           roam <= wdata[5:0];
-                    THRESHOLD:      threshold <= wdata[5:0];
-                    SCAN_ROAM:      {scan_roam_last, scan_roam_first} <= {wdata[13:8], wdata[5:0]};
-                    SCAN_THRESHOLD: {scan_threshold_last, scan_threshold_first} <= {wdata[13:8], wdata[5:0]};
-                    SCAN_STEP:      {scan_threshold_step, scan_roam_step} <= wdata[7:0];
-                    SCAN_BITS:      scan_bits <= wdata;
-                    SETTLE:         settle <= wdata;
-                    TIMEOUT:        timeout <= wdata;
-                    DISCARD:        discard <= wdata;
-                    CAL_COUNT:      cal_count <= wdata;
+            if (writing) begin
+                case (address)
+                    CONTROL:        control <= value & 16'h00F7;
+                    CDR_GAIN:       {integral_shift, proportional_shift} <= value[7:0];
+                    ROAM:           roam <= value[5:0];
+                    THRESHOLD:      threshold <= value[5:0];
+                    SCAN_ROAM:      {scan_roam_last, scan_roam_first} <= {value[13:8], value[5:0]};
+                    SCAN_THRESHOLD: {scan_threshold_last, scan_threshold_first} <= {value[13:8], value[5:0]};
+                    SCAN_STEP:      {scan_threshold_step, scan_roam_step} <= value[7:0];
+                    SCAN_BITS:      scan_bits <= value;
+                    SETTLE:         settle <= value;
+                    TIMEOUT:        timeout <= value;
+                    DISCARD:        discard <= value;
+                    CAL_COUNT:      cal_count <= value;
                     default:
-                        if (addr >= TRIM_DE && addr <= TRIM_MON)
-                            trims[trim_index] <= wdata[5:0];
+                        if (address >= TRIM_DE && address <= TRIM_MON)
+                            trims[trim_index] <= value[5:0];
                 endcase
             end
         end
     end
 
     // reads
+    logic [15:0] selected;
+
     always_comb begin
-        rdata = '0;
-        case (addr)
-            CONTROL:        rdata = control;
-            STATUS:         rdata = {1'b0, prbs_sync, scan_done, scan_ready, long_chosen, cal_failed,
-                                     traffic, error, state};
-            ERROR_STEP:     rdata = {12'd0, error_step};
-            CDR_GAIN:       rdata = {8'd0, integral_shift, proportional_shift};
-            CDR_CODE:       rdata = {10'd0, cdr_code};
-            ROAM:           rdata = {10'd0, roam};
-            THRESHOLD:      rdata = {10'd0, threshold};
-            SCAN_ROAM:      rdata = {2'd0, scan_roam_last, 2'd0, scan_roam_first};
-            SCAN_THRESHOLD: rdata = {2'd0, scan_threshold_last, 2'd0, scan_threshold_first};
-            SCAN_STEP:      rdata = {8'd0, scan_threshold_step, scan_roam_step};
-            SCAN_BITS:      rdata = scan_bits;
-            SCAN_RESULT:    rdata = scan_result;
-            SCAN_POINT:     rdata = {2'd0, scan_result_threshold, 2'd0, scan_result_roam};
-            EYE_AREA:       rdata = eye_area;
-            PRBS_BITS_LO:   rdata = prbs_bits[15:0];
-            PRBS_BITS_HI:   rdata = prbs_bits[31:16];
-            PRBS_ERRORS_LO: rdata = prbs_errors[15:0];
-            PRBS_ERRORS_HI: rdata = prbs_errors[31:16];
-            SETTLE:         rdata = settle;
-            TIMEOUT:        rdata = timeout;
-            DISCARD:        rdata = discard;
-            CAL_COUNT:      rdata = cal_count;
-            AREA_SHORT:     rdata = area_short;
-            AREA_LONG:      rdata = area_long;
+        selected = '0;
+        case (address)
+            CONTROL:        selected = control;
+            STATUS:         selected = {1'b0, prbs_sync, scan_done, scan_ready, long_chosen, cal_failed,
+                                        traffic, error, state};
+            ERROR_STEP:     selected = {12'd0, error_step};
+            CDR_GAIN:       selected = {8'd0, integral_shift, proportional_shift};
+            CDR_CODE:       selected = {10'd0, cdr_code};
+            ROAM:           selected = {10'd0, roam};
+            THRESHOLD:      selected = {10'd0, threshold};
+            SCAN_ROAM:      selected = {2'd0, scan_roam_last, 2'd0, scan_roam_first};
+            SCAN_THRESHOLD: selected = {2'd0, scan_threshold_last, 2'd0, scan_threshold_first};
+            SCAN_STEP:      selected = {8'd0, scan_threshold_step, scan_roam_step};
+            SCAN_BITS:      selected = scan_bits;
+            SCAN_RESULT:    selected = scan_result;
+            SCAN_POINT:     selected = {2'd0, scan_result_threshold, 2'd0, scan_result_roam};
+            EYE_AREA:       selected = eye_area;
+            PRBS_BITS_LO:   selected = prbs_bits[15:0];
+            PRBS_BITS_HI:   selected = prbs_bits[31:16];
+            PRBS_ERRORS_LO: selected = prbs_errors[15:0];
+            PRBS_ERRORS_HI: selected = prbs_errors[31:16];
+            SETTLE:         selected = settle;
+            TIMEOUT:        selected = timeout;
+            DISCARD:        selected = discard;
+            CAL_COUNT:      selected = cal_count;
+            AREA_SHORT:     selected = area_short;
+            AREA_LONG:      selected = area_long;
             default:
-                if (addr >= TRIM_DE && addr <= TRIM_MON)
-                    rdata = {10'd0, trims[trim_index]};
+                if (address >= TRIM_DE && address <= TRIM_MON)
+                    selected = {10'd0, trims[trim_index]};
         endcase
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            rdata <= '0;
+        else
+            rdata <= selected;
     end
 
 endmodule

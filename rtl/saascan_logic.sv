@@ -75,6 +75,7 @@ module saascan_logic (
     logic        manual_long, manual_cal, manual_cdr_enable, prbs_clear;
     logic [3:0]  proportional_shift, integral_shift;
     logic        cdr_code_write;
+    logic [5:0]  cdr_code_value;
     logic [5:0]  roam_register, threshold_register;
     logic [4:0][5:0] trim_registers;
     logic [5:0]  scan_roam_first, scan_roam_last, scan_threshold_first, scan_threshold_last;
@@ -99,7 +100,8 @@ module saascan_logic (
         .manual(manual), .manual_long(manual_long), .manual_cal(manual_cal),
         .manual_cdr_enable(manual_cdr_enable), .prbs_clear(prbs_clear),
         .proportional_shift(proportional_shift), .integral_shift(integral_shift),
-        .cdr_code_write(cdr_code_write), .roam(roam_register), .threshold(threshold_register),
+        .cdr_code_write(cdr_code_write), .cdr_code_value(cdr_code_value),
+        .roam(roam_register), .threshold(threshold_register),
         .trims(trim_registers),
         .scan_roam_first(scan_roam_first), .scan_roam_last(scan_roam_last),
         .scan_threshold_first(scan_threshold_first), .scan_threshold_last(scan_threshold_last),
@@ -147,7 +149,7 @@ module saascan_logic (
     cdr_loop cdr_loop (
         .clk(clk_word), .rst_n(word_rst_n), .data(data), .edges(edges), .valid(valid),
         .enable(manual ? manual_cdr_enable : sequence_cdr_enable),
-        .load(cdr_code_write && manual), .load_code(reg_wdata[5:0]),
+        .load(cdr_code_write && manual), .load_code(cdr_code_value),
         .proportional_shift(proportional_shift), .integral_shift(integral_shift),
         .lock_restart(lock_restart), .code(cdr_code), .moving(cdr_moving), .locked(cdr_locked)
     );
@@ -155,13 +157,24 @@ module saascan_logic (
     // CTLE and trim codes, registered below
     logic            ctle_long_next, ctle_cal_next;
     logic [4:0][5:0] trims_next;
+    logic            codes_differ;
     logic            code_change;
 
     assign ctle_long_next = manual ? manual_long : sequence_long;
     assign ctle_cal_next = manual ? manual_cal : sequence_cal;
     assign trims_next = cal_busy ? cal_codes : trim_registers;
-    assign code_change = {ctle_long_next, ctle_cal_next, trims_next}
-                         != {ctle_long, ctle_cal, trim_mon, trim_eo, trim_ee, trim_do, trim_de};
+    assign codes_differ = {ctle_long_next, ctle_cal_next, trims_next}
+                          != {ctle_long, ctle_cal, trim_mon, trim_eo, trim_ee, trim_do, trim_de};
+
+    // The eye scan hears of a code change a cycle after the outputs take it, which
+    // keeps this 32-bit compare out of the scan's own next-state logic. Its discard
+    // window then starts a cycle later, with the margin on the safe side.
+    always_ff @(posedge clk_word or negedge word_rst_n) begin
+        if (!word_rst_n)
+            code_change <= 1'b0;
+        else
+            code_change <= codes_differ;
+    end
 
     // eye scan
     logic [5:0] roam;

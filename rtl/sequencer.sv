@@ -4,6 +4,9 @@
 // long setting, and keeps long unless its eye area is smaller. Every wait counts
 // units of 1,024 cycles and ends in ERROR after TIMEOUT units, with the state that
 // timed out kept in error_step. Clearing run, or setting manual, returns to IDLE.
+// Each state loads its count of units (SETTLE or TIMEOUT) into a down-counter in
+// its first cycle and flags the end in a register, so no wide compare sits in
+// front of the state register.
 
 module sequencer (
     input  logic        clk,
@@ -45,13 +48,27 @@ module sequencer (
 
     logic        entry;
     logic [9:0]  prescale;
-    logic [15:0] units;
+    logic        unit_end;
+    logic [15:0] units_left;
+    logic        expired;
     logic        waiting;
     logic        timed_out;
     logic [3:0]  next_state;
 
+    // CTLE choice: long unless its area is smaller. The areas are compared a nibble
+    // at a time into registers, so no 16-bit carry chain sits in front of one.
+    logic [3:0] nibble_above;
+    logic [3:0] nibble_equal;
+
+    always_comb begin
+        long_chosen = 1'b1;
+        for (int n = 0; n < 4; n++)
+            long_chosen = nibble_above[n] || (nibble_equal[n] && long_chosen);
+    end
+
+    assign unit_end = prescale == 10'd1023;
     assign waiting = state >= CALIBRATE && state <= RELOCK;
-    assign timed_out = waiting && !entry && units >= timeout;
+    assign timed_out = waiting && !entry && expired;
 
     // entry strobes
     assign cal_start = entry && (state == CALIBRATE || state == RECALIBRATE);
@@ -76,7 +93,7 @@ module sequencer (
         next_state = state;
         case (state)
             IDLE:        if (run) next_state = SETTLE;
-            SETTLE:      if (units >= settle) next_state = CALIBRATE;
+            SETTLE:      if (expired && !entry) next_state = CALIBRATE;
             CALIBRATE:   if (cal_done) next_state = LOCK;
             LOCK:        if (cdr_locked) next_state = SHORT_LOCK;
             SHORT_LOCK:  if (cdr_locked) next_state = SHORT_SCAN;
@@ -100,22 +117,28 @@ module sequencer (
             state <= IDLE;
             entry <= 1'b0;
             prescale <= '0;
-            units <= '0;
+            units_left <= '0;
+            expired <= 1'b0;
             error_step <= '0;
-            long_chosen <= 1'b0;
+            nibble_above <= '0;
+            nibble_equal <= '0;
             area_short <= '0;
             area_long <= '0;
         end else begin
             state <= next_state;
             entry <= next_state != state;
 
-            if (next_state != state) begin
+            // wait of the state just entered
+            if (entry) begin
                 prescale <= '0;
-                units <= '0;
+                units_left <= state == SETTLE ? settle : timeout;
+                expired <= (state == SETTLE ? settle : timeout) == '0;
             end else begin
                 prescale <= prescale + 10'd1;
-                if (prescale == 10'd1023 && units != 16'hFFFF)
-                    units <= units + 16'd1;
+                if (unit_end && units_left != '0) begin
+                    units_left <= units_left - 16'd1;
+                    expired <= units_left == 16'd1;
+                end
             end
 
             if (timed_out)
@@ -125,7 +148,10 @@ module sequencer (
                 area_short <= scan_area;
             if (state == LONG_SCAN && scan_finished) begin
                 area_long <= scan_area;
-                long_chosen <= scan_area >= area_short;
+                for (int n = 0; n < 4; n++) begin
+                    nibble_above[n] <= scan_area[4*n +: 4] > area_short[4*n +: 4];
+                    nibble_equal[n] <= scan_area[4*n +: 4] == area_short[4*n +: 4];
+                end
             end
         end
     end

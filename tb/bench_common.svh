@@ -61,14 +61,15 @@ task automatic write_register(logic [4:0] address, logic [15:0] value);
     reg_write = 1'b0;
 endtask
 
+// the read data leaves its register two clk_word edges after the address is taken
 task automatic read_register(logic [4:0] address, output logic [15:0] value);
     @(negedge clk_word);
     reg_addr = address;
     reg_read = 1'b1;
-    #1;
-    value = reg_rdata;
     @(negedge clk_word);
     reg_read = 1'b0;
+    @(negedge clk_word);
+    value = reg_rdata;
 endtask
 
 task automatic cycles(int count);

@@ -204,13 +204,13 @@ module logic_tb;
         while (lane.inject > 0)
             @(posedge clk_word);
         cycles(100);
+        read_register(PRBS_BITS_LO, low);
+        counted = (int'(lane.cycle) - start) * 2;
+        read_register(5'h14, high);
+        bits = {high, low};
         read_register(PRBS_ERRORS_LO, low);
         read_register(5'h16, high);
         errors = {high, low};
-        read_register(PRBS_BITS_LO, low);
-        read_register(5'h14, high);
-        bits = {high, low};
-        counted = (int'(lane.cycle) - start) * 2;
         check(errors == 32'd37, $sformatf("%0d errors counted for 37 injected", errors));
         check(int'(bits) > counted - 80 && int'(bits) <= counted,
               $sformatf("%0d bits counted over about %0d", bits, counted));
@@ -598,7 +598,7 @@ module logic_tb;
             done = dut.eye_scan.state == 2'd2;
         end
         write_register(5'h0B, 16'd3);
-        @(posedge clk_word);
+        cycles(3);
         #1;
         check(dut.eye_scan.state == 2'd1 && dut.eye_scan.settle_count >= 16'd10,
               $sformatf("state %0d, %0d cycles to discard after a trim write", dut.eye_scan.state,

@@ -46,10 +46,10 @@ module offset_cal_tb;
     always @(negedge clk) begin
         since_change = codes != last_codes ? 0 : since_change + 1;
         last_codes = codes;
-        if (dut.state == 2'd2 && position == 0)
+        if (dut.state == 3'd2 && position == 0)
             $display("discarded %0d", since_change);
 
-        if (dut.state == 2'd2) begin
+        if (dut.state == 3'd2) begin
             for (int i = 0; i < 8; i++) begin
                 data[2*i] = decision(0, position + i);
                 data[2*i+1] = decision(1, position + i);
@@ -66,12 +66,17 @@ module offset_cal_tb;
         end
     end
 
+    // ones counted, from the balance of 2 * ones - count - 1
+    function automatic int ones(int slicer);
+        return (int'($signed(dut.balance[slicer])) + int'(cal_count) + 1) / 2;
+    endfunction
+
     // every step of every slicer still searching
     always @(posedge clk) begin
-        if (dut.state == 2'd3)
+        if (dut.state == 3'd3)
             for (int s = 0; s < 5; s++)
                 if (!dut.finished[s])
-                    $display("trial %0d %0d %0d", s, signed_code(codes[s]), dut.ones[s]);
+                    $display("trial %0d %0d %0d", s, signed_code(codes[s]), ones(s));
     end
 
     initial begin

@@ -52,7 +52,7 @@ lane and the logic inside the slice.
 | `reg_wdata[15:0]` | in | control bits | Write data |
 | `reg_write` | in | control bits | Write strobe, one clk_word cycle |
 | `reg_read` | in | control bits | Read strobe, one clk_word cycle |
-| `reg_rdata[15:0]` | out | control bits | Read data, follows `reg_addr` without a clock |
+| `reg_rdata[15:0]` | out | control bits | Read data, registered, of the address taken two edges before |
 
 The levels named above are these (from `doc/interfaces.rst`):
 
@@ -67,9 +67,10 @@ The levels named above are these (from `doc/interfaces.rst`):
 
 ## Register map
 
-The register port is synchronous to `clk_word`. A write takes effect at the
-clock edge where `reg_write` is high, and `reg_rdata` follows `reg_addr`
-without a clock. Fields not listed read as zero. `doc/interfaces.rst` gives
+The register port is synchronous to `clk_word`, with a register on every
+input and on `reg_rdata`. A write takes effect at the second rising edge
+after the host drives it, and the data of a read leaves after the second
+edge and holds for one cycle. Fields not listed read as zero. `doc/interfaces.rst` gives
 the scan and calibration details behind each field.
 
 | Address | Name | Access | Reset | Fields |

@@ -13,4 +13,4 @@
 | `reg_wdata[15:0]` | in | control bits | Write data |
 | `reg_write` | in | control bits | Write strobe, one clk_word cycle |
 | `reg_read` | in | control bits | Read strobe, one clk_word cycle |
-| `reg_rdata[15:0]` | out | control bits | Read data, follows `reg_addr` without a clock |
+| `reg_rdata[15:0]` | out | control bits | Read data, registered, of the address taken two edges before |

@@ -32,9 +32,10 @@ The levels named above are these (from `doc/interfaces.rst`):
 
 ## Register map
 
-The register port is synchronous to `clk_word`. A write takes effect at the
-clock edge where `reg_write` is high, and `reg_rdata` follows `reg_addr`
-without a clock. Fields not listed read as zero. `doc/interfaces.rst` gives
+The register port is synchronous to `clk_word`, with a register on every
+input and on `reg_rdata`. A write takes effect at the second rising edge
+after the host drives it, and the data of a read leaves after the second
+edge and holds for one cycle. Fields not listed read as zero. `doc/interfaces.rst` gives
 the scan and calibration details behind each field.
 
 {{registers}}
