@@ -365,3 +365,33 @@ transitions. A steady frequency offset leaves the votes balanced once the
 integral path carries it, so the CDR also counts as locked at ±300 ppm (the
 logic bench shows it on the stand-in lane and on the model), while a line
 without transitions never locks.
+
+PRBS checker
+~~~~~~~~~~~~
+
+``prbs_check`` compares every valid word with PRBS7 (b[n] = b[n-6] xor
+b[n-7]) or, with ``prbs31`` set, PRBS31 (b[n] = b[n-28] xor b[n-31]), taking
+``word[0]`` as the oldest bit. It needs no seed. Out of sync it predicts each
+bit from the received bits before it, and it sets ``prbs_sync`` at the end of
+the fourth word in a row in which every bit matched its prediction from a
+register that was not all zero. That is the first word boundary at which a run
+of 64 such bits is complete. In sync the reference runs on by itself, so a
+received error counts once and does not spread to the bits after it. Every
+word in sync adds 16 to PRBS_BITS and its errors to PRBS_ERRORS. A word with
+eight or more errors is still counted, then clears ``prbs_sync`` and the
+search starts again, as it does after any change of ``prbs31``. ``prbs_clear``
+zeroes both counters.
+
+The word is registered on entry and its 16 bits are checked side by side in
+the next cycle. The counters add the result over four more cycles, with the
+carry of each counter split into segments, and the clear is delayed with them.
+A clear therefore still falls between the same two words, and no word is lost
+or counted twice. The delays, in clk_word edges, are:
+
+================================  ============================================
+From                              To
+================================  ============================================
+word on the gearbox output        ``prbs_sync``: 2 edges
+word on the gearbox output        PRBS_BITS and PRBS_ERRORS: 6 edges
+edge that writes ``prbs_clear``   PRBS_BITS and PRBS_ERRORS cleared: 6 edges
+================================  ============================================

@@ -28,7 +28,7 @@ module prbs_check (
     logic [15:0] predicted;
     logic [15:0] predicted_next;
     logic [15:0] searched;
-    logic [15:0] zero;
+    logic        zero;
     logic [15:0] wrong;
     logic [4:0]  errors;
     logic        clean;
@@ -74,13 +74,14 @@ module prbs_check (
             received[30 - j] = reference[j];
         received[46:31] = word;
 
-        for (int n = 0; n < 16; n++) begin
+        for (int n = 0; n < 16; n++)
             searched[n] = order31 ? received[3 + n] ^ received[n] : received[25 + n] ^ received[24 + n];
-            zero[n] = order31 ? received[n +: 31] == '0 : received[24 + n +: 7] == '0;
-        end
     end
 
-    assign clean = ((word ^ searched) | zero) == '0;
+    // A register that is not zero never steps to zero through bits that obey the
+    // polynomial, so a word without errors only needs its register checked at the start.
+    assign zero = order31 ? reference == '0 : reference[6:0] == '0;
+    assign clean = word == searched && !zero;
 
     // In sync the next word is known a cycle early, so the error count starts
     // from a register instead of from the polynomial.

@@ -210,7 +210,8 @@ module logic_tb;
         read_register(PRBS_BITS_LO, low);
         read_register(5'h14, high);
         bits = {high, low};
-        counted = (int'(lane.cycle) - start) * 2;
+        // the checker's counters trail its words by five clk_word cycles of pipeline
+        counted = (int'(lane.cycle) - start) * 2 - 5 * 16;
         check(errors == 32'd37, $sformatf("%0d errors counted for 37 injected", errors));
         check(int'(bits) > counted - 80 && int'(bits) <= counted,
               $sformatf("%0d bits counted over about %0d", bits, counted));
