@@ -205,7 +205,8 @@ module logic_tb;
             @(posedge clk_word);
         cycles(100);
         read_register(PRBS_BITS_LO, low);
-        counted = (int'(lane.cycle) - start) * 2;
+        // the checker's counters trail its words by five clk_word cycles of pipeline
+        counted = (int'(lane.cycle) - start) * 2 - 5 * 16;
         read_register(5'h14, high);
         bits = {high, low};
         read_register(PRBS_ERRORS_LO, low);
