@@ -274,7 +274,7 @@ Address    Name            Access  Reset   Fields
                                            [11] long chosen, [12] scan_ready, [13] scan_done,
                                            [14] prbs_sync
 0x02       ERROR_STEP      r               state in which the time-out happened
-0x03       CDR_GAIN        rw      0x00A4  [3:0] proportional shift, [7:4] integral shift
+0x03       CDR_GAIN        rw      0x00C4  [3:0] proportional shift, [7:4] integral shift
 0x04       CDR_CODE        rw      0x0000  [5:0] CDR code
 0x05       ROAM            rw      0x0000  [5:0] roam, signed, clamped to -16..+16 when used
 0x06       THRESHOLD       rw      0x0000  [5:0] monitor threshold code, signed

@@ -5,6 +5,11 @@
 // The vote sum, scaled by the proportional shift, and an integral of it, scaled by
 // the integral shift, move a phase of 6 code bits and 12 fraction bits. The step is
 // clamped to one code, so the code moves at most one code per cycle.
+//
+// The loop runs in three stages so that no cycle holds more than one adder and its
+// clamp: the vote sum, then the step and the integral, then the phase. A word's votes
+// reach the code at the third clock edge after the word arrives, two edges later than
+// a loop in one stage would.
 
 module cdr_loop #(
     parameter int FRACTION = 12
@@ -25,16 +30,35 @@ module cdr_loop #(
     output logic        locked
 );
 
-    localparam int WIDTH = FRACTION + 8;
+    // The integral stays within one code and the step is clamped to one code, so an
+    // increment beyond two codes saturates either sum exactly as its full value would.
+    localparam int WIDTH = FRACTION + 3;
     localparam logic signed [WIDTH-1:0] ONE_CODE = WIDTH'(1) <<< FRACTION;
+    localparam logic signed [WIDTH-1:0] TWO_CODES = WIDTH'(2) <<< FRACTION;
 
-    // votes, counted as a tree: a sum run bit by bit is a 16-adder chain
+    // votes, summed as a tree: a sum run bit by bit is a 16-adder chain
+    // Each bit's vote enters as two signed bits, +1 early, -1 late, so the tree gives
+    // the vote sum with no subtraction behind it.
     logic              last_bit;
-    logic signed [5:0] votes;
-    logic [4:0]        transitions;
     logic [15:0]       earlier;
     logic [15:0]       changed;
-    logic [15:0]       early;
+    logic [15:0]       late;
+    logic signed [5:0] votes;
+    logic [4:0]        transitions;
+    logic              counted;
+
+    function automatic logic signed [5:0] sum_votes(input logic [15:0] moved, input logic [15:0] behind);
+        logic signed [2:0] pairs [8];
+        logic signed [3:0] quads [4];
+        logic signed [4:0] halves [2];
+        for (int i = 0; i < 8; i++)
+            pairs[i] = 3'(signed'({behind[2*i], moved[2*i]})) + 3'(signed'({behind[2*i+1], moved[2*i+1]}));
+        for (int i = 0; i < 4; i++)
+            quads[i] = 4'(pairs[2*i]) + 4'(pairs[2*i+1]);
+        for (int i = 0; i < 2; i++)
+            halves[i] = 5'(quads[2*i]) + 5'(quads[2*i+1]);
+        return 6'(halves[0]) + 6'(halves[1]);
+    endfunction
 
     function automatic logic [4:0] count_ones(input logic [15:0] bits);
         logic [7:0][1:0] pairs;
@@ -51,101 +75,155 @@ module cdr_loop #(
 
     assign earlier = {data[14:0], last_bit};
     assign changed = earlier ^ data;
-    assign early = changed & ~(edges ^ earlier);
-    assign transitions = count_ones(changed);
-    assign votes = signed'({count_ones(early), 1'b0} - {1'b0, transitions});
+    assign late = changed & ~(edges ^ data);
 
-    // loop filter
-    logic signed [WIDTH-1:0] scaled;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            last_bit <= 1'b0;
+            votes <= '0;
+            transitions <= '0;
+            counted <= 1'b0;
+        end else begin
+            counted <= valid;
+            if (valid) begin
+                last_bit <= data[15];
+                votes <= sum_votes(changed, late);
+                transitions <= count_ones(changed);
+            end
+        end
+    end
+
+    // step and integral
+    // The step takes the integral before this word's increment, so the integral path
+    // lags the proportional one by a cycle.
     logic signed [WIDTH-1:0] proportional;
+    logic signed [WIDTH-1:0] increment;
     logic signed [WIDTH-1:0] integral;
     logic signed [WIDTH-1:0] integral_next;
     logic signed [WIDTH-1:0] step;
-    logic [FRACTION+5:0]     phase;
-    logic [FRACTION+5:0]     phase_next;
-    logic                    update;
+    logic signed [WIDTH-1:0] step_next;
+    logic                    stepping;
 
-    assign update = enable && valid && !load;
-    assign scaled = WIDTH'(votes) <<< FRACTION;
-    assign proportional = scaled >>> proportional_shift;
+    function automatic logic signed [WIDTH-1:0] scale(input logic signed [5:0] value,
+                                                      input logic [3:0] shift);
+        logic signed [FRACTION+7:0] wide;
+        wide = ((FRACTION+8)'(value) <<< FRACTION) >>> shift;
+        if (wide > (FRACTION+8)'(TWO_CODES))
+            return TWO_CODES;
+        if (wide < -(FRACTION+8)'(TWO_CODES))
+            return -TWO_CODES;
+        return WIDTH'(wide);
+    endfunction
+
+    assign proportional = scale(votes, proportional_shift);
+    assign increment = scale(votes, integral_shift);
 
     always_comb begin
-        integral_next = integral + (scaled >>> integral_shift);
+        integral_next = integral + increment;
         if (integral_next > ONE_CODE)
             integral_next = ONE_CODE;
         else if (integral_next < -ONE_CODE)
             integral_next = -ONE_CODE;
 
-        step = proportional + integral_next;
-        if (step > ONE_CODE)
-            step = ONE_CODE;
-        else if (step < -ONE_CODE)
-            step = -ONE_CODE;
-
-        phase_next = phase + step[FRACTION+5:0];
+        step_next = proportional + integral;
+        if (step_next > ONE_CODE)
+            step_next = ONE_CODE;
+        else if (step_next < -ONE_CODE)
+            step_next = -ONE_CODE;
     end
-
-    assign code = phase[FRACTION+5:FRACTION];
-    assign moving = update && (phase_next[FRACTION+5:FRACTION] != code);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase <= '0;
             integral <= '0;
-            last_bit <= 1'b0;
+            step <= '0;
+            stepping <= 1'b0;
         end else begin
-            if (valid)
-                last_bit <= data[15];
-            if (load) begin
-                phase <= {load_code, {FRACTION{1'b0}}};
+            stepping <= counted && enable && !load;
+            step <= step_next;
+            if (load)
                 integral <= '0;
-            end else if (update) begin
-                phase <= phase_next;
+            else if (counted && enable)
                 integral <= integral_next;
-            end
         end
     end
 
+    // phase
+    // The code moves when the fraction carries or borrows, or on a whole-code step, so
+    // `moving` needs only the fraction's carry, not the sum.
+    logic [FRACTION+5:0] phase;
+    logic [FRACTION:0]   fraction_sum;
+    logic                whole_code;
+
+    assign fraction_sum = {1'b0, phase[FRACTION-1:0]} + {1'b0, step[FRACTION-1:0]};
+    assign whole_code = step == ONE_CODE || step == -ONE_CODE;
+    assign moving = stepping && enable
+                    && (whole_code || (step[WIDTH-1] ? !fraction_sum[FRACTION] : fraction_sum[FRACTION]));
+    assign code = phase[FRACTION+5:FRACTION];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            phase <= '0;
+        else if (load)
+            phase <= {load_code, {FRACTION{1'b0}}};
+        else if (stepping && enable)
+            phase <= phase + (FRACTION+6)'(step);
+    end
+
     // lock: four windows of balanced votes with enough transitions
+    // A window's sums are judged in the cycle after its last word, while the next
+    // window starts from that cycle's votes, so no cycle holds both the add and the compare.
+    // Balanced means within a sixteenth of the transitions: the loop's own dither
+    // leaves up to about 90 votes in a window of some 2,000 transitions.
     logic [7:0]         window_count;
     logic signed [13:0] window_votes;
     logic [12:0]        window_transitions;
+    logic signed [13:0] balance;
+    logic               window_closed;
     logic [2:0]         good_windows;
-    logic signed [13:0] window_votes_next;
-    logic [12:0]        window_transitions_next;
     logic               window_good;
 
-    assign window_votes_next = window_votes + 14'(votes);
-    assign window_transitions_next = window_transitions + 13'(transitions);
-    assign window_good = window_votes_next <= 14'sd32 && window_votes_next >= -14'sd32
-                         && window_transitions_next >= 13'd256;
+    assign balance = signed'({5'b0, window_transitions[12:4]});
+    assign window_good = balance - window_votes >= 0 && balance + window_votes >= 0
+                         && window_transitions >= 13'd256;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window_count <= '0;
             window_votes <= '0;
             window_transitions <= '0;
+            window_closed <= 1'b0;
             good_windows <= '0;
             locked <= 1'b0;
         end else if (lock_restart || !enable) begin
             window_count <= '0;
             window_votes <= '0;
             window_transitions <= '0;
+            window_closed <= 1'b0;
             good_windows <= '0;
             locked <= 1'b0;
-        end else if (valid) begin
-            window_count <= window_count + 8'd1;
-            if (window_count == 8'd255) begin
-                window_votes <= '0;
-                window_transitions <= '0;
+        end else begin
+            if (window_closed) begin
+                window_closed <= 1'b0;
                 if (!window_good)
                     good_windows <= '0;
                 else if (good_windows != 3'd4)
                     good_windows <= good_windows + 3'd1;
                 locked <= window_good && good_windows >= 3'd3;
-            end else begin
-                window_votes <= window_votes_next;
-                window_transitions <= window_transitions_next;
+            end
+
+            if (counted) begin
+                window_count <= window_count + 8'd1;
+                window_closed <= window_count == 8'd255;
+                if (window_closed) begin
+                    window_votes <= 14'(votes);
+                    window_transitions <= 13'(transitions);
+                end else begin
+                    window_votes <= window_votes + 14'(votes);
+                    window_transitions <= window_transitions + 13'(transitions);
+                end
+            end else if (window_closed) begin
+                window_votes <= '0;
+                window_transitions <= '0;
             end
         end
     end

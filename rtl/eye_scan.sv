@@ -6,6 +6,10 @@
 // set until the host reads it, while free-running the scan goes straight on. Both
 // modes count the eye area, the points with no disagreement. The roam walks one code
 // a cycle and only while the CDR code stays put, so the monitor code never steps by two.
+//
+// Every decision comes from registers: the roam's targets, the next grid point and the
+// end of a point's count are prepared a cycle ahead, and each word's disagreements are
+// counted in one cycle and added in the next, so a point ends a cycle after its last word.
 
 module eye_scan (
     input  logic        clk,
@@ -64,22 +68,30 @@ module eye_scan (
         return wide;
     endfunction
 
+    logic signed [6:0] point_goal;
+    logic signed [6:0] rest_goal;
     logic signed [6:0] roam_target;
     logic signed [6:0] roam_now;
+    logic              roam_arrived;
     logic              roam_moves;
 
-    assign roam_target = scanning ? clamp_roam(roam_point) : clamp_roam(roam_rest);
+    assign roam_target = scanning ? point_goal : rest_goal;
     assign roam_now = 7'(signed'(roam));
-    assign roam_moves = roam_now != roam_target && !cdr_moving;
+    assign roam_arrived = roam_now == roam_target;
+    assign roam_moves = !roam_arrived && !cdr_moving;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             roam <= '0;
-        else if (roam_moves)
-            roam <= (roam_now < roam_target) ? roam + 6'd1 : roam - 6'd1;
+            rest_goal <= '0;
+        end else begin
+            rest_goal <= clamp_roam(roam_rest);
+            if (roam_moves)
+                roam <= (roam_now < roam_target) ? roam + 6'd1 : roam - 6'd1;
+        end
     end
 
-    // next grid point
+    // next grid point, prepared from registers a cycle ahead
     function automatic logic [7:0] step_value(input logic [5:0] value, input logic [5:0] first,
                                               input logic [5:0] last, input logic [3:0] step);
         logic [7:0] size;
@@ -96,30 +108,69 @@ module eye_scan (
         return $signed(value) >= $signed(8'(signed'(last)));
     endfunction
 
-    logic [7:0] threshold_next;
-    logic [7:0] roam_next;
-    logic       threshold_more;
-    logic       roam_more;
+    logic [7:0]        threshold_next;
+    logic [7:0]        roam_next;
+    logic [5:0]        threshold_after;
+    logic [5:0]        roam_after;
+    logic              threshold_more;
+    logic              roam_more;
+    logic signed [6:0] after_goal;
 
     assign threshold_next = step_value(threshold, threshold_first, threshold_last, threshold_step);
     assign roam_next = step_value(roam_point, roam_first, roam_last, roam_step);
-    assign threshold_more = inside_grid(threshold_next, threshold_first, threshold_last);
-    assign roam_more = inside_grid(roam_next, roam_first, roam_last);
 
-    // disagreements taken this cycle
-    logic [3:0]  take;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            threshold_after <= '0;
+            roam_after <= '0;
+            threshold_more <= 1'b0;
+            roam_more <= 1'b0;
+            after_goal <= '0;
+        end else begin
+            threshold_after <= threshold_next[5:0];
+            roam_after <= roam_next[5:0];
+            threshold_more <= inside_grid(threshold_next, threshold_first, threshold_last);
+            roam_more <= inside_grid(roam_next, roam_first, roam_last);
+            after_goal <= clamp_roam(roam_next[5:0]);
+        end
+    end
+
+    // disagreements of each word, counted here and added in the next cycle
+    // The last word of a point is flagged a word ahead, so its mask comes from registers.
+    logic        last_word;
+    logic        closing;
     logic [7:0]  take_mask;
+    logic [3:0]  word_disagreements;
     logic [15:0] disagreements_next;
+    logic        point_open;
 
-    assign take = (remaining >= 16'd8) ? 4'd8 : remaining[3:0];
-    assign take_mask = 8'((9'd1 << take) - 9'd1);
+    function automatic logic [3:0] count_ones(input logic [7:0] value);
+        logic [3:0][1:0] pairs;
+        logic [1:0][2:0] halves;
+        for (int i = 0; i < 4; i++)
+            pairs[i] = {1'b0, value[2*i]} + {1'b0, value[2*i+1]};
+        for (int i = 0; i < 2; i++)
+            halves[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
+        return {1'b0, halves[0]} + {1'b0, halves[1]};
+    endfunction
+
+    assign take_mask = last_word ? 8'((9'd1 << remaining[3:0]) - 9'd1) : 8'hFF;
 
     always_comb begin
         logic [16:0] sum;
-        sum = {1'b0, disagreements};
-        for (int i = 0; i < 8; i++)
-            sum = sum + {16'd0, (monitor[i] ^ paired[i]) & take_mask[i]};
+        sum = {1'b0, disagreements} + {13'd0, word_disagreements};
         disagreements_next = sum[16] ? 16'hFFFF : sum[15:0];
+    end
+
+    assign point_open = disagreements == '0 && word_disagreements == '0;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            word_disagreements <= '0;
+        else if (state == COUNT && valid && !closing && !code_change)
+            word_disagreements <= count_ones((monitor ^ paired) & take_mask);
+        else
+            word_disagreements <= '0;
     end
 
     // point sequence
@@ -128,9 +179,12 @@ module eye_scan (
             state <= IDLE;
             settle_count <= '0;
             remaining <= '0;
+            last_word <= 1'b0;
+            closing <= 1'b0;
             disagreements <= '0;
             area_count <= '0;
             roam_point <= '0;
+            point_goal <= '0;
             threshold <= '0;
             ready <= 1'b0;
             scan_done <= 1'b0;
@@ -150,6 +204,7 @@ module eye_scan (
             if (start) begin
                 state <= SETTLE;
                 roam_point <= roam_first;
+                point_goal <= clamp_roam(roam_first);
                 threshold <= threshold_first;
                 settle_count <= discard;
                 area_count <= '0;
@@ -158,9 +213,11 @@ module eye_scan (
             end else begin
                 case (state)
                     SETTLE: begin
-                        if (roam_now == roam_target && settle_count == '0) begin
+                        if (roam_arrived && settle_count == '0) begin
                             state <= COUNT;
                             remaining <= (bits == '0) ? 16'd1 : bits;
+                            last_word <= bits <= 16'd8;
+                            closing <= 1'b0;
                             disagreements <= '0;
                         end
                     end
@@ -169,17 +226,20 @@ module eye_scan (
                         // a CTLE or trim change spoils the point, so it starts again
                         if (code_change) begin
                             state <= SETTLE;
-                        end else if (valid) begin
+                        end else begin
                             disagreements <= disagreements_next;
-                            remaining <= remaining - 16'(take);
-                            if (remaining <= 16'd8) begin
+                            if (closing) begin
                                 result <= disagreements_next;
                                 result_roam <= roam_point;
                                 result_threshold <= threshold;
-                                if (disagreements_next == '0)
+                                if (point_open)
                                     area_count <= area_count + 16'd1;
                                 state <= PRESENT;
                                 ready <= !free;
+                            end else if (valid) begin
+                                remaining <= remaining - 16'd8;
+                                last_word <= remaining <= 16'd16;
+                                closing <= last_word;
                             end
                         end
                     end
@@ -188,11 +248,12 @@ module eye_scan (
                         if (free || result_read) begin
                             ready <= 1'b0;
                             if (threshold_more) begin
-                                threshold <= threshold_next[5:0];
+                                threshold <= threshold_after;
                                 settle_count <= discard;
                                 state <= SETTLE;
                             end else if (roam_more) begin
-                                roam_point <= roam_next[5:0];
+                                roam_point <= roam_after;
+                                point_goal <= after_goal;
                                 threshold <= threshold_first;
                                 settle_count <= discard;
                                 state <= SETTLE;

@@ -111,7 +111,7 @@ module regs (
             scan_start <= 1'b0;
             prbs_clear <= 1'b0;
             proportional_shift <= 4'd4;
-            integral_shift <= 4'd10;
+            integral_shift <= 4'd12;
             roam <= '0;
             threshold <= '0;
             trims <= '0;
