@@ -94,56 +94,60 @@ module cdr_loop #(
     end
 
     // step and integral
-    // The step takes the integral before this word's increment, so the integral path
-    // lags the proportional one by a cycle.
-    logic signed [WIDTH-1:0] proportional;
+    // The integral's increment is registered first, and the step takes the integral as
+    // it stood before, so the integral path lags the proportional one by two cycles.
+    logic signed [FRACTION+7:0] proportional;
+    logic signed [FRACTION+7:0] step_sum;
     logic signed [WIDTH-1:0] increment;
+    logic                    increasing;
     logic signed [WIDTH-1:0] integral;
-    logic signed [WIDTH-1:0] integral_next;
+    logic signed [WIDTH-1:0] integral_sum;
     logic signed [WIDTH-1:0] step;
-    logic signed [WIDTH-1:0] step_next;
     logic                    stepping;
 
-    function automatic logic signed [WIDTH-1:0] scale(input logic signed [5:0] value,
-                                                      input logic [3:0] shift);
-        logic signed [FRACTION+7:0] wide;
-        wide = ((FRACTION+8)'(value) <<< FRACTION) >>> shift;
-        if (wide > (FRACTION+8)'(TWO_CODES))
-            return TWO_CODES;
-        if (wide < -(FRACTION+8)'(TWO_CODES))
-            return -TWO_CODES;
-        return WIDTH'(wide);
+    function automatic logic signed [FRACTION+7:0] scale(input logic signed [5:0] value,
+                                                         input logic [3:0] shift);
+        return ((FRACTION+8)'(value) <<< FRACTION) >>> shift;
     endfunction
 
+    // saturation by the top bits, not by compares, so it adds two gates to a path
+    function automatic logic signed [WIDTH-1:0] saturate(input logic signed [FRACTION+7:0] value);
+        if (value[FRACTION+7:FRACTION+1] != {7{value[FRACTION+7]}})
+            return value[FRACTION+7] ? -TWO_CODES : TWO_CODES;
+        return WIDTH'(value);
+    endfunction
+
+    function automatic logic signed [WIDTH-1:0] clamp_code(input logic signed [FRACTION+7:0] sum);
+        if (!sum[FRACTION+7] && (sum[FRACTION+6:FRACTION+1] != '0
+                                 || (sum[FRACTION] && sum[FRACTION-1:0] != '0)))
+            return ONE_CODE;
+        if (sum[FRACTION+7] && sum[FRACTION+6:FRACTION] != '1)
+            return -ONE_CODE;
+        return WIDTH'(sum);
+    endfunction
+
+    // The proportional term is not saturated: the wider sum costs less than a
+    // saturation in front of it.
     assign proportional = scale(votes, proportional_shift);
-    assign increment = scale(votes, integral_shift);
-
-    always_comb begin
-        integral_next = integral + increment;
-        if (integral_next > ONE_CODE)
-            integral_next = ONE_CODE;
-        else if (integral_next < -ONE_CODE)
-            integral_next = -ONE_CODE;
-
-        step_next = proportional + integral;
-        if (step_next > ONE_CODE)
-            step_next = ONE_CODE;
-        else if (step_next < -ONE_CODE)
-            step_next = -ONE_CODE;
-    end
+    assign step_sum = proportional + (FRACTION+8)'(integral);
+    assign integral_sum = integral + increment;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            increment <= '0;
+            increasing <= 1'b0;
             integral <= '0;
             step <= '0;
             stepping <= 1'b0;
         end else begin
+            increment <= saturate(scale(votes, integral_shift));
+            increasing <= counted && enable && !load;
             stepping <= counted && enable && !load;
-            step <= step_next;
+            step <= clamp_code(step_sum);
             if (load)
                 integral <= '0;
-            else if (counted && enable)
-                integral <= integral_next;
+            else if (increasing && enable)
+                integral <= clamp_code((FRACTION+8)'(integral_sum));
         end
     end
 
@@ -171,7 +175,8 @@ module cdr_loop #(
 
     // lock: four windows of balanced votes with enough transitions
     // A window's sums are judged in the cycle after its last word, while the next
-    // window starts from that cycle's votes, so no cycle holds both the add and the compare.
+    // window starts from that cycle's votes, and the verdict counts a cycle later, so
+    // no cycle holds more than one add.
     // Balanced means within a sixteenth of the transitions: the loop's own dither
     // leaves up to about 90 votes in a window of some 2,000 transitions.
     logic [7:0]         window_count;
@@ -179,6 +184,8 @@ module cdr_loop #(
     logic [12:0]        window_transitions;
     logic signed [13:0] balance;
     logic               window_closed;
+    logic               window_judged;
+    logic               window_passed;
     logic [2:0]         good_windows;
     logic               window_good;
 
@@ -192,6 +199,8 @@ module cdr_loop #(
             window_votes <= '0;
             window_transitions <= '0;
             window_closed <= 1'b0;
+            window_judged <= 1'b0;
+            window_passed <= 1'b0;
             good_windows <= '0;
             locked <= 1'b0;
         end else if (lock_restart || !enable) begin
@@ -199,16 +208,22 @@ module cdr_loop #(
             window_votes <= '0;
             window_transitions <= '0;
             window_closed <= 1'b0;
+            window_judged <= 1'b0;
+            window_passed <= 1'b0;
             good_windows <= '0;
             locked <= 1'b0;
         end else begin
-            if (window_closed) begin
-                window_closed <= 1'b0;
-                if (!window_good)
+            window_closed <= 1'b0;
+            window_judged <= window_closed;
+            if (window_closed)
+                window_passed <= window_good;
+
+            if (window_judged) begin
+                if (!window_passed)
                     good_windows <= '0;
                 else if (good_windows != 3'd4)
                     good_windows <= good_windows + 3'd1;
-                locked <= window_good && good_windows >= 3'd3;
+                locked <= window_passed && good_windows >= 3'd3;
             end
 
             if (counted) begin

@@ -92,22 +92,24 @@ module eye_scan (
     end
 
     // next grid point, prepared from registers a cycle ahead
-    function automatic logic [7:0] step_value(input logic [5:0] value, input logic [5:0] first,
-                                              input logic [5:0] last, input logic [3:0] step);
+    function automatic logic [7:0] step_value(input logic [5:0] value, input logic rising,
+                                              input logic [3:0] step);
         logic [7:0] size;
         size = (step == '0) ? 8'd1 : 8'(step);
-        if ($signed(last) >= $signed(first))
+        if (rising)
             return 8'(signed'(value)) + size;
         return 8'(signed'(value)) - size;
     endfunction
 
-    function automatic logic inside_grid(input logic [7:0] value, input logic [5:0] first,
+    function automatic logic inside_grid(input logic [7:0] value, input logic rising,
                                          input logic [5:0] last);
-        if ($signed(last) >= $signed(first))
+        if (rising)
             return $signed(value) <= $signed(8'(signed'(last)));
         return $signed(value) >= $signed(8'(signed'(last)));
     endfunction
 
+    logic              threshold_rising;
+    logic              roam_rising;
     logic [7:0]        threshold_next;
     logic [7:0]        roam_next;
     logic [5:0]        threshold_after;
@@ -116,21 +118,25 @@ module eye_scan (
     logic              roam_more;
     logic signed [6:0] after_goal;
 
-    assign threshold_next = step_value(threshold, threshold_first, threshold_last, threshold_step);
-    assign roam_next = step_value(roam_point, roam_first, roam_last, roam_step);
+    assign threshold_next = step_value(threshold, threshold_rising, threshold_step);
+    assign roam_next = step_value(roam_point, roam_rising, roam_step);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            threshold_rising <= 1'b0;
+            roam_rising <= 1'b0;
             threshold_after <= '0;
             roam_after <= '0;
             threshold_more <= 1'b0;
             roam_more <= 1'b0;
             after_goal <= '0;
         end else begin
+            threshold_rising <= $signed(threshold_last) >= $signed(threshold_first);
+            roam_rising <= $signed(roam_last) >= $signed(roam_first);
             threshold_after <= threshold_next[5:0];
             roam_after <= roam_next[5:0];
-            threshold_more <= inside_grid(threshold_next, threshold_first, threshold_last);
-            roam_more <= inside_grid(roam_next, roam_first, roam_last);
+            threshold_more <= inside_grid(threshold_next, threshold_rising, threshold_last);
+            roam_more <= inside_grid(roam_next, roam_rising, roam_last);
             after_goal <= clamp_roam(roam_next[5:0]);
         end
     end
