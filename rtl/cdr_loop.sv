@@ -48,16 +48,16 @@ module cdr_loop #(
     logic              counted;
 
     function automatic logic signed [5:0] sum_votes(input logic [15:0] moved, input logic [15:0] behind);
-        logic signed [2:0] pairs [8];
-        logic signed [3:0] quads [4];
-        logic signed [4:0] halves [2];
+        logic [7:0][2:0] pairs;
+        logic [3:0][3:0] quads;
+        logic [1:0][4:0] halves;
         for (int i = 0; i < 8; i++)
-            pairs[i] = 3'(signed'({behind[2*i], moved[2*i]})) + 3'(signed'({behind[2*i+1], moved[2*i+1]}));
+            pairs[i] = 3'($signed({behind[2*i], moved[2*i]})) + 3'($signed({behind[2*i+1], moved[2*i+1]}));
         for (int i = 0; i < 4; i++)
-            quads[i] = 4'(pairs[2*i]) + 4'(pairs[2*i+1]);
+            quads[i] = 4'($signed(pairs[2*i])) + 4'($signed(pairs[2*i+1]));
         for (int i = 0; i < 2; i++)
-            halves[i] = 5'(quads[2*i]) + 5'(quads[2*i+1]);
-        return 6'(halves[0]) + 6'(halves[1]);
+            halves[i] = 5'($signed(quads[2*i])) + 5'($signed(quads[2*i+1]));
+        return 6'($signed(halves[0])) + 6'($signed(halves[1]));
     endfunction
 
     function automatic logic [4:0] count_ones(input logic [15:0] bits);
