@@ -85,11 +85,10 @@ module cdr_loop #(
             counted <= 1'b0;
         end else begin
             counted <= valid;
-            if (valid) begin
+            votes <= sum_votes(changed, late);
+            transitions <= count_ones(changed);
+            if (valid)
                 last_bit <= data[15];
-                votes <= sum_votes(changed, late);
-                transitions <= count_ones(changed);
-            end
         end
     end
 
