@@ -254,6 +254,15 @@ The roam walks one code per cycle towards its target, and only in a cycle
 where the CDR code does not move, so the monitor code never steps by more
 than one.
 
+The CDR loop runs in three ``clk_word`` stages: the vote sum of a word, then
+the step and the integral, then the phase, whose top six bits are the code.
+A word's votes thus move the code at the third edge after the gearbox
+presents the word, and ``wc`` follows one edge later. The integral takes its
+increment one cycle later still, which at the reset gain is of no
+consequence. The loop's ``moving`` flag comes from the registered step and
+the fraction's carry, so it is set in exactly the cycle before the code
+changes, and that is the cycle in which the eye scan holds the roam.
+
 Register map
 ~~~~~~~~~~~~
 
@@ -321,9 +330,11 @@ starts that point again. In host-paced mode (``scan_free`` clear) each
 point's count is held in SCAN_RESULT with ``scan_ready`` set, and the scan
 waits until the host reads SCAN_RESULT with ``reg_read``. In free-running
 mode it does not wait. Both modes count the eye area, and ``scan_done`` is set at the end of
-the grid. The reset values give the coarse grid that the sequencer scans
+the grid. Each word's disagreements are counted in one cycle and added in
+the next, so a point's result and ``scan_ready`` come one cycle after its
+last word. The reset values give the coarse grid that the sequencer scans
 (roam -16 to +16 in steps of 4, threshold -28 to +28 in steps of 8, 72
-points of 256 bits). That scan takes 3,372 clk_word cycles (27 us) in the
+points of 256 bits). That scan takes 3,434 clk_word cycles (27 us) in the
 logic bench on the stand-in lane, so TIMEOUT must be at least 4 units.
 
 DISCARD must cover the settling of the slowest code plus the time a decision
@@ -360,8 +371,11 @@ State  Name          Action
 A slicer that fails calibration sets its fail bit in STATUS, keeps the trim
 at the end of its range, and the sequence goes on. The CDR counts as locked
 when, over four windows of 256 cycles in a row, the summed Alexander votes
-of each window stay within ±32 and the window held at least 256 data
-transitions. A steady frequency offset leaves the votes balanced once the
+of each window stay within a sixteenth of the window's data transitions
+(±128 at the 2,000 or so of PRBS7) and the window held at least 256 of
+them. A tighter bound sits inside the loop's own dither: on the model's
+short channel the window sums spread over about ±50 votes with a loop of one
+stage and ±90 with three (``doc/notes/logic-cdr-scan-pipeline.md``). A steady frequency offset leaves the votes balanced once the
 integral path carries it, so the CDR also counts as locked at ±300 ppm (the
 logic bench shows it on the stand-in lane and on the model), while a line
 without transitions never locks.
