@@ -67,7 +67,9 @@ transitions still never locks.
 (model, with the `ctle` extraction) gives a lock range of 600 ppm, a jitter
 tolerance of 0.8 UIpp (37.3 mV smallest margin at 0.8 UIpp, −17.8 mV at
 0.9) and no wrong CTLE pick, the same as the datasheet's tt figures of 600
-ppm and 0.8 UIpp. The logic bench passes all 33 cases.
+ppm and 0.8 UIpp. At ss and ff the same bench gives 600 ppm with 0.7 and
+0.8 UIpp, again the datasheet's figures, with no wrong pick. The logic bench
+passes all 33 cases.
 
 ## Timing
 
