@@ -254,22 +254,6 @@ The roam walks one code per cycle towards its target, and only in a cycle
 where the CDR code does not move, so the monitor code never steps by more
 than one.
 
-Edge  Host drives before the edge             Logic at the edge                      ``reg_rdata``
-                                                                                     after the edge
-====  ======================================  =====================================  ===============
-1     ``reg_addr`` A, ``reg_wdata`` V,        takes the write                        earlier data
-      ``reg_write`` high
-2     ``reg_addr`` A, ``reg_read`` high       writes V into A, takes the read        earlier data
-3     the next access, or nothing             loads A into the read data register    V
-====  ======================================  =====================================  ===============
-
-Since writes and reads pass the same input register, a read in the cycle
-after a write sees the new value, and a read of SCAN_RESULT returns the
-count that the read itself releases. A host may start an access every cycle,
-and the read data then follows its address two cycles behind. The inputs may
-change up to 3.2 ns after a rising edge of ``clk_word``, and ``reg_rdata`` is
-valid 3.2 ns before the next one.
-=======
 The CDR loop runs in three ``clk_word`` stages: the vote sum of a word, then
 the step and the integral, then the phase, whose top six bits are the code.
 A word's votes thus move the code at the third edge after the gearbox
@@ -295,7 +279,23 @@ the data of a read appears after the second edge and holds for one cycle.
 The example below writes V to a register at address A and reads it back in
 the next cycle.
 
-====  ======================================  =====================================  ========
+====  ======================================  =====================================  ===============
+Edge  Host drives before the edge             Logic at the edge                      ``reg_rdata``
+                                                                                     after the edge
+====  ======================================  =====================================  ===============
+1     ``reg_addr`` A, ``reg_wdata`` V,        takes the write                        earlier data
+      ``reg_write`` high
+2     ``reg_addr`` A, ``reg_read`` high       writes V into A, takes the read        earlier data
+3     the next access, or nothing             loads A into the read data register    V
+====  ======================================  =====================================  ===============
+
+Since writes and reads pass the same input register, a read in the cycle
+after a write sees the new value, and a read of SCAN_RESULT returns the
+count that the read itself releases. A host may start an access every cycle,
+and the read data then follows its address two cycles behind. The inputs may
+change up to 3.2 ns after a rising edge of ``clk_word``, and ``reg_rdata`` is
+valid 3.2 ns before the next one.
+
 Register map
 ~~~~~~~~~~~~
 
