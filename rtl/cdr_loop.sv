@@ -6,10 +6,10 @@
 // the integral shift, move a phase of 6 code bits and 12 fraction bits. The step is
 // clamped to one code, so the code moves at most one code per cycle.
 //
-// The loop runs in three stages so that no cycle holds more than one adder and its
-// clamp: the vote sum, then the step and the integral, then the phase. A word's votes
-// reach the code at the third clock edge after the word arrives, two edges later than
-// a loop in one stage would.
+// The loop runs in six stages so that no cycle holds more than one adder and its
+// clamp: the vote sum in two halves, the scaled terms, the step and the integral, the
+// fraction of the phase, then the code. A word's votes reach the code at the sixth
+// clock edge after the word arrives, five edges later than a loop in one stage would.
 
 module cdr_loop #(
     parameter int FRACTION = 12
@@ -47,31 +47,23 @@ module cdr_loop #(
     logic [4:0]        transitions;
     logic              counted;
 
-    function automatic logic signed [5:0] sum_votes(input logic [15:0] moved, input logic [15:0] behind);
-        logic [7:0][2:0] pairs;
-        logic [3:0][3:0] quads;
-        logic [1:0][4:0] halves;
-        for (int i = 0; i < 8; i++)
-            pairs[i] = 3'($signed({behind[2*i], moved[2*i]})) + 3'($signed({behind[2*i+1], moved[2*i+1]}));
-        for (int i = 0; i < 4; i++)
-            quads[i] = 4'($signed(pairs[2*i])) + 4'($signed(pairs[2*i+1]));
+    // Each bit's vote enters as two signed bits, +1 early, -1 late, so the tree gives
+    // the vote sum with no subtraction behind it. Quarters of the word are summed in
+    // the first cycle and the word in the second.
+    function automatic logic signed [3:0] quarter_votes(input logic [3:0] moved, input logic [3:0] behind);
+        logic [1:0][2:0] pairs;
         for (int i = 0; i < 2; i++)
-            halves[i] = 5'($signed(quads[2*i])) + 5'($signed(quads[2*i+1]));
-        return 6'($signed(halves[0])) + 6'($signed(halves[1]));
+            pairs[i] = 3'($signed({behind[2*i], moved[2*i]})) + 3'($signed({behind[2*i+1], moved[2*i+1]}));
+        return 4'($signed(pairs[0])) + 4'($signed(pairs[1]));
     endfunction
 
-    function automatic logic [4:0] count_ones(input logic [15:0] bits);
-        logic [7:0][1:0] pairs;
-        logic [3:0][2:0] quads;
-        logic [1:0][3:0] halves;
-        for (int i = 0; i < 8; i++)
-            pairs[i] = {1'b0, bits[2*i]} + {1'b0, bits[2*i+1]};
-        for (int i = 0; i < 4; i++)
-            quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i+1]};
-        for (int i = 0; i < 2; i++)
-            halves[i] = {1'b0, quads[2*i]} + {1'b0, quads[2*i+1]};
-        return {1'b0, halves[0]} + {1'b0, halves[1]};
+    function automatic logic [2:0] quarter_ones(input logic [3:0] bits);
+        return 3'(bits[0]) + 3'(bits[1]) + 3'(bits[2]) + 3'(bits[3]);
     endfunction
+
+    logic [3:0][3:0] quarters;
+    logic [3:0][2:0] quarter_transitions;
+    logic            quartered;
 
     assign earlier = {data[14:0], last_bit};
     assign changed = earlier ^ data;
@@ -80,21 +72,33 @@ module cdr_loop #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             last_bit <= 1'b0;
+            quarters <= '0;
+            quarter_transitions <= '0;
+            quartered <= 1'b0;
             votes <= '0;
             transitions <= '0;
             counted <= 1'b0;
         end else begin
-            counted <= valid;
-            votes <= sum_votes(changed, late);
-            transitions <= count_ones(changed);
+            quartered <= valid;
+            for (int i = 0; i < 4; i++) begin
+                quarters[i] <= quarter_votes(changed[4*i +: 4], late[4*i +: 4]);
+                quarter_transitions[i] <= quarter_ones(changed[4*i +: 4]);
+            end
             if (valid)
                 last_bit <= data[15];
+
+            counted <= quartered;
+            votes <= 6'($signed(quarters[0])) + 6'($signed(quarters[1]))
+                     + 6'($signed(quarters[2])) + 6'($signed(quarters[3]));
+            transitions <= 5'(quarter_transitions[0]) + 5'(quarter_transitions[1])
+                           + 5'(quarter_transitions[2]) + 5'(quarter_transitions[3]);
         end
     end
 
     // step and integral
-    // The integral's increment is registered first, and the step takes the integral as
-    // it stood before, so the integral path lags the proportional one by two cycles.
+    // Both terms are scaled into registers first. The step then takes the integral as
+    // it stood before its increment, so the integral path lags the proportional one by
+    // a cycle.
     logic signed [FRACTION+7:0] proportional;
     logic signed [FRACTION+7:0] step_sum;
     logic signed [WIDTH-1:0] increment;
@@ -102,6 +106,7 @@ module cdr_loop #(
     logic signed [WIDTH-1:0] integral;
     logic signed [WIDTH-1:0] integral_sum;
     logic signed [WIDTH-1:0] step;
+    logic                    scaled;
     logic                    stepping;
 
     function automatic logic signed [FRACTION+7:0] scale(input logic signed [5:0] value,
@@ -127,21 +132,24 @@ module cdr_loop #(
 
     // The proportional term is not saturated: the wider sum costs less than a
     // saturation in front of it.
-    assign proportional = scale(votes, proportional_shift);
     assign step_sum = proportional + (FRACTION+8)'(integral);
     assign integral_sum = integral + increment;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            proportional <= '0;
             increment <= '0;
             increasing <= 1'b0;
             integral <= '0;
             step <= '0;
+            scaled <= 1'b0;
             stepping <= 1'b0;
         end else begin
+            proportional <= scale(votes, proportional_shift);
             increment <= saturate(scale(votes, integral_shift));
             increasing <= counted && enable && !load;
-            stepping <= counted && enable && !load;
+            scaled <= counted && enable && !load;
+            stepping <= scaled && enable && !load;
             step <= clamp_code(step_sum);
             if (load)
                 integral <= '0;
@@ -151,42 +159,63 @@ module cdr_loop #(
     end
 
     // phase
-    // The code moves when the fraction carries or borrows, or on a whole-code step, so
-    // `moving` needs only the fraction's carry, not the sum.
-    logic [FRACTION+5:0] phase;
+    // The fraction takes the step, and its carry or borrow, with any whole-code step,
+    // moves the code at the next edge. `moving` is that pending move, so it is set in
+    // exactly the cycle before the code changes.
+    logic [FRACTION-1:0] fraction;
     logic [FRACTION:0]   fraction_sum;
-    logic                whole_code;
+    logic signed [1:0]   code_step;
+    logic [5:0]          code_now;
 
-    assign fraction_sum = {1'b0, phase[FRACTION-1:0]} + {1'b0, step[FRACTION-1:0]};
-    assign whole_code = step == ONE_CODE || step == -ONE_CODE;
-    assign moving = stepping && enable
-                    && (whole_code || (step[WIDTH-1] ? !fraction_sum[FRACTION] : fraction_sum[FRACTION]));
-    assign code = phase[FRACTION+5:FRACTION];
+    assign fraction_sum = {1'b0, fraction} + {1'b0, step[FRACTION-1:0]};
+    assign moving = code_step != '0;
+    assign code = code_now;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            phase <= '0;
-        else if (load)
-            phase <= {load_code, {FRACTION{1'b0}}};
-        else if (stepping && enable)
-            phase <= phase + (FRACTION+6)'(step);
+        if (!rst_n) begin
+            fraction <= '0;
+            code_step <= '0;
+            code_now <= '0;
+        end else if (load) begin
+            fraction <= '0;
+            code_step <= '0;
+            code_now <= load_code;
+        end else begin
+            code_now <= code_now + 6'(code_step);
+            if (stepping && enable) begin
+                fraction <= fraction_sum[FRACTION-1:0];
+                code_step <= 2'(step[WIDTH-1:FRACTION]) + 2'(fraction_sum[FRACTION]);
+            end else begin
+                code_step <= '0;
+            end
+        end
     end
 
     // lock: four windows of balanced votes with enough transitions
-    // A window's sums are judged in the cycle after its last word, while the next
-    // window starts from that cycle's votes, and the verdict counts a cycle later, so
-    // no cycle holds more than one add.
+    // The window sums are kept in carry-save form, one full adder a bit a cycle, and
+    // resolved in the cycle after the window closes. They are judged a cycle later and
+    // the verdict counts in the cycle after that, so no cycle holds more than one add.
     // Balanced means within a sixteenth of the transitions: the loop's own dither
     // leaves up to about 90 votes in a window of some 2,000 transitions.
     logic [7:0]         window_count;
+    logic [13:0]        votes_sum;
+    logic [13:0]        votes_carry;
+    logic [12:0]        transitions_sum;
+    logic [12:0]        transitions_carry;
     logic signed [13:0] window_votes;
     logic [12:0]        window_transitions;
     logic signed [13:0] balance;
     logic               window_closed;
+    logic               window_resolved;
     logic               window_judged;
     logic               window_passed;
     logic [2:0]         good_windows;
     logic               window_good;
+    logic [13:0]        votes_in;
+    logic [12:0]        transitions_in;
+
+    assign votes_in = counted ? 14'(votes) : '0;
+    assign transitions_in = counted ? 13'(transitions) : '0;
 
     assign balance = signed'({5'b0, window_transitions[12:4]});
     assign window_good = balance - window_votes >= 0 && balance + window_votes >= 0
@@ -195,26 +224,41 @@ module cdr_loop #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window_count <= '0;
+            votes_sum <= '0;
+            votes_carry <= '0;
+            transitions_sum <= '0;
+            transitions_carry <= '0;
             window_votes <= '0;
             window_transitions <= '0;
             window_closed <= 1'b0;
+            window_resolved <= 1'b0;
             window_judged <= 1'b0;
             window_passed <= 1'b0;
             good_windows <= '0;
             locked <= 1'b0;
         end else if (lock_restart || !enable) begin
             window_count <= '0;
-            window_votes <= '0;
-            window_transitions <= '0;
+            votes_sum <= '0;
+            votes_carry <= '0;
+            transitions_sum <= '0;
+            transitions_carry <= '0;
             window_closed <= 1'b0;
+            window_resolved <= 1'b0;
             window_judged <= 1'b0;
             window_passed <= 1'b0;
             good_windows <= '0;
             locked <= 1'b0;
         end else begin
             window_closed <= 1'b0;
-            window_judged <= window_closed;
-            if (window_closed)
+            window_resolved <= window_closed;
+            window_judged <= window_resolved;
+
+            if (window_closed) begin
+                window_votes <= signed'(votes_sum + votes_carry);
+                window_transitions <= transitions_sum + transitions_carry;
+            end
+
+            if (window_resolved)
                 window_passed <= window_good;
 
             if (window_judged) begin
@@ -228,16 +272,20 @@ module cdr_loop #(
             if (counted) begin
                 window_count <= window_count + 8'd1;
                 window_closed <= window_count == 8'd255;
-                if (window_closed) begin
-                    window_votes <= 14'(votes);
-                    window_transitions <= 13'(transitions);
-                end else begin
-                    window_votes <= window_votes + 14'(votes);
-                    window_transitions <= window_transitions + 13'(transitions);
-                end
-            end else if (window_closed) begin
-                window_votes <= '0;
-                window_transitions <= '0;
+            end
+
+            if (window_closed) begin
+                votes_sum <= votes_in;
+                votes_carry <= '0;
+                transitions_sum <= transitions_in;
+                transitions_carry <= '0;
+            end else begin
+                votes_sum <= votes_sum ^ votes_carry ^ votes_in;
+                votes_carry <= {(votes_sum[12:0] & votes_carry[12:0])
+                                | (votes_in[12:0] & (votes_sum[12:0] | votes_carry[12:0])), 1'b0};
+                transitions_sum <= transitions_sum ^ transitions_carry ^ transitions_in;
+                transitions_carry <= {(transitions_sum[11:0] & transitions_carry[11:0])
+                                      | (transitions_in[11:0] & (transitions_sum[11:0] | transitions_carry[11:0])), 1'b0};
             end
         end
     end

@@ -50,6 +50,8 @@ module eye_scan (
 
     logic [1:0]  state;
     logic [15:0] settle_count;
+    logic        settled;
+    logic        no_discard;
     logic [15:0] remaining;
     logic [15:0] disagreements;
     logic [15:0] area_count;
@@ -180,10 +182,15 @@ module eye_scan (
     end
 
     // point sequence
+    // `settled` is settle_count == 0, worked out as the count is loaded, so no wide
+    // compare sits in front of the state.
+    assign no_discard = discard == '0;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
             settle_count <= '0;
+            settled <= 1'b1;
             remaining <= '0;
             last_word <= 1'b0;
             closing <= 1'b0;
@@ -202,10 +209,13 @@ module eye_scan (
         end else begin
             finished <= 1'b0;
 
-            if (roam_moves || code_change)
+            if (roam_moves || code_change) begin
                 settle_count <= discard;
-            else if (settle_count != '0)
+                settled <= no_discard;
+            end else if (!settled) begin
                 settle_count <= settle_count - 16'd1;
+                settled <= settle_count == 16'd1;
+            end
 
             if (start) begin
                 state <= SETTLE;
@@ -213,13 +223,14 @@ module eye_scan (
                 point_goal <= clamp_roam(roam_first);
                 threshold <= threshold_first;
                 settle_count <= discard;
+                settled <= no_discard;
                 area_count <= '0;
                 ready <= 1'b0;
                 scan_done <= 1'b0;
             end else begin
                 case (state)
                     SETTLE: begin
-                        if (roam_arrived && settle_count == '0) begin
+                        if (roam_arrived && settled) begin
                             state <= COUNT;
                             remaining <= (bits == '0) ? 16'd1 : bits;
                             last_word <= bits <= 16'd8;
@@ -256,12 +267,14 @@ module eye_scan (
                             if (threshold_more) begin
                                 threshold <= threshold_after;
                                 settle_count <= discard;
+                                settled <= no_discard;
                                 state <= SETTLE;
                             end else if (roam_more) begin
                                 roam_point <= roam_after;
                                 point_goal <= after_goal;
                                 threshold <= threshold_first;
                                 settle_count <= discard;
+                                settled <= no_discard;
                                 state <= SETTLE;
                             end else begin
                                 state <= IDLE;

@@ -45,11 +45,18 @@ module saascan_logic (
 
     reset_sync sync250 (.clk(clk250), .rst_n(rst_n), .sync_rst_n(rst250_n));
 
+    // The gearbox takes its load phase from a twin of the divider, so the divider's
+    // output carries the clock tree alone.
+    logic pair_phase;
+
     always_ff @(posedge clk250 or negedge rst250_n) begin
-        if (!rst250_n)
+        if (!rst250_n) begin
             clk_word <= 1'b0;
-        else
+            pair_phase <= 1'b0;
+        end else begin
             clk_word <= !clk_word;
+            pair_phase <= !pair_phase;
+        end
     end
 
     reset_sync sync_word (.clk(clk_word), .rst_n(rst_n), .sync_rst_n(word_rst_n));
@@ -62,7 +69,7 @@ module saascan_logic (
     logic        valid;
 
     gearbox gearbox (
-        .clk250(clk250), .rst250_n(rst250_n), .phase(clk_word), .d(d), .e(e), .m(m),
+        .clk250(clk250), .rst250_n(rst250_n), .phase(pair_phase), .d(d), .e(e), .m(m),
         .clk_word(clk_word), .rst_n(word_rst_n), .data(data), .edges(edges),
         .monitor(monitor), .paired(paired), .valid(valid)
     );
