@@ -53,3 +53,26 @@ def first_after(times, start):
     if later.size == 0:
         raise ValueError(f"no crossing after {start:g}")
     return float(later[0])
+
+
+def paired_shift(lead, lag, limit):
+    """Mean, least and largest time from each lead crossing to its lag crossing, paired in order.
+
+    The lag crossings within limit of the lead's span must pair one to one
+    with the lead's, so a lost or extra crossing fails instead of skewing the mean.
+    """
+    lead = np.asarray(lead, dtype=float)
+    lag = np.asarray(lag, dtype=float)
+    if lead.ndim != 1 or lag.ndim != 1 or lead.size == 0 or lag.size == 0:
+        raise ValueError("no crossings to pair")
+    if not (np.isfinite(lead).all() and np.isfinite(lag).all()):
+        raise ValueError("a crossing time is not finite")
+    if np.any(np.diff(lead) <= 0) or np.any(np.diff(lag) <= 0):
+        raise ValueError("crossings must come in time order")
+    lag = lag[(lag > lead[0] - limit) & (lag < lead[-1] + limit)]
+    if lag.size != lead.size:
+        raise ValueError(f"{lead.size} crossings against {lag.size}")
+    shifts = lag - lead
+    if np.abs(shifts).max() >= limit:
+        raise ValueError(f"crossings {1e12 * np.abs(shifts).max():.1f} ps apart, beyond the pairing limit")
+    return float(shifts.mean()), float(shifts.min()), float(shifts.max())

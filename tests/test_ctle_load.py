@@ -4,7 +4,7 @@ import pytest
 import ctle_load
 import lane
 import prbs
-from crossings import crossings
+from crossings import crossings, paired_shift
 from spice_session import SpiceError
 
 UI = ctle_load.UI
@@ -45,17 +45,17 @@ def test_known_shift_both_orders():
     early = crossings(time, nrz(time, 2e-9), 0.0)
     late = crossings(time, nrz(time, 2e-9 + 7e-12), 0.0)
     inside = (early > 4.2e-9) & (early < 17.8e-9)
-    mean, least, largest = ctle_load.paired_shift(early[inside], late, UI / 4)
+    mean, least, largest = paired_shift(early[inside], late, UI / 4)
     assert mean == pytest.approx(7e-12, abs=0.05e-12)
     assert least <= mean <= largest
     inside = (late > 4.2e-9) & (late < 17.8e-9)
-    assert ctle_load.paired_shift(late[inside], early, UI / 4)[0] == pytest.approx(-7e-12, abs=0.05e-12)
+    assert paired_shift(late[inside], early, UI / 4)[0] == pytest.approx(-7e-12, abs=0.05e-12)
 
 
 def test_unequal_shifts_give_least_and_largest():
     lead = np.array([1e-9, 2e-9, 3e-9])
     lag = lead + np.array([3e-12, -2e-12, 10e-12])
-    mean, least, largest = ctle_load.paired_shift(lead, lag, UI / 4)
+    mean, least, largest = paired_shift(lead, lag, UI / 4)
     assert (least, largest) == pytest.approx((-2e-12, 10e-12))
     assert mean == pytest.approx(11e-12 / 3)
 
@@ -70,7 +70,7 @@ def test_unequal_shifts_give_least_and_largest():
 ])
 def test_lost_extra_far_or_garbled_crossings_fail(lead, lag):
     with pytest.raises(ValueError):
-        ctle_load.paired_shift(lead, lag, UI / 4)
+        paired_shift(lead, lag, UI / 4)
 
 
 def test_analyse_known_runs(tmp_path):
