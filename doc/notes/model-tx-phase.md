@@ -65,8 +65,9 @@ Three parts remain, and none of them is the transmitter's phase.
    perfect model clk_d rises an aperture early. `sample_offset_even_ps`
    measures the edge, and before this fix the 20 ps phase error happened to
    cancel most of the aperture (long tt: +5.4 ps edge, +21.5 ps decision).
-2. The model's CTLE output leads the transistors' by 6.6 to 11.1 ps on both
-   channels, with the eye heights within 2 %. The CTLE fit is not the cause: its
+2. The model's CTLE output led the transistors' by 6.6 to 11.1 ps on both
+   channels, with the eye heights within 2 %. About 5 ps of it was the
+   slicers' clocks (attempt 3). The CTLE fit is not the cause: its
    phase follows the measured AC response within 1 ps of delay from 0.3 to
    3 GHz (long and short setting), and its filter holds the input linear
    between samples, so it adds no half-sample delay. The folded eyes of the
@@ -85,7 +86,50 @@ Three parts remain, and none of them is the transmitter's phase.
    its last code: removes the dither's chance, leaves the half-step
    rounding. Short tt decision offset +0.7 ps (last code 5) against
    −16.6 ps (mean code 4), the same loop.
-3. The 6.6 to 11.1 ps lead of the model's CTLE output was traced as far as the
-   checks above. The characterisation's CTLE deck holds the five slicers
-   with their clocks low, while the lane clocks them, which is the next
-   thing to measure.
+3. Slicer clocks in the CTLE's characterisation. The characterisation's AC
+   deck holds the five slicer clocks low, while the lane clocks them at
+   1 GHz. `scripts/ctle_load.py` runs the long channel with both aggressors
+   (PRBS7, 110 bits) through pads, termination, the extracted CTLE and
+   `front_end`'s five slicers (trims 0, threshold +31), once with the clocks
+   held low and once clocked by the lane's clock path (`bench_clocks`,
+   `clk_inbuf`, `pi_cdr` and `pi_mon` at code 55), at tt. It reads
+   `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_VDD` like a bench, and
+   ran as `python3 scripts/ctle_load.py DIR --cdr 55` on the lane bench's tt
+   header and cells with the CTLE extracted:
+
+   | Figure | Code 55 | Code 63 |
+   |---|---|---|
+   | Clocked CTLE output's zero crossings after the held one's, mean (least, largest) over 45 | 5.46 ps (4.24, 6.89) | 5.27 ps (4.01, 6.25) |
+   | Folded eye centre, clocked less held | 5.64 ps | 5.13 ps |
+   | Eye height, held and clocked | 167.1 and 167.1 mV | 167.1 and 168.3 mV |
+   | clk_d after the clocked eye's centre (lane at code 55: −18.0 ps) | −19.9 ps | +94.2 ps |
+
+   Moving the clocks 114 ps against the data changes the delay by 0.2 ps,
+   so it comes from the clocked comparators' average input load and not from
+   kickback at the crossings. The characterisation now adds a short
+   transient (`ctle_clocked`): both settings, each as a held and a clocked
+   copy with five comparators, on PRBS7 behind a one-pole stand-in for its
+   trace, with every comparator clock behind its own `clkbuf`. The delay it
+   measures is added to the fit's delay (tt: long 4.81 ps, 9.36 to
+   14.17 ps, short 5.76 ps, 9.83 to 15.59 ps).
+
+   `signoff sim signoff/saascan.toml lane --corner tt` before (the main
+   tree's last run of that bench) and after (schematic, CTLE extracted).
+   Every lane row is met in both, with the same transistor figures:
+
+   | Figure (ps) | Before | After |
+   |---|---|---|
+   | CDR code from the model, mean in traffic | 55 | 55 |
+   | `model_sample_offset_even_ps` | +8.1 | +3.2 |
+   | `model_eye_centre_error_ps` | −9.0 | −4.1 |
+   | `sample_offset_even_ps` | −18.0 | −18.0 |
+   | `decision_offset_even_ps` | −1.8 | −1.8 |
+
+   The clocked slicers account for about 5 ps of the 9 ps lead at tt, and
+   the model's eye centre now sits 4.1 ps ahead of the lane's. The code
+   handed to the lane stays at 55, so the lane's decision does not move. The
+   rest of the lead is not explained yet. With the clocks held low, the
+   front end's eye centre in `ctle_load.py` (4278.3 ps from the first bit's
+   start) still sits 5.4 ps after the model's before this change
+   (4272.9 ps), so the rest lies between the characterised blocks and the
+   lane's front end, not in the clocks.
