@@ -35,6 +35,7 @@ transient at a 20 ps step.
 The CTLE deck later gained a transient (`ctle_clocked`, 14.2 ns at a 10 ps
 step) that measures the delay clocked slicers add to the CTLE output
 (`doc/notes/model-tx-phase.md`). It holds four CTLE copies with five
-comparators each, no latches, and costs about 84 CPU s at tt
-(`signoff sim signoff/saascan.toml lane --corner tt` pinned to one core, the
-ctle part 93.4 s against 9.3 s before).
+comparators each, no latches, and costs about 67 CPU s at tt. In
+`signoff sim signoff/saascan.toml model --corner tt`, pinned to one core, the
+ctle part took 76.2 CPU s against 9.3 s before, and the whole
+characterisation 339.8 s.
