@@ -254,14 +254,15 @@ The roam walks one code per cycle towards its target, and only in a cycle
 where the CDR code does not move, so the monitor code never steps by more
 than one.
 
-The CDR loop runs in three ``clk_word`` stages: the vote sum of a word, then
-the step and the integral, then the phase, whose top six bits are the code.
-A word's votes thus move the code at the third edge after the gearbox
-presents the word, and ``wc`` follows one edge later. The integral takes its
-increment one cycle later still, which at the reset gain is of no
-consequence. The loop's ``moving`` flag comes from the registered step and
-the fraction's carry, so it is set in exactly the cycle before the code
-changes, and that is the cycle in which the eye scan holds the roam.
+The CDR loop runs in six ``clk_word`` stages: the votes of each quarter of a
+word, the vote sum, the scaled proportional and integral terms, the step and
+the integral, the phase's fraction, and the code. A word's votes thus move the
+code at the sixth edge after the gearbox presents the word, and ``wc``
+follows one edge later. The step takes the integral as it stood before its
+latest increment, which at the reset gain is of no consequence. The loop's
+``moving`` flag is the registered code step, so it is set in exactly the
+cycle before the code changes, and that is the cycle in which the eye scan
+holds the roam.
 
 Register port
 ~~~~~~~~~~~~~

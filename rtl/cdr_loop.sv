@@ -193,8 +193,9 @@ module cdr_loop #(
 
     // lock: four windows of balanced votes with enough transitions
     // The window sums are kept in carry-save form, one full adder a bit a cycle, and
-    // resolved in the cycle after the window closes. They are judged a cycle later and
-    // the verdict counts in the cycle after that, so no cycle holds more than one add.
+    // resolved over the two cycles after the window closes, low half first. They are
+    // judged a cycle later and the verdict counts in the cycle after that, so no cycle
+    // holds more than a half-width add.
     // Balanced means within a sixteenth of the transitions: the loop's own dither
     // leaves up to about 90 votes in a window of some 2,000 transitions.
     logic [7:0]         window_count;
@@ -202,6 +203,13 @@ module cdr_loop #(
     logic [13:0]        votes_carry;
     logic [12:0]        transitions_sum;
     logic [12:0]        transitions_carry;
+    logic [7:0]         votes_low;
+    logic [6:0]         votes_sum_high;
+    logic [6:0]         votes_carry_high;
+    logic [7:0]         transitions_low;
+    logic [5:0]         transitions_sum_high;
+    logic [5:0]         transitions_carry_high;
+    logic               window_halved;
     logic signed [13:0] window_votes;
     logic [12:0]        window_transitions;
     logic signed [13:0] balance;
@@ -228,6 +236,13 @@ module cdr_loop #(
             votes_carry <= '0;
             transitions_sum <= '0;
             transitions_carry <= '0;
+            votes_low <= '0;
+            votes_sum_high <= '0;
+            votes_carry_high <= '0;
+            transitions_low <= '0;
+            transitions_sum_high <= '0;
+            transitions_carry_high <= '0;
+            window_halved <= 1'b0;
             window_votes <= '0;
             window_transitions <= '0;
             window_closed <= 1'b0;
@@ -243,6 +258,7 @@ module cdr_loop #(
             transitions_sum <= '0;
             transitions_carry <= '0;
             window_closed <= 1'b0;
+            window_halved <= 1'b0;
             window_resolved <= 1'b0;
             window_judged <= 1'b0;
             window_passed <= 1'b0;
@@ -250,12 +266,24 @@ module cdr_loop #(
             locked <= 1'b0;
         end else begin
             window_closed <= 1'b0;
-            window_resolved <= window_closed;
+            window_halved <= window_closed;
+            window_resolved <= window_halved;
             window_judged <= window_resolved;
 
             if (window_closed) begin
-                window_votes <= signed'(votes_sum + votes_carry);
-                window_transitions <= transitions_sum + transitions_carry;
+                votes_low <= {1'b0, votes_sum[6:0]} + {1'b0, votes_carry[6:0]};
+                votes_sum_high <= votes_sum[13:7];
+                votes_carry_high <= votes_carry[13:7];
+                transitions_low <= {1'b0, transitions_sum[6:0]} + {1'b0, transitions_carry[6:0]};
+                transitions_sum_high <= transitions_sum[12:7];
+                transitions_carry_high <= transitions_carry[12:7];
+            end
+
+            if (window_halved) begin
+                window_votes <= signed'({votes_sum_high + votes_carry_high + 7'(votes_low[7]),
+                                         votes_low[6:0]});
+                window_transitions <= {transitions_sum_high + transitions_carry_high
+                                       + 6'(transitions_low[7]), transitions_low[6:0]};
             end
 
             if (window_resolved)

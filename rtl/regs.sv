@@ -102,19 +102,22 @@ module regs (
     logic [4:0]  address;
     logic [15:0] value;
     logic        writing;
-    logic        reading;
+    logic        code_writing;
+    logic        result_reading;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             address <= '0;
             value <= '0;
             writing <= 1'b0;
-            reading <= 1'b0;
+            code_writing <= 1'b0;
+            result_reading <= 1'b0;
         end else begin
             address <= addr;
             value <= wdata;
             writing <= write;
-            reading <= read;
+            code_writing <= write && addr == CDR_CODE;
+            result_reading <= read && addr == SCAN_RESULT;
         end
     end
 
@@ -128,9 +131,11 @@ module regs (
     assign manual_cal = control[6];
     assign manual_cdr_enable = control[7];
 
-    assign cdr_code_write = writing && address == CDR_CODE;
+    // The two strobes that reach other blocks are decoded from the pins, so the
+    // address register's fanout stays out of the CDR's and the scan's paths.
+    assign cdr_code_write = code_writing;
     assign cdr_code_value = value[5:0];
-    assign result_read = reading && address == SCAN_RESULT;
+    assign result_read = result_reading;
 
     // writes
     always_ff @(posedge clk or negedge rst_n) begin

@@ -66,7 +66,6 @@ module sequencer (
             long_chosen = nibble_above[n] || (nibble_equal[n] && long_chosen);
     end
 
-    assign unit_end = prescale == 10'd1023;
     assign waiting = state >= CALIBRATE && state <= RELOCK;
     assign timed_out = waiting && !entry && expired;
 
@@ -117,6 +116,7 @@ module sequencer (
             state <= IDLE;
             entry <= 1'b0;
             prescale <= '0;
+            unit_end <= 1'b0;
             units_left <= '0;
             expired <= 1'b0;
             error_step <= '0;
@@ -129,13 +129,17 @@ module sequencer (
             entry <= next_state != state;
 
             // wait of the state just entered
+            // unit_end and expired are prescale == 1023 and units_left == 0, set a
+            // cycle ahead
             if (entry) begin
                 prescale <= '0;
+                unit_end <= 1'b0;
                 units_left <= state == SETTLE ? settle : timeout;
                 expired <= (state == SETTLE ? settle : timeout) == '0;
             end else begin
                 prescale <= prescale + 10'd1;
-                if (unit_end && units_left != '0) begin
+                unit_end <= prescale == 10'd1022;
+                if (unit_end && !expired) begin
                     units_left <= units_left - 16'd1;
                     expired <= units_left == 16'd1;
                 end
