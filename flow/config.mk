@@ -29,6 +29,8 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
+# Repair before routing sees estimated wires, so it aims half a nanosecond above zero
+export SETUP_SLACK_MARGIN = 0.5
 
 # Port budgets follow the built tree, so timing is repaired after the SDC is read again
 export SKIP_CTS_REPAIR_TIMING = 1
