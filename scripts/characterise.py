@@ -16,8 +16,8 @@ import numpy as np
 import model_measure
 import model_params
 import prbs
-from clocks import CLOCK_EDGE, CLOCK_SHARPNESS, bench_clocks, ckip_rises, phase
-from crossings import crossings, paired_shift
+from clocks import bench_clocks, ckip_rises, phase
+from crossings import crossings
 from pi_code import CODES, UNITS, decode
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -298,104 +298,6 @@ def characterise_ctle(workdir, header):
     parameters["ctle_cal_offset_mv"] = 1e3 * echoed(text, "cal_offset_v")
     note(f"ctle: vsat {vsat * 1e3:.1f} mV, cal offset {parameters['ctle_cal_offset_mv']:.3f} mV")
     return parameters
-
-
-# The AC deck holds the slicer clocks low, but a clocked StrongARM loads the CTLE
-# output more on average, which delays it by about 5 ps at tt on the lane's long
-# channel, whatever the clock's phase. A short transient with held and clocked
-# copies of each setting measures that delay, and the fit's delay takes it on.
-# A one-pole filter stands in for each trace (14 and 4 dB at 1 GHz), because
-# the long setting on a sharp input settles near zero within a run of equal bits
-# and crosses it at random.
-LOAD_BITS = 28
-LOAD_SETTLE = 3e-9
-LOAD_EDGE = 40e-12
-LOAD_MAX_STEP = 10e-12
-LOAD_TRACE_POLE_HZ = {"long": 200e6, "short": 813e6}
-LOAD_CLOCKS = (("de", 0.0), ("ee", 250e-12), ("do", 500e-12), ("eo", 750e-12), ("mon", 0.0))
-
-
-def slicer_clock(name, delay, vdd):
-    """A rail-to-rail 1 GHz clock for one slicer, held at its trough until the first one after delay.
-
-    The operating point then finds every comparator in reset.
-    """
-    start = delay + CLOCK_EDGE / 2 + 0.75 * PERIOD
-    wave = f"tanh({CLOCK_SHARPNESS:.4f} * sin({2 * np.pi / PERIOD:.9g} * (time - {delay + CLOCK_EDGE / 2:g})))"
-    return [f"bck{name} ck{name}_open 0 v = {vdd / 2:g} + {vdd / 2:g} * "
-            f"(time < {start:g} ? tanh(-{CLOCK_SHARPNESS:.4f}) : {wave})",
-            f"rck{name} ck{name}_open ck{name}_src 100"]
-
-
-def loaded_ctle(tag, setting, clocked):
-    """Pads, termination and CTLE with five slicers, from the shared source; clocks low or running."""
-    lines = [f"* {setting} setting, slicer clocks {'running' if clocked else 'low'}",
-             f"r{tag}p {setting}p {tag}linep 50", f"r{tag}n {setting}n {tag}linen 50",
-             f"c{tag}p {tag}linep {tag}padp 100n", f"c{tag}n {tag}linen {tag}padn 100n",
-             f"x{tag}padp {tag}padp {tag}inp vdd 0 rx_pad", f"x{tag}padn {tag}padn {tag}inn vdd 0 rx_pad",
-             f"x{tag}term {tag}inp {tag}inn {tag}vcm vdd 0 rx_term",
-             f"x{tag}ctle {tag}inp {tag}inn {tag}vcm {tag}op {tag}on {'vdd' if setting == 'long' else '0'} 0 "
-             f"vbn vref vdd 0 ctle", f"c{tag}rp {tag}op 0 60f", f"c{tag}rn {tag}on 0 60f",
-             f"r{tag}aux aux_src {tag}aux 1k"]
-    for name, _ in LOAD_CLOCKS:
-        clock = f"{tag}ck{name}"
-        if clocked:
-            lines.append(f"x{tag}buf{name} ck{name}_src {clock} vdd 0 clkbuf")
-        else:
-            lines.append(f"v{clock} {clock} 0 0")
-        comparator = "strongarm_mon" if name == "mon" else "strongarm"
-        thresholds = f"{tag}aux {tag}aux " if name == "mon" else ""
-        lines.append(f"x{tag}sa{name} {clock} {tag}op {tag}on {tag}aux {tag}aux {thresholds}"
-                     f"{tag}{name}p {tag}{name}n vdd 0 {comparator}")
-    return lines
-
-
-def clocked_shift(time, held, clocked, start, stop):
-    """Mean delay of the clocked copy's zero crossings after the held copy's, between start and stop."""
-    early = crossings(time, held, 0.0)
-    early = early[(early > start) & (early < stop)]
-    late = crossings(time, clocked, 0.0)
-    try:
-        return paired_shift(early, late, UI / 4)[0]
-    except ValueError as error:
-        raise CharacterisationError(f"CTLE crossings held and clocked: {error}") from error
-
-
-def characterise_ctle_clocked(workdir, header, vdd):
-    """Delay that clocked slicers add to each setting's CTLE output, against clocks held low."""
-    bits = prbs.prbs(7, LOAD_BITS, seed=0x5A)
-    lines = ["* CTLE output with the five slicers clocked and held low, both settings", *header,
-             "vdd vdd 0 {vdd}", "xbias vbn vref 0 vdd 0 vbnc rx_bias",
-             f"vaux aux_src 0 {INPUT_COMMON}"]
-    for leg, sign in (("p", 1), ("n", -1)):
-        times, values = prbs.nrz_pwl(bits, UI, LOAD_EDGE, sign * TX_LEVEL, -sign * TX_LEVEL, 0.0, PULSE_START)
-        lines.append(f"vsrc{leg} src{leg} 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in zip(times, values)) + ")")
-        for setting, pole in LOAD_TRACE_POLE_HZ.items():
-            lines += [f"r{setting}{leg} src{leg} {setting}f{leg} 1k",
-                      f"c{setting}{leg} {setting}f{leg} 0 {1 / (2 * np.pi * pole * 1e3):.4e}",
-                      f"e{setting}{leg} {setting}{leg} 0 {setting}f{leg} 0 1"]
-    for name, delay in LOAD_CLOCKS:
-        lines += slicer_clock(name, delay, vdd)
-    probes = []
-    for setting in ("long", "short"):
-        for clocked in (False, True):
-            tag = f"{setting[0]}{'c' if clocked else 'h'}"
-            lines += loaded_ctle(tag, setting, clocked)
-            probes += [f"v({tag}op)", f"v({tag}on)"]
-    stop = PULSE_START + LOAD_BITS * UI
-    output = workdir / "ctle_clocked.dat"
-    lines += control(probes, output, f"tran 1p {stop:g} 0 {LOAD_MAX_STEP:g}")
-    run_deck(workdir, "ctle_clocked", lines)
-    table = read_table(output)
-    time = column(table, "time")
-
-    shifts = {}
-    for setting in ("long", "short"):
-        waves = [column(table, f"v({setting[0]}{kind}op)") - column(table, f"v({setting[0]}{kind}on)")
-                 for kind in ("h", "c")]
-        shifts[setting] = clocked_shift(time, *waves, LOAD_SETTLE, stop - UI)
-        note(f"ctle {setting}: clocked slicers delay the output {1e12 * shifts[setting]:.2f} ps")
-    return shifts
 
 
 def echoed(text, name):
@@ -978,7 +880,6 @@ def characterise_corner(workdir, log=note):
     with ThreadPoolExecutor(max_workers=WORKERS + 1) as pool:
         clocks = pool.submit(characterise_clocks, workdir, header, vdd)
         slicers = pool.submit(characterise_slicers, workdir, header, vdd)
-        load = pool.submit(characterise_ctle_clocked, workdir, header, vdd)
         others = [pool.submit(function, workdir, header, *arguments)
                   for function, arguments in ((characterise_channel, ()), (characterise_ctle, ()),
                                               (characterise_divider, (vdd,)))]
@@ -987,8 +888,6 @@ def characterise_corner(workdir, log=note):
         slicer_parameters, apertures = slicers.result()
         parameters.update(slicer_parameters)
         pins = clocks.result()
-        for setting, shift in load.result().items():
-            parameters[f"ctle_{setting}_delay_ps"] += 1e12 * shift
 
     # each interpolator delay runs on to the decision instant of its comparator
     for key, _, comparator, _ in PI_CLOCKS:

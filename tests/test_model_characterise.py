@@ -188,38 +188,3 @@ def test_inputs_key_follows_corner_and_content(tmp_path):
     assert characterise.inputs_key([netlist], "tt", "1.8") != key
     with pytest.raises(characterise.CharacterisationError):
         characterise.inputs_key([tmp_path / "missing.spice"], "tt", "1.8")
-
-
-def ctle_pair(shift, drop=None):
-    time = np.arange(0.0, 12e-9, 2e-12)
-    bits = np.array([1, 0, 0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 1])
-
-    def wave(delay):
-        value = np.full_like(time, -0.2)
-        for j, bit in enumerate(bits):
-            level = 0.2 if bit else -0.2
-            previous = 0.2 if j and bits[j - 1] else -0.2
-            value += (level - previous) / 2 * (1 + np.tanh((time - delay - j * 500e-12) / 20e-12))
-        return value
-
-    held = wave(0.3e-9)
-    clocked = wave(0.3e-9 + shift)
-    if drop is not None:
-        clocked[(time > drop) & (time < drop + 1.1e-9)] = -0.2
-    return time, held, clocked
-
-
-def test_clocked_shift_known_delay_both_ways():
-    time, held, clocked = ctle_pair(5e-12)
-    assert characterise.clocked_shift(time, held, clocked, 1e-9, 11e-9) == pytest.approx(5e-12, abs=0.05e-12)
-    time, held, clocked = ctle_pair(-3e-12)
-    assert characterise.clocked_shift(time, held, clocked, 1e-9, 11e-9) == pytest.approx(-3e-12, abs=0.05e-12)
-
-
-def test_clocked_shift_lost_crossing_fails():
-    time, held, clocked = ctle_pair(5e-12, drop=3.25e-9)
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.clocked_shift(time, held, clocked, 1e-9, 11e-9)
-    time, held, _ = ctle_pair(5e-12)
-    with pytest.raises(characterise.CharacterisationError):
-        characterise.clocked_shift(time, held, np.zeros_like(held) + 0.1, 1e-9, 11e-9)

@@ -182,7 +182,7 @@ number.
 | `pulse_long_through`, `pulse_long_fext1`, `pulse_long_fext2`, `pulse_short_through`, `pulse_short_fext1`, `pulse_short_fext2` | vectors, volts, sample 0 at the start of the transmitted UI |
 | `ctle_long_dc_gain`, `ctle_short_dc_gain` | V/V |
 | `ctle_long_zeros_hz`, `ctle_long_poles_hz`, `ctle_short_zeros_hz`, `ctle_short_poles_hz` | vectors, no more zeros than poles |
-| `ctle_long_delay_ps`, `ctle_short_delay_ps` | pure delay of each fit, plus the delay that clocked slicers add |
+| `ctle_long_delay_ps`, `ctle_short_delay_ps` | pure delay of each fit |
 | `ctle_vsat_mv`, `ctle_cal_offset_mv` | compression and the offset in `cal` |
 | `slicer_de_offset_mv` … `slicer_mon_offset_mv` | offset at trim code 0 |
 | `slicer_de_trim_mv` … `slicer_mon_trim_mv` | 63 values, codes −31 to +31 |

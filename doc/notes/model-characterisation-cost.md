@@ -31,11 +31,3 @@ The whole characterisation still takes 421, 425 and 464 CPU s at tt, ss and
 ff (`signoff sim signoff/saascan.toml model`, schematic), about 4.5 minutes
 of wall time each. The clock deck alone is 181 to 221 s of it, for 134 ns of
 transient at a 20 ps step.
-
-The CTLE deck later gained a transient (`ctle_clocked`, 14.2 ns at a 10 ps
-step) that measures the delay clocked slicers add to the CTLE output
-(`doc/notes/model-tx-phase.md`). It holds four CTLE copies with five
-comparators each, no latches, and costs about 67 CPU s at tt. In
-`signoff sim signoff/saascan.toml model --corner tt`, pinned to one core, the
-ctle part took 76.2 CPU s against 9.3 s before, and the whole
-characterisation 339.8 s.

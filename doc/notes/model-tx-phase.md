@@ -65,9 +65,10 @@ Three parts remain, and none of them is the transmitter's phase.
    perfect model clk_d rises an aperture early. `sample_offset_even_ps`
    measures the edge, and before this fix the 20 ps phase error happened to
    cancel most of the aperture (long tt: +5.4 ps edge, +21.5 ps decision).
-2. The model's CTLE output led the transistors' by 6.6 to 11.1 ps on both
-   channels, with the eye heights within 2 %. About 5 ps of it was the
-   slicers' clocks (attempt 3). The CTLE fit is not the cause: its
+2. The model's CTLE output leads the transistors' by 6.6 to 11.1 ps on both
+   channels, with the eye heights within 2 %. About 5 ps of it is the
+   clocked slicers' load, which the characterisation does not see
+   (attempt 3). The CTLE fit is not the cause: its
    phase follows the measured AC response within 1 ps of delay from 0.3 to
    3 GHz (long and short setting), and its filter holds the input linear
    between samples, so it adds no half-sample delay. The folded eyes of the
@@ -106,12 +107,16 @@ Three parts remain, and none of them is the transmitter's phase.
 
    Moving the clocks 114 ps against the data changes the delay by 0.2 ps,
    so it comes from the clocked comparators' average input load and not from
-   kickback at the crossings. The characterisation now adds a short
-   transient (`ctle_clocked`): both settings, each as a held and a clocked
+   kickback at the crossings. A short transient in the characterisation
+   (`ctle_clocked`) was tried: both settings, each as a held and a clocked
    copy with five comparators, on PRBS7 behind a one-pole stand-in for its
-   trace, with every comparator clock behind its own `clkbuf`. The delay it
-   measures is added to the fit's delay (tt: long 4.81 ps, 9.36 to
-   14.17 ps, short 5.76 ps, 9.83 to 15.59 ps).
+   trace, with every comparator clock behind its own `clkbuf`, the delay it
+   measured added to the fit's delay (tt: long 4.81 ps, 9.36 to
+   14.17 ps, short 5.76 ps, 9.83 to 15.59 ps). It added about 67 CPU s at
+   tt, and at ss the transient stopped at its first step ("timestep too
+   small" on a comparator clock's source, `signoff sim signoff/saascan.toml
+   model --corner ss`), so it is not in the characterisation. The figures
+   below are from the tt run with it in.
 
    `signoff sim signoff/saascan.toml lane --corner tt` before (the main
    tree's last run of that bench) and after (schematic, CTLE extracted).
@@ -126,7 +131,8 @@ Three parts remain, and none of them is the transmitter's phase.
    | `decision_offset_even_ps` | −1.8 | −1.8 |
 
    The clocked slicers account for about 5 ps of the 9 ps lead at tt, and
-   the model's eye centre now sits 4.1 ps ahead of the lane's. The code
+   with the transient in, the model's eye centre sat 4.1 ps ahead of the
+   lane's. The code
    handed to the lane stays at 55, so the lane's decision does not move. The
    rest of the lead is not explained yet. With the clocks held low, the
    front end's eye centre in `ctle_load.py` (4278.3 ps from the first bit's
