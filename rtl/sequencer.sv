@@ -6,7 +6,8 @@
 // timed out kept in error_step. Clearing run, or setting manual, returns to IDLE.
 // Each state loads its count of units (SETTLE or TIMEOUT) into a down-counter in
 // its first cycle and flags the end in a register, so no wide compare sits in
-// front of the state register.
+// front of the state register. The strobes and codes leave through registers, a
+// cycle after the state.
 
 module sequencer (
     input  logic        clk,
@@ -69,23 +70,38 @@ module sequencer (
     assign waiting = state >= CALIBRATE && state <= RELOCK;
     assign timed_out = waiting && !entry && expired;
 
-    // entry strobes
-    assign cal_start = entry && (state == CALIBRATE || state == RECALIBRATE);
-    assign lock_restart = entry && (state == LOCK || state == SHORT_LOCK || state == LONG_LOCK
-                                    || state == RELOCK);
-    assign scan_start = entry && (state == SHORT_SCAN || state == LONG_SCAN);
-    assign scanning = state == SHORT_SCAN || state == LONG_SCAN;
+    // strobes and codes of each state, registered, so they follow the state by a
+    // cycle; transitions wait out that cycle too, so a lock flag from before the
+    // restart is never taken
+    logic entered;
 
-    // codes of each state
-    always_comb begin
-        ctle_cal = state == CALIBRATE || state == RECALIBRATE;
-        cdr_enable = (state >= LOCK && state <= LONG_SCAN) || state == RELOCK || state == TRAFFIC;
-        if (state == LONG_LOCK || state == LONG_SCAN)
-            ctle_long = 1'b1;
-        else if (state >= RECALIBRATE && state <= TRAFFIC)
-            ctle_long = long_chosen;
-        else
-            ctle_long = 1'b0;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            entered <= 1'b0;
+            cal_start <= 1'b0;
+            lock_restart <= 1'b0;
+            scan_start <= 1'b0;
+            scanning <= 1'b0;
+            ctle_cal <= 1'b0;
+            cdr_enable <= 1'b0;
+            ctle_long <= 1'b0;
+        end else begin
+            entered <= entry;
+            cal_start <= entry && (state == CALIBRATE || state == RECALIBRATE);
+            lock_restart <= entry && (state == LOCK || state == SHORT_LOCK || state == LONG_LOCK
+                                      || state == RELOCK);
+            scan_start <= entry && (state == SHORT_SCAN || state == LONG_SCAN);
+            scanning <= state == SHORT_SCAN || state == LONG_SCAN;
+            ctle_cal <= state == CALIBRATE || state == RECALIBRATE;
+            cdr_enable <= (state >= LOCK && state <= LONG_SCAN) || state == RELOCK
+                          || state == TRAFFIC;
+            if (state == LONG_LOCK || state == LONG_SCAN)
+                ctle_long <= 1'b1;
+            else if (state >= RECALIBRATE && state <= TRAFFIC)
+                ctle_long <= long_chosen;
+            else
+                ctle_long <= 1'b0;
+        end
     end
 
     always_comb begin
@@ -103,7 +119,7 @@ module sequencer (
             RELOCK:      if (cdr_locked) next_state = TRAFFIC;
             default:     ;
         endcase
-        if (entry && waiting)
+        if ((entry || entered) && waiting)
             next_state = state;
         if (timed_out)
             next_state = ERROR;
