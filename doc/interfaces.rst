@@ -382,7 +382,11 @@ IDLE. Every wait ends in ERROR after TIMEOUT × 1,024 clk_word cycles, and
 ERROR_STEP then holds the state that timed out. Clearing ``run`` returns to
 IDLE from any state. A state takes its count of units from SETTLE or TIMEOUT
 in its first cycle, so a later write applies from the next state on. A wait
-of N units lasts 1,024 × N + 2 cycles from that first cycle.
+of N units lasts 1,024 × N + 2 cycles from that first cycle. The codes of a
+state (``cal``, ``long``, the CDR's enable) and the strobes that start the
+calibration, the scan and a new lock count leave the sequencer through
+registers, one cycle after the state changes, and no state is left in its
+first two cycles.
 
 =====  ============  ==================================================================
 State  Name          Action

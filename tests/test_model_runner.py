@@ -285,10 +285,11 @@ def test_transmitter_delay_beyond_a_bit_keeps_the_decided_bit(runner, tmp_path):
 
 def test_wrapped_interpolator_table_reads_as_unwrapped(runner, tmp_path):
     # delays of codes 40 and up written one period lower; at 1000 ppm the CDR
-    # turns through the wrap every 1,000 UI, and a wrong step there slips bits
+    # turns through the wrap every 1,000 UI, and a wrong step there slips bits;
+    # the six-stage loop takes about 26,000 bits to lock from there
     table = [400 + 15.625 * code - (1000 if code >= 40 else 0) for code in range(64)]
     params = edited(tmp_path, {"pi_cdr_data_rise_ps": " ".join(f"{d:g}" for d in table)})
-    result = run(runner, tmp_path / "out", params, "lock", "+ppm=1000", "+bits=60000")
+    result = run(runner, tmp_path / "out", params, "lock", "+ppm=1000", "+bits=80000")
     assert result.returncode == 0, result.stdout + result.stderr
     found = figures(result)
     assert found["locked"] == 1 and found["bits_after_lock"] > 40000

@@ -94,3 +94,27 @@ The +2.0 ns aimed for in this estimate is not reached. It needs the vote tree
 split over two cycles and the shifted proportional term registered, two more
 cycles of loop latency. The four-stage row above shows what one such cycle
 costs at the current gains (0.8 UIpp with 12.6 mV margin left).
+
+## Six stages
+
+The routed flow (`signoff sim signoff/saascan.toml flow`, extracted SPEF)
+of the three-stage loop missed setup at the slow corner by 1.17 ns, on the
+eye scan's settle counter behind the 12-bit carry of `moving`, and by
+0.77 ns on the step stage (the proportional shift, the add and the clamp).
+Three more stages close both:
+
+- the votes of each quarter of the word are registered before the word's
+  sum;
+- the scaled proportional term is registered before the step's add;
+- the fraction takes the step and registers the code's move (its carry or
+  borrow, or a whole-code step), and the code takes that move at the next
+  edge. `moving` is now that registered move.
+
+The lock windows are summed in carry-save form and resolved over two cycles
+after a window closes, so they add no long path either. A word's votes now
+reach the code at the sixth edge. On the model bench, with CDR_GAIN at its
+reset value 0x00C4, the lock range stays 600 ppm and the jitter tolerance
+reads 0.7 UIpp at tt (0.8 with three stages) and 0.7 UIpp at ss (as
+before), with no wrong CTLE pick (`signoff sim signoff/saascan.toml model
+--corner tt` and `--corner ss`, schematic with the CTLE extracted). The
+specification asks for 0.3 UIpp.
