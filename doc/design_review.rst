@@ -9,7 +9,7 @@ of the plan for the logic, the model, the layout and the flow gave P1 to
 P5. Cases met while building the logic and the model follow as M1 to M11,
 and those met while drawing the CTLE and the schematics as D1 to D8.
 Cases met while taking the logic through the flow and closing the
-pending rows follow as S1 to S12.
+pending rows follow as S1 to S17.
 Each row gives the failing case,
 its severity, the fix in the design and the run or test that covers it. A
 row whose covering run is not built yet says so and is listed in
@@ -441,18 +441,23 @@ row whose covering run is not built yet says so and is listed in
        period, with 621 endpoints missing in prbs_check, eye_scan,
        cdr_loop, offset_cal, the sequencer and the register readback.
      - critical
-     - The CDR's vote sum is a tree instead of a 16-adder chain (proved
-       equal by a SAT miter) and the kit's full-adder map is off. The
-       remaining paths need a pipeline register each, not built yet
+     - Every block holds about one adder or compare a cycle: the PRBS
+       checker checks a word's bits side by side, the CDR loop runs in six
+       stages, the scan, the sequencer and the calibration take their
+       flags from registers, and the repair before routing aims 0.5 ns
+       above zero; +0.17 ns in the routed run of 4d50397
        (``doc/notes/flow-slow-setup.md``).
-     - ``flow`` bench row ``flow_setup_slack_slow``, pending.
+     - ``flow`` bench row ``flow_setup_slack_slow``; the logic bench and
+       ``tests/test_prbs_check_rtl.py`` for the function.
    * - S2
      - At the fast corner the register readback reaches ``reg_rdata``
        0.89 ns late against its 3.2 ns output budget.
      - major
-     - None yet; the readback mux needs a register. The budget is not
-       relaxed.
-     - ``flow`` bench row ``flow_setup_slack_fast``, pending.
+     - The port's inputs and its read data are registered, so read data
+       follows its address by two edges; the budget is not relaxed
+       (``doc/notes/flow-setup-control-logic.md``).
+     - ``flow`` bench row ``flow_setup_slack_fast``; the logic bench's
+       register cases.
    * - S3
      - The clk_word tree starts after the divider and its root buffer,
        about 1 ns after clk250, so the gearbox's pair register missed hold
@@ -541,3 +546,49 @@ row whose covering run is not built yet says so and is listed in
        input stage and the CTLE, reads the rms from an S-curve and the band
        from the retiming flip-flop (``doc/notes/slicer-noise-bench.md``).
      - ``slicer_noise`` rows at every corner; ``tests/test_slicer_noise.py``.
+   * - S13
+     - With three stages in the CDR loop, a lock window's bound of ±32
+       votes sat inside the loop's own dither (window sums spread over about
+       ±90), and the power-up on the model's short channel ended in ERROR
+       in LOCK.
+     - major
+     - A window is balanced within a sixteenth of its transitions
+       (``doc/notes/logic-cdr-scan-pipeline.md``).
+     - ``model`` power-ups on both channels; the logic bench's lock and
+       time-out cases.
+   * - S14
+     - The pipeline's latency costs jitter tolerance: 0.8 to 0.7 UIpp at tt
+       with three stages at the old gains.
+     - minor
+     - Integral shift 12 at reset (CDR_GAIN 0x00C4); with six stages the
+       model reads 600 ppm and 0.7 UIpp at tt and ss, against 300 ppm and
+       0.3 UIpp.
+     - ``model`` bench rows ``cdr_lock_range`` and ``cdr_jitter_tolerance``
+       at every corner.
+   * - S15
+     - Moving the gearbox's pair register behind a second input register
+       shifted the pairing of deserialiser words by one, and the stand-in
+       bench's PRBS checker then synchronised in manual mode, so read-only
+       counters changed under the register check.
+     - minor
+     - The pairing is kept; the input path meets timing with the load
+       phase taken from a twin of the divider.
+     - The logic bench's register case; ``flow`` bench.
+   * - S16
+     - The model's CTLE output leads the transistors' by about 9 ps at tt;
+       about 5 ps of it is the clocked slicers' input load, which the
+       characterisation's CTLE deck (slicer clocks held low) does not see.
+     - minor
+     - A clocked-slicer transient in the characterisation brought the
+       model's eye centre to 4.1 ps of the lane's at tt but stopped at ss
+       on its first step, so it is not in; the row stays pending
+       (``doc/notes/model-tx-phase.md``).
+     - ``scripts/ctle_load.py`` and ``tests/test_ctle_load.py``;
+       ``model_tx_phase``, pending.
+   * - S17
+     - A host of the register port could not meet a combinational read
+       (1.6 ns from address to data at the slow corner).
+     - major
+     - Read data two edges after the address, documented with a timing
+       table in ``doc/interfaces.rst``; both bench hosts sample there.
+     - The logic bench's register cases; ``flow`` bench.

@@ -258,14 +258,17 @@ each (ss at 100 °C and 1.60 V, then ff at −40 °C and 1.95 V), on the
 flow's own extracted parasitics (`6_final.spef`) and with a 5 % derate.
 Nothing under `build/flow` is kept. `make flow-plot` draws the routed
 block to `doc/plots/logic_routed.png` with `scripts/plot_layout.py`.
-In `signoff sim signoff/saascan.toml flow` (routed layout, extracted
-parasitics) the block routed with no DRC or antenna violations, 8,772
-cells (6,868 without taps, 901 of them registers) in a 379 × 379 µm core.
-Hold held at both corners (+0.376 ns slow, +0.102 ns fast), but setup
-missed by 12.91 ns at the slow corner and by 0.89 ns at the fast one.
-The misses are listed in `signoff/pending` and in
-`doc/notes/flow-slow-setup.md`. That run took 26 minutes of wall time
-and 59 minutes of CPU time on 4 cores.
+In `make flow` on revision 4d50397 (routed layout, extracted parasitics)
+the block routed with no DRC or antenna violations, 9,193 cells in a
+core of 162,586 µm², and met setup and hold at both corners: setup +0.17 ns
+and hold +0.27 ns at the slow corner, setup +0.94 ns and hold +0.10 ns at
+the fast one. That run took 16 minutes of wall time on 4 cores. Every
+block does about one add or compare a cycle, so the CDR loop runs in six
+stages and the register port's read data follows its address by two
+edges (`doc/notes/flow-slow-setup.md`, `doc/interfaces.rst`).
+`make flow-synth` prints each block's slack at the slow corner on the
+synthesised netlist in about 30 seconds, for design work between flow
+runs.
 
 Each sign-off run also plants four faults, one at a time, in a copy of the
 project and checks that a row or a check catches each one:
