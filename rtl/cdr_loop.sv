@@ -102,7 +102,6 @@ module cdr_loop #(
     logic signed [FRACTION+7:0] proportional;
     logic signed [FRACTION+7:0] step_sum;
     logic signed [WIDTH-1:0] increment;
-    logic                    increasing;
     logic signed [WIDTH-1:0] integral;
     logic signed [WIDTH-1:0] integral_sum;
     logic signed [WIDTH-1:0] step;
@@ -139,7 +138,6 @@ module cdr_loop #(
         if (!rst_n) begin
             proportional <= '0;
             increment <= '0;
-            increasing <= 1'b0;
             integral <= '0;
             step <= '0;
             scaled <= 1'b0;
@@ -147,13 +145,12 @@ module cdr_loop #(
         end else begin
             proportional <= scale(votes, proportional_shift);
             increment <= saturate(scale(votes, integral_shift));
-            increasing <= counted && enable && !load;
             scaled <= counted && enable && !load;
             stepping <= scaled && enable && !load;
             step <= clamp_code(step_sum);
             if (load)
                 integral <= '0;
-            else if (increasing && enable)
+            else if (scaled && enable)
                 integral <= clamp_code((FRACTION+8)'(integral_sum));
         end
     end

@@ -58,8 +58,9 @@ def first_after(times, start):
 def paired_shift(lead, lag, limit):
     """Mean, least and largest time from each lead crossing to its lag crossing, paired in order.
 
-    The lag crossings within limit of the lead's span must pair one to one
-    with the lead's, so a lost or extra crossing fails instead of skewing the mean.
+    The lag crossings within limit of the leading wave's span must pair one to
+    one with its crossings, so a lost or extra crossing fails instead of skewing
+    the mean.
     """
     lead = np.asarray(lead, dtype=float)
     lag = np.asarray(lag, dtype=float)

@@ -134,7 +134,7 @@ Three parts remain, and none of them is the transmitter's phase.
    with the transient in, the model's eye centre sat 4.1 ps ahead of the
    lane's. The code
    handed to the lane stays at 55, so the lane's decision does not move. The
-   rest of the lead is not explained yet. With the clocks held low, the
+   remaining 4 ps are not explained yet. With the clocks held low, the
    front end's eye centre in `ctle_load.py` (4278.3 ps from the first bit's
    start) still sits 5.4 ps after the model's before this change
    (4272.9 ps), so the rest lies between the characterised blocks and the
