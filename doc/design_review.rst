@@ -9,7 +9,7 @@ of the plan for the logic, the model, the layout and the flow gave P1 to
 P5. Cases met while building the logic and the model follow as M1 to M11,
 and those met while drawing the CTLE and the schematics as D1 to D8.
 Cases met while taking the logic through the flow and closing the
-pending rows follow as S1 to S17.
+pending rows follow as S1 to S18.
 Each row gives the failing case,
 its severity, the fix in the design and the run or test that covers it. A
 row whose covering run is not built yet says so and is listed in
@@ -560,9 +560,9 @@ row whose covering run is not built yet says so and is listed in
      - The pipeline's latency costs jitter tolerance: 0.8 to 0.7 UIpp at tt
        with three stages at the old gains.
      - minor
-     - Integral shift 12 at reset (CDR_GAIN 0x00C4); with six stages the
-       model reads 600 ppm and 0.7 UIpp at tt and ss, against 300 ppm and
-       0.3 UIpp.
+     - Integral shift 12 at reset; with six stages at CDR_GAIN 0x00C4 the
+       model read 600 ppm and 0.7 UIpp at tt and ss, against 300 ppm and
+       0.3 UIpp. The reset value is now 0x00C5 (S18).
      - ``model`` bench rows ``cdr_lock_range`` and ``cdr_jitter_tolerance``
        at every corner.
    * - S15
@@ -592,3 +592,16 @@ row whose covering run is not built yet says so and is listed in
      - Read data two edges after the address, documented with a timing
        table in ``doc/interfaces.rst``; both bench hosts sample there.
      - The logic bench's register cases; ``flow`` bench.
+   * - S18
+     - With six stages and a proportional shift of 4 the loop fell into a
+       limit cycle of ±4 codes (±62 ps) in traffic at ff, and on the short
+       channel at tt. The monitor moves with the data sample, so the scan's
+       open width shrank to 0.53 UI at ff, and the clean-clone CI run of
+       8cb13e2 missed ``agreement_scan_width`` at ff (31.7 % against 20 %).
+     - major
+     - Proportional shift 5 at reset (CDR_GAIN 0x00C5): the code stays
+       within two codes of its mean in traffic on both channels at tt, ss
+       and ff, the model's scan opens 0.66 to 0.75 UI, and the jitter
+       tolerance reads 0.4 to 0.6 UIpp against 0.3 (``doc/notes/cdr-limit-cycle.md``).
+     - ``lane`` bench row ``agreement_scan_width`` at every corner;
+       ``model`` bench rows ``cdr_lock_range`` and ``cdr_jitter_tolerance``.

@@ -313,7 +313,7 @@ Address    Name            Access  Reset   Fields
                                            [11] long chosen, [12] scan_ready, [13] scan_done,
                                            [14] prbs_sync
 0x02       ERROR_STEP      r               state in which the time-out happened
-0x03       CDR_GAIN        rw      0x00C4  [3:0] proportional shift, [7:4] integral shift
+0x03       CDR_GAIN        rw      0x00C5  [3:0] proportional shift, [7:4] integral shift
 0x04       CDR_CODE        rw      0x0000  [5:0] CDR code
 0x05       ROAM            rw      0x0000  [5:0] roam, signed, clamped to -16..+16 when used
 0x06       THRESHOLD       rw      0x0000  [5:0] monitor threshold code, signed
@@ -361,7 +361,11 @@ A change while a point is being counted starts that point again. In host-paced m
 point's count is held in SCAN_RESULT with ``scan_ready`` set, and the scan
 waits until the host reads SCAN_RESULT with ``reg_read``. In free-running
 mode it does not wait. Both modes count the eye area, and ``scan_done`` is set at the end of
-the grid. Each word's disagreements are counted in one cycle and added in
+the grid. Each grid's direction, the point after the current one and the
+test for the end of a row are held in registers, loaded from SCAN_ROAM,
+SCAN_THRESHOLD and SCAN_STEP; they follow a write to those registers two
+cycles later, so the host writes the grid before it sets ``scan_start``
+and leaves it unchanged while a scan runs. Each word's disagreements are counted in one cycle and added in
 the next, so a point's result and ``scan_ready`` come one cycle after its
 last word. The reset values give the coarse grid that the sequencer scans
 (roam -16 to +16 in steps of 4, threshold -28 to +28 in steps of 8, 72

@@ -143,7 +143,7 @@ module regs (
             control <= '0;
             scan_start <= 1'b0;
             prbs_clear <= 1'b0;
-            proportional_shift <= 4'd4;
+            proportional_shift <= 4'd5;
             integral_shift <= 4'd12;
             roam <= '0;
             threshold <= '0;

@@ -51,7 +51,7 @@ bench computes them).
 
 The rows for three stages and the last row use the lock bound below. The
 lower integral gain (shift 12 instead of 10) wins the jitter tolerance back,
-so CDR_GAIN now resets to 0x00C4. A shift of 13 tracks a persistent vote
+so CDR_GAIN was set to reset at 0x00C4. A shift of 13 tracks a persistent vote
 bias too slowly to lock in time, and a proportional shift of 3 tolerates more
 jitter but dithers over ±4 codes in traffic against ±1 before.
 
@@ -118,3 +118,7 @@ reads 0.7 UIpp at tt (0.8 with three stages) and 0.7 UIpp at ss (as
 before), with no wrong CTLE pick (`signoff sim signoff/saascan.toml model
 --corner tt` and `--corner ss`, schematic with the CTLE extracted). The
 specification asks for 0.3 UIpp.
+
+With six stages and the proportional shift of 4, the loop later showed a
+limit cycle of ±4 codes at ff, and CDR_GAIN now resets to 0x00C5
+(`doc/notes/cdr-limit-cycle.md`).
