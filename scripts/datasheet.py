@@ -144,6 +144,9 @@ class Row:
     values: dict = field(default_factory=dict)
     status: str = ""
     pending: str = ""
+    # why a bench simulates no process corner (its no_corners): its one figure is shown apart
+    # from tt, ss and ff, with this reason
+    cornerless: str = ""
 
 
 # ---------------------------------------------------------------- inputs
@@ -207,7 +210,8 @@ def config_rows(name, config):
                         minimum=spec.get("min"), maximum=spec.get("max"), unit=spec.get("unit", ""),
                         about=spec.get("about", spec["name"]), corners=tuple(spec.get("corners", CORNERS)),
                         stretch=spec.get("stretch", False),
-                        source=source_of(spec.get("about", ""), config.get("kind"), used)))
+                        source=source_of(spec.get("about", ""), config.get("kind"), used),
+                        cornerless=str(benches.get(bench, {}).get("no_corners") or "")))
     return rows
 
 
@@ -443,12 +447,15 @@ def spec_table(run):
         found = worst(row)
         if found:
             corner, value, room = found
-            worst_cell = f"{number(value)} at {corner}"
+            worst_cell = f"{number(value)} ({row.cornerless})" if row.cornerless else f"{number(value)} at {corner}"
             room_cell = f"{signed(room)} {row.unit}".strip()
         else:
             worst_cell = room_cell = "–"
         about = re.sub(r"\s*\([^()]*\)\s*$", "", row.about)
-        lines.append("| " + " | ".join([about, limit_text(row), *(corner_cell(row, corner) for corner in CORNERS),
+        # a figure of no process corner stands only in the worst column
+        shown_cells = ["–"] * len(CORNERS) if row.cornerless and row.values else \
+            [corner_cell(row, corner) for corner in CORNERS]
+        lines.append("| " + " | ".join([about, limit_text(row), *shown_cells,
                                         worst_cell, room_cell, row.source, row.bench, status_text(row)]) + " |")
     return "\n".join(lines)
 
@@ -473,6 +480,9 @@ def readme_table(run):
             text = "not measured" if set(parts) == {"not measured"} else " / ".join(parts)
             if of and corner in rows[of].values:
                 text += f" of {corner_cell(rows[of], corner)}"
+            reasons = {row.cornerless for row in chosen if corner in row.values}
+            if reasons and "" not in reasons:
+                text += f" ({'; '.join(sorted(reasons))})"
             cells.append(text)
         binding = [row for row in chosen if not row.stretch]
         stretch = [row for row in chosen if row.stretch]

@@ -95,6 +95,17 @@ def test_worst_of_a_window_takes_the_nearer_side(values, corner, room):
     assert found[0] == corner and found[2] == pytest.approx(room)
 
 
+def test_figure_of_no_process_corner_is_not_shown_at_tt():
+    def slack(cornerless):
+        return Row(name="s", config="c", bench="flow", figure="f", minimum=0.0, maximum=None, unit="ns",
+                   about="Setup slack (routed logic)", corners=("tt",), stretch=False, source="routed logic",
+                   values={"tt": [0.19]}, status="met", cornerless=cornerless)
+    run = datasheet.Run("c", Path("."), {}, {}, [slack("own corners")])
+    assert cells(datasheet.spec_table(run), "Setup slack")[2:7] == ["–", "–", "–", "0.19 (own corners)", "+0.19 ns"]
+    run = datasheet.Run("c", Path("."), {}, {}, [slack("")])
+    assert cells(datasheet.spec_table(run), "Setup slack")[2:7] == ["0.19", "–", "–", "0.19 at tt", "+0.19 ns"]
+
+
 def test_margin_signs():
     assert datasheet.margin(row(minimum=50.0), 48.5) == pytest.approx(-1.5)
     assert datasheet.margin(row(maximum=12.0), 13.0) == pytest.approx(-1.0)
