@@ -317,7 +317,7 @@ best figure.
 | Slicer trim range | `offset_trim_range` | in the clean-clone sign-off run on the drawn CTLE one trim search runs out, at ff sample 4 (do and eo at -31), where the bandgap's vref came out at 1.362 V; the residual still holds (worst 3.11, 2.09 and 2.85 mV at tt, ss and ff against 12 mV in the clean-clone CI run of 289aba3; the same sample runs out there) |
 | Bias | `bandgap_mismatch` | over mismatch draws at ff the bandgap's vref moves from 1.02 to 1.36 V (hand operating points of bias and CTLE at ff samples 1, 3, 4 and 5, and the offset bench's ff sample 4 in the clean-clone run), and the CTLE output common mode follows it to 1.50 V; no row holds vref or the common mode under mismatch yet |
 | Model and training | `model_characterisation_cpu` | characterisation takes 376, 358 and 432 CPU s at tt, ss and ff in the clean-clone CI run of 289aba3 (clock deck 140, 119 and 159 s; 367, 359 and 435 CPU s in that of e9d771a) against about 200 s planned; four attempts are recorded in doc/notes/model-characterisation-cost.md (DAC outputs from one quasi-static transient, a deck a comparator with shorter ramps, clock loads cut to one comparator and latch, four decks at once), and the clock deck's 134 ns of transient at a 20 ps step is most of what is left; within one sign-off run the model bench and the lanes share it |
-| Model and training | `model_tx_phase` | the model's transmitters start at the lane's computed phase (980 ps after the ckip source crossing), but with the model's code clk_d rises -18.0 (tt), -33.0 (ss) and -14.3 (ff) ps from the folded eye's centre on the long channel and -32.5 ps on the short channel at tt (clean-clone CI runs of e9d771a and 289aba3, the same figures, CTLE extracted); the slicers decide 16.1, 21.2 and 11.1 ps after the edge, so the decisions sit -1.8, -11.8 and -3.2 ps off (short -16.4 ps), of which 7.2 to 12.9 ps is the model's CTLE output leading the transistors' and up to 8 ps the static code's rounding; about 5 ps of the lead at tt is the clocked slicers' load (scripts/ctle_load.py), and a characterisation transient that took it in stopped at ss; three attempts in doc/notes/model-tx-phase.md |
+| Model and training | `model_tx_phase` | the model's transmitters start at the lane's computed phase (980 ps after the ckip source crossing), but with the model's code clk_d rises -18.0 (tt), -33.0 (ss) and -14.3 (ff) ps from the folded eye's centre on the long channel and -32.5 ps on the short channel at tt (clean-clone CI runs of e9d771a and 289aba3, the same figures, CTLE extracted); the slicers decide 16.1, 21.2 and 11.1 ps after the edge, so the decisions sit -1.8, -11.8 and -3.2 ps off (short -16.4 ps), of which 7.2 to 12.9 ps is the model's CTLE output leading the transistors' and up to 8 ps the static code's rounding; about 5 ps of that advance at tt is the clocked slicers' load (scripts/ctle_load.py), and a characterisation transient that took it in stopped at ss; three attempts in doc/notes/model-tx-phase.md |
 | Model and training | `lane_cpu_per_bit` | the lane's PRBS run costs 2.33 (tt), 2.25 (ss) and 2.76 (ff) CPU s a simulated bit and peaks at 1.92 GB, the whole bench 1,086, 1,055 and 1,265 CPU s (clean-clone CI run of e9d771a; 2.64, 2.53 and 3.03 CPU s a bit in that of 289aba3), against 2 s and 1 GB aimed at; the kit's binned model cards hold most of the memory at load; attempts recorded in doc/notes/rx_lane-runtime.md and doc/notes/ci-run-time.md (KLU, breakpoint-free sources, bypass and looser tolerances, a 5 ps and a 40 ps step, a slimmer trim DAC) leave device evaluation at about 4 Newton iterations a 10 ps point as the floor |
 | Clock path | `roam_clk_d_shift` | walking the monitor's roam in traffic from roam 0 to +16 and -16 moves clk_d by up to 12.3 ps at tt, 8.3 ps at ss and 24.3 ps at ff on the long channel and 19.8 ps on the short channel at tt (clean-clone CI run of 289aba3), right after monitor steps near a quadrant boundary, with no de errors in any walk; pi_mon shares the clk_inbuf outputs with pi_cdr |
 
