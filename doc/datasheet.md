@@ -312,7 +312,7 @@ best figure.
 | Crossed corners (crossings/saascan_crossings.toml, outside CI; doc/notes/crossed-corners.md) | `crossings_grid_threshold_step` | the monitor's largest threshold step at the CTLE output reads 6.54 mV at ff_hot_low and 6.14 mV at ss_passives_low against 6 mV, where the span grows to about +-182 to +-202 mV (grid on the crossings, CTLE extracted); 5.42 mV at ss_cold and 5.53 mV at ff_passives_high; it scales with vref |
 | Crossed corners (crossings/saascan_crossings.toml, outside CI; doc/notes/crossed-corners.md) | `crossings_clock_duty_cold` | the data clock's duty-cycle error reads 10.54 ps at ss_cold against the project's 10 ps (grid on the crossings, schematic clock path); 2.3 to 4.1 ps at the other three crossings |
 | Crossed corners (crossings/saascan_crossings.toml, outside CI; doc/notes/crossed-corners.md) | `crossings_grid_quadrant_settling` | at ss_cold the clock path's bias still moves clk_m at code 0 by 0.025 ps a period 24 periods after the wrap (0.86 ps against the grid's 1 ps tolerance), and codes timed 6 periods after a quadrant change read about 1.6 ps off (doc/notes/grid_pi-bias-settling-cold.md) |
-| Crossed corners (crossings/saascan_crossings.toml, outside CI; doc/notes/crossed-corners.md) | `crossings_slicer_retime_cold` | at ss_cold a rising de or do decision under about 1 mV reaches its retiming flip-flop's d at or after the 0.5 ns retiming edge (regeneration about 60 ps, hand probe in doc/notes/kickback-undecided-at-threshold.md), against the model's assumed 0.1 mV band; about 0.1 mV at ss_passives_low |
+| Crossed corners (crossings/saascan_crossings.toml, outside CI; doc/notes/crossed-corners.md) | `crossings_slicer_retime_cold` | at ss_cold a rising de or do decision under about 1 mV reaches its retiming flip-flop's d at or after the 0.5 ns retiming edge (regeneration about 60 ps, hand probe in doc/notes/kickback-undecided-at-threshold.md), against the model's assumed 0.1 mV band; about 0.1 mV at ss_passives_low; the model's estimate at ss parameters with a 1 mV band is unchanged at 0.3 UIpp (doc/notes/kickback-undecided-at-threshold.md) |
 | Crossed corners (crossings/saascan_crossings.toml, outside CI; doc/notes/crossed-corners.md) | `crossings_offset_trim_cold` | eo runs out of trim (-31) in mismatch sample 2 at ss_cold (residual 11.63 mV against 12 mV) and at ff_passives_high (7.73 mV) (offset on the crossings, two samples, CTLE extracted) |
 | Slicer trim range | `offset_trim_range` | in the clean-clone sign-off run on the drawn CTLE one trim search runs out, at ff sample 4 (do and eo at -31), where the bandgap's vref came out at 1.362 V; the residual still holds (worst 3.11, 2.09 and 2.85 mV at tt, ss and ff against 12 mV in the clean-clone CI run of 289aba3; the same sample runs out there) |
 | Bias | `bandgap_mismatch` | over mismatch draws at ff the bandgap's vref moves from 1.02 to 1.36 V (hand operating points of bias and CTLE at ff samples 1, 3, 4 and 5, and the offset bench's ff sample 4 in the clean-clone run), and the CTLE output common mode follows it to 1.50 V; no row holds vref or the common mode under mismatch yet |

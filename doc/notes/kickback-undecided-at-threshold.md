@@ -32,3 +32,22 @@ The lane retimes `de` at the falling edge of `clk_d`, 0.5 ns after the slicer's 
 | 0.17 to 0.21 mV | 535 / 595 ps | still the previous bit | | |
 
 At ss_cold the slicer regenerates with a time constant near 60 ps, against about 20 ps at ss_passives_low. A rising decision of `de` or `do` under about 1 mV therefore reaches `q` at or after its retiming edge at ss_cold, where the flip-flop sees a level between the rails or the previous bit, before its own setup time is counted. At ss_passives_low the same holds only under about 0.1 mV. The edge slicers are retimed 0.75 ns after their clock and have about 250 ps more. The model's metastability band is an assumed 0.1 mV half-width, which the ss_cold figure exceeds by about ten times.
+
+## Effect on the model's error-rate estimate
+The model takes the band as a coin toss for any decision within 0.1 mV of
+the threshold. No characterisation at ss_cold exists, so the model runner
+was run with the ss parameters of the `lane` bench (`signoff sim
+signoff/saascan.toml lane --corner ss`, CTLE extracted) twice, once as
+characterised and once with `slicer_meta_mv` set to 1.0 mV, on the jitter
+scenario at 1 MHz with the bench's noise (1.5 mV) and random jitter (2 ps),
+fixed seed, 450,304 bits each:
+
+| Band | 0.3 UIpp estimate | Smallest margin | 0.4 UIpp estimate | Smallest margin |
+|---|---|---|---|---|
+| 0.1 mV | 4.3e-203 | 63.1 mV | 2.8e-96 | 48.5 mV |
+| 1.0 mV | 4.3e-203 | 63.1 mV | 1.9e-79 | 44.2 mV |
+
+A band ten times wider leaves the estimate at the specification's 0.3 UIpp
+unchanged and far under 1e-12 at 0.4 UIpp. The band matters only where the
+eye is nearly shut, and then the eye's own errors dominate. This is a
+sensitivity of the model at ss parameters, not a figure at ss_cold.
