@@ -50,8 +50,9 @@ The figures below come from one `signoff run signoff/saascan.toml` in a
 clean-clone `.ci/run` of revision 289aba3 (report
 `build/signoff/saascan/report.json`). The commits after it change only
 this table, the datasheet, the plots, how the datasheet script shows a
-figure of a bench that simulates no process corner, and the figures quoted
-in `signoff/pending`, which now come from this run.
+figure of a bench that simulates no process corner, a note on the model's
+sensitivity to the slicers' metastability band, and the figures quoted in
+`signoff/pending`, which now come from this run.
 Every bench simulates the CTLE as the capacitance-only extraction of its
 drawn layout. The other analog blocks are transistor schematics with
 estimated wire loads, and the rows marked "model" come from the
