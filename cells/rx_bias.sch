@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-C {opin.sym} 5100 -200 0 0 {name=p1 lab=vbn}
-C {opin.sym} 5100 -80 0 0 {name=p2 lab=vref}
+C {opin.sym} 6700 -200 0 0 {name=p1 lab=vbn}
+C {opin.sym} 6700 -80 0 0 {name=p2 lab=vref}
 C {ipin.sym} -400 -160 0 0 {name=p3 lab=pd}
 C {iopin.sym} -400 -300 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -400 400 0 1 {name=p5 lab=vss}
@@ -16,13 +16,6 @@ N 980 -300 1220 -300 {}
 N 1220 -300 1420 -300 {}
 N 1420 -300 1620 -300 {}
 N 1620 -300 2420 -300 {}
-N 2420 -300 3200 -300 {}
-N 3200 -300 3400 -300 {}
-N 3400 -300 3600 -300 {}
-N 3600 -300 3720 -300 {}
-N 3720 -300 3900 -300 {}
-N 3900 -300 4580 -300 {}
-N 4580 -300 4900 -300 {}
 N -400 400 20 400 {}
 N 20 400 320 400 {}
 N 320 400 520 400 {}
@@ -37,15 +30,6 @@ N 2120 400 2420 400 {}
 N 2420 400 2560 400 {}
 N 2560 400 2720 400 {}
 N 2720 400 2880 400 {}
-N 2880 400 3200 400 {}
-N 3200 400 3500 400 {}
-N 3500 400 3900 400 {}
-N 3900 400 4040 400 {}
-N 4040 400 4200 400 {}
-N 4200 400 4360 400 {}
-N 4360 400 4580 400 {}
-N 4580 400 4740 400 {}
-N 4740 400 4900 400 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -220 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {logic inverter for pd} 40 -285 0 0 0.2 0.2 {}
 N 20 -300 20 -250 {}
@@ -179,168 +163,66 @@ C {lab_pin.sym} 2080 150 0 0 {name=l14 lab=pd}
 N 2120 60 2120 120 {}
 N 2120 150 2120 180 {}
 N 2120 180 2120 400 {}
-C {sky130_fd_pr/pnp_05v5.sym} 3880 300 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-T {unit emitter} 3770 290 0 0 0.2 0.2 {}
-N 3900 330 3900 360 {}
-N 3900 360 3900 400 {}
-N 3860 300 3860 360 {}
-N 3860 360 3900 360 {}
-N 3900 70 3900 270 {}
-C {lab_wire.sym} 3900 270 0 0 {name=l15 lab=qe1}
-C {sky130_fd_pr/pnp_05v5.sym} 3180 300 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
-T {8 units for VT ln 8 across R2} 2985 320 0 0 0.2 0.2 {}
-N 3200 330 3200 360 {}
-N 3200 360 3200 400 {}
-N 3160 300 3160 360 {}
-N 3160 360 3200 360 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 3200 100 0 0 {name=R2 W=1.41 L=3.0 model=res_xhigh_po spiceprefix=X mult=1}
-T {PTAT current of 12.5 uA} 3020 105 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3180 100 0 0 {name=l16 lab=vss}
-N 3200 130 3200 270 {}
-C {lab_wire.sym} 3200 270 0 0 {name=l17 lab=qe2}
-C {sky130_fd_pr/res_xhigh_po.sym} 3900 40 0 0 {name=R3 W=1.41 L=25.5 model=res_xhigh_po spiceprefix=X mult=1}
-T {ratio to R2 sets
-zero TC at 1.20 V} 3740 150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3880 40 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 3200 -60 0 0 {name=R4 W=1.41 L=25.5 model=res_xhigh_po spiceprefix=X mult=1}
-T {matched to R3} 3040 -55 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3180 -60 0 0 {name=l19 lab=vss}
-N 3200 -30 3200 70 {}
-C {lab_wire.sym} 3200 70 0 0 {name=l20 lab=nr}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3880 -220 0 0 {name=M16 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {PTAT source, LVT for headroom at 1.71 V} 3920 -285 0 0 0.2 0.2 {}
-N 3900 -300 3900 -250 {}
-N 3900 -220 3900 -250 {}
-N 3900 -190 3900 -80 {}
-N 3900 -80 3900 10 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3220 -220 0 1 {name=M17 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {matched to M16} 3110 -285 0 0 0.2 0.2 {}
-N 3200 -300 3200 -250 {}
-N 3200 -220 3200 -250 {}
-N 3200 -190 3200 -110 {}
-N 3200 -110 3200 -90 {}
-N 3200 -110 3320 -110 {}
-N 3320 -110 3320 60 {}
-N 3320 60 3360 60 {}
-C {lab_wire.sym} 3320 -110 0 0 {name=l21 lab=nb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4040 50 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-T {vref filter, gates
-only downstream} 4055 110 0 0 0.2 0.2 {}
-N 4040 -80 4040 20 {}
-N 4040 80 4040 400 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 260 0 0 {name=M18 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {quarter unit, 12.5 uA tail} 3520 310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3460 260 0 0 {name=l22 lab=vbn}
-N 3500 260 3500 290 {}
-N 3500 290 3500 400 {}
-N 3500 120 3500 230 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3380 60 0 0 {name=M19 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {long pair for low offset} 3240 160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3400 60 0 1 {name=l23 lab=vss}
-N 3400 90 3400 120 {}
-N 3400 120 3500 120 {}
-C {lab_wire.sym} 3400 120 0 0 {name=l24 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 3620 60 0 1 {name=M20 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {matched to M19} 3660 100 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3600 60 0 0 {name=l25 lab=vss}
-N 3600 90 3600 120 {}
-N 3500 120 3600 120 {}
-N 3900 -80 3680 -80 {}
-N 3680 -80 3680 60 {}
-N 3680 60 3640 60 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3420 -220 0 1 {name=M28 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {half of M16 at half its current} 3410 -285 0 0 0.2 0.2 {}
-N 3400 -300 3400 -250 {}
-N 3400 -220 3400 -250 {}
-N 3440 -220 3500 -220 {}
-N 3500 -220 3560 -220 {}
-N 3500 -220 3500 -150 {}
-N 3500 -150 3400 -150 {}
-N 3400 -190 3400 -150 {}
-N 3400 -150 3400 30 {}
-C {lab_wire.sym} 3500 -150 0 0 {name=l26 lab=od}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -220 0 0 {name=M29 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {matched to M28} 3620 -285 0 0 0.2 0.2 {}
-N 3600 -300 3600 -250 {}
-N 3600 -220 3600 -250 {}
-N 3600 -190 3600 -130 {}
-N 3600 -130 3600 30 {}
-N 3600 -130 3260 -130 {}
-N 3260 -130 3260 -220 {}
-N 3260 -220 3240 -220 {}
-C {lab_wire.sym} 3260 -130 0 0 {name=l27 lab=pg2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3720 -200 2 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-T {dominant pole of the loop} 3735 -110 0 0 0.2 0.2 {}
-N 3720 -300 3720 -230 {}
-N 3720 -170 3720 -130 {}
-N 3600 -130 3720 -130 {}
-N 3720 -130 3840 -130 {}
-N 3840 -130 3840 -220 {}
-N 3840 -220 3860 -220 {}
-N 3840 -130 4900 -130 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4560 -220 0 0 {name=M21 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {weak pull-up, about 1 uA} 4600 -285 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4540 -220 0 0 {name=l28 lab=pd}
-N 4580 -300 4580 -250 {}
-N 4580 -220 4580 -250 {}
-N 4580 -190 4580 120 {}
-N 4580 120 4580 170 {}
-C {lab_wire.sym} 4580 120 0 0 {name=l29 lab=su2}
-C {sky130_fd_pr/nfet_01v8.sym} 4560 200 0 0 {name=M22 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6160 -220 0 0 {name=M21 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak pull-up, about 1 uA} 6200 -285 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6140 -220 0 0 {name=l28 lab=pd}
+N 6180 -300 6180 -250 {}
+N 6180 -220 6180 -250 {}
+N 6180 -190 6180 120 {}
+N 6180 120 6180 170 {}
+C {lab_wire.sym} 6180 120 0 0 {name=l29 lab=su2}
+C {sky130_fd_pr/nfet_01v8.sym} 6160 200 0 0 {name=M22 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {outruns M21 well
-before vref is up} 4595 245 0 0 0.2 0.2 {}
-N 4580 200 4580 230 {}
-N 4580 230 4580 400 {}
-N 4360 -80 4500 -80 {}
-N 4500 -80 4500 200 {}
-N 4500 200 4540 200 {}
-N 4500 -80 5100 -80 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4880 200 0 0 {name=M23 L=12 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+before vref is up} 6195 245 0 0 0.2 0.2 {}
+N 6180 200 6180 230 {}
+N 6180 230 6180 400 {}
+N 5960 -80 6100 -80 {}
+N 6100 -80 6100 200 {}
+N 6100 200 6140 200 {}
+N 6100 -80 6700 -80 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6480 200 0 0 {name=M23 L=12 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {pulls the PTAT sources
 on gently to avoid
-overshoot} 4915 245 0 0 0.2 0.2 {}
-N 4740 120 4840 120 {}
-N 4840 120 4840 200 {}
-N 4840 200 4860 200 {}
-N 4900 200 4900 230 {}
-N 4900 230 4900 400 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4720 200 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+overshoot} 6515 245 0 0 0.2 0.2 {}
+N 6340 120 6440 120 {}
+N 6440 120 6440 200 {}
+N 6440 200 6460 200 {}
+N 6500 200 6500 230 {}
+N 6500 230 6500 400 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6320 200 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {hold start-up off
-in power-down} 4755 245 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4700 200 0 0 {name=l30 lab=pd}
-N 4580 120 4740 120 {}
-N 4740 120 4740 170 {}
-N 4740 200 4740 230 {}
-N 4740 230 4740 400 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4880 -220 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {power-down switch} 4920 -285 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4860 -220 0 0 {name=l31 lab=pdb}
-N 4900 -300 4900 -250 {}
-N 4900 -220 4900 -250 {}
-N 4900 -190 4900 -130 {}
-N 4900 -130 4900 170 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4340 50 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+in power-down} 6355 245 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6300 200 0 0 {name=l30 lab=pd}
+N 6180 120 6340 120 {}
+N 6340 120 6340 170 {}
+N 6340 200 6340 230 {}
+N 6340 230 6340 400 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6480 -220 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {power-down switch} 6520 -285 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6460 -220 0 0 {name=l31 lab=pdb}
+N 6500 -300 6500 -250 {}
+N 6500 -220 6500 -250 {}
+N 6500 -190 6500 -130 {}
+N 6500 -130 6500 170 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5940 50 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {power-down switch,
-vref off} 4375 95 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4320 50 0 0 {name=l32 lab=pd}
-N 4200 -80 4360 -80 {}
-N 4360 -80 4360 20 {}
-N 4360 50 4360 80 {}
-N 4360 80 4360 400 {}
+vref off} 5975 95 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5920 50 0 0 {name=l32 lab=pd}
+N 5800 -80 5960 -80 {}
+N 5960 -80 5960 20 {}
+N 5960 50 5960 80 {}
+N 5960 80 5960 400 {}
 C {capa.sym} 1960 150 0 0 {name=C3 m=1 value=20f footprint=1206 device="wire load estimate"}
 T {wire-load estimate,
 vbn routing 20 fF} 1975 210 0 0 0.2 0.2 {}
 N 1960 60 1960 120 {}
 N 1960 180 1960 400 {}
-C {capa.sym} 4200 50 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire load estimate"}
+C {capa.sym} 5800 50 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire load estimate"}
 T {wire-load estimate,
-vref routing 10 fF} 4215 110 0 0 0.2 0.2 {}
-N 4040 -80 4200 -80 {}
-N 4200 -80 4200 20 {}
-N 4200 80 4200 400 {}
-N 3900 -80 4040 -80 {}
-C {lab_wire.sym} 3900 -80 0 0 {name=l33 lab=vref}
-C {opin.sym} 5100 -160 0 0 {name=p6 lab=vbnc}
+vref routing 10 fF} 5815 110 0 0 0.2 0.2 {}
+N 5800 -80 5800 20 {}
+N 5800 80 5800 400 {}
+C {opin.sym} 6700 -160 0 0 {name=p6 lab=vbnc}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -220 0 0 {name=M30 L=2 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {copy of M7, 50 uA into the clock path's own unit} 2440 -285 0 0 0.2 0.2 {}
 N 1560 -100 2360 -100 {}
@@ -380,3 +262,180 @@ T {wire-load estimate,
 vbnc routing 20 fF} 2735 210 0 0 0.2 0.2 {}
 N 2720 60 2720 120 {}
 N 2720 180 2720 400 {}
+T {bandgap: sources on one gate, amplifier senses at the emitters} 2980 -390 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3020 -220 0 1 {name=M34 L=4 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {tail bias diode, wide
+for weak inversion} 2850 -285 0 0 0.2 0.2 {}
+N 3000 -300 3000 -250 {}
+N 3000 -250 3000 -220 {}
+N 3000 -190 3000 -160 {}
+N 3000 -160 3000 220 {}
+N 3000 -160 3080 -160 {}
+N 3080 -160 3080 -220 {}
+N 3040 -220 3080 -220 {}
+N 3080 -220 3160 -220 {}
+C {lab_wire.sym} 3080 -220 0 0 {name=lb1 lab=ptb}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 250 0 0 {name=M35 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {about 1 uA from vbn} 3020 300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2960 250 0 0 {name=lb2 lab=vbn}
+C {lab_pin.sym} 3000 250 0 1 {name=lb3 lab=vss}
+N 3000 280 3000 400 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 -220 0 0 {name=M18 L=4 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {tail, copy of M34: needs
+about 0.06 V at 1.71 V, -40 C} 3220 -285 0 0 0.2 0.2 {}
+N 3200 -300 3200 -250 {}
+N 3200 -250 3200 -220 {}
+N 3200 -190 3200 -150 {}
+N 3200 -150 3300 -150 {}
+N 3300 -150 3400 -150 {}
+N 3400 -150 3600 -150 {}
+C {lab_wire.sym} 3300 -150 0 0 {name=lb4 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3380 -120 0 0 {name=M19 L=8 W=24 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {pair, 384 um2 a side for
+about 0.5 mV offset} 3150 -60 0 0 0.2 0.2 {}
+N 3400 -150 3400 -120 {}
+N 3340 -120 3360 -120 {}
+C {lab_pin.sym} 3340 -120 0 0 {name=lb5 lab=qe1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3620 -120 0 1 {name=M20 L=8 W=24 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {matched to M19} 3640 -60 0 0 0.2 0.2 {}
+N 3600 -150 3600 -120 {}
+N 3640 -120 3660 -120 {}
+C {lab_pin.sym} 3660 -120 0 1 {name=lb6 lab=nr}
+C {sky130_fd_pr/nfet_01v8.sym} 3420 150 0 1 {name=M28 L=20 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {load, long so it adds
+little to the offset} 3180 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 150 0 0 {name=M29 L=20 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {matched to M28} 3620 210 0 0 0.2 0.2 {}
+N 3400 -90 3400 60 {}
+N 3400 60 3400 120 {}
+N 3400 60 3500 60 {}
+N 3500 60 3500 150 {}
+N 3440 150 3500 150 {}
+N 3500 150 3560 150 {}
+C {lab_wire.sym} 3500 60 0 0 {name=lb7 lab=od}
+N 3600 -90 3600 60 {}
+N 3600 60 3600 120 {}
+C {lab_wire.sym} 3600 60 0 0 {name=lb8 lab=oa}
+N 3400 180 3400 400 {}
+N 3600 180 3600 400 {}
+C {lab_pin.sym} 3400 150 0 1 {name=lb9 lab=vss}
+C {lab_pin.sym} 3600 150 0 1 {name=lb10 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3780 150 0 0 {name=M33 L=20 W=8 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ten loads at the loads' density,
+so the pair sits balanced;
+its gate is the dominant pole} 3830 200 0 0 0.2 0.2 {}
+N 3600 60 3700 60 {}
+N 3700 60 3700 150 {}
+N 3700 150 3760 150 {}
+N 3800 180 3800 400 {}
+C {lab_pin.sym} 3800 150 0 1 {name=lb11 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3820 -220 0 1 {name=M26 L=7 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {source diode, as M16} 3620 -285 0 0 0.2 0.2 {}
+N 3800 -300 3800 -250 {}
+N 3800 -250 3800 -220 {}
+N 3800 -190 3800 -130 {}
+N 3800 -130 3800 120 {}
+N 3800 -130 3880 -130 {}
+N 3880 -130 3880 -220 {}
+N 3840 -220 3880 -220 {}
+C {lab_wire.sym} 3880 -220 0 0 {name=lb12 lab=pg2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3960 -200 2 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {pg2 follows vdd} 3975 -150 0 0 0.2 0.2 {}
+N 3960 -300 3960 -230 {}
+N 3960 -170 3960 -130 {}
+N 3880 -130 3960 -130 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4180 -220 0 0 {name=M16 L=7 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {PTAT source, 98 um2 and
+0.3 V overdrive for matching} 4220 -285 0 0 0.2 0.2 {}
+N 4140 -220 4160 -220 {}
+C {lab_pin.sym} 4140 -220 0 0 {name=lb13 lab=pg2}
+N 4200 -300 4200 -250 {}
+N 4200 -250 4200 -220 {}
+N 4200 -190 4200 -80 {}
+C {lab_wire.sym} 4200 -80 0 0 {name=lb14 lab=vbg}
+C {sky130_fd_pr/res_high_po.sym} 4200 40 0 0 {name=R3 W=1.41 L=440 model=res_high_po spiceprefix=X mult=1}
+T {R3/R2 sets zero TC;
+high_po for matching} 3990 70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4180 40 0 0 {name=lb15 lab=vss}
+N 4200 -80 4200 10 {}
+N 4200 70 4200 270 {}
+C {lab_wire.sym} 4200 230 0 0 {name=lb16 lab=qe1}
+C {sky130_fd_pr/pnp_05v5.sym} 4180 300 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+T {unit emitter} 4070 290 0 0 0.2 0.2 {}
+N 4200 330 4200 360 {}
+N 4200 360 4200 400 {}
+N 4160 300 4160 360 {}
+N 4160 360 4200 360 {}
+N 4200 -80 4300 -80 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 4300 -50 0 0 {name=RA W=0.69 L=4.9 model=res_xhigh_po spiceprefix=X mult=1}
+T {sets vref 1.2 % below
+the bandgap} 4320 -100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4280 -50 0 0 {name=lb17 lab=vss}
+N 4300 -20 4300 20 {}
+N 4300 20 4300 70 {}
+C {lab_wire.sym} 4300 20 0 0 {name=lb18 lab=vref}
+C {sky130_fd_pr/res_xhigh_po.sym} 4300 100 0 0 {name=RB W=0.69 L=404.1 model=res_xhigh_po spiceprefix=X mult=1}
+T {about 1 uA} 4320 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4280 100 0 0 {name=lb19 lab=vss}
+N 4300 130 4300 400 {}
+N 4300 20 4440 20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4440 50 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {vref filter, gates
+only downstream} 4455 110 0 0 0.2 0.2 {}
+N 4440 80 4440 400 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4580 -220 0 0 {name=M17 L=7 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {matched to M16} 4620 -285 0 0 0.2 0.2 {}
+N 4540 -220 4560 -220 {}
+C {lab_pin.sym} 4540 -220 0 0 {name=lb20 lab=pg2}
+N 4600 -300 4600 -250 {}
+N 4600 -250 4600 -220 {}
+N 4600 -190 4600 -80 {}
+C {lab_wire.sym} 4600 -80 0 0 {name=lb21 lab=nb}
+C {sky130_fd_pr/res_high_po.sym} 4600 -10 0 0 {name=R4 W=1.41 L=440 model=res_high_po spiceprefix=X mult=1}
+T {keeps M17 at the
+drain voltage of M16} 4400 -190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4580 -10 0 0 {name=lb22 lab=vss}
+N 4600 -80 4600 -40 {}
+N 4600 20 4600 70 {}
+C {lab_wire.sym} 4600 70 0 0 {name=lb23 lab=nr}
+C {sky130_fd_pr/res_high_po.sym} 4600 100 0 0 {name=R2 W=1.41 L=90 model=res_high_po spiceprefix=X mult=1}
+T {PTAT current, 5 uA} 4620 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4580 100 0 0 {name=lb24 lab=vss}
+N 4600 130 4600 270 {}
+C {sky130_fd_pr/pnp_05v5.sym} 4580 300 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=48 spiceprefix=X}
+T {48 units, VT ln 48 across R2} 4620 290 0 0 0.2 0.2 {}
+N 4600 330 4600 360 {}
+N 4600 360 4600 400 {}
+N 4560 300 4560 360 {}
+N 4560 360 4600 360 {}
+N 4600 -80 4720 -80 {}
+N 4720 -80 4720 -40 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 4720 -10 0 0 {name=RC W=0.69 L=409 model=res_xhigh_po spiceprefix=X mult=1}
+T {copy of the divider's load} 4740 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4700 -10 0 0 {name=lb25 lab=vss}
+N 4720 20 4720 400 {}
+N 6400 -130 6500 -130 {}
+C {lab_pin.sym} 6400 -130 0 0 {name=lb26 lab=pg2}
+C {lab_wire.sym} 5800 -80 0 0 {name=lb27 lab=vref}
+N 2420 -300 3000 -300 {}
+N 3000 -300 3200 -300 {}
+N 3200 -300 3800 -300 {}
+N 3800 -300 3960 -300 {}
+N 3960 -300 4200 -300 {}
+N 4200 -300 4600 -300 {}
+N 4600 -300 6180 -300 {}
+N 6180 -300 6500 -300 {}
+N 2880 400 3000 400 {}
+N 3000 400 3400 400 {}
+N 3400 400 3600 400 {}
+N 3600 400 3800 400 {}
+N 3800 400 4200 400 {}
+N 4200 400 4300 400 {}
+N 4300 400 4440 400 {}
+N 4440 400 4600 400 {}
+N 4600 400 4720 400 {}
+N 4720 400 5800 400 {}
+N 5800 400 5960 400 {}
+N 5960 400 6180 400 {}
+N 6180 400 6340 400 {}
+N 6340 400 6500 400 {}
