@@ -41,10 +41,10 @@ vcka cka 0 {vdd}
 vckb ckb 0 0
 eckm ckm 0 vdd 0 0
 vcode code 0 0
-xde outp outn cka code code code code code code de deb vbn vdd vss slicer
-xdo outp outn ckb code code code code code code do dob vbn vdd vss slicer
-xee outp outn cka code code code code code code ee eeb vbn vdd vss slicer
-xeo outp outn ckb code code code code code code eo eob vbn vdd vss slicer
+xde outp outn cka code code code code code code de deb vbn vref vdd vss slicer
+xdo outp outn ckb code code code code code code do dob vbn vref vdd vss slicer
+xee outp outn cka code code code code code code ee eeb vbn vref vdd vss slicer
+xeo outp outn ckb code code code code code code eo eob vbn vref vdd vss slicer
 xmon outp outn ckm code code code code code code code code code code code code mon monb vbn vref vdd vss monitor
 
 * deserialiser flip-flop input plus wire on q, wire only on qb

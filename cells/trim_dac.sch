@@ -9,6 +9,7 @@ C {ipin.sym} -300 -200 0 0 {name=p1 lab=b[5:0]}
 C {opin.sym} 6460 -50 0 0 {name=p2 lab=outp}
 C {opin.sym} 6460 -10 0 0 {name=p3 lab=outn}
 C {ipin.sym} -300 200 0 0 {name=p4 lab=vbn}
+C {ipin.sym} -300 140 0 0 {name=p7 lab=vref}
 C {iopin.sym} -300 -440 0 1 {name=p5 lab=vdd}
 C {iopin.sym} -300 320 0 1 {name=p6 lab=vss}
 N -300 -440 120 -440 {}
@@ -98,10 +99,8 @@ N 5040 -160 5740 -160 {}
 N 5740 -160 5920 -160 {}
 N 5920 -160 6040 -160 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5720 220 0 0 {name=MR L=1 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {replica of the vbn diode
-at its current density} 5760 140 0 0 0.18 0.18 {}
-N 5440 150 5680 150 {}
-N 5680 150 5680 220 {}
+T {shunt, gate from the
+error amplifier} 5760 140 0 0 0.18 0.18 {}
 N 5680 220 5700 220 {}
 N 5740 -160 5740 190 {}
 N 5740 220 5740 250 {}
@@ -141,8 +140,8 @@ N 5600 90 5600 120 {}
 N 5600 120 5440 120 {}
 N 5440 120 5440 150 {}
 N 5440 150 5440 190 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5440 220 0 0 {name=RG L=172.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {divider ratio puts the outputs at 1.44 vgs} 5460 265 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5440 220 0 0 {name=RG L=1026.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {six sense units, so sense sits at 12/13 of the output level} 5460 265 0 0 0.18 0.18 {}
 C {lab_pin.sym} 5420 220 0 0 {name=l9 lab=vss}
 N 5440 250 5440 320 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5920 220 0 0 {name=CT model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
@@ -416,3 +415,53 @@ N 3720 -290 4080 -290 {}
 N 4080 -290 4080 0 {}
 N 4080 0 4100 0 {}
 C {lab_wire.sym} 4080 -290 0 0 {name=l65 lab=nb4}
+T {error amplifier: output level to 13/12 vref} 6620 -600 0 0 0.35 0.35 {}
+C {lab_wire.sym} 5680 220 0 0 {name=l210 lab=ctl}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6720 -340 0 1 {name=MOC L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror load} 6560 -420 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6880 -340 0 0 {name=MOD L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {matched to MOC} 6920 -420 0 0 0.18 0.18 {}
+N 6700 -440 6700 -370 {}
+N 6700 -370 6700 -340 {}
+N 6900 -440 6900 -370 {}
+N 6900 -370 6900 -340 {}
+N 6740 -340 6800 -340 {}
+N 6800 -340 6860 -340 {}
+N 6700 -310 6700 -250 {}
+N 6700 -250 6800 -250 {}
+N 6800 -250 6800 -340 {}
+N 6700 -250 6700 30 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6680 60 0 0 {name=MOA L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {error pair, long
+for offset} 6520 120 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6920 60 0 1 {name=MOB L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {matched to MOA} 6960 120 0 0 0.18 0.18 {}
+N 6640 60 6660 60 {}
+C {lab_pin.sym} 6640 60 0 0 {name=l220 lab=sense}
+N 6940 60 6960 60 {}
+C {lab_pin.sym} 6960 60 0 1 {name=l230 lab=vref}
+C {lab_pin.sym} 6700 60 0 1 {name=l240 lab=vss}
+C {lab_pin.sym} 6900 60 0 0 {name=l250 lab=vss}
+N 6900 -310 6900 -100 {}
+N 6900 -100 6900 30 {}
+C {lab_wire.sym} 6900 -100 0 0 {name=l260 lab=ctl}
+N 6700 90 6700 140 {}
+N 6700 140 6800 140 {}
+N 6800 140 6900 140 {}
+N 6900 90 6900 140 {}
+N 6800 140 6800 190 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6780 220 0 0 {name=MOE L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {smallest vbn mirror,
+5.25 uA tail} 6820 250 0 0 0.18 0.18 {}
+C {lab_pin.sym} 6760 220 0 0 {name=l270 lab=vbn}
+C {lab_pin.sym} 6800 220 0 1 {name=l280 lab=vss}
+N 6800 250 6800 320 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7040 -70 0 0 {name=CM model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {Miller compensation,
+about 1 pF} 7060 -20 0 0 0.18 0.18 {}
+N 6900 -100 7040 -100 {}
+N 7040 -40 7040 0 {}
+C {lab_pin.sym} 7040 0 0 1 {name=l290 lab=top}
+N 4420 -440 6700 -440 {}
+N 6700 -440 6900 -440 {}
+N 6280 320 6800 320 {}

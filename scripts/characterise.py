@@ -401,7 +401,7 @@ def dac_deck(workdir, header, vdd):
              "xbias vbn vref 0 vdd 0 vbnc rx_bias", f"vin in 0 {INPUT_COMMON}",
              *bit_sources("t", trims, vdd, DAC_START, DAC_DWELL),
              *bit_sources("h", thresholds, vdd, DAC_START, DAC_DWELL),
-             f"xslicer in in 0 {bus('t')} sq sqb vbn vdd 0 slicer",
+             f"xslicer in in 0 {bus('t')} sq sqb vbn vref vdd 0 slicer",
              f"xmon in in 0 {bus('t')} {bus('h')} mq mqb vbn vref vdd 0 monitor"]
     stop = DAC_START + len(thresholds) * DAC_DWELL
     return lines + control(DAC_PROBES, workdir / "dacs.dat", f"tran 10p {stop:g} 0 0.5n")
@@ -508,7 +508,7 @@ def comparator_deck(title, header, vdd, kind, trim, threshold, sources):
              f"vclk clk_src 0 pulse(0 {vdd:g} {CLOCK_DELAY:g} 40p 40p 460p 1n)", "rclk clk_src c 50",
              *sources, *static_bits("t", trim_bits(trim), vdd)]
     if kind == "slicer":
-        lines.append(f"xdut ip in c {bus('t')} q qb vbn vdd 0 slicer")
+        lines.append(f"xdut ip in c {bus('t')} q qb vbn vref vdd 0 slicer")
     else:
         lines += static_bits("h", threshold_bits(threshold), vdd)
         lines.append(f"xdut ip in c {bus('t')} {bus('h')} q qb vbn vref vdd 0 monitor")

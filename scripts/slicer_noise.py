@@ -287,7 +287,7 @@ def noise_deck(header, netlist, vdd, drain, output):
     """.noise of the input stage, clock high, drains held at the given level, differential input."""
     lines = ["* slicer input stage noise", f".include {header}", f".include {netlist}",
              *input_stage(netlist), "vdd vdd 0 {vdd}", "xbias vbn vref 0 vdd 0 vbnc rx_bias",
-             *trim_sources(vdd), "xtrim t5 t4 t3 t2 t1 t0 auxp auxn vbn vdd 0 trim_dac",
+             *trim_sources(vdd), "xtrim t5 t4 t3 t2 t1 t0 auxp auxn vbn vref vdd 0 trim_dac",
              f"vcm cm 0 {COMMON}", "vin ind 0 dc 0 ac 1", "ep inp cm ind 0 0.5", "en inn cm ind 0 -0.5",
              "vclk clk 0 {vdd}", "xin clk inp inn auxp auxn x y tail vdd 0 strongarm_input",
              f"vx x 0 {drain:.6f}", f"vy y 0 {drain:.6f}",
@@ -370,7 +370,7 @@ def bench_deck(header, netlist, line=None, noise=None):
               "rckb cksb ckab 50", "xckb ckab ckb vdd 0 clkbuf", f"cckb ckb 0 {RETIME_CLOCK_WIRE_F:.3g}"]
 
     # slicer and retiming flip-flop
-    lines += ["xdut dutp dutn ck t5 t4 t3 t2 t1 t0 q qb vbn vdd 0 slicer",
+    lines += ["xdut dutp dutn ck t5 t4 t3 t2 t1 t0 q qb vbn vref vdd 0 slicer",
               f"cq q 0 {Q_WIRE_F:.3g}", f"cqb qb 0 {QB_WIRE_F:.3g}",
               "xrt q ckb qr vdd 0 dff", "cqr qr 0 5f",
               ".nodeset v(q)={vdd} v(qr)={vdd}"]

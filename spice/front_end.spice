@@ -24,10 +24,10 @@ croutep outp vss 60f
 crouten outn vss 60f
 
 * data and edge slicers, and the monitor
-xde outp outn ck_de tde[5] tde[4] tde[3] tde[2] tde[1] tde[0] de deb vbn vdd vss slicer
-xdo outp outn ck_do tdo[5] tdo[4] tdo[3] tdo[2] tdo[1] tdo[0] do dob vbn vdd vss slicer
-xee outp outn ck_ee tee[5] tee[4] tee[3] tee[2] tee[1] tee[0] ee eeb vbn vdd vss slicer
-xeo outp outn ck_eo teo[5] teo[4] teo[3] teo[2] teo[1] teo[0] eo eob vbn vdd vss slicer
+xde outp outn ck_de tde[5] tde[4] tde[3] tde[2] tde[1] tde[0] de deb vbn vref vdd vss slicer
+xdo outp outn ck_do tdo[5] tdo[4] tdo[3] tdo[2] tdo[1] tdo[0] do dob vbn vref vdd vss slicer
+xee outp outn ck_ee tee[5] tee[4] tee[3] tee[2] tee[1] tee[0] ee eeb vbn vref vdd vss slicer
+xeo outp outn ck_eo teo[5] teo[4] teo[3] teo[2] teo[1] teo[0] eo eob vbn vref vdd vss slicer
 xmon outp outn ck_mon tm[5] tm[4] tm[3] tm[2] tm[1] tm[0] h[5] h[4] h[3] h[2] h[1] h[0] mon monb vbn vref vdd vss monitor
 
 * deserialiser flip-flop input plus wire on q, wire only on qb

@@ -35,10 +35,10 @@ croutep ctlep vss 60f
 crouten ctlen vss 60f
 
 * data and edge slicers
-xde ctlep ctlen clk_d tde[5] tde[4] tde[3] tde[2] tde[1] tde[0] de deb vbn vdd_slicers vss slicer
-xdo ctlep ctlen clk_db tdo[5] tdo[4] tdo[3] tdo[2] tdo[1] tdo[0] do dob vbn vdd_slicers vss slicer
-xee ctlep ctlen clk_e tee[5] tee[4] tee[3] tee[2] tee[1] tee[0] ee eeb vbn vdd_slicers vss slicer
-xeo ctlep ctlen clk_eb teo[5] teo[4] teo[3] teo[2] teo[1] teo[0] eo eob vbn vdd_slicers vss slicer
+xde ctlep ctlen clk_d tde[5] tde[4] tde[3] tde[2] tde[1] tde[0] de deb vbn vref vdd_slicers vss slicer
+xdo ctlep ctlen clk_db tdo[5] tdo[4] tdo[3] tdo[2] tdo[1] tdo[0] do dob vbn vref vdd_slicers vss slicer
+xee ctlep ctlen clk_e tee[5] tee[4] tee[3] tee[2] tee[1] tee[0] ee eeb vbn vref vdd_slicers vss slicer
+xeo ctlep ctlen clk_eb teo[5] teo[4] teo[3] teo[2] teo[1] teo[0] eo eob vbn vref vdd_slicers vss slicer
 
 * eye monitor
 xmon ctlep ctlen clk_m tm[5] tm[4] tm[3] tm[2] tm[1] tm[0] h[5] h[4] h[3] h[2] h[1] h[0] mon monb vbn vref vdd_slicers vss monitor
