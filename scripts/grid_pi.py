@@ -213,8 +213,8 @@ def deck(header, netlist, schedule):
         "Xbias vbn vref 0 vdd_load 0 vbnc rx_bias",
         # starting guesses only: from an all-zero guess the bandgap's operating point at ff
         # passes through a singular gmin step at the xhigh-poly resistor
-        ".nodeset v(vbn)=0.9 v(vbnc)=0.9 v(vref)=1.2 v(xbias.nb)=1.2 v(xbias.nb1)=0.9 v(xbias.tail)=0.43",
-        ".nodeset v(xbias.pg)={vdd-0.95} v(xbias.pg2)={vdd-0.95} v(xbias.od)={vdd-0.9}",
+        ".nodeset v(vbn)=0.9 v(vbnc)=0.9 v(vref)=1.2 v(xbias.nb)=1.2 v(xbias.nb1)=0.9 v(xbias.tail)=1.2",
+        ".nodeset v(xbias.pg)={vdd-0.95} v(xbias.pg2)={vdd-1.3} v(xbias.od)=0.62 v(xbias.oa)=0.62",
         "",
         "* line at its common mode, CTLE and the five slicers it drives",
         f"Vline line 0 {LINE_VCM}",
