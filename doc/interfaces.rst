@@ -21,8 +21,10 @@ steps and the clock ripple then stay off ``vbn``. With the clocks running,
 the ``grid`` bench prints the ripple on both lines and on the CTLE tail
 current. ``rx_bias`` has the ports ``vbn vref pd vdd vss vbnc``.
 
-``vref`` is the bandgap-derived reference of ``rx_bias``: 1.20 V nominal,
-within 3 % over PVT, for gate loads only.
+``vref`` is the bandgap-derived reference of ``rx_bias``: 1.197 V nominal
+(tt, 1.8 V, 27 C), within 3 % over PVT and mismatch, for gate loads only.
+The ``bias`` bench holds it there under ten mismatch samples at both supply
+and temperature ends of every corner.
 
 ``pd`` powers the bias down when high. The lane ties it low.
 
@@ -51,24 +53,33 @@ stays high, and the other way round below the threshold.
 by one inverter. The slicer ties ``s`` to ``outn`` and ``r`` to ``outp``,
 so ``q`` is high when the input was above the threshold.
 
-Neither DAC follows the CTLE's output common mode. ``thr_dac`` servoes
-its loads to 13/12 of ``vref``, and ``trim_dac`` servoes its outputs to
-1.44 times the gate voltage of a replica of the ``vbn`` diode. Both aim at
-1.30 V. The ``ctle`` bench of the sign-off run prints them at code zero
-with the CTLE output beside them (DACs schematic, CTLE extracted, from the
-clean-clone CI run):
+Both DACs follow the CTLE's output level. Each servoes its outputs to 13/12
+of ``vref``, the level that the CTLE's own servo aims at. ``thr_dac`` does it
+with its reference string and a regulator on its loads. ``trim_dac`` senses
+its output level through a divider at 12/13 and drives its shunt device from
+an error amplifier against ``vref``, so it has the ports
+``b[5:0] outp outn vbn vref vdd vss``, and ``slicer`` passes ``vref`` on
+after ``vbn``. The ``ctle`` bench prints both at code zero with the CTLE
+output beside them (DACs schematic, CTLE extracted,
+``signoff sim signoff/saascan.toml ctle --corner tt,ss,ff`` at revision
+1709f96):
 
 ======  ==============  ==============  ================
 Corner  ``trim_dac``    ``thr_dac``     CTLE output
 ======  ==============  ==============  ================
-tt      1.310 V         1.298 V         1.316 V
-ss      1.326 V         1.281 V         1.294 V
-ff      1.290 V         1.301 V         1.306 V
+tt      1.291 V         1.290 V         1.308 V
+ss      1.284 V         1.280 V         1.293 V
+ff      1.289 V         1.291 V         1.296 V
 ======  ==============  ==============  ================
 
-At code zero every bit of ``trim_dac`` is sunk from the top of its loads, and
-the output common mode moves by up to 18 mV towards full scale at ss
-(``doc/notes/trim_dac-shared-sign-pair.md``).
+The CTLE sits above the DACs because its servo has an offset of its own, 0 to
+15 mV depending mostly on temperature (``doc/notes/ctle-servo-offset-temperature.md``).
+
+At code zero every bit of ``trim_dac`` is sunk from the top of its loads. A
+code step moves the bits' current into one load, and the output common mode
+dips by up to about 75 mV before the error amplifier restores it within about
+0.5 us (a step of 24 units in a transient of the DAC alone, schematic). The
+settled common mode no longer depends on the code.
 
 The auxiliary pairs are wired crosswise, so a positive ``auxp - auxn`` or
 ``thrp - thrn`` raises the threshold, and both DACs drive ``outp`` above
