@@ -262,179 +262,181 @@ T {wire-load estimate,
 vbnc routing 20 fF} 2735 210 0 0 0.2 0.2 {}
 N 2720 60 2720 120 {}
 N 2720 180 2720 400 {}
-T {bandgap: sources on one gate, amplifier senses at the emitters} 2980 -390 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3020 -220 0 1 {name=M34 L=4 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {bandgap: sources on one gate, amplifier senses at the emitters} 3180 -390 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3220 -220 0 1 {name=M34 L=4 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {tail bias diode, wide
-for weak inversion} 2850 -285 0 0 0.2 0.2 {}
-N 3000 -300 3000 -250 {}
-N 3000 -250 3000 -220 {}
-N 3000 -190 3000 -160 {}
-N 3000 -160 3000 220 {}
-N 3000 -160 3080 -160 {}
-N 3080 -160 3080 -220 {}
-N 3040 -220 3080 -220 {}
-N 3080 -220 3160 -220 {}
-C {lab_wire.sym} 3080 -220 0 0 {name=lb1 lab=ptb}
-C {sky130_fd_pr/nfet_01v8.sym} 2980 250 0 0 {name=M35 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {about 1 uA from vbn} 3020 300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2960 250 0 0 {name=lb2 lab=vbn}
-C {lab_pin.sym} 3000 250 0 1 {name=lb3 lab=vss}
-N 3000 280 3000 400 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 -220 0 0 {name=M18 L=4 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {tail, copy of M34: needs
-about 0.06 V at 1.71 V, -40 C} 3220 -285 0 0 0.2 0.2 {}
+for weak inversion} 3050 -285 0 0 0.2 0.2 {}
 N 3200 -300 3200 -250 {}
 N 3200 -250 3200 -220 {}
-N 3200 -190 3200 -150 {}
-N 3200 -150 3300 -150 {}
-N 3300 -150 3400 -150 {}
-N 3400 -150 3600 -150 {}
-C {lab_wire.sym} 3300 -150 0 0 {name=lb4 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3380 -120 0 0 {name=M19 L=8 W=24 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 3200 -190 3200 -160 {}
+N 3200 -160 3200 220 {}
+N 3200 -160 3280 -160 {}
+N 3280 -160 3280 -220 {}
+N 3240 -220 3280 -220 {}
+N 3280 -220 3360 -220 {}
+C {lab_wire.sym} 3280 -220 0 0 {name=lb1 lab=ptb}
+C {sky130_fd_pr/nfet_01v8.sym} 3180 250 0 0 {name=M35 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {about 1 uA from vbn} 3220 300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3160 250 0 0 {name=lb2 lab=vbn}
+C {lab_pin.sym} 3200 250 0 1 {name=lb3 lab=vss}
+N 3200 280 3200 400 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3380 -220 0 0 {name=M18 L=4 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {tail, copy of M34: needs
+about 0.06 V at 1.71 V, -40 C} 3420 -285 0 0 0.2 0.2 {}
+N 3400 -300 3400 -250 {}
+N 3400 -250 3400 -220 {}
+N 3400 -190 3400 -150 {}
+N 3400 -150 3500 -150 {}
+N 3500 -150 3600 -150 {}
+N 3600 -150 3800 -150 {}
+C {lab_wire.sym} 3500 -150 0 0 {name=lb4 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -120 0 0 {name=M19 L=8 W=24 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {pair, 384 um2 a side for
-about 0.5 mV offset} 3150 -60 0 0 0.2 0.2 {}
-N 3400 -150 3400 -120 {}
-N 3340 -120 3360 -120 {}
-C {lab_pin.sym} 3340 -120 0 0 {name=lb5 lab=qe1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3620 -120 0 1 {name=M20 L=8 W=24 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {matched to M19} 3640 -60 0 0 0.2 0.2 {}
+about 0.5 mV offset} 3240 -60 0 0 0.2 0.2 {}
 N 3600 -150 3600 -120 {}
-N 3640 -120 3660 -120 {}
-C {lab_pin.sym} 3660 -120 0 1 {name=lb6 lab=nr}
-C {sky130_fd_pr/nfet_01v8.sym} 3420 150 0 1 {name=M28 L=20 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {load, long so it adds
-little to the offset} 3180 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3580 150 0 0 {name=M29 L=20 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {matched to M28} 3620 210 0 0 0.2 0.2 {}
-N 3400 -90 3400 60 {}
-N 3400 60 3400 120 {}
-N 3400 60 3500 60 {}
-N 3500 60 3500 150 {}
-N 3440 150 3500 150 {}
-N 3500 150 3560 150 {}
-C {lab_wire.sym} 3500 60 0 0 {name=lb7 lab=od}
+N 3540 -120 3560 -120 {}
+C {lab_pin.sym} 3540 -120 0 0 {name=lb5 lab=qe1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3820 -120 0 1 {name=M20 L=8 W=24 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {as M19} 3840 -60 0 0 0.2 0.2 {}
+N 3800 -150 3800 -120 {}
+N 3840 -120 3860 -120 {}
+C {lab_pin.sym} 3860 -120 0 1 {name=lb6 lab=nr}
+C {sky130_fd_pr/nfet_01v8.sym} 3620 150 0 1 {name=M28 L=20 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {long load,
+low offset share} 3390 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3780 150 0 0 {name=M29 L=20 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as M28} 3820 210 0 0 0.2 0.2 {}
 N 3600 -90 3600 60 {}
 N 3600 60 3600 120 {}
-C {lab_wire.sym} 3600 60 0 0 {name=lb8 lab=oa}
-N 3400 180 3400 400 {}
-N 3600 180 3600 400 {}
-C {lab_pin.sym} 3400 150 0 1 {name=lb9 lab=vss}
-C {lab_pin.sym} 3600 150 0 1 {name=lb10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3780 150 0 0 {name=M33 L=20 W=8 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {ten loads at the loads' density,
-so the pair sits balanced;
-its gate is the dominant pole} 3830 200 0 0 0.2 0.2 {}
 N 3600 60 3700 60 {}
 N 3700 60 3700 150 {}
+N 3640 150 3700 150 {}
 N 3700 150 3760 150 {}
+C {lab_wire.sym} 3700 60 0 0 {name=lb7 lab=od}
+N 3800 -90 3800 60 {}
+N 3800 60 3800 120 {}
+C {lab_wire.sym} 3800 60 0 0 {name=lb8 lab=oa}
+N 3600 180 3600 400 {}
 N 3800 180 3800 400 {}
-C {lab_pin.sym} 3800 150 0 1 {name=lb11 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3820 -220 0 1 {name=M26 L=7 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {source diode, as M16} 3620 -285 0 0 0.2 0.2 {}
-N 3800 -300 3800 -250 {}
-N 3800 -250 3800 -220 {}
-N 3800 -190 3800 -130 {}
-N 3800 -130 3800 120 {}
-N 3800 -130 3880 -130 {}
-N 3880 -130 3880 -220 {}
-N 3840 -220 3880 -220 {}
-C {lab_wire.sym} 3880 -220 0 0 {name=lb12 lab=pg2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3960 -200 2 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-T {pg2 follows vdd} 3975 -150 0 0 0.2 0.2 {}
-N 3960 -300 3960 -230 {}
-N 3960 -170 3960 -130 {}
-N 3880 -130 3960 -130 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4180 -220 0 0 {name=M16 L=7 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3600 150 0 1 {name=lb9 lab=vss}
+C {lab_pin.sym} 3800 150 0 1 {name=lb10 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3980 150 0 0 {name=M33 L=20 W=8 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ten loads at their
+density, so the pair
+sits balanced; its gate
+is the dominant pole} 4030 190 0 0 0.2 0.2 {}
+N 3800 60 3900 60 {}
+N 3900 60 3900 150 {}
+N 3900 150 3960 150 {}
+N 4000 180 4000 400 {}
+C {lab_pin.sym} 4000 150 0 1 {name=lb11 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4020 -220 0 1 {name=M26 L=7 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {source diode, as M16} 3820 -285 0 0 0.2 0.2 {}
+N 4000 -300 4000 -250 {}
+N 4000 -250 4000 -220 {}
+N 4000 -190 4000 -130 {}
+N 4000 -130 4000 120 {}
+N 4000 -130 4080 -130 {}
+N 4080 -130 4080 -220 {}
+N 4040 -220 4080 -220 {}
+C {lab_wire.sym} 4080 -220 0 0 {name=lb12 lab=pg2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4160 -200 2 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {pg2 follows vdd} 4175 -150 0 0 0.2 0.2 {}
+N 4160 -300 4160 -230 {}
+N 4160 -170 4160 -130 {}
+N 4080 -130 4160 -130 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4380 -220 0 0 {name=M16 L=7 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {PTAT source, 98 um2 and
-0.3 V overdrive for matching} 4220 -285 0 0 0.2 0.2 {}
-N 4140 -220 4160 -220 {}
-C {lab_pin.sym} 4140 -220 0 0 {name=lb13 lab=pg2}
-N 4200 -300 4200 -250 {}
-N 4200 -250 4200 -220 {}
-N 4200 -190 4200 -80 {}
-C {lab_wire.sym} 4200 -80 0 0 {name=lb14 lab=vbg}
-C {sky130_fd_pr/res_high_po.sym} 4200 40 0 0 {name=R3 W=1.41 L=440 model=res_high_po spiceprefix=X mult=1}
+0.3 V overdrive for matching} 4420 -285 0 0 0.2 0.2 {}
+N 4340 -220 4360 -220 {}
+C {lab_pin.sym} 4340 -220 0 0 {name=lb13 lab=pg2}
+N 4400 -300 4400 -250 {}
+N 4400 -250 4400 -220 {}
+N 4400 -190 4400 -80 {}
+C {lab_wire.sym} 4400 -80 0 0 {name=lb14 lab=vbg}
+C {sky130_fd_pr/res_high_po.sym} 4400 40 0 0 {name=R3 W=1.41 L=440 model=res_high_po spiceprefix=X mult=1}
 T {R3/R2 sets zero TC;
-high_po for matching} 3990 70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4180 40 0 0 {name=lb15 lab=vss}
-N 4200 -80 4200 10 {}
-N 4200 70 4200 270 {}
-C {lab_wire.sym} 4200 230 0 0 {name=lb16 lab=qe1}
-C {sky130_fd_pr/pnp_05v5.sym} 4180 300 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-T {unit emitter} 4070 290 0 0 0.2 0.2 {}
-N 4200 330 4200 360 {}
-N 4200 360 4200 400 {}
-N 4160 300 4160 360 {}
-N 4160 360 4200 360 {}
-N 4200 -80 4300 -80 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 4300 -50 0 0 {name=RA W=0.69 L=4.9 model=res_xhigh_po spiceprefix=X mult=1}
+high_po for matching} 4190 70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4380 40 0 0 {name=lb15 lab=vss}
+N 4400 -80 4400 10 {}
+N 4400 70 4400 270 {}
+C {lab_wire.sym} 4400 230 0 0 {name=lb16 lab=qe1}
+C {sky130_fd_pr/pnp_05v5.sym} 4380 300 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+T {unit emitter} 4260 360 0 0 0.2 0.2 {}
+N 4400 330 4400 360 {}
+N 4400 360 4400 400 {}
+N 4360 300 4360 360 {}
+N 4360 360 4400 360 {}
+N 4400 -80 4500 -80 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 4500 -50 0 0 {name=RA W=0.69 L=4.9 model=res_xhigh_po spiceprefix=X mult=1}
 T {sets vref 1.2 % below
-the bandgap} 4320 -100 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4280 -50 0 0 {name=lb17 lab=vss}
-N 4300 -20 4300 20 {}
-N 4300 20 4300 70 {}
-C {lab_wire.sym} 4300 20 0 0 {name=lb18 lab=vref}
-C {sky130_fd_pr/res_xhigh_po.sym} 4300 100 0 0 {name=RB W=0.69 L=404.1 model=res_xhigh_po spiceprefix=X mult=1}
-T {about 1 uA} 4320 140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4280 100 0 0 {name=lb19 lab=vss}
-N 4300 130 4300 400 {}
-N 4300 20 4440 20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4440 50 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+the bandgap} 4520 -100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4480 -50 0 0 {name=lb17 lab=vss}
+N 4500 -20 4500 20 {}
+N 4500 20 4500 70 {}
+C {lab_wire.sym} 4500 20 0 0 {name=lb18 lab=vref}
+C {sky130_fd_pr/res_xhigh_po.sym} 4500 100 0 0 {name=RB W=0.69 L=404.1 model=res_xhigh_po spiceprefix=X mult=1}
+T {about 1 uA} 4520 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4480 100 0 0 {name=lb19 lab=vss}
+N 4500 130 4500 400 {}
+N 4500 20 4640 20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4640 50 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {vref filter, gates
-only downstream} 4455 110 0 0 0.2 0.2 {}
-N 4440 80 4440 400 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4580 -220 0 0 {name=M17 L=7 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {matched to M16} 4620 -285 0 0 0.2 0.2 {}
-N 4540 -220 4560 -220 {}
-C {lab_pin.sym} 4540 -220 0 0 {name=lb20 lab=pg2}
-N 4600 -300 4600 -250 {}
-N 4600 -250 4600 -220 {}
-N 4600 -190 4600 -80 {}
-C {lab_wire.sym} 4600 -80 0 0 {name=lb21 lab=nb}
-C {sky130_fd_pr/res_high_po.sym} 4600 -10 0 0 {name=R4 W=1.41 L=440 model=res_high_po spiceprefix=X mult=1}
-T {keeps M17 at the
-drain voltage of M16} 4400 -190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4580 -10 0 0 {name=lb22 lab=vss}
-N 4600 -80 4600 -40 {}
-N 4600 20 4600 70 {}
-C {lab_wire.sym} 4600 70 0 0 {name=lb23 lab=nr}
-C {sky130_fd_pr/res_high_po.sym} 4600 100 0 0 {name=R2 W=1.41 L=90 model=res_high_po spiceprefix=X mult=1}
-T {PTAT current, 5 uA} 4620 140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4580 100 0 0 {name=lb24 lab=vss}
-N 4600 130 4600 270 {}
-C {sky130_fd_pr/pnp_05v5.sym} 4580 300 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=48 spiceprefix=X}
-T {48 units, VT ln 48 across R2} 4620 290 0 0 0.2 0.2 {}
-N 4600 330 4600 360 {}
-N 4600 360 4600 400 {}
-N 4560 300 4560 360 {}
-N 4560 360 4600 360 {}
-N 4600 -80 4720 -80 {}
-N 4720 -80 4720 -40 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 4720 -10 0 0 {name=RC W=0.69 L=409 model=res_xhigh_po spiceprefix=X mult=1}
-T {copy of the divider's load} 4740 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4700 -10 0 0 {name=lb25 lab=vss}
-N 4720 20 4720 400 {}
+only downstream} 4655 110 0 0 0.2 0.2 {}
+N 4640 80 4640 400 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4780 -220 0 0 {name=M17 L=7 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {matched to M16} 4820 -285 0 0 0.2 0.2 {}
+N 4740 -220 4760 -220 {}
+C {lab_pin.sym} 4740 -220 0 0 {name=lb20 lab=pg2}
+N 4800 -300 4800 -250 {}
+N 4800 -250 4800 -220 {}
+N 4800 -190 4800 -80 {}
+C {lab_wire.sym} 4800 -80 0 0 {name=lb21 lab=nb}
+C {sky130_fd_pr/res_high_po.sym} 4800 -10 0 0 {name=R4 W=1.41 L=440 model=res_high_po spiceprefix=X mult=1}
+T {as R3, so M17 sees
+the drain voltage of M16} 4820 -30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4780 -10 0 0 {name=lb22 lab=vss}
+N 4800 -80 4800 -40 {}
+N 4800 20 4800 70 {}
+C {lab_wire.sym} 4800 70 0 0 {name=lb23 lab=nr}
+C {sky130_fd_pr/res_high_po.sym} 4800 100 0 0 {name=R2 W=1.41 L=90 model=res_high_po spiceprefix=X mult=1}
+T {PTAT current, 5 uA} 4820 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4780 100 0 0 {name=lb24 lab=vss}
+N 4800 130 4800 270 {}
+C {sky130_fd_pr/pnp_05v5.sym} 4780 300 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=48 spiceprefix=X}
+T {48 units, VT ln 48 across R2} 4820 290 0 0 0.2 0.2 {}
+N 4800 330 4800 360 {}
+N 4800 360 4800 400 {}
+N 4760 300 4760 360 {}
+N 4760 360 4800 360 {}
+N 4800 -80 5120 -80 {}
+N 5120 -80 5120 -40 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 5120 -10 0 0 {name=RC W=0.69 L=409 model=res_xhigh_po spiceprefix=X mult=1}
+T {copy of the
+divider's load} 5140 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5100 -10 0 0 {name=lb25 lab=vss}
+N 5120 20 5120 400 {}
 N 6400 -130 6500 -130 {}
 C {lab_pin.sym} 6400 -130 0 0 {name=lb26 lab=pg2}
 C {lab_wire.sym} 5800 -80 0 0 {name=lb27 lab=vref}
-N 2420 -300 3000 -300 {}
-N 3000 -300 3200 -300 {}
-N 3200 -300 3800 -300 {}
-N 3800 -300 3960 -300 {}
-N 3960 -300 4200 -300 {}
-N 4200 -300 4600 -300 {}
-N 4600 -300 6180 -300 {}
+N 2420 -300 3200 -300 {}
+N 3200 -300 3400 -300 {}
+N 3400 -300 4000 -300 {}
+N 4000 -300 4160 -300 {}
+N 4160 -300 4400 -300 {}
+N 4400 -300 4800 -300 {}
+N 4800 -300 6180 -300 {}
 N 6180 -300 6500 -300 {}
-N 2880 400 3000 400 {}
-N 3000 400 3400 400 {}
-N 3400 400 3600 400 {}
+N 2880 400 3200 400 {}
+N 3200 400 3600 400 {}
 N 3600 400 3800 400 {}
-N 3800 400 4200 400 {}
-N 4200 400 4300 400 {}
-N 4300 400 4440 400 {}
-N 4440 400 4600 400 {}
-N 4600 400 4720 400 {}
-N 4720 400 5800 400 {}
+N 3800 400 4000 400 {}
+N 4000 400 4400 400 {}
+N 4400 400 4500 400 {}
+N 4500 400 4640 400 {}
+N 4640 400 4800 400 {}
+N 4800 400 5120 400 {}
+N 5120 400 5800 400 {}
 N 5800 400 5960 400 {}
 N 5960 400 6180 400 {}
 N 6180 400 6340 400 {}
