@@ -19,10 +19,11 @@ FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "no suc
 PAUSE_LINES = ("doanalyses:", "tran simulation interrupted", "simulation interrupted")
 
 # A Newton step of an operating point can overflow a poly resistor's body expression ("out of
-# range for ^"). ngspice then falls back to gmin or source stepping, so the message passes when
-# such a fallback completes later in the same output.
+# range for ^"). ngspice then falls back to gmin or source stepping, and after those to a
+# transient from zero, so the message passes when such a fallback completes later in the same
+# output.
 RETRIED = "out of range for"
-RECOVERED = "stepping completed"
+RECOVERED = ("stepping completed", "transient op finished successfully")
 
 START_COMMANDS = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8")
 
@@ -38,7 +39,7 @@ def failures(text, tolerate=(), paused=False):
     """
     bad = []
     stopped = paused and "condition met: stop" in text.lower()
-    recovered = text.lower().rfind(RECOVERED)
+    recovered = max(text.lower().rfind(mark) for mark in RECOVERED)
     position = 0
     for line in text.splitlines(keepends=True):
         start, position = position, position + len(line)

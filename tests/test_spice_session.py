@@ -164,6 +164,18 @@ def test_overflow_passes_only_before_a_completed_fallback():
     assert failures(done + overflow) == ["Error: 5.1e+230, 2 out of range for ^"]
 
 
+def test_overflow_passes_before_a_completed_transient_op():
+    overflow = "Error: 5.19e+171, 2 out of range for ^\n    in line b.x.brbody\n"
+    stepping = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+    assert failures(stepping.replace("Warning: source stepping failed\n", "") + overflow
+                    + "Warning: source stepping failed\nNote: Transient op started\n"
+                    + "Note: Transient op finished successfully\n") == []
+    assert failures(overflow + stepping + "Error: Transient op failed, timestep too small\n") == [
+        "Error: 5.19e+171, 2 out of range for ^", "Error: Transient op failed, timestep too small"]
+    assert failures("Note: Transient op finished successfully\n" + overflow) == [
+        "Error: 5.19e+171, 2 out of range for ^"]
+
+
 def test_check_rails_passes_a_sound_point():
     table = {"v(xfe.xbias.nb)": np.array([1.26, 1.25]), "v(vref)": np.array([1.26, 1.26])}
     check_rails(table, ("v(xfe.xbias.nb)", "v(vref)"), 1.89)
