@@ -15,7 +15,7 @@ The offset peaks near room temperature, as the bandgap's own curvature does, so 
 Under the bias rows' fixed-seed samples the common mode spreads 7 to 13 mV (1 sigma) over the corners and ends while `vref` spreads 4.4 to 4.8 mV, so up to about 12 mV comes from the CTLE's own servo (its OTA pair and the replica against the stage). That is the largest term in the common mode's budget.
 
 ## Hot and low supply
-At 105 °C and 1.71 V the common mode falls to 1.207 to 1.244 V at ff and 1.245 to 1.277 V at tt, with `vref` in place. In a rerun of ff sample 10 with the CTLE's inner nets printed, both top nodes sat at 1.658 V, 51 mV under `vdd`, and the bleed gates at 0.45 V, so the servo had no range left. The ff_hot_low crossing showed the same limit (1.230 V) with the old bandgap.
+At 105 °C and 1.71 V the common mode falls to 1.207 to 1.244 V at ff and 1.245 to 1.277 V at tt, with `vref` in place. In a rerun of ff sample 10 with the CTLE's inner nets printed, both top nodes sat at 1.658 V, 51 mV under `vdd`, and the bleed gates at 0.45 V, so the servo had no range left. The CTLE draws 4.21 mA at ff, 105 °C, 1.71 V against 2.81 mA at ff, -40 °C, 1.89 V (`signoff sim signoff/saascan.toml ctle --corner ff --at vdd=1.71 --at temp=105`), because the constant-gm bias raises its current as the mobility falls, and a low resistor corner raises it further. The load drop grows with it until the top nodes reach `vdd`. The crossings show the same limit (1.229 V at ff_hot_low, 1.232 V at ss_passives_low), as they did with the old bandgap (1.230 and 1.232 V).
 
 ## Status
-Open. The fix is in the CTLE: a servo amplifier and replica matched well enough to hold its share to about 5 mV, and a replica that tracks the stage over temperature. The CTLE is drawn, so the change has to go into `layout/ctle.tcl` as well.
+Open. A tail current that follows vref over the load resistor would hold the load drop, but it would also move the CTLE's gain and peaking at ss, so it needs the whole lane run again. The centring fix is in the CTLE: a servo amplifier and replica matched well enough to hold its share to about 5 mV, and a replica that tracks the stage over temperature. The CTLE is drawn, so the change has to go into `layout/ctle.tcl` as well.
