@@ -50,3 +50,5 @@ All figures below are from `signoff sim signoff/saascan.toml bias --corner tt,ss
 `vref` stays within 1.182 to 1.206 V, -1.3 % to +0.8 % of its nominal, at all 120 points. The tail keeps at least 0.049 V above what it needs (ss, 1.71 V, -40 °C), against the row's 0.02 V. The CTLE's common mode misses 1.26 V at 105 °C and 1.71 V, at ff in every sample and at tt in two. There the CTLE's top nodes sit 51 mV under `vdd` with the servo's bleed devices fully on, so the level is the CTLE's limit and not `vref` (`doc/notes/ctle-servo-offset-temperature.md`). Every other point holds 1.274 to 1.322 V.
 
 Without mismatch the CTLE's common mode is 1.308 V at tt, 1.293 V at ss and 1.296 V at ff (`signoff sim signoff/saascan.toml ctle --corner tt,ss,ff`, 1.316, 1.294 and 1.306 V before). `vref` needs 2.0 to 4.4 us to recover from a `pd` release and 3 to 18 us to start after a 2 us supply ramp (`doc/notes/rx_bias-startup-slew.md`). The cell draws 172 uA at tt from its own supply in the bias bench, against 188 uA for the old core.
+
+With `trim_dac` on `vref` and the slicer passing it on, the other benches were run once at tt on the new cells (`signoff sim signoff/saascan.toml grid`, `model slicer_noise` and `lane`, `--corner tt`, CTLE extracted, the rest schematic). Every row met except the stretch step: the threshold span is -156.8 to +152.5 mV with a largest step of 5.09 mV, the lane reads 0 errors in 272 bits with a 164 mV eye and 11.68 pJ/bit, and the model bench locks over 600 ppm. The threshold span scales with `vref`, which sits 0.6 % lower at tt than before.
