@@ -59,11 +59,13 @@ T {tail, 4 reference
 units} 40 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 80 -10 0 1 {name=l1 lab=vss}
 N 80 20 80 200 {}
-C {sky130_fd_pr/nfet_01v8.sym} -40 -100 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {input pair} -100 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -40 -100 0 0 {name=M2 L=0.3 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input pair, 8/0.3 for about
+2.7 mV of threshold spread} -100 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -100 0 1 {name=l2 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 1 {name=M3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {input pair} 200 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 1 {name=M3 L=0.3 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input pair, 8/0.3 for about
+2.7 mV of threshold spread} 200 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -100 0 0 {name=l3 lab=vss}
 N -20 -70 -20 -40 {}
 N -20 -40 80 -40 {}
@@ -97,9 +99,10 @@ T {low-threshold pull-up lifts
 the trip point toward the
 middle of the mirror swing} 860 -500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -300 0 1 {name=l9 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {weak pull-down, same
-reason} 860 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M7 L=0.3 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak pull-down, 0.84/0.3:
+at 0.42/0.15 its threshold
+spread was about 55 mV} 860 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 100 0 1 {name=l10 lab=vss}
 N 920 -330 920 -400 {}
 N 920 130 920 200 {}
@@ -116,11 +119,13 @@ T {tail, 4 reference
 units} 540 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 -10 0 1 {name=l12 lab=vss}
 N 580 20 580 200 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -100 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {input pair} 400 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -100 0 0 {name=M9 L=0.3 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input pair, 8/0.3 for about
+2.7 mV of threshold spread} 400 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 -100 0 1 {name=l13 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 1 {name=M10 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {input pair} 700 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 1 {name=M10 L=0.3 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input pair, 8/0.3 for about
+2.7 mV of threshold spread} 700 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 -100 0 0 {name=l14 lab=vss}
 N 480 -70 480 -40 {}
 N 480 -40 580 -40 {}
@@ -154,9 +159,10 @@ T {low-threshold pull-up lifts
 the trip point toward the
 middle of the mirror swing} 1060 -500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -300 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {weak pull-down, same
-reason} 1060 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=M14 L=0.3 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak pull-down, 0.84/0.3:
+at 0.42/0.15 its threshold
+spread was about 55 mV} 1060 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 100 0 1 {name=l21 lab=vss}
 N 1120 -330 1120 -400 {}
 N 1120 130 1120 200 {}
@@ -172,7 +178,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=M15 L=0.15 W=1.2 nf=1 mult=1 
 T {weak cross-coupling, averages
 rise and fall of both paths} 1260 -500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -300 0 1 {name=l23 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=M16 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=M16 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 100 0 1 {name=l24 lab=vss}
 N 1320 -330 1320 -400 {}
 N 1320 130 1320 200 {}
@@ -188,7 +194,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=M17 L=0.15 W=1.2 nf=1 mult=1 
 T {weak cross-coupling, averages
 rise and fall of both paths} 1460 -500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 -300 0 1 {name=l25 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=M18 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 100 0 1 {name=l26 lab=vss}
 N 1520 -330 1520 -400 {}
 N 1520 130 1520 200 {}
@@ -249,7 +255,7 @@ out and outb complementary,
 so their duty-cycle errors
 cancel} 2060 -520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 -300 0 1 {name=l31 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=M24 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=M24 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 100 0 1 {name=l32 lab=vss}
 N 2120 -330 2120 -400 {}
 N 2120 130 2120 200 {}
@@ -268,7 +274,7 @@ out and outb complementary,
 so their duty-cycle errors
 cancel} 2260 -520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2320 -300 0 1 {name=l33 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=M26 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=M26 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 100 0 1 {name=l34 lab=vss}
 N 2320 -330 2320 -400 {}
 N 2320 130 2320 200 {}
@@ -278,3 +284,8 @@ N 2260 20 2260 100 {}
 N 2260 100 2280 100 {}
 N 2320 -270 2320 -160 {}
 N 2320 -160 2320 70 {}
+T {pull-downs 1/0.3, not
+0.5/0.15, for a quarter
+of the threshold spread} 1260 230 0 0 0.2 0.2 {}
+T {pull-downs 1/0.3,
+same reason} 2060 280 0 0 0.2 0.2 {}
