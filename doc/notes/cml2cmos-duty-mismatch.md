@@ -100,8 +100,12 @@ inverters and latches below 3 ps each.
    -39.0 ps). An AC-coupled converter input added 17 ps of code-dependent
    duty error without mismatch.
 
-The sizing of attempt 1 is kept in `cells/cml2cmos.sch`. It halves the
-worst sample at every corner but misses at all three, so the rows stay in
+The sizing of attempt 1 is kept in `cells/cml2cmos.sch`. It takes the
+worst sample from 64.5 to 33.9 ps at tt, from 109.6 to 67.6 ps at ss and
+from 52.8 to 30.5 ps at ff, but a few samples got worse (seed 3 at tt went
+from -16.2 to +28.2 ps). Before, every sample ran short, and the sizing
+removed that common shift, while the spread from the offset ahead of the
+decision stayed. All three corners still miss, so the rows stay in
 `signoff/pending` (`clock_duty_mismatch`).
 
 ## Figures
