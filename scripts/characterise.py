@@ -708,10 +708,9 @@ def characterise_clocks(workdir, header, vdd):
     lines = ["* clock path: every interpolator code, comparators as loads", *header,
              *levels("pi_cdr", "pi_mon"),
              "vdd vdd 0 {vdd}", "xbias vbn vref 0 vdd 0 vbnc rx_bias", *bench_clocks(),
-             "xcki ckip ckin ip in vbnc vdd 0 clk_inbuf", "xckq ckqp ckqn qp qn vbnc vdd 0 clk_inbuf",
              *code_sources(vdd),
-             f"xpicdr ip in qp qn {word} si sq clk_d clk_db clk_e clk_eb clk_ds clk_dsb clk_es clk_esb vbnc vdd 0 pi_cdr",
-             f"xpimon ip in qp qn {word} si sq clk_m clk_mb vbnc vdd 0 pi_mon",
+             f"xpicdr ckip ckin ckqp ckqn {word} si sq clk_d clk_db clk_e clk_eb clk_ds clk_dsb clk_es clk_esb vbnc vdd 0 pi_cdr",
+             f"xpimon ckip ckin ckqp ckqn {word} si sq clk_m clk_mb vbnc vdd 0 pi_mon",
              *comparator_loads()]
     probes = ["v(ckip)", "v(ckin)"] + [f"v({clock})" for _, clock, _, _ in PI_CLOCKS]
     stop = code_change(CODES) + 0.1e-9

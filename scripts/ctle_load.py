@@ -50,9 +50,8 @@ def deck(workdir, header, clocked, codes):
         for nets, code in ((wc, codes["cdr"]), (wm, codes["monitor"])):
             lines += [f"v{net} {net} 0 {vdd * level:g}" for net, level in zip(nets, clocks.weight_levels(code))]
         lines += [*bench_clocks(), "xbiasc cvbn cvref 0 vdd 0 vbnc rx_bias",
-                  "xcki ckip ckin ip in vbnc vdd 0 clk_inbuf", "xckq ckqp ckqn qp qn vbnc vdd 0 clk_inbuf",
-                  f"xpicdr ip in qp qn {' '.join(wc)} {CDR_OUTPUTS} vbnc vdd 0 pi_cdr",
-                  f"xpimon ip in qp qn {' '.join(wm)} {MONITOR_OUTPUTS} vbnc vdd 0 pi_mon"]
+                  f"xpicdr ckip ckin ckqp ckqn {' '.join(wc)} {CDR_OUTPUTS} vbnc vdd 0 pi_cdr",
+                  f"xpimon ckip ckin ckqp ckqn {' '.join(wm)} {MONITOR_OUTPUTS} vbnc vdd 0 pi_mon"]
     else:
         lines += [f"v{net} {net} 0 0" for net in CLOCK_PINS]
 

@@ -7,8 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+import clock_path
 from crossings import crossings
 from prbs import prbs
+from spice_session import SpiceError, run as run_batch
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -230,13 +232,21 @@ def roam_of_cycle(cycle):
     return ROAMS[min(cycle // SEGMENT, len(ROAMS) - 1)]
 
 
-def stimulus(seed=SEED):
+def nominal_offsets():
+    """clk_m rising after clk_d rising at each roam, from the code alone."""
+    return {roam: roam * CODE for roam in ROAMS}
+
+
+def stimulus(offsets, seed=SEED):
     """Bits and change times of the five streams, before the clock buffer delay.
 
     The monitor roams -16, 0 and +16 codes in three segments of SEGMENT
-    cycles. Each bit takes the least or the greatest clock-to-Q at random,
-    so a late bit is often followed by an early one.
+    cycles, and decides at each roam's offset after clk_d. Each bit takes the
+    least or the greatest clock-to-Q at random, so a late bit is often
+    followed by an early one.
     """
+    if set(offsets) != set(ROAMS):
+        raise ValueError(f"monitor offsets must be given for roams {ROAMS}")
     data = prbs(7, 2 * CYCLES, seed=0x5A)
     edges = prbs(9, 2 * CYCLES, seed=0x1C3)
     streams = {"de": data[0::2], "do": data[1::2], "ee": edges[0::2], "eo": edges[1::2]}
@@ -244,13 +254,13 @@ def stimulus(seed=SEED):
 
     rng = np.random.default_rng(seed)
     cycle = START + np.arange(CYCLES) * PERIOD
-    roam = np.array([roam_of_cycle(n) for n in range(CYCLES)])
+    monitor = np.array([offsets[roam_of_cycle(n)] for n in range(CYCLES)])
     decided = {
         "de": cycle,
         "do": cycle + PERIOD / 2,
         "ee": cycle + PERIOD / 4,
         "eo": cycle + 3 * PERIOD / 4,
-        "mon": cycle + roam * CODE,
+        "mon": cycle + monitor,
     }
     changes = {}
     for name, moments in decided.items():
@@ -368,6 +378,35 @@ def simulate(text, workdir, log):
     return waves, parse_delays(run.stdout)
 
 
+# The monitor's place behind clk_d, measured
+
+CLOCK_CDR_CODE = 0
+
+
+def monitor_offsets(table, vdd):
+    """clk_m rising after clk_d rising, last edges of each roam's step, folded into half a period."""
+    time = table["time"]
+    rises = {name: crossings(time, table[f"v({name})"], vdd / 2, "rise") for name in ("clk_d", "clk_m")}
+    offsets = {}
+    for step, roam in enumerate(ROAMS, start=1):
+        start, stop = clock_path.change_time(step), clock_path.change_time(step + 1)
+        data = clock_path.step_edges(rises["clk_d"], start, stop)[1]
+        monitor = clock_path.step_edges(rises["clk_m"], start, stop)[1]
+        offsets[roam] = float(clock_path.lag([data], [monitor])[0])
+    return offsets
+
+
+def measure_offsets(header, netlist, vdd, workdir):
+    """Both interpolators on the clock path bench's loads, the CDR held and the monitor at each roam."""
+    cdr = [CLOCK_CDR_CODE] * (len(ROAMS) + 1)
+    monitor = [CLOCK_CDR_CODE] + [(CLOCK_CDR_CODE + roam) % 64 for roam in ROAMS]
+    lines, probes, stop = clock_path.deck(header, netlist, vdd, "offsets.dat", cdr, monitor)
+    _, table = run_batch(lines, workdir, "offsets", output="offsets.dat", columns=probes)
+    if table["time"][-1] < stop * 0.999:
+        raise SimulationError("the clock run stopped early")
+    return monitor_offsets(table, vdd)
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -375,8 +414,11 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     (workdir / ".spiceinit").write_text("set num_threads=1\n")
 
-    streams, changes = stimulus()
+    offsets = measure_offsets(header, netlist, vdd, workdir)
+    streams, changes = stimulus(offsets)
     with open(workdir / "deser.log", "w") as log:
+        log.write("clk_m after clk_d " + ", ".join(f"roam {roam:+d} {offset * 1e12:.2f} ps"
+                                                  for roam, offset in offsets.items()) + "\n")
         waves, delays = simulate(deck(header, netlist, streams, changes, vdd, workdir / "deser.dat"),
                                  workdir, log)
         log.write(f"clock buffer delays {delays}\n")
@@ -401,11 +443,14 @@ def main():
     print(f"supply_ma = {supply * 1e3:.4f}")
     print(f"clk250_delay_ps = {divider * 1e12:.1f}")
     print(f"branch_delay_ps = {branch * 1e12:.1f}")
+    lag = [offsets[roam] - nominal for roam, nominal in nominal_offsets().items()]
+    print(f"monitor_lag_min_ps = {min(lag) * 1e12:.2f}")
+    print(f"monitor_lag_max_ps = {max(lag) * 1e12:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, ValueError, KeyError, OSError) as failure:
+    except (SimulationError, SpiceError, clock_path.BenchError, ValueError, KeyError, OSError) as failure:
         print(f"deser bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -54,7 +54,7 @@ LINE_VCM = 1.1
 LINE_LEVEL = 0.04
 QUADRANT_CODES = (0, 16, 32, 48)
 SUMMING = (("xpimon.mix_p", "xpimon.mix_n"), ("xcdr.mixd_p", "xcdr.mixd_n"), ("xcdr.mixe_p", "xcdr.mixe_n"))
-SUPPLIES = ("vdd_inbuf", "vdd_cdr", "vdd_mon")
+SUPPLIES = ("vdd_cdr", "vdd_mon")
 SLICER_CLOCKS = ("clk_d", "clk_db", "clk_e", "clk_eb")
 
 # (flip-flop clock pins, wire) on the deserialiser branch
@@ -241,12 +241,10 @@ def deck(header, netlist, schedule):
         bench_clock("cin", "ckin", 0, True),
         bench_clock("cqp", "ckqp", 250e-12, False),
         bench_clock("cqn", "ckqn", 250e-12, True),
-        "Xinbuf_i ckip ckin ip in vbnc vdd_inbuf 0 clk_inbuf",
-        "Xinbuf_q ckqp ckqn qp qn vbnc vdd_inbuf 0 clk_inbuf",
         "",
-        "* interpolators",
-        f"Xcdr ip in qp qn {cdr_word} clk_d clk_db clk_e clk_eb clk_ds clk_dsb clk_es clk_esb vbnc vdd_cdr 0 pi_cdr",
-        f"Xpimon ip in qp qn {mon_word} clk_m clk_mb vbnc vdd_mon 0 pi_mon",
+        "* interpolators, each with its own input buffers",
+        f"Xcdr ckip ckin ckqp ckqn {cdr_word} clk_d clk_db clk_e clk_eb clk_ds clk_dsb clk_es clk_esb vbnc vdd_cdr 0 pi_cdr",
+        f"Xpimon ckip ckin ckqp ckqn {mon_word} clk_m clk_mb vbnc vdd_mon 0 pi_mon",
         "",
         "* deserialiser clock pins and wire",
     ]
@@ -590,7 +588,6 @@ def analyse(table, schedule):
         "edge_spacing_max_ps": max(spacing) * 1e12,
         "dcd_ps": max(dcd) * 1e12,
         "half_period_error_ps": max(half) * 1e12,
-        "inbuf_ma": currents["vdd_inbuf"] * 1e3,
         "pi_cdr_ma": currents["vdd_cdr"] * 1e3,
         "pi_mon_ma": currents["vdd_mon"] * 1e3,
         "vbn_ripple_uv": (np.max(vbn) - np.min(vbn)) * 1e6,

@@ -1,6 +1,14 @@
 * pi_cdr: data and edge interpolators of the CDR
 
-.subckt pi_cdr ip in qp qn w[15] w[14] w[13] w[12] w[11] w[10] w[9] w[8] w[7] w[6] w[5] w[4] w[3] w[2] w[1] w[0] si sq clk_d clk_db clk_e clk_eb clk_ds clk_dsb clk_es clk_esb vbn vdd vss
+.subckt pi_cdr ckip ckin ckqp ckqn w[15] w[14] w[13] w[12] w[11] w[10] w[9] w[8] w[7] w[6] w[5] w[4] w[3] w[2] w[1] w[0] si sq clk_d clk_db clk_e clk_eb clk_ds clk_dsb clk_es clk_esb vbn vdd vss
+
+* input buffers of its own, I and Q
+* pi_mon has its own pair on the same clock pins, so the monitor's
+* code-dependent mixer load never reaches ip, in, qp or qn. A buffer in
+* series in front of one interpolator alone would delay one clock against
+* the other, so both pairs hang in parallel on the pins.
+Xinbuf_i ckip ckin ip in vbn vdd vss clk_inbuf
+Xinbuf_q ckqp ckqn qp qn vbn vdd vss clk_inbuf
 
 * data mixer
 Xmixd ip in qp qn w[15] w[14] w[13] w[12] w[11] w[10] w[9] w[8] w[7] w[6] w[5] w[4] w[3] w[2] w[1] w[0] si sq mixd_p mixd_n vbn vdd vss pi_mixer

@@ -43,13 +43,9 @@ xeo ctlep ctlen clk_eb teo[5] teo[4] teo[3] teo[2] teo[1] teo[0] eo eob vbn vdd_
 * eye monitor
 xmon ctlep ctlen clk_m tm[5] tm[4] tm[3] tm[2] tm[1] tm[0] h[5] h[4] h[3] h[2] h[1] h[0] mon monb vbn vref vdd_slicers vss monitor
 
-* clock input buffers, I and Q, on the clock path's own bias
-xcki ckip ckin ip in vbnc vdd_clock vss clk_inbuf
-xckq ckqp ckqn qp qn vbnc vdd_clock vss clk_inbuf
-
-* interpolators
-xpicdr ip in qp qn wc[15] wc[14] wc[13] wc[12] wc[11] wc[10] wc[9] wc[8] wc[7] wc[6] wc[5] wc[4] wc[3] wc[2] wc[1] wc[0] sic sqc clk_d clk_db clk_e clk_eb clk_ds clk_dsb clk_es clk_esb vbnc vdd_clock vss pi_cdr
-xpimon ip in qp qn wm[15] wm[14] wm[13] wm[12] wm[11] wm[10] wm[9] wm[8] wm[7] wm[6] wm[5] wm[4] wm[3] wm[2] wm[1] wm[0] sim sqm clk_m clk_mb vbnc vdd_clock vss pi_mon
+* interpolators, each with its own input buffers on the clock path's bias
+xpicdr ckip ckin ckqp ckqn wc[15] wc[14] wc[13] wc[12] wc[11] wc[10] wc[9] wc[8] wc[7] wc[6] wc[5] wc[4] wc[3] wc[2] wc[1] wc[0] sic sqc clk_d clk_db clk_e clk_eb clk_ds clk_dsb clk_es clk_esb vbnc vdd_clock vss pi_cdr
+xpimon ckip ckin ckqp ckqn wm[15] wm[14] wm[13] wm[12] wm[11] wm[10] wm[9] wm[8] wm[7] wm[6] wm[5] wm[4] wm[3] wm[2] wm[1] wm[0] sim sqm clk_m clk_mb vbnc vdd_clock vss pi_mon
 
 * deserialiser
 xdeser de do ee eo mon clk_ds clk_dsb clk_es clk_esb d[7] d[6] d[5] d[4] d[3] d[2] d[1] d[0] e[7] e[6] e[5] e[4] e[3] e[2] e[1] e[0] m[3] m[2] m[1] m[0] clk250 vdd_deser vss deser

@@ -255,7 +255,7 @@ def test_stream_pwl_centres_edges():
 
 
 def test_stimulus_exercises_both_extremes_at_every_roam():
-    streams, changes = deser.stimulus()
+    streams, changes = deser.stimulus(deser.nominal_offsets())
     assert np.array_equal(streams["mon"], streams["de"])
     cycle = deser.START + np.arange(deser.CYCLES) * deser.PERIOD
     late = changes["mon"] - cycle
@@ -265,6 +265,48 @@ def test_stimulus_exercises_both_extremes_at_every_roam():
         moves = moves[(moves >= part.start) & (moves < part.stop)]
         clock_to_q = late[moves] - roam * deser.CODE
         assert np.isclose(clock_to_q, 60e-12).any() and np.isclose(clock_to_q, 450e-12).any()
+
+
+def test_stimulus_places_the_monitor_from_measured_offsets():
+    nominal = deser.nominal_offsets()
+    assert nominal == {-16: pytest.approx(-250e-12), 0: 0.0, 16: pytest.approx(250e-12)}
+    late = {roam: offset + 30e-12 * (roam > 0) - 12e-12 * (roam < 0) for roam, offset in nominal.items()}
+    _, base = deser.stimulus(nominal)
+    _, moved = deser.stimulus(late)
+    shift = moved["mon"] - base["mon"]
+    for k, roam in enumerate(deser.ROAMS):
+        part = shift[k * deser.SEGMENT:(k + 1) * deser.SEGMENT]
+        assert part == pytest.approx(late[roam] - nominal[roam], abs=1e-15)
+    assert np.array_equal(moved["de"], base["de"])
+    with pytest.raises(ValueError):
+        deser.stimulus({0: 0.0, 16: 250e-12})
+
+
+def offset_table(monitor_after):
+    """clk_d at 0.6 ns in every period, clk_m after it by each roam's offset in its step."""
+    from test_clock_path import square
+    stop = deser.clock_path.change_time(len(deser.ROAMS) + 1)
+    time = np.arange(0.0, stop, 2e-12)
+    data = np.arange(0.6e-9, stop - 1e-9, 1e-9)
+    monitor = data.copy()
+    for step, roam in enumerate(deser.ROAMS, start=1):
+        inside = (data >= deser.clock_path.change_time(step)) & (data < deser.clock_path.change_time(step + 1))
+        monitor[inside] += monitor_after[roam]
+    return {"time": time, "v(clk_d)": square(time, data, data + 0.5e-9),
+            "v(clk_m)": square(time, monitor, monitor + 0.5e-9)}
+
+
+def test_monitor_offsets_known_answer():
+    after = {-16: -262e-12, 0: -9e-12, 16: 241e-12}
+    found = deser.monitor_offsets(offset_table(after), 1.8)
+    assert found == {roam: pytest.approx(value, abs=0.05e-12) for roam, value in after.items()}
+
+
+def test_monitor_offsets_need_every_step():
+    table = offset_table({-16: -250e-12, 0: 0.0, 16: 250e-12})
+    short = table["time"] < deser.clock_path.change_time(len(deser.ROAMS))
+    with pytest.raises(deser.clock_path.BenchError):
+        deser.monitor_offsets({name: values[short] for name, values in table.items()}, 1.8)
 
 
 def test_parse_delays():
@@ -277,7 +319,7 @@ def test_parse_delays():
 
 
 def test_deck_moves_each_source_by_its_clock():
-    streams, changes = deser.stimulus()
+    streams, changes = deser.stimulus(deser.nominal_offsets())
     text = deser.deck("header.spice", "netlist.spice", streams, changes, 1.8, "out.dat")
     assert "let pwl_do = base_do + delay_clk_db * mask_do" in text
     assert "let pwl_mon = base_mon + delay_clk_d * mask_mon" in text
