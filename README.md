@@ -14,8 +14,8 @@ CTLE, and the logic picks the setting from the scanned eye area.
                                  cal)  ├─ slicer ee  (clk_e rise)  ├─ deser ─ d[7:0] e[7:0] m[3:0], clk250 ─ saascan_logic ─ word[15:0], clk_word
                                        ├─ slicer eo  (clk_e fall)  │                                        (gearbox, cdr_loop, offset_cal,
                                        └─ monitor    (clk_m rise) ─┘                                         prbs_check, eye_scan, sequencer, regs)
- ckip/ckin/ckqp/ckqn ─ clk_inbuf ─┬─ pi_cdr ─ cml2cmos ─ clkbuf ─ clk_d, clk_e           ▲
-  (1 GHz quadrature)              └─ pi_mon ─ cml2cmos ─ clkbuf ─ clk_m                  └── codes: trims, threshold, PI weights, long, cal
+ ckip/ckin/ckqp/ckqn ─┬─ clk_inbuf ─ pi_cdr ─ cml2cmos ─ clkbuf ─ clk_d, clk_e           ▲
+  (1 GHz quadrature)  └─ clk_inbuf ─ pi_mon ─ cml2cmos ─ clkbuf ─ clk_m                  └── codes: trims, threshold, PI weights, long, cal
 ```
 
 The receiver is half-rate and bang-bang. Four StrongARM slicers take even
@@ -120,8 +120,8 @@ energy is the average power of the slice's own supply over the compared
 bits divided by 2 Gb/s, with the bench sources outside it. Zero-volt
 ammeters inside `rx_lane` split it into four block groups over the same
 bits: the front end (pads, termination, bias and CTLE), the four slicers
-and the monitor with their DACs, the clock path (both input buffers and
-both interpolators with their converters and buffers) and the
+and the monitor with their DACs, the clock path (both
+interpolators, each with its own input buffers, converters and buffers) and the
 deserialiser. The lane fails when the four parts miss the total by more
 than 0.5 %. A run of a few
 hundred bits proves no low error rate, and ngspice's devices are silent in a
@@ -272,7 +272,7 @@ edges (`doc/notes/flow-slow-setup.md`, `doc/interfaces.rst`).
 synthesised netlist in about 30 seconds, for design work between flow
 runs.
 
-Each sign-off run also plants four faults, one at a time, in a copy of the
+Each sign-off run also plants five faults, one at a time, in a copy of the
 project and checks that a row or a check catches each one:
 
 | Fault | Patch | Caught by |
@@ -281,6 +281,7 @@ project and checks that a row or a check catches each one:
 | Edge mixer turned a quadrant the wrong way | `tests/faults/circuit_model_edge_rotation.patch` | the model's CDR lock range |
 | Bandgap emitter ratio 4 instead of 8 | `tests/faults/circuit_bandgap_emitter_ratio.patch` | the CTLE output common mode |
 | CTLE long-setting switch gate drawn to vss | `tests/faults/layout_ctle_long_switch.patch` | LVS of the drawn CTLE |
+| Monitor interpolator hung on the CDR's input buffers | `tests/faults/circuit_pi_mon_shared_inbuf.patch` | clk_d's movement on the first edge after a monitor step, `clock_path` bench |
 
 Figures not yet met, and parts of the specification not built yet, are
 listed with their reason and best figure in `signoff/pending`, which CI

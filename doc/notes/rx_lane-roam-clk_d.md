@@ -39,7 +39,7 @@ interpolator error.
 
 ## Status
 
-Not fixed. The figures are printed as `roam_clk_d_shift_ps` and
-`roam_de_errors` at every corner. Buffering `pi_mon`'s inputs from
-`pi_cdr`'s, or a dummy mixer load that keeps clk_inbuf's load constant over
-the roam, are the fixes to try in the clock path.
+Fixed at its cause: each interpolator now has its own input buffers
+(`clock-path-own-input-buffers.md`). The figures are printed as
+`roam_clk_d_shift_ps` and `roam_de_errors` at every corner, and the project
+rows `roam_clk_d_shift` and `roam_clk_d_shift_short` hold the first to 2 ps.
