@@ -19,6 +19,7 @@ import prbs
 from clocks import bench_clocks, ckip_rises, phase
 from crossings import crossings
 from pi_code import CODES, UNITS, decode
+from spice_session import RECOVERED, RETRIED
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -136,8 +137,15 @@ def check_log(workdir, name, returncode):
     text = log.read_text(errors="replace")
     if returncode != 0:
         raise CharacterisationError(f"{name}: ngspice exit {returncode}, see {log}")
-    for line in text.splitlines():
+    # A Newton step can overflow a poly resistor's body expression, after which ngspice
+    # falls back to another stepping; the point counts once that stepping completes.
+    recovered = text.lower().rfind(RECOVERED)
+    position = 0
+    for line in text.splitlines(keepends=True):
+        start, position = position, position + len(line)
         lower = line.strip().lower()
+        if RETRIED in lower and start < recovered:
+            continue
         # gmin stepping warns of a singular matrix on its way to a good point
         if lower.startswith("warning"):
             continue

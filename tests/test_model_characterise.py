@@ -188,3 +188,39 @@ def test_inputs_key_follows_corner_and_content(tmp_path):
     assert characterise.inputs_key([netlist], "tt", "1.8") != key
     with pytest.raises(characterise.CharacterisationError):
         characterise.inputs_key([tmp_path / "missing.spice"], "tt", "1.8")
+
+
+# ngspice logs
+
+OVERFLOW = """Note: Starting dynamic gmin stepping
+
+Error: 1.25953e+253, 2 out of range for ^
+    in line b.xbias.xr4.brbody
+
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+"""
+
+
+def test_log_passes_an_overflow_that_stepping_recovers(tmp_path):
+    (tmp_path / "clocks.log").write_text(OVERFLOW + "Note: No compatibility mode selected!\n")
+    assert "completed" in characterise.check_log(tmp_path, "clocks", 0)
+
+
+@pytest.mark.parametrize("text", [
+    OVERFLOW.replace("Note: True gmin stepping completed\n", "Warning: True gmin stepping failed\n"),
+    "Note: True gmin stepping completed\nError: 1.25953e+253, 2 out of range for ^\n",
+    OVERFLOW + "Error: no such vector v(clk_d)\n",
+    OVERFLOW + "doAnalyses: TRAN:  Timestep too small\n",
+])
+def test_log_fails_an_error_left_standing(tmp_path, text):
+    (tmp_path / "clocks.log").write_text(text)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.check_log(tmp_path, "clocks", 0)
+
+
+def test_log_fails_a_nonzero_exit(tmp_path):
+    (tmp_path / "clocks.log").write_text(OVERFLOW)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.check_log(tmp_path, "clocks", 1)
