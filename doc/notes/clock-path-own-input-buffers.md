@@ -29,14 +29,19 @@ The deserialiser bench now runs the same clock path deck with the CDR at code 0 
 
 ## Results
 
-The figures below are from `signoff sim signoff/saascan.toml clock_path --corner X` and `signoff sim signoff/saascan.toml deser --corner tt` (schematic).
+The figures below are from `signoff sim signoff/saascan.toml clock_path --corner X` and `signoff sim signoff/saascan.toml deser --corner X` (schematic). The clock path run took about 10 minutes of one core a corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| clk_d move, settled | 0.18 ps | | |
-| clk_d move, first edge after a step | 0.39 ps | | |
-| clk_m after clk_d, equal codes | 3.8 to 4.2 ps | | |
-| Duty-cycle error | 0.56 ps | | |
-| Edge spacing | 249.6 to 250.3 ps | | |
-| pi_cdr / pi_mon supply | 6.03 / 4.84 mA | | |
-| Deserialiser: pairing / latency errors, monitor lag | 0 / 0 of 339, 4.5 to 4.6 ps | | |
+| clk_d move, settled | 0.18 ps | 0.47 ps | 0.14 ps |
+| clk_d move, first edge after a step | 0.39 ps | 0.86 ps | 0.26 ps |
+| clk_m after clk_d, equal codes | 3.8 to 4.2 ps | 4.5 to 4.8 ps | 3.3 to 3.7 ps |
+| Duty-cycle error | 0.56 ps | 5.57 ps | 1.73 ps |
+| Edge spacing | 249.6 to 250.3 ps | 248.4 to 255.3 ps | 249.9 to 250.0 ps |
+| pi_cdr / pi_mon supply | 6.03 / 4.84 mA | 5.78 / 4.64 mA | 6.12 / 4.88 mA |
+| Deserialiser pairing / latency errors | 0 / 0 of 339 | 0 / 0 of 339 | 0 / 0 of 339 |
+| Deserialiser, measured monitor lag | 4.5 to 4.6 ps | 4.7 to 5.5 ps | 3.8 to 4.0 ps |
+
+With the fault `tests/faults/circuit_pi_mon_shared_inbuf.patch` applied to a copy, which hangs `pi_mon` back on `pi_cdr`'s buffers, the same run at tt gave 2.46 ps settled and 16.8 ps on the first edge after a step, so the first-edge row catches it.
+
+Under mismatch the clock path does not yet hold. `signoff sim signoff/saascan.toml clock_quality --corner tt --samples 10` (schematic, ten fixed seeds) gave a duty-cycle error of 18.0 to 100.2 ps, edge spacings from 170.2 to 293.7 ps, and clk_m after clk_d at equal codes from -46.0 to +27.4 ps. Every sample misses the duty-cycle row, and the spread comes from the converters' and buffers' matching, which is their own fix. Each miss stands in `signoff/pending`.
