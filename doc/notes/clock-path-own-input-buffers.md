@@ -45,3 +45,5 @@ The figures below are from `signoff sim signoff/saascan.toml clock_path --corner
 With the fault `tests/faults/circuit_pi_mon_shared_inbuf.patch` applied to a copy, which hangs `pi_mon` back on `pi_cdr`'s buffers, the same run at tt gave 2.46 ps settled and 16.8 ps on the first edge after a step, so the first-edge row catches it.
 
 Under mismatch the clock path does not yet hold. `signoff sim signoff/saascan.toml clock_quality --corner tt --samples 10` (schematic, ten fixed seeds) gave a duty-cycle error of 18.0 to 100.2 ps, edge spacings from 170.2 to 293.7 ps, and clk_m after clk_d at equal codes from -46.0 to +27.4 ps. Every sample misses the duty-cycle row, and the spread comes from the converters' and buffers' matching, which is their own fix. Each miss stands in `signoff/pending`.
+
+In traffic, `signoff sim signoff/saascan.toml lane_short --corner tt` (CTLE extracted, the rest schematic) moved clk_d by 0.34 ps during the roam walk, against 19.8 ps before, with no error in 272 bits. Its energy is 14.24 pJ/bit, of which the clock path takes 9.77 pJ/bit, against 7.18 pJ/bit for the clock path of the long channel's lane at tt before the change. The second buffer pair and the dummy mixer therefore cost about 2.6 pJ/bit, and the 16 pJ/bit stretch row still holds at tt. `signoff sim signoff/saascan.toml grid --corner tt` still meets every row with the new ports (CDR steps 10.85 to 17.27 ps, edge spacing 249.99 to 250.06 ps, duty-cycle error 1.08 ps).
