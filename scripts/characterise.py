@@ -19,6 +19,7 @@ import prbs
 from clocks import bench_clocks, ckip_rises, phase
 from crossings import crossings
 from pi_code import CODES, UNITS, decode
+from spice_session import RECOVERED, RETRIED
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -136,8 +137,15 @@ def check_log(workdir, name, returncode):
     text = log.read_text(errors="replace")
     if returncode != 0:
         raise CharacterisationError(f"{name}: ngspice exit {returncode}, see {log}")
-    for line in text.splitlines():
+    # A Newton step can overflow a poly resistor's body expression, after which ngspice
+    # falls back to another stepping; the point counts once that stepping completes.
+    recovered = text.lower().rfind(RECOVERED)
+    position = 0
+    for line in text.splitlines(keepends=True):
+        start, position = position, position + len(line)
         lower = line.strip().lower()
+        if RETRIED in lower and start < recovered:
+            continue
         # gmin stepping warns of a singular matrix on its way to a good point
         if lower.startswith("warning"):
             continue
@@ -708,10 +716,9 @@ def characterise_clocks(workdir, header, vdd):
     lines = ["* clock path: every interpolator code, comparators as loads", *header,
              *levels("pi_cdr", "pi_mon"),
              "vdd vdd 0 {vdd}", "xbias vbn vref 0 vdd 0 vbnc rx_bias", *bench_clocks(),
-             "xcki ckip ckin ip in vbnc vdd 0 clk_inbuf", "xckq ckqp ckqn qp qn vbnc vdd 0 clk_inbuf",
              *code_sources(vdd),
-             f"xpicdr ip in qp qn {word} si sq clk_d clk_db clk_e clk_eb clk_ds clk_dsb clk_es clk_esb vbnc vdd 0 pi_cdr",
-             f"xpimon ip in qp qn {word} si sq clk_m clk_mb vbnc vdd 0 pi_mon",
+             f"xpicdr ckip ckin ckqp ckqn {word} si sq clk_d clk_db clk_e clk_eb clk_ds clk_dsb clk_es clk_esb vbnc vdd 0 pi_cdr",
+             f"xpimon ckip ckin ckqp ckqn {word} si sq clk_m clk_mb vbnc vdd 0 pi_mon",
              *comparator_loads()]
     probes = ["v(ckip)", "v(ckin)"] + [f"v({clock})" for _, clock, _, _ in PI_CLOCKS]
     stop = code_change(CODES) + 0.1e-9
