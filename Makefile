@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lane lane_short test unit signoff crossings plots plots-signoff datasheet clean model-sim rtl-lint logic \
+.PHONY: all netlists lane lane_short test unit signoff crossings threshold-mismatch plots plots-signoff datasheet clean model-sim rtl-lint logic \
   logic-build layout flow flow-plot flow-synth
 
 all: netlists
@@ -125,6 +125,15 @@ test: netlists unit signoff
 # Short benches at crossed corners, outside CI; results in doc/notes/crossed-corners.md
 crossings: netlists
 	signoff run crossings/saascan_crossings.toml
+
+# The grid's threshold half under ten fixed-seed mismatch samples at each corner, outside CI,
+# on two cores (about four hours); every sample's figures follow the verdict, and the results
+# are in doc/notes/threshold-mismatch.md
+MISMATCH_OUT := build/signoff/saascan_threshold_mismatch
+
+threshold-mismatch: netlists build/gds/ctle.gds
+	@signoff run mismatch/saascan_threshold_mismatch.toml -j 2; status=$$?; \
+	  grep -v '^row,' $(MISMATCH_OUT)/spec/values.csv | sort -t, -k2,2V -k1,1 | column -s, -t; exit $$status
 
 # Reads the tt runs of the model and lane benches (scripts/plots.py --help)
 plots: netlists model-sim

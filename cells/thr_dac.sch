@@ -42,8 +42,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 -550 0 0 {name=M2C L=1 W=2 nf=1 mult=1 a
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 -550 0 1 {name=M2D L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 -420 0 0 {name=MPT L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 -360 0 0 {name=CC2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 2700 -270 0 0 {name=RLP W=0.35 L=22.1 model=res_high_po spiceprefix=X mult=9}
-C {sky130_fd_pr/res_high_po.sym} 3000 -270 0 0 {name=RLN W=0.35 L=22.1 model=res_high_po spiceprefix=X mult=9}
+C {sky130_fd_pr/res_high_po.sym} 2700 -270 0 0 {name=RLP W=0.35 L=23.8 model=res_high_po spiceprefix=X mult=9}
+C {sky130_fd_pr/res_high_po.sym} 3000 -270 0 0 {name=RLN W=0.35 L=23.8 model=res_high_po spiceprefix=X mult=9}
 C {sky130_fd_pr/res_high_po.sym} 2700 -90 0 0 {name=RCP W=0.35 L=24.1 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 3000 -90 0 0 {name=RCN W=0.35 L=24.1 model=res_high_po spiceprefix=X mult=1}
 C {capa.sym} 4000 0 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load estimate"}
@@ -279,11 +279,12 @@ N 2600 -330 2700 -330 {}
 N 2700 -330 3000 -330 {}
 C {lab_wire.sym} 2420 -330 0 0 {name=l39 lab=top}
 C {lab_pin.sym} 2680 -270 0 0 {name=l40 lab=vss}
-T {nine units in parallel, 2.24 kOhm a side with RCP;
-6 % above 20.87 um so code +31
-clears 150 mV at the drawn CTLE's output at tt and ss} 2560 -650 0 0 0.2 0.2 {}
+T {nine units in parallel, 2.39 kOhm a side with RCP;
+23.8 um puts the largest step at 5.4 mV at the
+CTLE output for vref 1.200 V at tt, mid-way
+between the 4.84 mV the span needs and 6 mV} 2560 -650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2980 -270 0 0 {name=l41 lab=vss}
-T {nine units in parallel, 2.24 kOhm a side
+T {nine units in parallel, 2.39 kOhm a side
 with RCN, a copy of RLP} 3040 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2680 -90 0 0 {name=l42 lab=vss}
 T {common-mode sense,

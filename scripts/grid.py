@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Grid bench: monitor threshold codes and the clock path in one transient, side by side."""
 
+import argparse
 import importlib
 import math
 import os
@@ -32,6 +33,12 @@ def measure_part(module_name, header, netlist, workdir):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--part", action="append", choices=[part for part, _ in PARTS],
+                        help="run this part only (may be given twice); both by default")
+    chosen = parser.parse_args().part or [part for part, _ in PARTS]
+    parts = [(part, module_name) for part, module_name in PARTS if part in chosen]
+
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     workdir = Path(environment("SIGNOFF_DIR"))
@@ -41,9 +48,9 @@ def main():
     figures = {}
     failed = []
     total = 0.0
-    with open(workdir / "grid.log", "w") as log, ProcessPoolExecutor(max_workers=len(PARTS)) as pool:
+    with open(workdir / "grid.log", "w") as log, ProcessPoolExecutor(max_workers=len(parts)) as pool:
         jobs = [(part, pool.submit(measure_part, module_name, header, netlist, workdir / part))
-                for part, module_name in PARTS]
+                for part, module_name in parts]
         for part, job in jobs:
             try:
                 result, seconds = job.result()
