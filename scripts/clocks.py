@@ -68,6 +68,38 @@ def movement(edges, reference, period):
     return float(np.abs(wrap(edges - centre, period)).max())
 
 
+def _codes(delays, name):
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2:
+        raise ValueError(f"{name} needs a delay for at least two codes")
+    if not np.isfinite(delays).all():
+        raise ValueError(f"{name} holds a delay that is not finite")
+    return delays
+
+
+def largest_step(delays, period):
+    """Largest step from one code's delay to the next, the wrap from the last code to the first included.
+
+    The delays run over every code in order and are unwrapped, so they must span
+    more than nothing and less than one period.
+    """
+    delays = _codes(delays, "step")
+    span = delays[-1] - delays[0]
+    if not 0 < span < period:
+        raise ValueError(f"delays span {span:g}, not within one period of {period:g}")
+    steps = np.append(np.diff(delays), delays[0] + period - delays[-1])
+    return float(steps.max())
+
+
+def pair_error(lead, lag, target):
+    """Largest distance of lag less lead from target, code by code."""
+    lead = _codes(lead, "lead")
+    lag = _codes(lag, "lag")
+    if lead.size != lag.size:
+        raise ValueError(f"{lead.size} lead delays against {lag.size} lag delays")
+    return float(np.abs(lag - lead - target).max())
+
+
 def clock_wave(time, delay, sign):
     """Open-circuit level of one bench clock, as its B source computes it."""
     return 1.2 + sign * 0.2 * np.tanh(CLOCK_SHARPNESS * np.sin(2 * np.pi / PERIOD * (time - delay - CLOCK_EDGE / 2)))

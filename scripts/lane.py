@@ -79,6 +79,11 @@ CAL_STOP = 4.6e-9
 MAX_STEP = 10e-12
 CTLE_P, CTLE_N = "xlane.ctlep", "xlane.ctlen"
 
+# Horizontal budget: CDR dither of one code, interpolator error with the monitor's pull on
+# clk_d, duty-cycle error, and random jitter to 7 sigma; the window never narrows below 55 ps.
+RJ_SIGMAS = 7
+WINDOW_FLOOR = 55e-12
+
 # rx_lane's supply ammeters, one a block group
 SUPPLY = "i(vdd_slice)"
 BLOCK_SUPPLIES = {"front": "i(v.xlane.vfront)", "slicers": "i(v.xlane.vslicers)",
@@ -487,7 +492,37 @@ def energy(table, window, vdd):
     return figures
 
 
-def analyse(table, victim, vdd):
+def horizontal_budget(parameters, figures, rj_ps):
+    """Terms of the horizontal budget in ps, their sum and the eye window's half width.
+
+    The CDR step and the worst code of each clock pair come from the interpolator
+    delays characterised at this corner; the lane's own clocks at its code count too.
+    """
+    period = 1e12 * PERIOD
+    quarter, half = period / 4, period / 2
+    rise, fall = parameters["pi_cdr_data_rise_ps"], parameters["pi_cdr_data_fall_ps"]
+    step = max(clocks.largest_step(rise, period), clocks.largest_step(fall, period))
+    spacing = max(clocks.pair_error(rise, parameters["pi_cdr_edge_rise_ps"], quarter),
+                  clocks.pair_error(fall, parameters["pi_cdr_edge_fall_ps"], quarter),
+                  abs(figures["edge_spacing_ps"] - quarter))
+    pull = figures["roam_clk_d_shift_ps"]
+    duty = max(clocks.pair_error(rise, fall, half), abs(figures["duty_spacing_ps"] - half))
+    if not rj_ps >= 0 or not pull >= 0:
+        raise ValueError(f"random jitter {rj_ps} ps or clk_d pull {pull} ps is not a size")
+    terms = {"budget_cdr_step_ps": step, "budget_pi_spacing_ps": spacing, "budget_roam_pull_ps": pull,
+             "budget_interpolator_ps": spacing + pull, "budget_duty_ps": duty, "budget_rj_ps": RJ_SIGMAS * rj_ps}
+    terms["budget_sum_ps"] = step + spacing + pull + duty + RJ_SIGMAS * rj_ps
+    terms["eye_window_ps"] = max(1e12 * WINDOW_FLOOR, terms["budget_sum_ps"])
+    return terms
+
+
+def analyse(table, victim, vdd, decision=None):
+    """Figures of one lane run.
+
+    decision holds the comparators' characterised aperture (s), the characterised
+    parameters and the random jitter assumed (ps); without it the eye across the
+    horizontal budget around the decision instants is left out.
+    """
     time = column(table, "time")
     figures = {}
 
@@ -528,9 +563,9 @@ def analyse(table, victim, vdd):
         rises = edges(table, f"xlane.{net}", vdd)
         instants[net] = rises[(rises > window[0]) & (rises < window[1])]
     sampled = eye.both_clocks(time, diff, victim, UI, result["delay"], instants["clk_d"], instants["clk_db"])
-    figures["eye_height_55ps_mv"] = 1e3 * sampled["height_margin"]
-    figures["eye_height_55ps_even_mv"] = 1e3 * sampled["even"]["height_margin"]
-    figures["eye_height_55ps_odd_mv"] = 1e3 * sampled["odd"]["height_margin"]
+    figures["eye_height_55ps_clock_mv"] = 1e3 * sampled["height_margin"]
+    figures["eye_height_55ps_clock_even_mv"] = 1e3 * sampled["even"]["height_margin"]
+    figures["eye_height_55ps_clock_odd_mv"] = 1e3 * sampled["odd"]["height_margin"]
     figures["eye_inner_top_mv"] = 1e3 * sampled["even"]["top"]
     figures["eye_inner_bottom_mv"] = 1e3 * sampled["even"]["bottom"]
     centre = result["delay"] + result["centre"]
@@ -562,6 +597,7 @@ def analyse(table, victim, vdd):
         steady[net] = rises[(rises > first) & (rises < RUN_END)]
     rise = clocks.spacing(steady["clk_d"], steady["clk_e"], PERIOD)
     fall = clocks.spacing(steady["clk_db"], steady["clk_eb"], PERIOD)
+    figures["duty_spacing_ps"] = 1e12 * clocks.spacing(steady["clk_d"], steady["clk_db"], PERIOD)[0]
     figures["edge_spacing_rise_ps"] = 1e12 * rise[0]
     figures["edge_spacing_fall_ps"] = 1e12 * fall[0]
     figures["edge_spacing_ps"] = 1e12 * clocks.worst_spacing([rise[0], fall[0]], UI / 2)
@@ -586,6 +622,26 @@ def analyse(table, victim, vdd):
         f"{figures['roam_clk_d_shift_ps']:.2f} ps (spread without roaming "
         f"{figures['clk_d_spread_ps']:.2f} ps), {figures['roam_de_errors']} de errors "
         f"in {figures['roam_de_bits']} bits")
+
+    # eye across the budget around each decision instant, the clock edge plus the aperture
+    if decision is None:
+        log("no characterised aperture: the eye around the decision instants is left out")
+        return figures
+    figures.update(horizontal_budget(decision["parameters"], figures, decision["rj_ps"]))
+    aperture = decision["aperture"]
+    window = 1e-12 * figures["eye_window_ps"]
+    at_decision = eye.both_clocks(time, diff, victim, UI, result["delay"], instants["clk_d"] + aperture,
+                                  instants["clk_db"] + aperture, margin=window)
+    figures["decision_delay_ps"] = 1e12 * aperture
+    figures["eye_height_55ps_mv"] = 1e3 * at_decision["height_margin"]
+    figures["eye_height_55ps_even_mv"] = 1e3 * at_decision["even"]["height_margin"]
+    figures["eye_height_55ps_odd_mv"] = 1e3 * at_decision["odd"]["height_margin"]
+    log("horizontal budget: CDR step {budget_cdr_step_ps:.1f} + interpolator {budget_pi_spacing_ps:.1f} "
+        "+ clk_d pull {budget_roam_pull_ps:.1f} + duty cycle {budget_duty_ps:.1f} + random jitter "
+        "{budget_rj_ps:.1f} = {budget_sum_ps:.1f} ps; window +-{eye_window_ps:.1f} ps".format(**figures))
+    log(f"eye across the window {aperture * 1e12:.1f} ps after each clock edge: even "
+        f"{figures['eye_height_55ps_even_mv']:.1f} mV, odd {figures['eye_height_55ps_odd_mv']:.1f} mV "
+        f"(+-55 ps around the clock edges {figures['eye_height_55ps_clock_mv']:.1f} mV)")
     return figures
 
 
@@ -637,14 +693,15 @@ def model_codes(workdir, channel):
         raise SimulationError("the model's power-up printed no phase_offset_ui")
 
     # where the model's own decisions fall on its folded eye, decision instant against centre
-    samples = plot_model.sampling_phases(model_params.read(params), found["cdr"], model_eye, model_bench.TX_DELAY_PS)
+    parameters = model_params.read(params)
+    samples = plot_model.sampling_phases(parameters, found["cdr"], model_eye, model_bench.TX_DELAY_PS)
     model = {"phase_offset_ui": figures["phase_offset_ui"],
              "sample_offset_even_ps": 1e12 * UI * samples["even"],
              "sample_offset_odd_ps": 1e12 * UI * samples["odd"],
              "aperture_ps": extra["aperture_ps"]["slicer"]}
     log(f"model: even decisions {model['sample_offset_even_ps']:.1f} ps and odd ones "
         f"{model['sample_offset_odd_ps']:.1f} ps from its folded eye's centre")
-    return found, model_eye, scan, model
+    return found, model_eye, scan, model, parameters
 
 
 # ---------------------------------------------------------------- main
@@ -671,9 +728,13 @@ def main(argv=None):
         # code sits at the eye centre of the CTLE output, and the trims come
         # from a search with the CTLE in cal, all at this corner.
         model_eye = None
+        decision = None
         searches = {}
         if args.codes == "model":
-            found, model_eye, model_scan, model_sampling = model_codes(workdir, args.channel)
+            found, model_eye, model_scan, model_sampling, parameters = model_codes(workdir, args.channel)
+            import model_bench
+            decision = {"aperture": 1e-12 * model_sampling["aperture_ps"], "parameters": parameters,
+                        "rj_ps": model_bench.RJ_PS}
             long_setting, trims, cdr = found["long"], found["trim"], found["cdr"]
             lines, victim = lane_lines(workdir, header, args.channel)
             lane = Lane(workdir, lines, vdd)
@@ -697,7 +758,7 @@ def main(argv=None):
         prbs_cpu = lane.cpu
         lane.close()
         lane = None
-        figures = analyse(table, victim, vdd)
+        figures = analyse(table, victim, vdd, decision)
         if model_eye is not None:
             figures.update(sampling_against_model(figures, model_eye, model_sampling))
             figures["model_eye_height_mv"] = 1e3 * model_eye["height"]

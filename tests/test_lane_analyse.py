@@ -1,10 +1,14 @@
 import io
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 import lane
+import model_params
 import prbs
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 VDD = 1.8
 STEP = 2e-12
@@ -86,9 +90,10 @@ def test_clean_run():
     assert figures["mon_disagreements"] == 0
     assert figures["eye_height_mv"] == pytest.approx(300, abs=2)
     # odd bits sampled 180 ps late: the window ends 15 ps before a 100 ps ramp's middle
-    assert figures["eye_height_55ps_even_mv"] == pytest.approx(300, abs=3)
-    assert figures["eye_height_55ps_odd_mv"] == pytest.approx(90, abs=4)
-    assert figures["eye_height_55ps_mv"] == pytest.approx(90, abs=4)
+    assert figures["eye_height_55ps_clock_even_mv"] == pytest.approx(300, abs=3)
+    assert figures["eye_height_55ps_clock_odd_mv"] == pytest.approx(90, abs=4)
+    assert figures["eye_height_55ps_clock_mv"] == pytest.approx(90, abs=4)
+    assert "eye_height_55ps_mv" not in figures
     assert figures["eye_inner_top_mv"] == pytest.approx(150, abs=2)
     assert figures["eye_inner_bottom_mv"] == pytest.approx(-150, abs=2)
     assert figures["edge_spacing_rise_ps"] == pytest.approx(240, abs=1)
@@ -107,8 +112,8 @@ def test_clean_run():
 def test_odd_early_and_even_late_swap_the_worse():
     table, victim = synthetic(odd_late=0.0)
     figures = lane.analyse(table, victim, VDD)
-    assert figures["eye_height_55ps_odd_mv"] == pytest.approx(300, abs=3)
-    assert figures["eye_height_55ps_mv"] == pytest.approx(300, abs=3)
+    assert figures["eye_height_55ps_clock_odd_mv"] == pytest.approx(300, abs=3)
+    assert figures["eye_height_55ps_clock_mv"] == pytest.approx(300, abs=3)
 
 
 def test_walk_moves_clk_d_and_errors_land_in_their_window():
@@ -147,3 +152,35 @@ def test_sampling_against_the_model():
     assert result["model_aperture_ps"] == 16.0 and result["model_sample_offset_even_ps"] == -2.5
     with pytest.raises(KeyError):
         lane.sampling_against_model({"eye_centre_ps": 3310.0}, {"delay": 3.05e-9, "centre": 0.25e-9}, model)
+
+
+def decision(aperture):
+    return {"aperture": aperture, "parameters": model_params.read(CASES / "model_params_simple.txt"),
+            "rj_ps": 2.0}
+
+
+def test_window_around_the_decision_instant():
+    # the window is 15.6 + 10 + 20 + 14 = 59.6 ps; odd decisions 150 ps after the centre reach
+    # 9.6 ps into a 6 mV/ps closing, while +-55 ps around the clock edges stays open
+    table, victim = synthetic(odd_late=20e-12)
+    figures = lane.analyse(table, victim, VDD, decision(130e-12))
+    assert figures["duty_spacing_ps"] == pytest.approx(520, abs=1)
+    assert figures["budget_sum_ps"] == pytest.approx(59.6, abs=0.5)
+    assert figures["eye_window_ps"] == pytest.approx(59.6, abs=0.5)
+    assert figures["decision_delay_ps"] == pytest.approx(130)
+    assert figures["eye_height_55ps_even_mv"] == pytest.approx(300, abs=3)
+    assert figures["eye_height_55ps_odd_mv"] == pytest.approx(242, abs=5)
+    assert figures["eye_height_55ps_mv"] == pytest.approx(242, abs=5)
+    assert figures["eye_height_55ps_clock_mv"] == pytest.approx(300, abs=3)
+
+    # decisions ahead of the edge look into the open side instead
+    figures = lane.analyse(table, victim, VDD, decision(-130e-12))
+    assert figures["eye_height_55ps_mv"] == pytest.approx(300, abs=3)
+
+
+def test_window_never_narrower_than_55ps():
+    table, victim = synthetic(odd_late=0.0, edge_gap=250e-12)
+    figures = lane.analyse(table, victim, VDD, decision(16e-12))
+    assert figures["budget_sum_ps"] == pytest.approx(29.6, abs=0.5)
+    assert figures["eye_window_ps"] == pytest.approx(55)
+    assert figures["eye_height_55ps_mv"] == pytest.approx(300, abs=3)
