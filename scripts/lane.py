@@ -79,8 +79,9 @@ CAL_STOP = 4.6e-9
 MAX_STEP = 10e-12
 CTLE_P, CTLE_N = "xlane.ctlep", "xlane.ctlen"
 
-# Horizontal budget: CDR dither of one code, interpolator error with the monitor's pull on
-# clk_d, duty-cycle error, and random jitter to 7 sigma; the window never narrows below 55 ps.
+# The horizontal budget adds CDR dither of one code, interpolator error with the monitor's
+# pull on clk_d, duty-cycle error and random jitter to 7 sigma. The eye window is never
+# narrower than 55 ps.
 RJ_SIGMAS = 7
 WINDOW_FLOOR = 55e-12
 
