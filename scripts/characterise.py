@@ -139,7 +139,7 @@ def check_log(workdir, name, returncode):
         raise CharacterisationError(f"{name}: ngspice exit {returncode}, see {log}")
     # A Newton step can overflow a poly resistor's body expression, after which ngspice
     # falls back to another stepping; the point counts once that stepping completes.
-    recovered = text.lower().rfind(RECOVERED)
+    recovered = max(text.lower().rfind(mark) for mark in RECOVERED)
     position = 0
     for line in text.splitlines(keepends=True):
         start, position = position, position + len(line)
