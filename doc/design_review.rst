@@ -10,6 +10,9 @@ P5. Cases met while building the logic and the model follow as M1 to M11,
 and those met while drawing the CTLE and the schematics as D1 to D8.
 Cases met while taking the logic through the flow and closing the
 pending rows follow as S1 to S18.
+A review of the trained lane on the drawn CTLE gave V1 to V4, a reading
+of the plan for their repair gave C1 to C3, and cases met while making
+those repairs follow as A1 to A4.
 Each row gives the failing case,
 its severity, the fix in the design and the run or test that covers it. A
 row whose covering run is not built yet says so and is listed in
@@ -605,3 +608,133 @@ row whose covering run is not built yet says so and is listed in
        tolerance reads 0.4 to 0.6 UIpp against 0.3 (``doc/notes/cdr-limit-cycle.md``).
      - ``lane`` bench row ``agreement_scan_width`` at every corner;
        ``model`` bench rows ``cdr_lock_range`` and ``cdr_jitter_tolerance``.
+   * - V1
+     - The bandgap's ``vref`` moved 19.1 mV for 1 mV of threshold mismatch
+       between its branch sources at ff, because the amplifier sensed at
+       the tops of R3 and R4 and the loop multiplied the mirror error by
+       R3/R2 = 8.4. Recorded draws gave 1.02 to 1.36 V, the CTLE's output
+       common mode followed to 1.50 V and a trim search ran out.
+     - critical
+     - A PMOS LVT pair of 384 µm² a device senses at the emitters of a
+       48:1 pair (R3/R2 = 4.9), with matched sources and resistors and a
+       second stage on the sources' gate (``doc/notes/rx_bias-bandgap-mismatch.md``).
+       ``vref`` reads 1.182 to 1.206 V over ten samples at every corner
+       and at both supply and temperature ends, sigma 0.4 %. ``trim_dac``
+       now servoes to 13/12 of ``vref`` as ``thr_dac`` does.
+     - ``bias`` bench rows ``bias_vref`` and ``bias_tail_headroom``
+       (ten samples, 1.71 and 1.89 V, -40 and 105 °C); ``offset`` at every
+       corner.
+   * - V2
+     - The monitor's threshold step sat 5 % above the 4.84 mV floor that
+       ±150 mV over 31 codes needs (5.09 mV at tt), so ``vref``'s spread
+       could take the span under ±150 mV or a step over 6 mV.
+     - major
+     - ``thr_dac``'s load units grow from 22.1 to 23.8 µm, so the largest
+       step reads 5.42, 5.46 and 5.74 mV at tt, ss and ff
+       (``doc/notes/thr_dac-step-centring.md``).
+     - ``grid`` at every corner; ``make threshold-mismatch`` for the
+       spread (see A3).
+   * - V3
+     - Walking the monitor's code moved clk_d by 6.6 ps settled and 7.6 ps
+       on a first edge at ff, and up to 24.3 ps in the lane, through the
+       mixers' code-dependent load on the shared ``clk_inbuf`` outputs.
+     - major
+     - ``pi_cdr`` and ``pi_mon`` each hold a ``clk_inbuf`` pair driven in
+       parallel from the clock pins, and ``pi_mon`` carries a dummy edge
+       mixer so both pairs see two mixers. clk_d moves 0.14 to 0.47 ps
+       settled and 0.26 to 0.86 ps on a first edge
+       (``doc/notes/clock-path-own-input-buffers.md``).
+     - ``clock_path`` bench rows ``monitor_pull_settled`` and
+       ``monitor_pull_first_edge``; ``lane`` and ``lane_short`` rows
+       ``roam_clk_d_shift``; the planted fault
+       ``circuit_pi_mon_shared_inbuf``.
+   * - V4
+     - The ±55 ps horizontal budget is narrower than its own lines with
+       measured figures (one CDR code is up to 21.6 ps at ss), and the
+       lane's window was centred on the clock's mid-rail crossing rather
+       than on the comparator's decision instant.
+     - minor
+     - The lane sums the largest CDR step of its own characterisation,
+       the interpolator error with the roam walk's pull on clk_d, the
+       measured duty-cycle error and 14 ps of random jitter, and holds the
+       eye across the larger of that sum and ±55 ps around the decision
+       instant (``doc/notes/rx_lane-horizontal-budget.md``).
+     - ``lane`` row ``eye_height_at_55ps`` at every corner;
+       ``tests/test_lane_budget.py``.
+   * - C1
+     - A buffer in series in front of ``pi_mon`` alone would delay clk_m
+       against clk_d by its own delay, and unequal loads on the two input
+       pairs do the same: with one mixer on ``pi_mon``'s pair clk_m came
+       7.4 to 14.7 ps early at equal codes at tt.
+     - critical
+     - Parallel, equally loaded input pairs (the dummy edge mixer of V3).
+       clk_m sits 3.3 to 4.8 ps after clk_d at equal codes at every
+       corner. The window of ±25 ps comes from retiming at roam +16 and
+       roam -16, and the deserialiser bench places the monitor's stream
+       from the measured lag.
+     - ``clock_path`` rows ``monitor_lag_late`` and ``monitor_lag_early``;
+       ``deser``; ``monitor_lag_*_mismatch`` with ten samples, pending.
+   * - C2
+     - An amplifier offset reaches ``vref`` multiplied by about
+       R3/R2 + 1/ln N at any sense point, so sensing lower alone leaves
+       about 2.8 % of spread, and the amplifier's tail is short of
+       headroom at 1.71 V and -40 °C.
+     - major
+     - A budget for each source (sources 3.9, pair 4.0, loads 2.0,
+       resistors 1.1 mV, about 6 mV in all, 4.8 mV drawn over 40 seeds)
+       and a lower R3/R2 from the 48:1 emitters. The tail keeps at least
+       0.049 V at ss, 1.71 V, -40 °C.
+     - ``bias`` bench rows ``bias_vref`` and ``bias_tail_headroom``.
+   * - C3
+     - The CTLE's output common mode sat 1.85 sigma under its 1.34 V limit
+       at tt, so ten samples would often fail.
+     - major
+     - ``vref`` was re-centred, and the common mode reads 1.308, 1.293 and
+       1.296 V at tt, ss and ff. The servo's own offset (-1.7 to
+       +15.3 mV over temperature) and its mismatch (about 12 mV, 1 sigma)
+       remain, so the ±5 mV centring and the sigma the rows need are not
+       met. Their fix is in the CTLE's servo and replica, and in its
+       layout (``doc/notes/ctle-servo-offset-temperature.md``).
+     - ``ctle`` rows ``ctle_output_cm_long`` and ``_short``; ``bias``
+       rows ``bias_ctle_cm_long`` and ``_short``; ``ctle_output_cm_centring``,
+       pending.
+   * - A1
+     - At 105 °C and 1.71 V the CTLE's output common mode falls to 1.207
+       to 1.244 V at ff: the constant-gm bias raises its current to
+       4.21 mA (2.81 mA at ff, -40 °C, 1.89 V), and the top nodes reach
+       ``vdd``, so the servo has no range left.
+     - major
+     - Not built. A tail current that holds the load drop, or a servo
+       with more range, in the CTLE and its layout.
+     - ``bias`` rows ``bias_ctle_cm_long`` and ``_short``, pending.
+   * - A2
+     - Under mismatch the data clock's duty-cycle error reached 18 to
+       100 ps at tt (edge spacing 170 to 294 ps). ``cml2cmos`` sets its
+       edges through a latch near the mixer output's peaks, where a small
+       threshold shift moves an edge by tens of ps.
+     - major
+     - Larger, longer converter devices halve the worst sample. Three
+       attempts are recorded (sizing, a continuous duty loop, a first stage
+       that switches nearer the crossing), and the rest needs a duty-cycle
+       trim set during calibration (``doc/notes/cml2cmos-duty-mismatch.md``).
+     - ``clock_quality`` rows ``clock_duty_error_mismatch`` and
+       ``clock_edge_spacing_mismatch_*`` with ten samples, pending.
+   * - A3
+     - Under mismatch the monitor's threshold span read ±125 to ±259 mV and
+       its largest step 4.8 to 9.6 mV with the previous bandgap (ff and ss
+       samples). Most of the spread is the monitor's threshold weight in
+       the front end, not ``vref`` alone.
+     - major
+     - Not built. The recorded run is to be repeated with the new bandgap,
+       then a threshold gain trim or more DAC area
+       (``doc/notes/threshold-mismatch.md``).
+     - ``make threshold-mismatch``, outside CI; ``threshold_mismatch_*``,
+       pending.
+   * - A4
+     - With the trim DAC's new servo the mismatch draws fall on other
+       devices, and in sample 10 at every corner the monitor's own offset
+       lies past the ±40 mV trim range (trim -31).
+     - major
+     - Not built. The residual still holds 12 mV
+       (``doc/notes/offset-monitor-trim-range.md``).
+     - ``offset`` at every corner; ``offset_trim_range``, pending.

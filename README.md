@@ -279,7 +279,7 @@ project and checks that a row or a check catches each one:
 |---|---|---|
 | Gearbox pairs the monitor bit with the wrong data bit | `tests/faults/logic_gearbox_pairing.patch` | the logic bench |
 | Edge mixer turned a quadrant the wrong way | `tests/faults/circuit_model_edge_rotation.patch` | the model's CDR lock range |
-| Bandgap emitter ratio 4 instead of 8 | `tests/faults/circuit_bandgap_emitter_ratio.patch` | the CTLE output common mode |
+| Bandgap emitter ratio 8 instead of 48 | `tests/faults/circuit_bandgap_emitter_ratio.patch` | the CTLE output common mode |
 | CTLE long-setting switch gate drawn to vss | `tests/faults/layout_ctle_long_switch.patch` | LVS of the drawn CTLE |
 | Monitor interpolator hung on the CDR's input buffers | `tests/faults/circuit_pi_mon_shared_inbuf.patch` | clk_d's movement on the first edge after a monitor step, `clock_path` bench |
 
