@@ -641,8 +641,9 @@ row whose covering run is not built yet says so and is listed in
      - major
      - ``pi_cdr`` and ``pi_mon`` each hold a ``clk_inbuf`` pair driven in
        parallel from the clock pins, and ``pi_mon`` carries a dummy edge
-       mixer so both pairs see two mixers. clk_d moves 0.14 to 0.47 ps
-       settled and 0.26 to 0.86 ps on a first edge
+       mixer so both pairs see two mixers. clk_d moves 0.13 to 0.54 ps
+       settled and 0.27 to 1.10 ps on a first edge over tt, ss and ff in
+       the clean-clone CI run of 7434b3a (schematic)
        (``doc/notes/clock-path-own-input-buffers.md``).
      - ``clock_path`` bench rows ``monitor_pull_settled`` and
        ``monitor_pull_first_edge``; ``lane`` and ``lane_short`` rows
@@ -668,8 +669,8 @@ row whose covering run is not built yet says so and is listed in
        7.4 to 14.7 ps early at equal codes at tt.
      - critical
      - Parallel, equally loaded input pairs (the dummy edge mixer of V3).
-       clk_m sits 3.3 to 4.8 ps after clk_d at equal codes at every
-       corner. The window of ±25 ps comes from retiming at roam +16 and
+       clk_m sits 3.1 to 4.8 ps after clk_d at equal codes at every
+       corner in the same run. The window of ±25 ps comes from retiming at roam +16 and
        roam -16, and the deserialiser bench places the monitor's stream
        from the measured lag.
      - ``clock_path`` rows ``monitor_lag_late`` and ``monitor_lag_early``;
