@@ -10,3 +10,5 @@ The pair's gates sit on the emitters, which fall to 0.58 V when hot. A wide PMOS
 The pair is now W = 24 um, L = 8 um, two fingers (the same 384 um2 a device), which raises its gate drive, and the loads are W = 8 um, L = 20 um, which lowers theirs. At ff, 105 °C the pair keeps 0.27 V, and the emitters agree within 0.2 mV at every corner. The cost is on the other side: at ss, 1.71 V, -40 °C the tail's source-drain voltage falls to about 0.22 V, still about 0.05 V above what the tail needs (`bias_tail_headroom`).
 
 The larger loads turned out to matter as much as the pair, because both run near weak inversion at 0.4 uA and a load's mismatch reaches `vref` with the pair's own gain (5.3 against 5.1 mV/mV at tt).
+
+The figures here come from schematic runs of scratch copies of the cell while it was designed, on the branch that became 877b81f to 1ad7e0a; the scratch decks were not kept. The kept figures are the bias bench's in `doc/notes/rx_bias-bandgap-mismatch.md`.

@@ -8,3 +8,5 @@ The start-up device M22 watches `vref` and releases M23 at about 0.6 V. At that 
 
 ## Fix
 The tail's diode M34 now takes about 1 uA from `vbn` through M35 (W = 0.5 um, L = 8 um), so the amplifier runs as soon as the constant-gm core does. With both inputs at zero the pair is balanced, M33 sinks its share and pulls `pg2` down, so the zero-current state is no longer stable either. The tail current no longer tracks the branch current exactly, so M33's current density can differ from the loads'. The first stage's gain keeps the resulting offset to 0.2 mV or less at the corners, and it is part of the nominal `vref` that the divider centres.
+
+The figures here come from schematic runs of scratch copies of the cell while it was designed, on the branch that became 877b81f to 1ad7e0a; the scratch decks were not kept. The kept figures are the bias bench's in `doc/notes/rx_bias-bandgap-mismatch.md`.

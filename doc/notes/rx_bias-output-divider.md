@@ -8,3 +8,5 @@ The amplifier senses at the emitters, so it holds the emitter currents in the ra
 
 ## Fix
 A copy of the divider's load (RC, the same xhigh-poly width and the total length of RA and RB) hangs from `nb`, the top of the PTAT branch. Both branches lose the same current above their resistors, so the emitter currents stay equal, the PTAT current is VT ln 48 / R2 as before, and `vref` is the bandgap scaled by RB / (RA + RB). RA is 1.2 % of the divider, which brings the CTLE's common mode to about 1.308 V at tt. A mismatch of RC against RA and RB acts like a mirror error of about 0.05 %, worth 0.3 mV.
+
+The figures here come from schematic runs of scratch copies of the cell while it was designed, on the branch that became 877b81f to 1ad7e0a; the scratch decks were not kept. The kept figures are the bias bench's in `doc/notes/rx_bias-bandgap-mismatch.md`.

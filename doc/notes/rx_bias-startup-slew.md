@@ -10,3 +10,5 @@ M33's large gate is also the loop's dominant pole. With M33 at W = 4 um, L = 10 
 
 ## Status
 Not fixed. The sequencer's default settle time (SETTLE = 13 units of 1,024 clk_word cycles, about 106 us) covers 16 us with room, and every bench starts from an operating point. A start-up device that pre-charges `oa` to about the loads' gate voltage would remove most of the wait.
+
+The figures here come from schematic runs of scratch copies of the cell while it was designed, on the branch that became 877b81f to 1ad7e0a; the scratch decks were not kept. The kept figures are the bias bench's in `doc/notes/rx_bias-bandgap-mismatch.md`.
