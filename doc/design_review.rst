@@ -12,7 +12,8 @@ Cases met while taking the logic through the flow and closing the
 pending rows follow as S1 to S18.
 A review of the trained lane on the drawn CTLE gave V1 to V4, a reading
 of the plan for their repair gave C1 to C3, and cases met while making
-those repairs follow as A1 to A4.
+those repairs follow as A1 to A4, and a reading of the documents against
+the landed circuit gave I1.
 Each row gives the failing case,
 its severity, the fix in the design and the run or test that covers it. A
 row whose covering run is not built yet says so and is listed in
@@ -739,3 +740,12 @@ row whose covering run is not built yet says so and is listed in
      - Not built. The residual still holds 12 mV
        (``doc/notes/offset-monitor-trim-range.md``).
      - ``offset`` at every corner; ``offset_trim_range``, pending.
+   * - I1
+     - The pins and levels named the I and Q phases but not their order.
+       With Q leading, every edge sample sits one bit from where the
+       logic pairs it.
+     - minor
+     - The pin table and the bench-clock level row state that Q lags I
+       by a quarter period (250 ps).
+     - Document only; the benches drive Q 250 ps after I
+       (``scripts/clocks.py``).

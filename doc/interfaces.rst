@@ -38,7 +38,8 @@ pad input              AC-coupled, common mode 1.1 V from ``rx_term``
 CTLE output            common mode 1.30 V +-40 mV, linear range +-300 mV differential
 DAC outputs            common mode held near 1.30 V by each DAC's own servo (see below)
 slicer clocks          full-swing CMOS; a StrongARM evaluates while its clock is high
-bench clocks           1 GHz, four phases, 0.8 Vppd differential, common mode 1.2 V, 50 ohm, 40 ps edges
+bench clocks           1 GHz, four phases, Q lags I by a quarter period (250 ps),
+                       0.8 Vppd differential, common mode 1.2 V, 50 ohm, 40 ps edges
 control bits           CMOS levels, 0 or vdd
 =====================  ===========================================================
 
@@ -126,8 +127,9 @@ q      leading     trailing      si    sq
 A sign bit changes only where its pair carries no weight, so a step of one
 code never glitches the clock. The CDR's edge mixer takes the same weights
 with its inputs turned by a quadrant (``ip`` from ``qp``, ``in`` from
-``qn``, ``qp`` from ``in``, ``qn`` from ``ip``), so the edge clock sits
-16 codes (0.5 UI) after the data clock.
+``qn``, ``qp`` from ``in``, ``qn`` from ``ip``). With Q lagging I by a
+quarter period, as the bench clocks give it, this puts the edge clock 16
+codes (0.5 UI) after the data clock.
 
 Deserialiser latencies
 ----------------------

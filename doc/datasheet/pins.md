@@ -2,7 +2,7 @@
 |---|---|---|---|
 | `padp`, `padn` | in | pad input | Differential line input, AC-coupled on the board |
 | `ckip`, `ckin` | in | bench clocks | 1 GHz clock, I phase |
-| `ckqp`, `ckqn` | in | bench clocks | 1 GHz clock, Q phase |
+| `ckqp`, `ckqn` | in | bench clocks | 1 GHz clock, Q phase: Q lags I by a quarter period (250 ps) |
 | `vdd` | supply | 1.71 to 1.89 V | Slice supply |
 | `vss` | supply | 0 V | Ground |
 | `rst_n` | in | control bits | Asynchronous reset of the logic, active low |

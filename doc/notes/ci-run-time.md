@@ -66,3 +66,22 @@ a corner) and the `slicer_noise` bench joined the sign-off. A clean-clone `.ci/r
 55 minutes of CPU time beside the other benches, so the run grew by only 2 minutes over the one
 before it: the lanes got cheaper in the same change (2.25 to 2.76 CPU s a bit) and the flow
 overlapped them. CI still takes twice the 30 minutes aimed at.
+
+## With the clock-path and bias mismatch benches
+The `clock_path`, `clock_quality` (ten mismatch samples a corner) and `bias` benches joined the
+sign-off, and the bandgap, `trim_dac`'s servo and `thr_dac`'s units changed. A clean-clone
+`.ci/run` of b780655 (empty HOME, 8 cores, nothing else running) took 2 h 45 min and exited 2:
+136 minutes for the benches of `signoff/saascan.toml` and 24 minutes for its four planted
+faults. The load average stood at 10 to 17 while the three grid runs, the four lanes, the model
+characterisation and the flow ran side by side, because the grid, kickback, characterisation
+and flow commands each start more than one process.
+
+The one item that failed the run was the `grid` bench at ff: its threshold half had finished
+1,018 of its 1,180 ngspice sessions when the bench reached its 60 minutes, and every grid row
+lost its ff value. In the same run the grid took 56 minutes at tt (threshold half 2,570 CPU s)
+and 38 minutes at ss (1,601 CPU s), and `clock_path` took 22 to 23 minutes of its 30. The other
+misses of the run are the seven mismatch rows already in `signoff/pending`, with the same
+figures as the run of 7434b3a.
+
+The fix is `patience = 2` in `signoff/saascan.toml`, which doubles every time-out. No bench's
+work changed: each stays bounded by its codes, bits and samples, and a time-out still fails.
