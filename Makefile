@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lane lane_short test unit signoff crossings threshold-mismatch plots plots-signoff datasheet clean model-sim rtl-lint logic \
+.PHONY: all netlists lane lane_short test unit signoff crossings threshold-mismatch clock-mismatch plots plots-signoff datasheet clean model-sim rtl-lint logic \
   logic-build layout flow flow-plot flow-synth
 
 all: netlists
@@ -134,6 +134,15 @@ MISMATCH_OUT := build/signoff/saascan_threshold_mismatch
 threshold-mismatch: netlists build/gds/ctle.gds
 	@signoff run mismatch/saascan_threshold_mismatch.toml -j 2; status=$$?; \
 	  grep -v '^row,' $(MISMATCH_OUT)/spec/values.csv | sort -t, -k2,2V -k1,1 | column -s, -t; exit $$status
+
+# The clock path under ten fixed-seed mismatch samples at each corner, outside CI (30 runs of
+# about 7 CPU minutes); every sample's figures follow the verdict, and its unmet rows stand in
+# signoff/pending under clock_mismatch_ keys
+CLOCK_MISMATCH_OUT := build/signoff/saascan_clock_mismatch
+
+clock-mismatch: netlists
+	@signoff run mismatch/saascan_clock_mismatch.toml; status=$$?; \
+	  grep -v '^row,' $(CLOCK_MISMATCH_OUT)/spec/values.csv | sort -t, -k2,2V -k1,1 | column -s, -t; exit $$status
 
 # Reads the tt runs of the model and lane benches (scripts/plots.py --help)
 plots: netlists model-sim

@@ -34,7 +34,9 @@ vtaild taild 0 pwl(0 0 90u 0 94u {vdd})
 xtailr taild tailg vddr vddr sky130_fd_pr__pfet_01v8_lvt l=4 w=20 nf=1 mult=2 m=2
 vddr vddr 0 pwl(0 0 2u {vdd})
 
-.options method=gear
+* KLU: 25 s a run against 43 s with the default solver at tt, with vref, the common modes and
+* the headroom equal to five digits (doc/notes/ci-run-time.md)
+.options method=gear klu
 .tran 20n 94u
 
 .control

@@ -674,8 +674,9 @@ row whose covering run is not built yet says so and is listed in
        corner in the same run. The window of ±25 ps comes from retiming at roam +16 and
        roam -16, and the deserialiser bench places the monitor's stream
        from the measured lag.
-     - ``clock_path`` rows ``monitor_lag_late`` and ``monitor_lag_early``;
-       ``deser``; ``monitor_lag_*_mismatch`` with ten samples, pending.
+     - ``clock_lag`` rows ``monitor_lag_late`` and ``monitor_lag_early``;
+       ``deser``; ``monitor_lag_*_mismatch`` with ten samples in
+       ``make clock-mismatch`` (outside CI), pending.
    * - C2
      - An amplifier offset reaches ``vref`` multiplied by about
        R3/R2 + 1/ln N at any sense point, so sensing lower alone leaves
@@ -720,7 +721,8 @@ row whose covering run is not built yet says so and is listed in
        that switches nearer the crossing), and the rest needs a duty-cycle
        trim set during calibration (``doc/notes/cml2cmos-duty-mismatch.md``).
      - ``clock_quality`` rows ``clock_duty_error_mismatch`` and
-       ``clock_edge_spacing_mismatch_*`` with ten samples, pending.
+       ``clock_edge_spacing_mismatch_*`` with ten samples in
+       ``make clock-mismatch`` (outside CI), pending.
    * - A3
      - Under mismatch the monitor's threshold span read ±125 to ±259 mV and
        its largest step 4.8 to 9.6 mV with the previous bandgap (ff and ss

@@ -240,7 +240,7 @@ so the monitor's code never changes the load on the nets that make clk_d.
 ``pi_mon`` also carries a dummy edge mixer on its buffers, turned a quadrant
 as in ``pi_cdr`` and driven by the monitor's weights, so its buffers carry
 the same two mixers and clk_m keeps clk_d's delay at equal codes. The
-``clock_path`` bench holds clk_m after clk_d at equal codes within
+``clock_lag`` bench holds clk_m after clk_d at equal codes within
 +-25 ps, which the monitor's retiming at roam +16 and -16 leaves. The branch runs 10 to
 15 ps behind the slicer clock it shadows (``deser`` bench,
 ``branch_delay_ps``), which the retiming windows above absorb.

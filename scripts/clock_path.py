@@ -47,6 +47,13 @@ def plan(walk=True, cdr_code=CDR_CODE):
     return together + [cdr_code] * CODES, together + alone
 
 
+def plan_walk(cdr_code=CDR_CODE):
+    """The monitor's walk alone: step 0 holds both at the CDR's code, then steps 1 to 64 move
+    the monitor once round with the CDR held, so it runs beside the circle of plan(walk=False)."""
+    alone = [(cdr_code + j) % CODES for j in range(1, CODES + 1)]
+    return [cdr_code] * (CODES + 1), [cdr_code] + alone
+
+
 def change_time(step):
     """Time at which a step's codes are in place; step 0 holds from the start."""
     if step == 0:
@@ -133,7 +140,11 @@ def quality(rises, falls, start, stop):
             "odd_spacing": following(rises["clk_eb"], odd, "clk_eb") - odd}
 
 
-def analyse(table, vdd, count, walk=True):
+def analyse(table, vdd, count, walk=True, together=True):
+    """Figures of a run of plan() (together, and the walk with walk set) or of plan_walk()
+    (the walk alone, together unset)."""
+    if not (walk or together):
+        raise BenchError("nothing to analyse: neither the walk nor both together")
     time = table["time"]
     rises, falls = {}, {}
     for name in CLOCKS:
@@ -144,9 +155,9 @@ def analyse(table, vdd, count, walk=True):
         falls[name] = crossings(time, value, vdd / 2, "fall")
 
     steps = windows(count)
-    together = steps[1:CODES + 1]
-    alone = steps[CODES + 1:]
-    if len(together) != CODES or len(alone) != (CODES if walk else 0):
+    both = steps[1:CODES + 1] if together else []
+    alone = steps[1 + len(both):]
+    if len(both) != (CODES if together else 0) or len(alone) != (CODES if walk else 0):
         raise BenchError(f"{count} steps do not fit the plan")
 
     # monitor alone, CDR held
@@ -157,14 +168,17 @@ def analyse(table, vdd, count, walk=True):
         figures[f"{name}_move_settled_ps"] = settled * 1e12
         figures[f"{name}_move_first_ps"] = first * 1e12
 
+    if not together:
+        return figures
+
     # both at equal codes
-    data = [step_edges(rises["clk_d"], start, stop)[1] for start, stop in together]
-    monitor = [step_edges(rises["clk_m"], start, stop)[1] for start, stop in together]
+    data = [step_edges(rises["clk_d"], start, stop)[1] for start, stop in both]
+    monitor = [step_edges(rises["clk_m"], start, stop)[1] for start, stop in both]
     lags = lag(data, monitor)
     figures["clk_m_lag_min_ps"] = float(np.min(lags)) * 1e12
     figures["clk_m_lag_max_ps"] = float(np.max(lags)) * 1e12
 
-    found = [quality(rises, falls, start, stop) for start, stop in together]
+    found = [quality(rises, falls, start, stop) for start, stop in both]
     high = max(abs(item["high"]) for item in found)
     odd = max(abs(item["odd"]) for item in found)
     spacing = [item[key] for item in found for key in ("even_spacing", "odd_spacing")]
@@ -183,18 +197,24 @@ def analyse(table, vdd, count, walk=True):
 
 
 def main():
-    walk = "--no-walk" not in sys.argv[1:]
+    """Both together then the walk by default; --no-walk runs both together alone and
+    --walk-only the walk alone, so that the two can run as separate benches."""
+    options = set(sys.argv[1:])
+    if not options <= {"--no-walk", "--walk-only"} or len(options) > 1:
+        raise BenchError(f"options are --no-walk or --walk-only, got {' '.join(sys.argv[1:])}")
+    walk = "--no-walk" not in options
+    together = "--walk-only" not in options
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     workdir = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     output = "clock_path.dat"
-    cdr, monitor = plan(walk)
+    cdr, monitor = plan(walk) if together else plan_walk()
     lines, probes, stop = deck(header, netlist, vdd, output, cdr, monitor)
     _, table = run_batch(lines, workdir, "clock_path", output=output, columns=probes)
     if table["time"][-1] < stop * 0.999:
         raise BenchError("the transient stopped early")
-    figures = analyse(table, vdd, len(cdr), walk)
+    figures = analyse(table, vdd, len(cdr), walk, together)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

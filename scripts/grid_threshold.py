@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -171,8 +172,9 @@ class Monitor:
     the monitor's own input with gain 1, or the pads ahead of the CTLE.
     """
 
-    def __init__(self, session, supply, common_mode, gain=1.0, read_output=False):
+    def __init__(self, session, supply, common_mode, gain=1.0, read_output=False, output="grid_run.dat"):
         self.session = session
+        self.output = output
         self.supply = supply
         self.common_mode = common_mode
         self.gain = gain
@@ -216,7 +218,7 @@ class Monitor:
         probes = ["v(ck_mon)", "v(q_mon)"] + (["v(outp)", "v(outn)"] if self.read_output else [])
         stop = len(levels_mv) * PERIOD + TAIL
         self.cycles += len(levels_mv)
-        table = self.session.tran(STEP, stop, STEP, probes, "grid_run.dat")
+        table = self.session.tran(STEP, stop, STEP, probes, self.output)
         time, clock, q = table["time"], table["v(ck_mon)"], table["v(q_mon)"]
         swing = clock.max()
 
@@ -298,13 +300,16 @@ def locate(decide, guess_mv, window_mv, resolution_mv=RESOLUTION_MV):
     raise GridError(f"no threshold found near {guess_mv:.2f} mV in {DECISIONS} decisions")
 
 
-def walk(measure_code):
+def walk(measure_code, directions=(1, -1)):
     """Threshold of every code, walking out from code 0 with the last step as the guess.
 
-    measure_code(code, guess_mv, window_mv) returns the threshold in mV.
+    measure_code(code, guess_mv, window_mv) returns the threshold in mV. With one direction
+    the walk covers code 0 and the codes on that side.
     """
+    if not directions or any(direction not in (1, -1) for direction in directions):
+        raise GridError(f"walk directions must be 1 or -1, got {directions!r}")
     values = {0: measure_code(0, 0.0, FIRST_WINDOW_MV)}
-    for direction in (1, -1):
+    for direction in directions:
         code = direction
         while code in CODES:
             previous = values[code - direction]
@@ -370,20 +375,36 @@ def front_end_walk(header, netlist, workdir, supply, trim, log):
     """
     gain = front_end_gain(header, netlist, workdir)
     log.write(f"front end: CTLE output over line level {gain:.4f} in the short setting\n")
-    with Session(front_end_deck(header, netlist), workdir, "grid_front_end", log) as session:
-        monitor = Monitor(session, supply, LINE_VCM, gain=gain, read_output=True)
-        monitor.set_trim(trim)
 
-        def measure_code(code, guess, window):
-            monitor.set_threshold(code)
-            return locate(lambda level: monitor.decide([level])[0], guess, window)
+    def half(direction):
+        # each side of code 0 in its own ngspice session, so the two halves run side by side
+        name = "up" if direction > 0 else "down"
+        with Session(front_end_deck(header, netlist), workdir, f"grid_front_end_{name}") as session:
+            monitor = Monitor(session, supply, LINE_VCM, gain=gain, read_output=True,
+                              output=f"grid_run_{name}.dat")
+            monitor.set_trim(trim)
 
-        drives = walk(measure_code)
-        found = {code: monitor.at_output(drive, code) for code, drive in drives.items()}
-        for code in (0,) + SPAN_CODES:
-            log.write(f"front end: code {code} decides at {drives[code] / gain:.3f} mV at the line, "
-                      f"{found[code]:.3f} mV at the CTLE output\n")
-        log.write(f"front end: {session.runs} transients, {monitor.cycles} clock cycles\n")
+            def measure_code(code, guess, window):
+                monitor.set_threshold(code)
+                return locate(lambda level: monitor.decide([level])[0], guess, window)
+
+            drives = walk(measure_code, (direction,))
+            found = {code: monitor.at_output(drive, code) for code, drive in drives.items()}
+            return drives, found, session.runs, monitor.cycles
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        (up, up_found, up_runs, up_cycles), (down, down_found, down_runs, down_cycles) = \
+            pool.map(half, (1, -1))
+    # both halves locate code 0 on the same circuit in the same way, so they must agree
+    if abs(up[0] - down[0]) > RESOLUTION_MV:
+        raise GridError(f"the two halves put code 0 at {up[0]:.3f} and {down[0]:.3f} mV")
+    drives = {**down, **up}
+    found = {**down_found, **up_found}
+    for code in (0,) + SPAN_CODES:
+        log.write(f"front end: code {code} decides at {drives[code] / gain:.3f} mV at the line, "
+                  f"{found[code]:.3f} mV at the CTLE output\n")
+    log.write(f"front end: {up_runs + down_runs} transients, {up_cycles + down_cycles} clock cycles "
+              f"in two sessions\n")
     return drives, found
 
 

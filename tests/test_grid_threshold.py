@@ -78,6 +78,25 @@ def test_walk_follows_the_steps_in_both_directions():
         assert values[code] == pytest.approx(threshold(code), abs=grid.RESOLUTION_MV / 2)
 
 
+@pytest.mark.parametrize("direction", [1, -1])
+def test_walk_one_side_gives_code_0_and_that_side(direction):
+    def threshold(code):
+        return -0.7 + 5.3 * code + (0.3 if code % 2 else 0.0)
+
+    values = grid.walk(lambda code, guess, window: grid.locate(
+        FakeMonitor(threshold(code)).decide, guess, window), (direction,))
+    side = [code for code in grid.CODES if code * direction >= 0]
+    assert sorted(values) == side
+    for code in side:
+        assert values[code] == pytest.approx(threshold(code), abs=grid.RESOLUTION_MV / 2)
+
+
+@pytest.mark.parametrize("directions", [(), (2,), (1, 0)])
+def test_walk_refuses_other_directions(directions):
+    with pytest.raises(grid.GridError):
+        grid.walk(lambda code, guess, window: 0.0, directions)
+
+
 def test_supply_voltage(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     header = tmp_path / "header.spice"

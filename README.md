@@ -248,7 +248,11 @@ the table above.
 Other targets: `make layout` (the CTLE's GDS and its picture), `make logic`
 (the logic bench), `make model-sim` (the model runner), `make plots` (every
 plot in `doc/plots/` from the tt runs of the `model` and `lane` benches, by
-`scripts/plots.py`) and `make crossings`.
+`scripts/plots.py`) and `make crossings`. Two mismatch sweeps run outside CI, each
+of ten fixed-seed samples at every corner, and their unmet rows stand in
+`signoff/pending`: `make threshold-mismatch` (the grid's threshold half) and
+`make clock-mismatch` (both interpolators round the circle, for the duty
+cycle, the edge spacing and clk_m against clk_d).
 
 The logic also goes through the kit's stock OpenROAD flow on sky130hd
 (`flow/config.mk` and `flow/constraint.sdc`). The `flow` bench

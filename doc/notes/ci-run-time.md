@@ -85,3 +85,47 @@ figures as the run of 7434b3a.
 
 The fix is `patience = 2` in `signoff/saascan.toml`, which doubles every time-out. No bench's
 work changed: each stays bounded by its codes, bits and samples, and a time-out still fails.
+
+## Inside CI's 120 minutes
+A second clean-clone `.ci/run`, of 74caf3b (the same benches with `patience = 2`), ran its
+benches in 135 minutes with every bench inside its time-out, and was still in its fault stage
+when it was stopped; the sign-off run of the same revision in CI did not finish inside CI's
+7,200 s. Its misses were the seven rows then in `signoff/pending`, with the figures quoted
+there. A clean-clone run of 7434b3a, with the same benches, had taken 82 minutes on the machine of
+an earlier session. On the machine of these two runs, eight copies of one 2.1 ns front-end
+transient side by side took 27.5 s each against 16.6 s for one alone, so its eight cores do
+about 4.8 times the work of one.
+
+Where the time went:
+- `clock_quality`: 30 mismatch runs; one alone at tt took 7 min 1 s of CPU, and in the run they
+  filled the last 45 minutes of the benches. All five of its rows were unmet.
+- `grid`: 67, 53 and 80 CPU minutes at tt, ss and ff as the run counted them, of which the
+  threshold half took 45, 30 and 55 in one ngspice session; at ff it ran 78 minutes of wall time,
+  the longest job of the run.
+- The fault stage: 24 minutes of wall time, nearly all of it the planted fault's `clock_path`
+  runs at three corners in two slots, about 12 minutes each for a 552 ns transient.
+
+Changes, none of which moves a limit, a corner, a sample count of a row left in CI, or a circuit:
+- The ten-sample clock run leaves CI for `make clock-mismatch`
+  (`mismatch/saascan_clock_mismatch.toml`), as the threshold half's mismatch run already had,
+  following the specification's rule that longer sweeps are make targets whose results are
+  recorded, failures too. Its five rows were unmet in every run that made them; they stand in
+  `signoff/pending` under `clock_mismatch_` keys with the figures of those runs. CI keeps its
+  mismatch runs of the offset (ten samples a corner) and of the bias (ten samples at every
+  corner and end).
+- `clock_path` splits into two benches that run side by side: `clock_path` (the monitor's walk
+  with the CDR held, 296 ns) and `clock_lag` (both interpolators together round the circle,
+  296 ns, the transient `clock_quality` runs). The walk now starts after its own 40 periods at
+  code 8 rather than after the circle, which ends at code 8 too. At tt the walk alone moved clk_d
+  0.239 ps settled and 0.441 ps on a first edge, against 0.200 and 0.413 ps after the circle in
+  the run of 74caf3b (`signoff sim signoff/saascan.toml clock_path --corner tt`, schematic); the
+  circle alone gave clk_m 3.635 to 4.336 ps after clk_d, the figures of that run.
+- The grid's threshold walk runs each side of code 0 in its own ngspice session, side by side;
+  both locate code 0 alike and must agree within the search's resolution. At tt the split walk
+  wrote a `grid_threshold.csv` equal, value for value, to the one of the run of 74caf3b, in
+  21 minutes of wall time beside twelve other ngspice runs (2,430 CPU s).
+- `benches/bias.sp` uses KLU: one run at tt took 24.6 s against 43.2 s, with vref, both common
+  modes, the DAC levels and the tail headroom equal to five digits and the start-up time
+  7.05 us against 7.08 us.
+- The bias rows move to the end of the project's rows, so their 120 short runs are started
+  after the long benches and fill the cores at the end.
