@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lane lane_short test unit signoff crossings threshold-mismatch clock-mismatch plots plots-signoff datasheet clean model-sim rtl-lint logic \
+.PHONY: all netlists lane lane_short test unit signoff crossings threshold-mismatch clock-mismatch kickback-all plots plots-signoff datasheet clean model-sim rtl-lint logic \
   logic-build layout flow flow-plot flow-synth
 
 all: netlists
@@ -120,7 +120,17 @@ layout: build/gds/ctle.gds doc/plots/ctle_layout.png
 signoff: netlists build/gds/ctle.gds
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-test: netlists unit signoff
+# The unit tests run beside the sign-off, whose benches take nearly all of the time, with the model
+# runner built first so that neither rebuilds it under the other; the target
+# fails when either fails, and prints the tests' output after the sign-off's
+test: netlists build/gds/ctle.gds model-sim
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	  $(MAKE) --no-print-directory signoff; signoff=$$?; \
+	  wait $$unit; tests=$$?; echo "== unit tests"; cat build/unit.log; \
+	  [ $$tests -eq 0 ] || echo "the unit tests failed (exit $$tests)"; \
+	  [ $$signoff -eq 0 ] || echo "the sign-off failed (exit $$signoff)"; \
+	  [ $$tests -eq 0 ] && [ $$signoff -eq 0 ]
 
 # Short benches at crossed corners, outside CI; results in doc/notes/crossed-corners.md
 crossings: netlists
@@ -143,6 +153,11 @@ CLOCK_MISMATCH_OUT := build/signoff/saascan_clock_mismatch
 clock-mismatch: netlists
 	@signoff run mismatch/saascan_clock_mismatch.toml; status=$$?; \
 	  grep -v '^row,' $(CLOCK_MISMATCH_OUT)/spec/values.csv | sort -t, -k2,2V -k1,1 | column -s, -t; exit $$status
+
+# The kickback bench on all four slicers at each corner, outside CI (CI runs it on de); each
+# slicer's worst shift, roam and code are in build/signoff/saascan_kickback/spec/kickback/*/command.log
+kickback-all: netlists build/gds/ctle.gds
+	signoff run sweeps/saascan_kickback.toml
 
 # Reads the tt runs of the model and lane benches (scripts/plots.py --help)
 plots: netlists model-sim

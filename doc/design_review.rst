@@ -234,8 +234,9 @@ row whose covering run is not built yet says so and is listed in
        monitor moved ``de`` most at tt, ss and ff. Because the monitor then
        decides one only on strong ones, the lane prints ``mon_ones`` and
        ``mon_ones_on_zero`` beside ``mon_disagreements``.
-     - ``kickback`` bench (worst code per slicer at every corner); ``lane``
-       and ``lane_short`` run at that code.
+     - ``kickback`` bench on ``de`` at every corner in CI, and on every
+       slicer in ``make kickback-all`` (outside CI); ``lane`` and
+       ``lane_short`` run at that code.
    * - P5
      - Settling was shown nowhere, and roaming was never shown to leave the
        data path alone. A roam jump of many codes can glitch ``clk_m``.

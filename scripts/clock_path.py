@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -52,6 +53,20 @@ def plan_walk(cdr_code=CDR_CODE):
     the monitor once round with the CDR held, so it runs beside the circle of plan(walk=False)."""
     alone = [(cdr_code + j) % CODES for j in range(1, CODES + 1)]
     return [cdr_code] * (CODES + 1), [cdr_code] + alone
+
+
+WALK_PARTS = 2
+
+
+def plan_walk_parts(parts=WALK_PARTS, cdr_code=CDR_CODE):
+    """The walk of plan_walk() cut into parts that run side by side: each holds the CDR at its
+    code, starts with the monitor settled on the code before its first step, and takes the
+    next CODES / parts steps. Their steps 1 on, in order, are the walk's steps 1 to 64."""
+    if parts < 1 or CODES % parts:
+        raise BenchError(f"{parts} parts do not divide {CODES} codes")
+    cdr, monitor = plan_walk(cdr_code)
+    size = CODES // parts
+    return [(cdr[:size + 1], monitor[part * size:(part + 1) * size + 1]) for part in range(parts)]
 
 
 def change_time(step):
@@ -140,6 +155,45 @@ def quality(rises, falls, start, stop):
             "odd_spacing": following(rises["clk_eb"], odd, "clk_eb") - odd}
 
 
+def rising(table, vdd, names):
+    """Mid-supply rising and falling edges of each clock that switches."""
+    time = table["time"]
+    rises, falls = {}, {}
+    for name in names:
+        value = table[f"v({name})"]
+        if np.ptp(value) < 0.5 * vdd:
+            raise BenchError(f"{name} does not switch")
+        rises[name] = crossings(time, value, vdd / 2, "rise")
+        falls[name] = crossings(time, value, vdd / 2, "fall")
+    return rises, falls
+
+
+def walk_parts_figures(tables, vdd):
+    """clk_d's and clk_e's pull from the parts of plan_walk_parts(), each a table of its own run:
+    every part's steps 1 on, together, are the 64 steps of the walk."""
+    if len(tables) != WALK_PARTS:
+        raise BenchError(f"{len(tables)} walk parts, expected {WALK_PARTS}")
+    size = CODES // WALK_PARTS
+    steps = windows(size + 1)[1:]
+    # each part's edges follow the last part's by whole periods, which keeps every phase
+    shift = np.ceil(steps[-1][1] / PERIOD) * PERIOD
+    edges = {"clk_d": [], "clk_e": []}
+    for index, table in enumerate(tables):
+        rises, _ = rising(table, vdd, CLOCKS)
+        if table["time"][-1] < steps[-1][1] * 0.999:
+            raise BenchError("a walk part stopped before its last step")
+        for name in edges:
+            edges[name] += [np.add(step_edges(rises[name], start, stop), index * shift)
+                            for start, stop in steps]
+    figures = {}
+    for name, found in edges.items():
+        found = np.array(found)
+        settled, first = pull(found[:, 0], found[:, 1])
+        figures[f"{name}_move_settled_ps"] = settled * 1e12
+        figures[f"{name}_move_first_ps"] = first * 1e12
+    return figures
+
+
 def analyse(table, vdd, count, walk=True, together=True):
     """Figures of a run of plan() (together, and the walk with walk set) or of plan_walk()
     (the walk alone, together unset)."""
@@ -209,12 +263,24 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     workdir = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     output = "clock_path.dat"
-    cdr, monitor = plan(walk) if together else plan_walk()
-    lines, probes, stop = deck(header, netlist, vdd, output, cdr, monitor)
-    _, table = run_batch(lines, workdir, "clock_path", output=output, columns=probes)
-    if table["time"][-1] < stop * 0.999:
-        raise BenchError("the transient stopped early")
-    figures = analyse(table, vdd, len(cdr), walk, together)
+    if together:
+        cdr, monitor = plan(walk)
+        lines, probes, stop = deck(header, netlist, vdd, output, cdr, monitor)
+        _, table = run_batch(lines, workdir, "clock_path", output=output, columns=probes)
+        if table["time"][-1] < stop * 0.999:
+            raise BenchError("the transient stopped early")
+        figures = analyse(table, vdd, len(cdr), walk, together)
+    else:
+        # the walk's halves share no state but the settled start, so they run side by side,
+        # one ngspice thread each
+        def part(index, codes):
+            name = f"clock_path_walk{index + 1}"
+            lines, probes, _ = deck(header, netlist, vdd, f"{name}.dat", *codes)
+            return run_batch(lines, workdir, name, output=f"{name}.dat", columns=probes)[1]
+
+        with ThreadPoolExecutor(max_workers=WALK_PARTS) as pool:
+            tables = list(pool.map(part, *zip(*enumerate(plan_walk_parts()))))
+        figures = walk_parts_figures(tables, vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -462,7 +462,21 @@ def run_target(deck, workdir, vdd, target):
         return shifts, spans, idle, bench.levels, bench.outputs, bench.runs, bench.undecided
 
 
+def targets(arguments):
+    """Target slicers from the command line: every slicer, or --slicers with a comma list that
+    holds de, whose shift the project's row judges."""
+    if not arguments:
+        return list(SLICERS)
+    if len(arguments) != 2 or arguments[0] != "--slicers":
+        raise BenchError(f"usage: kickback.py [--slicers de,do,...], got {' '.join(arguments)}")
+    names = arguments[1].split(",")
+    if len(set(names)) != len(names) or not set(names) <= set(SLICERS) or "de" not in names:
+        raise BenchError(f"--slicers takes distinct names of {', '.join(SLICERS)} with de among them")
+    return [name for name in SLICERS if name in names]
+
+
 def main():
+    chosen = targets(sys.argv[1:])
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not os.environ.get(key):
             raise BenchError(f"{key} is not set")
@@ -471,10 +485,10 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     deck = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
-    # The four targets share nothing but the deck, so each runs in its own process and folder,
-    # one ngspice thread each; the bench is otherwise the longest single job of a CI run.
-    with ProcessPoolExecutor(max_workers=len(SLICERS)) as pool:
-        jobs = {target: pool.submit(run_target, deck, workdir, vdd, target) for target in SLICERS}
+    # The targets share nothing but the deck, so each runs in its own process and folder,
+    # one ngspice thread each.
+    with ProcessPoolExecutor(max_workers=len(chosen)) as pool:
+        jobs = {target: pool.submit(run_target, deck, workdir, vdd, target) for target in chosen}
         done = {target: job.result() for target, job in jobs.items()}
 
     found = {target: result[:3] for target, result in done.items()}

@@ -213,3 +213,41 @@ def test_unknown_or_clashing_options_fail(monkeypatch, arguments):
     monkeypatch.setattr(clock_path.sys, "argv", ["clock_path.py", *arguments])
     with pytest.raises(BenchError):
         clock_path.main()
+
+
+def test_walk_parts_are_the_walk_cut_in_halves():
+    parts = clock_path.plan_walk_parts()
+    whole_cdr, whole_monitor = clock_path.plan_walk()
+    assert len(parts) == 2
+    steps = []
+    for cdr, monitor in parts:
+        assert len(cdr) == len(monitor) == CODES // 2 + 1
+        assert set(cdr) == {whole_cdr[0]}
+        steps += monitor[1:]
+    assert steps == whole_monitor[1:]
+    # each part starts on the code before its first step
+    assert [monitor[0] for _, monitor in parts] == [whole_monitor[0], whole_monitor[CODES // 2]]
+    with pytest.raises(BenchError):
+        clock_path.plan_walk_parts(3)
+
+
+def test_walk_parts_known_answer_in_both_orders():
+    count = CODES // 2 + 1
+    steps = clock_path.windows(count)
+    edges = np.arange(0.6e-9, 1e-6, PERIOD)
+    stop = clock_path.change_time(count)
+    # the first part holds a first edge 4 ps late, the second a settled edge 2.5 ps early
+    first = clock_path.step_edges(edges, *steps[5])[0]
+    settled = clock_path.step_edges(edges, *steps[20])[1]
+    one = clock_table({("clk_d", edge_number(first)): 4e-12}, stop=stop)
+    two = clock_table({("clk_d", edge_number(settled)): -2.5e-12, ("clk_e", edge_number(settled)): 1e-12},
+                      stop=stop)
+    for tables in ([one, two], [two, one]):
+        figures = clock_path.walk_parts_figures(tables, VDD)
+        assert figures["clk_d_move_first_ps"] == pytest.approx(4.0, abs=0.1)
+        assert figures["clk_d_move_settled_ps"] == pytest.approx(2.5, abs=0.1)
+        assert figures["clk_e_move_settled_ps"] == pytest.approx(1.0, abs=0.1)
+    with pytest.raises(BenchError):
+        clock_path.walk_parts_figures([one], VDD)
+    with pytest.raises(BenchError):
+        clock_path.walk_parts_figures([one, clock_table(stop=clock_path.change_time(count - 3))], VDD)

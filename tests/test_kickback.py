@@ -219,10 +219,24 @@ def test_unknown_target_raises():
 
 
 def test_main_without_environment_raises(monkeypatch):
+    monkeypatch.setattr(kickback.sys, "argv", ["kickback.py"])
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(key, raising=False)
-    with pytest.raises(BenchError):
+    with pytest.raises(BenchError, match="is not set"):
         kickback.main()
+
+
+def test_targets_every_slicer_or_a_list_with_de():
+    assert kickback.targets([]) == ["de", "do", "ee", "eo"]
+    assert kickback.targets(["--slicers", "de"]) == ["de"]
+    assert kickback.targets(["--slicers", "eo,de"]) == ["de", "eo"]
+
+
+@pytest.mark.parametrize("arguments", [["--slicers", "do"], ["--slicers", "de,de"], ["--slicers", "de,mon"],
+                                       ["--slicers"], ["de"], ["--slicers", "de", "do"]])
+def test_targets_refuse_other_lists(arguments):
+    with pytest.raises(BenchError):
+        kickback.targets(arguments)
 
 
 def test_contenders_with_an_open_side():

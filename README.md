@@ -210,6 +210,7 @@ on the same drawing.
 | `tests/` | pytest of every measurement the project writes, test cases and the planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `crossings/` | Short benches at the crossed corners, outside CI (`make crossings`) |
+| `mismatch/`, `sweeps/` | Mismatch sweeps and the four-slicer kickback sweep, outside CI (`make threshold-mismatch`, `make clock-mismatch`, `make kickback-all`) |
 | `doc/` | Interfaces, the design review table, design notes and plots |
 
 ## Running it
@@ -227,9 +228,9 @@ logic trains on the model first, then the transistor lane runs):
 
     python3 -m pip install -r requirements.txt && make lane
 
-Set up and run exactly what CI runs (netlists, the CTLE's GDS, unit tests,
-then `signoff run` on every configuration in `signoff/`, `ctle.toml` and
-`saascan.toml`):
+Set up and run exactly what CI runs (netlists, the CTLE's GDS and the model
+runner, then the unit tests beside `signoff run` on every configuration in
+`signoff/`, `ctle.toml` and `saascan.toml`):
 
     python3 -m pip install -r requirements.txt && make test
 
@@ -252,7 +253,9 @@ plot in `doc/plots/` from the tt runs of the `model` and `lane` benches, by
 of ten fixed-seed samples at every corner, and their unmet rows stand in
 `signoff/pending`: `make threshold-mismatch` (the grid's threshold half) and
 `make clock-mismatch` (both interpolators round the circle, for the duty
-cycle, the edge spacing and clk_m against clk_d).
+cycle, the edge spacing and clk_m against clk_d). CI runs the `kickback`
+bench on the even data slicer, whose shift its row holds; `make kickback-all`
+runs it on all four slicers.
 
 The logic also goes through the kit's stock OpenROAD flow on sky130hd
 (`flow/config.mk` and `flow/constraint.sdc`). The `flow` bench

@@ -114,9 +114,14 @@ Changes, none of which moves a limit, a corner, a sample count of a row left in 
   mismatch runs of the offset (ten samples a corner) and of the bias (ten samples at every
   corner and end).
 - `clock_path` splits into two benches that run side by side: `clock_path` (the monitor's walk
-  with the CDR held, 296 ns) and `clock_lag` (both interpolators together round the circle,
-  296 ns, the transient `clock_quality` runs). The walk now starts after its own 40 periods at
-  code 8 rather than after the circle, which ends at code 8 too. At tt the walk alone moved clk_d
+  with the CDR held) and `clock_lag` (both interpolators together round the circle, 296 ns, the
+  transient `clock_quality` runs). The walk itself runs as two halves of 32 codes side by side,
+  each from 40 periods settled on the code before its first step, so the planted fault that
+  this bench catches takes half as long at each corner. At tt the halves moved clk_d 0.226 ps
+  settled and 0.428 ps on a first edge, in 4 min 19 s (`signoff sim signoff/saascan.toml
+  clock_path --corner tt`, schematic). The walk now starts after its own 40 periods at
+  code 8 rather than after the circle, which ends at code 8 too. At tt the walk alone, in one
+  run, moved clk_d
   0.239 ps settled and 0.441 ps on a first edge, against 0.200 and 0.413 ps after the circle in
   the run of 74caf3b (`signoff sim signoff/saascan.toml clock_path --corner tt`, schematic); the
   circle alone gave clk_m 3.635 to 4.336 ps after clk_d, the figures of that run.
@@ -129,3 +134,13 @@ Changes, none of which moves a limit, a corner, a sample count of a row left in 
   7.05 us against 7.08 us.
 - The bias rows move to the end of the project's rows, so their 120 short runs are started
   after the long benches and fill the cores at the end.
+- The `kickback` bench runs on `de` alone in CI, the slicer whose shift the row
+  `kickback_data_shift` holds; the other three slicers' searches printed figures that no row
+  holds, and run in `make kickback-all` (`sweeps/saascan_kickback.toml`). The CTLE's line gain
+  that turns line levels into shifts is then fitted to de's runs alone.
+- `make test` builds the model runner first and then runs the unit tests beside the sign-off.
+
+A first clean-clone run with the changes above but the last two (c8dc1e4) was stopped after
+82 minutes, with the kickback, clock and bias benches and the fault stage still to run, because
+what was left would have taken it to about 115 minutes; the last two changes, and the walk in
+halves, followed.
