@@ -96,15 +96,15 @@ threshold.
 ``thr_dac`` has the ports ``b[5:0] outp outn vbn vref vdd vss``. Its
 code is two's complement: ``b[5:0]`` read as a signed number ``n`` from
 -32 to +31 moves the monitor's threshold by ``n`` steps from code 0, and
-the monitor's trim is found at ``n = 0``. The DAC's own output step was
-4.65 mV at tt with 21.3 um load units (the DAC deck of the model
-characterisation, schematic). The units are now 22.1 um long, about 4 %
-more step, so that the span still clears 150 mV at the drawn CTLE's output.
-Read at that output, with every slicer clocked, the monitor's step is 4.73
-to 5.09 mV at tt, and the span is -157.8 to +153.4 mV (the ``grid`` bench of
-the clean-clone CI run, which measures every code at each corner, with the
-CTLE extracted and the rest schematic). After a code change the DAC settles
-to 0.1 LSB within 20.5 ns at ss, so a scan waits that long before it counts.
+the monitor's trim is found at ``n = 0``. The DAC's load units are 23.8 um
+long, which centres the monitor's step near 5.4 mV so that the span clears
+150 mV at the drawn CTLE's output. Read at that output, with every slicer
+clocked, the monitor's step is 5.05 to 5.42 mV at tt, and the span is
+-167.3 to +162.8 mV; at ss the step is 4.80 to 5.38 mV and at ff 5.31 to
+5.73 mV (the ``grid`` bench of the clean-clone CI run of d5269a2, which
+measures every code at each corner, with the CTLE extracted and the rest
+schematic). After a code change the DAC settles to 0.1 LSB within 21.6 ns
+at ss, so a scan waits that long before it counts.
 
 Interpolator codes
 ------------------

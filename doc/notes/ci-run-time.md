@@ -144,3 +144,11 @@ A first clean-clone run with the changes above but the last two (c8dc1e4) was st
 82 minutes, with the kickback, clock and bias benches and the fault stage still to run, because
 what was left would have taken it to about 115 minutes; the last two changes, and the walk in
 halves, followed.
+
+A clean-clone `.ci/run` of d5269a2, with all of the changes above (empty HOME, `shared/` beside
+it without write bits, `CI=true`, 8 cores, nothing else running), took 100 min 8 s and exited 0:
+86.8 minutes for the benches of `signoff/saascan.toml` (`SIGNOFF OPEN`, 64 of 66 items, the two
+misses the pending `bias_ctle_cm_long` and `_short`), 11.4 minutes for its four planted faults
+(all caught), `SIGNOFF PASS` for `signoff/ctle.toml`, and 711 unit tests passed beside them. The
+grid at ff took 53 minutes (threshold half 3,413 CPU s in two sessions), the lanes about 50, and
+the bias bench's 120 runs filled the last 16 minutes of the benches.
