@@ -137,7 +137,9 @@ Changes, none of which moves a limit, a corner, a sample count of a row left in 
 - The `kickback` bench runs on `de` alone in CI, the slicer whose shift the row
   `kickback_data_shift` holds; the other three slicers' searches printed figures that no row
   holds, and run in `make kickback-all` (`sweeps/saascan_kickback.toml`). The CTLE's line gain
-  that turns line levels into shifts is then fitted to de's runs alone.
+  that turns line levels into shifts is then fitted to de's runs alone: in the run of d5269a2
+  below the row read 1.424, 1.586 and 1.962 mV at tt, ss and ff, against 1.453, 1.514 and
+  1.957 mV with all four slicers in the run of 74caf3b (limit 3 mV).
 - `make test` builds the model runner first and then runs the unit tests beside the sign-off.
 
 A first clean-clone run with the changes above but the last two (c8dc1e4) was stopped after
@@ -151,4 +153,6 @@ it without write bits, `CI=true`, 8 cores, nothing else running), took 100 min 8
 misses the pending `bias_ctle_cm_long` and `_short`), 11.4 minutes for its four planted faults
 (all caught), `SIGNOFF PASS` for `signoff/ctle.toml`, and 711 unit tests passed beside them. The
 grid at ff took 53 minutes (threshold half 3,413 CPU s in two sessions), the lanes about 50, and
-the bias bench's 120 runs filled the last 16 minutes of the benches.
+the bias bench's 120 runs filled the last 16 minutes of the benches. In the same run the walk in halves moved clk_d at most 0.62 ps settled and 1.18 ps
+on a first edge (ss), against 0.54 and 1.10 ps for the walk after the circle in the run of
+74caf3b (limit 2 ps).
