@@ -200,13 +200,7 @@ def analyse(table, vdd, count, walk=True, together=True):
     if not (walk or together):
         raise BenchError("nothing to analyse: neither the walk nor both together")
     time = table["time"]
-    rises, falls = {}, {}
-    for name in CLOCKS:
-        value = table[f"v({name})"]
-        if np.ptp(value) < 0.5 * vdd:
-            raise BenchError(f"{name} does not switch")
-        rises[name] = crossings(time, value, vdd / 2, "rise")
-        falls[name] = crossings(time, value, vdd / 2, "fall")
+    rises, falls = rising(table, vdd, CLOCKS)
 
     steps = windows(count)
     both = steps[1:CODES + 1] if together else []
