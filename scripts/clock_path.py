@@ -194,18 +194,15 @@ def walk_parts_figures(tables, vdd):
     return figures
 
 
-def analyse(table, vdd, count, walk=True, together=True):
-    """Figures of a run of plan() (together, and the walk with walk set) or of plan_walk()
-    (the walk alone, together unset)."""
-    if not (walk or together):
-        raise BenchError("nothing to analyse: neither the walk nor both together")
+def analyse(table, vdd, count, walk=True):
+    """Figures of a run of plan(): both together, then the walk with walk set."""
     time = table["time"]
     rises, falls = rising(table, vdd, CLOCKS)
 
     steps = windows(count)
-    both = steps[1:CODES + 1] if together else []
-    alone = steps[1 + len(both):]
-    if len(both) != (CODES if together else 0) or len(alone) != (CODES if walk else 0):
+    both = steps[1:CODES + 1]
+    alone = steps[CODES + 1:]
+    if len(both) != CODES or len(alone) != (CODES if walk else 0):
         raise BenchError(f"{count} steps do not fit the plan")
 
     # monitor alone, CDR held
@@ -215,9 +212,6 @@ def analyse(table, vdd, count, walk=True, together=True):
         settled, first = pull(edges[:, 0], edges[:, 1])
         figures[f"{name}_move_settled_ps"] = settled * 1e12
         figures[f"{name}_move_first_ps"] = first * 1e12
-
-    if not together:
-        return figures
 
     # both at equal codes
     data = [step_edges(rises["clk_d"], start, stop)[1] for start, stop in both]
@@ -263,7 +257,7 @@ def main():
         _, table = run_batch(lines, workdir, "clock_path", output=output, columns=probes)
         if table["time"][-1] < stop * 0.999:
             raise BenchError("the transient stopped early")
-        figures = analyse(table, vdd, len(cdr), walk, together)
+        figures = analyse(table, vdd, len(cdr), walk)
     else:
         # the walk's halves share no state but the settled start, so they run side by side,
         # one ngspice thread each
@@ -273,7 +267,7 @@ def main():
             return run_batch(lines, workdir, name, output=f"{name}.dat", columns=probes)[1]
 
         with ThreadPoolExecutor(max_workers=WALK_PARTS) as pool:
-            tables = list(pool.map(part, *zip(*enumerate(plan_walk_parts()))))
+            tables = list(pool.map(part, range(WALK_PARTS), plan_walk_parts()))
         figures = walk_parts_figures(tables, vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

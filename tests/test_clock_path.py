@@ -185,29 +185,6 @@ def test_plan_walk_holds_the_cdr_and_moves_the_monitor_once_round():
     assert monitor[1:] == clock_path.plan(True, 8)[1][CODES + 1:]
 
 
-def test_walk_alone_known_answer():
-    count = len(clock_path.plan_walk()[0])
-    steps = clock_path.windows(count)
-    edges = np.arange(0.6e-9, 1e-6, PERIOD)
-    # one first edge 5 ps early, one settled edge 3 ps late, clk_m far off at one code
-    first = clock_path.step_edges(edges, *steps[12])[0]
-    settled = clock_path.step_edges(edges, *steps[50])[1]
-    shift = {("clk_d", edge_number(first)): -5e-12, ("clk_d", edge_number(settled)): 3e-12,
-             ("clk_m", edge_number(settled)): 40e-12}
-    figures = clock_path.analyse(clock_table(shift, stop=clock_path.change_time(count)), VDD, count,
-                                 walk=True, together=False)
-    assert figures["clk_d_move_first_ps"] == pytest.approx(5.0, abs=0.1)
-    assert figures["clk_d_move_settled_ps"] == pytest.approx(3.0, abs=0.1)
-    assert figures["clk_e_move_settled_ps"] == pytest.approx(0.0, abs=0.05)
-    # the walk alone holds no equal codes, so it gives no lag, duty or spacing
-    assert not {"clk_m_lag_max_ps", "duty_error_ps", "edge_spacing_min_ps"} & set(figures)
-    # a circle's worth of steps more is not the walk alone
-    with pytest.raises(BenchError):
-        clock_path.analyse(clock_table(), VDD, 2 * CODES + 1, walk=True, together=False)
-    with pytest.raises(BenchError):
-        clock_path.analyse(clock_table(), VDD, count, walk=False, together=False)
-
-
 @pytest.mark.parametrize("arguments", [["--walk"], ["--no-walk", "--walk-only"]])
 def test_unknown_or_clashing_options_fail(monkeypatch, arguments):
     monkeypatch.setattr(clock_path.sys, "argv", ["clock_path.py", *arguments])
