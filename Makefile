@@ -125,7 +125,7 @@ signoff: netlists build/gds/ctle.gds
 # fails when either fails, and prints the tests' output after the sign-off's
 test: netlists build/gds/ctle.gds model-sim
 	@mkdir -p build
-	@$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	@$(MAKE) --no-print-directory unit > build/unit.log 2>&1 & unit=$$!; \
 	  $(MAKE) --no-print-directory signoff; signoff=$$?; \
 	  wait $$unit; tests=$$?; echo "== unit tests"; cat build/unit.log; \
 	  [ $$tests -eq 0 ] || echo "the unit tests failed (exit $$tests)"; \

@@ -132,10 +132,11 @@ tolerance is a Gaussian estimate over every decision's margin on the model,
 with the noise and random jitter it assumes printed beside it.
 
 The grid bench's transient also gives the settling times that the logic's
-discard window covers. In the run above the longest are 21.6 ns for the
-threshold DAC and 3.6 ns for an interpolator after one code (both at ss),
-2.6 ns after a 32-code roam jump (tt) and 7.3 ns for the drawn CTLE after a
-`long` or `cal` change (ff). All of these are well inside the 40 ns of
+discard window covers. In the `grid` bench of the run above (the CTLE
+extracted, the rest schematic) the longest are 21.6 ns for the threshold DAC
+and 3.6 ns for an interpolator after one code (both at ss), 2.6 ns after a
+32-code roam jump (tt) and 7.3 ns for the drawn CTLE after a `long` or `cal`
+change (ff). All of these are well inside the 40 ns of
 settling that the discard window allows.
 
 ![Channel loss](doc/plots/channel_loss.png)

@@ -127,11 +127,15 @@ Changes, none of which moves a limit, a corner, a sample count of a row left in 
   circle alone gave clk_m 3.635 to 4.336 ps after clk_d, the figures of that run.
 - The grid's threshold walk runs each side of code 0 in its own ngspice session, side by side;
   both locate code 0 alike and must agree within the search's resolution. At tt the split walk
-  wrote a `grid_threshold.csv` equal, value for value, to the one of the run of 74caf3b, in
+  wrote a `grid_threshold.csv` equal, value for value, to the one of the run of 74caf3b (CTLE
+  extracted, the rest schematic), in
   21 minutes of wall time beside twelve other ngspice runs (2,430 CPU s).
-- `benches/bias.sp` uses KLU: one run at tt took 24.6 s against 43.2 s, with vref, both common
-  modes, the DAC levels and the tail headroom equal to five digits and the start-up time
-  7.05 us against 7.08 us.
+- `benches/bias.sp` uses KLU: one nominal run at tt took 24.6 s against 43.2 s, with vref, both
+  common modes, the DAC levels and the tail headroom equal to five digits and the start-up time
+  7.05 us against 7.08 us (`signoff sim signoff/saascan.toml bias --corner tt --samples 0`, and
+  its deck again with KLU; schematic, CTLE extracted). With KLU, `signoff sim ... bias --corner
+  ff` gave all 160 values of the 40 mismatch runs equal, to the printed digits, to those of the
+  run of 74caf3b.
 - The bias rows move to the end of the project's rows, so their 120 short runs are started
   after the long benches and fill the cores at the end.
 - The `kickback` bench runs on `de` alone in CI, the slicer whose shift the row
@@ -139,7 +143,7 @@ Changes, none of which moves a limit, a corner, a sample count of a row left in 
   holds, and run in `make kickback-all` (`sweeps/saascan_kickback.toml`). The CTLE's line gain
   that turns line levels into shifts is then fitted to de's runs alone: in the run of d5269a2
   below the row read 1.424, 1.586 and 1.962 mV at tt, ss and ff, against 1.453, 1.514 and
-  1.957 mV with all four slicers in the run of 74caf3b (limit 3 mV).
+  1.957 mV with all four slicers in the run of 74caf3b (limit 3 mV; schematic, CTLE extracted).
 - `make test` builds the model runner first and then runs the unit tests beside the sign-off.
 
 A first clean-clone run with the changes above but the last two (c8dc1e4) was stopped after
@@ -155,4 +159,4 @@ misses the pending `bias_ctle_cm_long` and `_short`), 11.4 minutes for its four 
 grid at ff took 53 minutes (threshold half 3,413 CPU s in two sessions), the lanes about 50, and
 the bias bench's 120 runs filled the last 16 minutes of the benches. In the same run the walk in halves moved clk_d at most 0.62 ps settled and 1.18 ps
 on a first edge (ss), against 0.54 and 1.10 ps for the walk after the circle in the run of
-74caf3b (limit 2 ps).
+74caf3b (limit 2 ps; schematic).
